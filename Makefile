@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+SEQUENCES := readwrite column zerosplit energy sense startup
+STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard)
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all build netlists stimuli test tcltest signoff pending clean
+
+all: build
+	signoff sim signoff/rutsa.toml readwrite --corner tt
+
+build: netlists stimuli
+
+netlists: $(NETLISTS)
+
+stimuli: $(STIMULI)
+
+# leaf schematics become flat subcircuits of their own name
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+build/benches/checkerboard.seq: tcl/patterns.tcl
+	@mkdir -p build/benches
+	tclsh tcl/patterns.tcl checkerboard > $@
+
+build/benches/%_stim.spice: benches/%.seq tcl/stimulus.tcl tcl/sequence.tcl
+	@mkdir -p build/benches
+	tclsh tcl/stimulus.tcl $< > $@
+
+build/benches/checkerboard_stim.spice: build/benches/checkerboard.seq tcl/stimulus.tcl tcl/sequence.tcl
+	tclsh tcl/stimulus.tcl $< > $@
+
+test: build tcltest signoff pending
+
+tcltest:
+	tclsh tests/all.tcl
+
+# every configuration runs whole; the verdict of each is its last line
+signoff: build
+	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,18 @@
+rutsa checkerboard: all 64 words, then the inverse on the farthest row
+.param vhl_sel=0
+.include $ROOT/benches/macro.spice
+.include $ROOT/build/benches/checkerboard_stim.spice
+vsupply vdd 0 {vdd}
+vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
+
+.tran 100p 2750n 0 100p
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata checkerboard.dat all
+.endc
+.end

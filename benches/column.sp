@@ -1,0 +1,19 @@
+rutsa column: reads and writes of the critical column
+.param vhl_sel=0
+.include $ROOT/benches/column.spice
+.include $ROOT/build/benches/column_stim.spice
+vsupply vdd 0 {vdd}
+vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
+xrow15 vdd vss vss vss wlen wl15 row_driver
+
+.tran 100p 230n 0 100p
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata column.dat all
+.endc
+.end

@@ -1,0 +1,23 @@
+rutsa startup: supply ramp from 0 V with the clock running, then a write and read of both values
+.param vhl_sel=0
+.include $ROOT/benches/macro.spice
+.include $ROOT/build/benches/startup_stim.spice
+vsupply vdd 0 pwl(0 0 200n {vdd})
+vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
+
+.tran 100p 350n 0 100p
+
+* static current late in the last idle cycle's low phase
+.meas tran i_idle avg i(vsupply) from=342n to=349n
+
+.control
+set num_threads=1
+run
+let idle_ua = abs(i_idle) * 1e6
+echo "idle_ua = $&idle_ua"
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata startup.dat all
+.endc
+.end

@@ -1,0 +1,22 @@
+rutsa zerosplit: sense enabled through whole reads with the wordline held off
+.param vhl_sel=0
+.include $ROOT/benches/column.spice
+.include $ROOT/build/benches/zerosplit_stim.spice
+vsupply vdd 0 {vdd}
+vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
+
+* the row is deselected, so the control runs the read unchanged with no cell on the bitlines
+xdeselect wl_allow vss vss vdd vdd row15_b sky130_fd_sc_hd__inv_1
+xrow15 vdd vss row15_b vss wlen wl15 row_driver
+
+.tran 100p 190n 0 100p
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata zerosplit.dat all
+.endc
+.end

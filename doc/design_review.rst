@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the
+specification, the locked limits and the plan, and who worked concrete cases through it
+without simulation. A second reading of the plan added cases P1 and P2. Each row names
+the bench or row that now covers the case; where that bench has not run at every corner
+yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The kit's sf corner is fast NMOS with slow PMOS, so the corner first planned for the
+       hardest write (slow NMOS against fast PMOS) was the easiest one, and the hardest
+       write was judged nowhere.
+     - high
+     - Corners fs_cold (write) and sf_hot (bitline leakage against a slow precharge) are
+       locked; the bit cell and write driver are sized at fs_cold.
+     - checkerboard and readwrite rows at fs_cold; crossings outside CI
+   * - R2
+     - With one shared tail the falling output stops near vdd - Vgs,n, a window that moves
+       by 0.1 V over the corners, so no fixed Schmitt threshold trips at ff_hot.
+     - high
+     - Two amplifier halves, each with its own current-limited tail, so the falling output
+       reaches vss; every acting threshold lies below the zero-split floor.
+     - offset bench (floor_v, vmid_v, vds_margin_v at every corner); zerosplit rows
+   * - R3
+     - An offset alone, before the bitline split, drives an output to its floor early in
+       the read; a latch-like threshold above the floor fires pd with the wrong data.
+     - high
+     - No threshold that acts may be reached without a split, including 4 sigma of the
+       Schmitt threshold itself.
+     - zerosplit rows at every corner and over 30 seeds at ss_cold, both vhl_sel values
+   * - R4
+     - At the start of sensing both outputs fall towards the tail node while the diode node
+       lags, so both Schmitts could trip before the wordline is up.
+     - high
+     - Current-limited tails hold the tail node at its balance level; thresholds lie below
+       the floor.
+     - zerosplit rows; the column bench's first read after a write
+   * - R5
+     - An lvt mirror adds 7 to 8 mV of offset at low overdrive and loses its headroom at
+       sf and -40 C, so the 12 mV sigma fails at some corners.
+     - high
+     - The mirror is pfet_01v8, and the pair and mirror terms are budgeted at 6 mV each.
+     - offset bench prints each device's share of sigma at every corner
+   * - R6
+     - Every write is still on when the clock falls, which also opens the input latches; the
+       next word's data reaches the write driver while row 15's far end is still up.
+     - high
+     - A dummy far-end wordline gives the wordline-off event; pre_b falls and the latches
+       open only after it, and the write driver is released with wlen.
+     - readwrite and checkerboard inputs change at the clock fall and 1 ns after the rising
+       edge; column bench prints write_guard_ps (latch opening after the far wordline is off)
+   * - R7
+     - vhl_sel = 1, the value the self-test leaves in parts that pass, was never judged, and
+       a change of vhl_sel just after the rising edge could glitch the NAND.
+     - high
+     - Every sensing row runs at both vhl_sel values, and vhl_sel is captured by an input
+       latch.
+     - column, readwrite and zerosplit rows at vhl_sel 0 and 1; readwrite toggles vhl_sel at
+       one read edge
+   * - R8
+     - The whole-macro checkerboard capped at a 10 ps step would need about 70 minutes a
+       corner, near CI's limit.
+     - high
+     - Every transient sets its maximum step (100 ps) and leaves the edges to the step
+       control; one thread a run.
+     - run times recorded in the README
+   * - R9
+     - Read energy rebuilt from the kit's figures came to 3.3 to 3.6 pJ against the 3.0 pJ
+       limit.
+     - high
+     - Minimum input latches, minimum precharge devices, the unselected Schmitt pair
+       switched off, fast output edges.
+     - energy bench with the array, control and slice shares
+   * - R10
+     - At ss_cold the clock-to-wlen, decode and output stages are each longer than planned,
+       leaving the access time close to 5.0 ns; inverters are slower at 105 C.
+     - medium
+     - inv_8-class pre_b driver, wlen from the far end of pre_b, buf_4-class dout driver, and
+       the access row judged at -40 and 105 C at every process corner.
+     - readwrite prints each stage's crossing; access_time at both temperatures
+   * - R11
+     - pd had no latch: the output reset lifts the outputs before the tail is off, the NAND
+       falls back and pd stops at mid-rail.
+     - medium
+     - A keeper latches pd low until se falls, and the output reset is driven from a
+       buffered copy of the latched pd.
+     - column bench prints pd_low_v and apd_misfires at every corner
+   * - R12
+     - The column bench as first listed could not measure its rows (no output latch, no
+       write driver, floating NOR inputs), and the sense baseline still had pd in series.
+     - medium
+     - The column bench holds the whole bit slice with its output load and ties the other
+       NOR inputs to vss; the baseline amplifier has its pd input tied to vdd.
+     - column and sense benches
+   * - P1
+     - A decoder slip that ignores one address bit (say addr[4]) aliases word a with
+       a ^ 16. The checkerboard writes both with the same word, the inverse only touches
+       row 15, and four readwrite words cannot pair every bit, so the slip passes every row.
+     - high
+     - The read checker counts an error in any access whose raised wordlines and column
+       selects are not exactly those of its address.
+     - readcheck.tcl in readwrite, checkerboard and startup; tclsh case read_alias
+   * - P2
+     - The pd margin is a difference of gate delays and is smallest at the fastest point,
+       ff at 1.98 V and -40 C, which no locked pd row visits.
+     - medium
+     - A row of the project's own runs the column bench at ff, 1.98 V, -40 C at both
+       vhl_sel values with the same 200 ps limit.
+     - row pd_after_data_fast_cold

@@ -1,0 +1,72 @@
+* rutsa macro top level
+* supplies are split in rutsa_core so that a testbench can book each share of the read energy
+
+.subckt rutsa vdd vss clk csb web addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 vhl_sel dout0 dout1 dout2 dout3
+xcore vdd vdd vdd vss clk csb web addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 vhl_sel dout0 dout1 dout2 dout3 rutsa_core
+.ends
+
+.subckt rutsa_core vdd_array vdd_ctl vdd_slice vss clk csb web addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 vhl_sel dout0 dout1 dout2 dout3
+
+* input latches, open while precharging
+xlcs vdd_ctl vss lat_en lat_enb csb cs_b input_latch
+xlwe vdd_ctl vss lat_en lat_enb web we_b input_latch
+xla0 vdd_ctl vss lat_en lat_enb addr0 a0 input_latch
+xla1 vdd_ctl vss lat_en lat_enb addr1 a1 input_latch
+xla2 vdd_ctl vss lat_en lat_enb addr2 a2 input_latch
+xla3 vdd_ctl vss lat_en lat_enb addr3 a3 input_latch
+xla4 vdd_ctl vss lat_en lat_enb addr4 a4 input_latch
+xla5 vdd_ctl vss lat_en lat_enb addr5 a5 input_latch
+xld0 vdd_ctl vss lat_en lat_enb din0 d0 input_latch
+xld1 vdd_ctl vss lat_en lat_enb din1 d1 input_latch
+xld2 vdd_ctl vss lat_en lat_enb din2 d2 input_latch
+xld3 vdd_ctl vss lat_en lat_enb din3 d3 input_latch
+xlvs vdd_ctl vss lat_en lat_enb vhl_sel vhl input_latch
+
+* control
+* pre_b_far is the same net as pre_b here, because the wire is booked as capacitance only
+xctl vdd_ctl vss clk cs_b we_b dwl pre_b pd0 pd1 pd2 pd3 pre_b lat_en lat_enb wlen se wdrv control
+
+* decoders
+xrow vdd_ctl vss a2 a3 a4 a5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl row_decoder
+xcol vdd_ctl vss a0 a1 wlen csel0 csel1 csel2 csel3 col_decoder
+
+* cell array with bitline precharge
+xarray vdd_array vss pre_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
++ bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 array
+
+* sense slices, one per bit
+xslice0 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 dl0 dlb0 se vhl pd0 sa_out0 sa_outb0 slice
+xslice1 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 dl1 dlb1 se vhl pd1 sa_out1 sa_outb1 slice
+xslice2 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 dl2 dlb2 se vhl pd2 sa_out2 sa_outb2 slice
+xslice3 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 dl3 dlb3 se vhl pd3 sa_out3 sa_outb3 slice
+
+* write drivers
+xwd0 vdd_slice vss pre_b wdrv d0 dl0 dlb0 write_driver
+xwd1 vdd_slice vss pre_b wdrv d1 dl1 dlb1 write_driver
+xwd2 vdd_slice vss pre_b wdrv d2 dl2 dlb2 write_driver
+xwd3 vdd_slice vss pre_b wdrv d3 dl3 dlb3 write_driver
+
+* output latches
+xdo0 vdd_slice vss sa_out0 sa_outb0 dout0 dout_latch
+xdo1 vdd_slice vss sa_out1 sa_outb1 dout1 dout_latch
+xdo2 vdd_slice vss sa_out2 sa_outb2 dout2 dout_latch
+xdo3 vdd_slice vss sa_out3 sa_outb3 dout3 dout_latch
+
+* wire estimates across the macro, about 0.1 fF/um
+cpre pre_b vss 10f
+cse se vss 10f
+cwdrv wdrv vss 10f
+cwlen wlen vss 5f
+clat lat_en vss 12f
+clatb lat_enb vss 12f
+ccs0 csel0 vss 10f
+ccs1 csel1 vss 10f
+ccs2 csel2 vss 10f
+ccs3 csel3 vss 10f
+cpd0 pd0 vss 3f
+cpd1 pd1 vss 3f
+cpd2 pd2 vss 3f
+cpd3 pd3 vss 3f
+cvhl vhl vss 10f
+.ends

@@ -1,0 +1,25 @@
+* the amplifier and detector run from vdd_sense, so that a testbench can book their current
+.subckt slice vdd vdd_sense vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
++ dl dlb se vhl_sel pd sa_out sa_outb
+
+* column mux
+xmux0 vdd vss csel0 bl0 blb0 dl dlb colmux
+xmux1 vdd vss csel1 bl1 blb1 dl dlb colmux
+xmux2 vdd vss csel2 bl2 blb2 dl dlb colmux
+xmux3 vdd vss csel3 bl3 blb3 dl dlb colmux
+
+* data-line wire, about 30 um of met1 across four columns and into the amplifier
+cdl dl vss 5f
+cdlb dlb vss 5f
+
+* amplifier
+xamp vdd_sense vss dl dlb se pd sa_out sa_outb sense_amp
+
+* threshold pairs
+xup vdd_sense vss up_en sa_out up_out schmitt_upper
+xupb vdd_sense vss up_en sa_outb up_outb schmitt_upper
+xlo vdd_sense vss lo_en sa_out lo_out schmitt_lower
+xlob vdd_sense vss lo_en sa_outb lo_outb schmitt_lower
+
+xdet vdd_sense vss se vhl_sel up_out up_outb lo_out lo_outb up_en lo_en pd detector
+.ends
