@@ -76,17 +76,20 @@ proc wave::index {t} {
     return $low
 }
 
-# a vector by its exact name, as v(NAME), or as the one hierarchical v(X.NAME)
+# a vector by its exact name, as v(NAME), or as the one hierarchical X.NAME or v(X.NAME);
+# ngspice writes the current i(SOURCE) as SOURCE#branch
 proc wave::signal {name} {
     variable data
     set key [string tolower $name]
+    set branch $key
+    regexp {^i\((.+)\)$} $key -> branch
     set nested {}
     foreach candidate [array names data] {
         set lower [string tolower $candidate]
-        if {$lower eq $key || $lower eq "v($key)"} {
+        if {$lower eq $key || $lower eq "v($key)" || $lower eq "$branch#branch"} {
             return $data($candidate)
         }
-        if {[string match "v(*.$key)" $lower]} {
+        if {[string match "v(*.$key)" $lower] || [string match "*.$key" $lower]} {
             lappend nested $candidate
         }
     }

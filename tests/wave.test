@@ -54,3 +54,8 @@ test wave-missing-vector {a vector that was not saved fails} -body {
 } -returnCodes error -match glob -result "no vector c*"
 
 finish
+
+test wave-branch-current {i(SOURCE) is read from the SOURCE#branch column} -body {
+    wave::load [file join $cases branch_current.dat]
+    list [wave::value i(vsense) 1.0e-9] [wave::value a 0.0]
+} -result {-2.0e-6 0}
