@@ -6,7 +6,7 @@ SEQUENCES := readwrite column zerosplit energy sense startup
 STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all build netlists stimuli test tcltest signoff pending clean
+.PHONY: all build netlists schematics regular stimuli test tcltest signoff pending clean
 
 all: build
 	signoff sim signoff/rutsa.toml readwrite --corner tt
@@ -23,6 +23,16 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# leaf schematics are typed out from their device tables, and committed
+schematics:
+	for table in xschem/devices/*.txt; do \
+	  tclsh tcl/schematic.tcl $$table > xschem/$$(basename $$table .txt).sch || exit 1; done
+
+# the regular hierarchy netlists are typed out too, and committed
+regular:
+	for name in column array row_decoder; do \
+	  tclsh tcl/netlists.tcl $$name > spice/$$name.spice || exit 1; done
 
 build/benches/checkerboard.seq: tcl/patterns.tcl
 	@mkdir -p build/benches

@@ -1,3 +1,4 @@
+* typed out by tcl/netlists.tcl
 .subckt column vdd vss pre_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
 
 * cells, wl0 nearest the sense slice

@@ -1,3 +1,4 @@
+* typed out by tcl/netlists.tcl
 .subckt row_decoder vdd vss a2 a3 a4 a5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl
 
 * predecode

@@ -4,44 +4,45 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 -180 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -160 0 0 {name=p3 lab=wl}
-C {iopin.sym} -300 -140 0 0 {name=p4 lab=bl}
-C {iopin.sym} -300 -120 0 0 {name=p5 lab=blb}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mpullup_q L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 20 -100 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=q}
-C {lab_pin.sym} -20 -100 0 0 {name=l4 lab=qb}
-T {min device, weakest against the write} 90 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mpulldown_q L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=q}
-C {lab_pin.sym} 20 0 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l8 lab=qb}
-T {twice the access width for read stability} 90 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=Mpullup_qb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -130 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 520 -100 0 1 {name=l10 lab=vdd}
-C {lab_pin.sym} 520 -70 0 1 {name=l11 lab=qb}
-C {lab_pin.sym} 480 -100 0 0 {name=l12 lab=q}
-T {same as the left pull-up} 590 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=Mpulldown_qb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l13 lab=qb}
-C {lab_pin.sym} 520 0 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 520 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 480 0 0 0 {name=l16 lab=q}
-T {same as the left pull-down} 590 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Maccess_q L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l17 lab=bl}
-C {lab_pin.sym} 20 200 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 20 230 0 1 {name=l19 lab=q}
-C {lab_pin.sym} -20 200 0 0 {name=l20 lab=wl}
-T {min width, read current set by access device} 90 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=Maccess_qb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 170 0 1 {name=l21 lab=blb}
-C {lab_pin.sym} 520 200 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 520 230 0 1 {name=l23 lab=qb}
-C {lab_pin.sym} 480 200 0 0 {name=l24 lab=wl}
-T {same as the left access device} 590 180 0 0 0.2 0.2 {}
+T {typed out by tcl/schematic.tcl from xschem/devices/bitcell.txt, edit the table} -400 -480 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=wl}
+C {iopin.sym} -400 -340 0 0 {name=p4 lab=bl}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=blb}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mpullup_q L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=q}
+C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l4 lab=qb}
+T {min device, weakest against the write} 40 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mpulldown_q L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=q}
+C {lab_pin.sym} 320 30 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 280 0 0 0 {name=l8 lab=qb}
+T {twice the access width for read stability} 340 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mpullup_qb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 620 30 0 1 {name=l10 lab=qb}
+C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l12 lab=q}
+T {same as the left pull-up} 640 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mpulldown_qb L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=qb}
+C {lab_pin.sym} 920 30 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 880 0 0 0 {name=l16 lab=q}
+T {same as the left pull-down} 940 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Maccess_q L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=bl}
+C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=q}
+C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=wl}
+T {min width, read current set by access device} 1240 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Maccess_qb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=blb}
+C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=qb}
+C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=wl}
+T {same as the left access device} 1540 -50 0 0 0.2 0.2 {}

@@ -4,53 +4,54 @@ K {}
 V {}
 S {}
 E {}
+T {typed out by tcl/schematic.tcl from xschem/devices/schmitt_lower.txt, edit the table} -400 -480 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=en}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=in}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=vdd}
-C {lab_pin.sym} 20 30 0 1 {name=l7 lab=p_mid}
-C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l9 lab=in}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=p_mid}
+C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l4 lab=in}
 T {min pull-up pair, pmos sets the trip} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l12 lab=p_mid}
-C {lab_pin.sym} 320 30 0 1 {name=l13 lab=x}
-C {lab_pin.sym} 320 0 0 1 {name=l14 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l15 lab=in}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=p_mid}
+C {lab_pin.sym} 320 30 0 1 {name=l6 lab=x}
+C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=l8 lab=in}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 620 30 0 1 {name=l18 lab=p_mid}
-C {lab_pin.sym} 620 0 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l20 lab=x}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 620 30 0 1 {name=l10 lab=p_mid}
+C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l12 lab=x}
 T {feedback sets the hysteresis} 640 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l23 lab=x}
-C {lab_pin.sym} 920 30 0 1 {name=l24 lab=vss}
-C {lab_pin.sym} 920 0 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 880 0 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=x}
+C {lab_pin.sym} 920 30 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 880 0 0 0 {name=l16 lab=vdd}
 T {stronger load lowers vhl} 940 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 1220 30 0 1 {name=l30 lab=out}
-C {lab_pin.sym} 1220 0 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l32 lab=x}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=out}
+C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=x}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l34 lab=vdd}
-C {lab_pin.sym} 1520 30 0 1 {name=l35 lab=out}
-C {lab_pin.sym} 1520 0 0 1 {name=l36 lab=vdd}
-C {lab_pin.sym} 1480 0 0 0 {name=l37 lab=en}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=out}
+C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=en}
 T {holds out high while disabled} 1540 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l40 lab=out}
-C {lab_pin.sym} 20 230 0 1 {name=l41 lab=stack}
-C {lab_pin.sym} 20 200 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} -20 200 0 0 {name=l43 lab=x}
+C {lab_pin.sym} 20 170 0 1 {name=l25 lab=out}
+C {lab_pin.sym} 20 230 0 1 {name=l26 lab=stack}
+C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} -20 200 0 0 {name=l28 lab=x}
 T {min, feeds one nand input} 40 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l46 lab=stack}
-C {lab_pin.sym} 320 230 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 320 200 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} 280 200 0 0 {name=l49 lab=en}
+C {lab_pin.sym} 320 170 0 1 {name=l29 lab=stack}
+C {lab_pin.sym} 320 230 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 280 200 0 0 {name=l32 lab=en}
