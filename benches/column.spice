@@ -29,9 +29,9 @@ xcolumn13 vdd vss pre_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss 
 xcolumn14 vdd vss pre_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 bl2 blb2 column
 xcolumn15 vdd vss pre_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 bl3 blb3 column
 
-xslice vdd vdd_sense vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 dl dlb se vhl pd3 sa_out sa_outb slice
+xslice vdd vdd_sense vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 dl dlb se vhl pd3 arm sa_out sa_outb mirror mirrorb slice
 xwd vdd vss pre_b wdrv d3 dl dlb write_driver
-xdout vdd vss sa_out sa_outb dout3 dout_latch
+xdout vdd vss arm sa_out sa_outb mirror mirrorb dout3 dout_latch
 cload dout3 vss 20f
 
 * what the other twelve columns and three slices hang on the shared nets, and the wires

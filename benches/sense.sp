@@ -9,8 +9,8 @@ xrow15 vdd vss vss vss wlen wl15 row_driver
 * baseline on the same data lines: pd tied high, se held through the clock-high half of a read
 vbase vdd_base 0 {vdd}
 xbase_se clk we_b vss vss vdd vdd se_base sky130_fd_sc_hd__and2_1
-xbase vdd_base vss dl dlb se_base vdd base_out base_outb sense_amp
-xbase_load vdd vss base_out base_outb base_dout dout_latch
+xbase vdd_base vss dl dlb se_base vdd base_out base_outb base_mirror base_mirrorb sense_amp
+xbase_load vdd vss se_base base_out base_outb base_mirror base_mirrorb base_dout dout_latch
 cbase_load base_dout vss 20f
 
 .save v(clk) v(dout3) v(pd3) v(se_base) i(vsense) i(vbase)

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by readers who had only the
 specification, the locked limits and the plan, and who worked concrete cases through it
-without simulation. A second reading of the plan added cases P1 and P2. Each row names
+without simulation. A second reading of the plan added cases P1 and P2. Rows S1 to S7 come
+from the change to the sense amplifier and its threshold gates, which was read by a fresh
+reviewer with simulation at each of its two steps and once more in its final form. Each row names
 the bench or row that now covers the case; where that bench has not run at every corner
 yet, the row says so.
 
@@ -49,8 +51,10 @@ yet, the row says so.
      - An lvt mirror adds 7 to 8 mV of offset at low overdrive and loses its headroom at
        sf and -40 C, so the 12 mV sigma fails at some corners.
      - high
-     - The mirror is pfet_01v8, and the pair and mirror terms are budgeted at 6 mV each.
-     - offset bench prints each device's share of sigma at every corner
+     - The plan made the mirror pfet_01v8. Measured, that mirror left the pair in triode at
+       every corner (row S1), so the mirror is pfet_01v8_lvt drawn at W=4 L=1 for area, and
+       the offset row stands on the offset bench's 50 seeds. Where it misses, it is listed.
+     - offset bench prints each device's share of sigma at every corner; offset row
    * - R6
      - Every write is still on when the clock falls, which also opens the input latches; the
        next word's data reaches the write driver while row 15's far end is still up.
@@ -117,3 +121,58 @@ yet, the row says so.
      - A row of the project's own runs the column bench at ff, 1.98 V, -40 C at both
        vhl_sel values with the same 200 ps limit.
      - row pd_after_data_fast_cold
+   * - S1
+     - With a pfet_01v8 mirror the pair's drain-source voltage at balance is
+       Vgs,n - Vsg,p, negative at every corner: a first cut had a floor of 0.55 V at tt and
+       0.32 V at ss_cold, an offset sigma near 16 mV over 10 seeds, and pd never fell at
+       ss_cold.
+     - high
+     - Mirror in pfet_01v8_lvt, W=4 L=1.
+     - offset bench (vds_margin_v, floor_v); column rows
+   * - S2
+     - A threshold gate with a pfet_01v8 input trips near vdd - abs(Vtp), which does not
+       follow the floor vdd - Vgs,n: at ff, 1.98 V, 105 C it tripped at 1.29 V against a
+       1.05 V floor, so an offset of 3 mV fired pd. sf_hot and ss at 105 C failed alike.
+     - high
+     - Every data gate and Schmitt input is a replica of the pair device, an nfet_01v8 whose
+       source is the output it watches, loaded by an lvt copy of its own half's mirror, so
+       its trip follows the tail current and the floor at every corner. Its length sets how
+       far below the floor it trips (0.5 um data gate, 2 um upper, 4 um lower).
+     - zerosplit rows; column rows at both vhl_sel values
+   * - S3
+     - With the copy's gate on the lagging mirror node, the copy is off at the start of
+       sensing while both outputs dip towards the tail node, so a detect device with its
+       gate at vdd discharged x with no split (ss, sf and ff at -40 C in a slice bench).
+     - high
+     - The detect device's gate is the opposite amplifier output, so a common-mode dip of
+       both outputs leaves it off.
+     - zerosplit rows; slice bench with 1 mV and 40 mV of static split at nine corners
+   * - S4
+     - An always-on keeper on x was stronger than the copy (2.8 against 1.6 uA at tt), so
+       the trip no longer followed the floor, and a longer keeper slowed x.
+     - medium
+     - No keeper. x is precharged while its gate is not armed (en for the Schmitt cells,
+       arm = se and not pd for the data gates).
+     - column rows
+   * - S5
+     - After pd the copies are off and the outputs are reset, so an x left part-way down
+       floated at mid-rail and the Schmitt inverter drew 14 uA. A latch device on x drew
+       60 uA instead, through the detect device from the reset output.
+     - high
+     - pd closes both Schmitt enables and the data-gate arm, so every x is precharged high
+       as soon as pd falls; PMOS resets on the mirror and tail nodes as well as the outputs.
+     - sa_current_after_pd row; pd_latched_low row
+   * - S6
+     - The falling output below the floor is slewed by the tail current alone, so the data
+       gate and the Schmitts trip late: dout 1.2 to 2.4 ns after se in a slice bench, and
+       more sense energy than planned.
+     - medium
+     - The tail is shortened to L=1 um. The access-time and energy rows report what is left.
+     - access_time and read_energy rows
+   * - S7
+     - At the cold corners the pair is still near triode at balance (vds_margin_v -0.09 V
+       at tt with the L=1 tail), which raises the input-referred offset.
+     - medium
+     - Not fixed in the first cut. The offset bench prints the margin at every corner and
+       the offset row is listed where it misses.
+     - offset row

@@ -36,10 +36,10 @@ xarray vdd_array vss pre_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl1
 + bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 array
 
 * sense slices, one per bit
-xslice0 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 dl0 dlb0 se vhl pd0 sa_out0 sa_outb0 slice
-xslice1 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 dl1 dlb1 se vhl pd1 sa_out1 sa_outb1 slice
-xslice2 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 dl2 dlb2 se vhl pd2 sa_out2 sa_outb2 slice
-xslice3 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 dl3 dlb3 se vhl pd3 sa_out3 sa_outb3 slice
+xslice0 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 dl0 dlb0 se vhl pd0 arm0 sa_out0 sa_outb0 mirror0 mirrorb0 slice
+xslice1 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 dl1 dlb1 se vhl pd1 arm1 sa_out1 sa_outb1 mirror1 mirrorb1 slice
+xslice2 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 dl2 dlb2 se vhl pd2 arm2 sa_out2 sa_outb2 mirror2 mirrorb2 slice
+xslice3 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 dl3 dlb3 se vhl pd3 arm3 sa_out3 sa_outb3 mirror3 mirrorb3 slice
 
 * write drivers
 xwd0 vdd_slice vss pre_b wdrv d0 dl0 dlb0 write_driver
@@ -48,10 +48,10 @@ xwd2 vdd_slice vss pre_b wdrv d2 dl2 dlb2 write_driver
 xwd3 vdd_slice vss pre_b wdrv d3 dl3 dlb3 write_driver
 
 * output latches
-xdo0 vdd_slice vss sa_out0 sa_outb0 dout0 dout_latch
-xdo1 vdd_slice vss sa_out1 sa_outb1 dout1 dout_latch
-xdo2 vdd_slice vss sa_out2 sa_outb2 dout2 dout_latch
-xdo3 vdd_slice vss sa_out3 sa_outb3 dout3 dout_latch
+xdo0 vdd_slice vss arm0 sa_out0 sa_outb0 mirror0 mirrorb0 dout0 dout_latch
+xdo1 vdd_slice vss arm1 sa_out1 sa_outb1 mirror1 mirrorb1 dout1 dout_latch
+xdo2 vdd_slice vss arm2 sa_out2 sa_outb2 mirror2 mirrorb2 dout2 dout_latch
+xdo3 vdd_slice vss arm3 sa_out3 sa_outb3 mirror3 mirrorb3 dout3 dout_latch
 
 * wire estimates across the macro, about 0.1 fF/um
 cpre pre_b vss 10f

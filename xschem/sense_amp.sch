@@ -13,34 +13,36 @@ C {ipin.sym} -400 -320 0 0 {name=p5 lab=se}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=pd}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=sa_out}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=sa_outb}
+C {opin.sym} -400 -240 0 0 {name=p9 lab=mirror}
+C {opin.sym} -400 -220 0 0 {name=p10 lab=mirrorb}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=diode_a}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=mirror}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=tail_a}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=dl}
-T {pair area sets the 6 mv pair term} 40 -50 0 0 0.2 0.2 {}
+T {pair area sets the pair term} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=sa_out}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=tail_a}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=dlb}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 620 30 0 1 {name=l10 lab=diode_a}
+C {lab_pin.sym} 620 30 0 1 {name=l10 lab=mirror}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l12 lab=diode_a}
-T {long mirror keeps its term near 4 mv} 640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 0 0 0 {name=l12 lab=mirror}
+T {low vt keeps the pair out of triode, area for matching} 640 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=sa_out}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 880 0 0 0 {name=l16 lab=diode_a}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 0 0 0 {name=l16 lab=mirror}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=tail_a}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=foot_a}
 C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=se}
-T {long tail limits current, holds the tail node} 1240 -50 0 0 0.2 0.2 {}
+T {tail current sets the output slew below the floor} 1240 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=foot_a}
 C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
@@ -48,7 +50,7 @@ C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=pd_buf}
 T {switch only, below the tail} 1540 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l25 lab=diode_b}
+C {lab_pin.sym} 20 170 0 1 {name=l25 lab=mirrorb}
 C {lab_pin.sym} 20 230 0 1 {name=l26 lab=tail_b}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=dlb}
@@ -57,17 +59,17 @@ C {lab_pin.sym} 320 170 0 1 {name=l29 lab=sa_outb}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=tail_b}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=dl}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M13 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=M13 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 620 230 0 1 {name=l34 lab=diode_b}
+C {lab_pin.sym} 620 230 0 1 {name=l34 lab=mirrorb}
 C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 580 200 0 0 {name=l36 lab=diode_b}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M14 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 200 0 0 {name=l36 lab=mirrorb}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M14 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 920 230 0 1 {name=l38 lab=sa_outb}
 C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 880 200 0 0 {name=l40 lab=diode_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M15 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 200 0 0 {name=l40 lab=mirrorb}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M15 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=tail_b}
 C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=foot_b}
 C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vss}
@@ -98,25 +100,46 @@ C {lab_pin.sym} 920 370 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 920 430 0 1 {name=l62 lab=sa_outb}
 C {lab_pin.sym} 920 400 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 880 400 0 0 {name=l64 lab=pd_buf}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=pd_inv}
-C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 1220 400 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=pd}
-T {min pd buffer} 1240 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=mirror}
+C {lab_pin.sym} 1220 400 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=pd_buf}
+T {mirror and tail reset, so no node recharges slowly after pd} 1240 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=pd_inv}
+C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=mirrorb}
 C {lab_pin.sym} 1520 400 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 1480 400 0 0 {name=l72 lab=pd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l73 lab=pd_buf}
-C {lab_pin.sym} 20 630 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=l76 lab=pd_inv}
-T {drives four reset gates and two feet} 40 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 400 0 0 {name=l72 lab=pd_buf}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 20 630 0 1 {name=l74 lab=tail_a}
+C {lab_pin.sym} 20 600 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l76 lab=pd_buf}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 320 630 0 1 {name=l78 lab=pd_buf}
+C {lab_pin.sym} 320 630 0 1 {name=l78 lab=tail_b}
 C {lab_pin.sym} 320 600 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 280 600 0 0 {name=l80 lab=pd_inv}
+C {lab_pin.sym} 280 600 0 0 {name=l80 lab=pd_buf}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l81 lab=pd_inv}
+C {lab_pin.sym} 620 630 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 620 600 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 580 600 0 0 {name=l84 lab=pd}
+T {min pd buffer} 640 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 570 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 920 630 0 1 {name=l86 lab=pd_inv}
+C {lab_pin.sym} 920 600 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 880 600 0 0 {name=l88 lab=pd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l89 lab=pd_buf}
+C {lab_pin.sym} 1220 630 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 1220 600 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=pd_inv}
+T {drives eight reset gates and two feet} 1240 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 1520 630 0 1 {name=l94 lab=pd_buf}
+C {lab_pin.sym} 1520 600 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 1480 600 0 0 {name=l96 lab=pd_inv}
