@@ -11,6 +11,7 @@ xrow15 vdd vss vss vss wlen wl15 row_driver
 .control
 set num_threads=1
 run
+rusage time trantime tranpoints traniter
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

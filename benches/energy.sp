@@ -21,20 +21,26 @@ cload1 dout1 vss 20f
 cload2 dout2 vss 20f
 cload3 dout3 vss 20f
 
-.save v(clk) v(dout0) v(dout3) i(varray) i(vcontrol) i(vslice)
+.save v(clk) v(vdd) v(dout0) v(dout3) i(varray) i(vcontrol) i(vslice)
 .tran 100p 170n 0 100p
-
-* four read cycles, from the first read's rising edge to the fifth edge
-.meas tran q_array integ i(varray) from=70n to=150n
-.meas tran q_control integ i(vcontrol) from=70n to=150n
-.meas tran q_slice integ i(vslice) from=70n to=150n
-.meas tran array_pj param='-q_array*vdd*0.25e12'
-.meas tran control_pj param='-q_control*vdd*0.25e12'
-.meas tran slice_pj param='-q_slice*vdd*0.25e12'
-.meas tran read_pj param='array_pj+control_pj+slice_pj'
 
 .control
 set num_threads=1
 run
+rusage time trantime tranpoints traniter
+
+* four read cycles, from the first read's rising edge to the fifth edge
+meas tran supply avg v(vdd) from=70n to=150n
+meas tran q_array integ i(varray) from=70n to=150n
+meas tran q_control integ i(vcontrol) from=70n to=150n
+meas tran q_slice integ i(vslice) from=70n to=150n
+let array_pj = -q_array * supply * 0.25e12
+let control_pj = -q_control * supply * 0.25e12
+let slice_pj = -q_slice * supply * 0.25e12
+let read_pj = array_pj + control_pj + slice_pj
+echo "array_pj = $&array_pj"
+echo "control_pj = $&control_pj"
+echo "slice_pj = $&slice_pj"
+echo "read_pj = $&read_pj"
 .endc
 .end

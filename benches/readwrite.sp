@@ -10,6 +10,7 @@ vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 .control
 set num_threads=1
 run
+rusage time trantime tranpoints traniter
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -13,18 +13,23 @@ xbase vdd_base vss dl dlb se_base vdd base_out base_outb base_mirror base_mirror
 xbase_load vdd vss se_base base_out base_outb base_mirror base_mirrorb base_dout dout_latch
 cbase_load base_dout vss 20f
 
-.save v(clk) v(dout3) v(pd3) v(se_base) i(vsense) i(vbase)
+.save v(clk) v(vdd) v(dout3) v(pd3) v(se_base) i(vsense) i(vbase)
 .tran 100p 170n 0 100p
-
-* four read cycles, from the first read's rising edge to the fifth edge
-.meas tran q_apd integ i(vsense) from=70n to=150n
-.meas tran q_base integ i(vbase) from=70n to=150n
-.meas tran apd_pj param='-q_apd*vdd*0.25e12'
-.meas tran base_pj param='-q_base*vdd*0.25e12'
-.meas tran ratio_pct param='100*apd_pj/base_pj'
 
 .control
 set num_threads=1
 run
+rusage time trantime tranpoints traniter
+
+* four read cycles, from the first read's rising edge to the fifth edge
+meas tran supply avg v(vdd) from=70n to=150n
+meas tran q_apd integ i(vsense) from=70n to=150n
+meas tran q_base integ i(vbase) from=70n to=150n
+let apd_pj = -q_apd * supply * 0.25e12
+let base_pj = -q_base * supply * 0.25e12
+let ratio_pct = 100 * apd_pj / base_pj
+echo "apd_pj = $&apd_pj"
+echo "base_pj = $&base_pj"
+echo "ratio_pct = $&ratio_pct"
 .endc
 .end

@@ -13,6 +13,7 @@ vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 .control
 set num_threads=1
 run
+rusage time trantime tranpoints traniter
 let idle_ua = abs(i_idle) * 1e6
 echo "idle_ua = $&idle_ua"
 set wr_singlescale

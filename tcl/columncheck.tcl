@@ -6,7 +6,8 @@
 # of its final level), apd_misfires (reads whose pd does not fall exactly once before the
 # next clock edge), sa_off_ua (sense supply 3 ns after pd falls), pd_low_v (pd's highest
 # low level before se falls) and write_guard_ps (far wordline off before the latches open).
-# reads flagged no_wordline: pd_falls and dout_changes
+# reads flagged no_wordline: pd_falls, dout_changes and sa_min_v (the lowest amplifier output
+# in their high phase, the zero-split floor as simulated)
 
 set here [file dirname [info script]]
 source [file join $here wave.tcl]
@@ -25,6 +26,7 @@ proc check {sequence_path wave_path vdd} {
     set lows {}
     set guards {}
     set zero_split_reads 0
+    set floors {}
     set pd_falls 0
     set dout_changes 0
     set k 0
@@ -53,6 +55,9 @@ proc check {sequence_path wave_path vdd} {
         set changes [wave::crossings dout3 $half either $rise [expr {$next - 0.2e-9}]]
         if {"no_wordline" in [dict get $cycle flags]} {
             incr zero_split_reads
+            foreach output {sa_out sa_outb} {
+                lappend floors [wave::min $output $rise [expr {$rise + $period / 2.0}]]
+            }
             incr pd_falls [llength $falls]
             incr dout_changes [llength $changes]
             continue
@@ -97,6 +102,7 @@ proc check {sequence_path wave_path vdd} {
     if {$zero_split_reads > 0} {
         puts "pd_falls = $pd_falls"
         puts "dout_changes = $dout_changes"
+        puts "sa_min_v = [format %.4f [wave::least $floors]]"
         return
     }
     puts "errors = $errors"

@@ -23,15 +23,15 @@ test columncheck-on {an amplifier left on reads its full current} -body {
     near [dict get [column_figures column_on] sa_off_ua] 20.0 1e-3
 } -result 1
 
-test columncheck-zerosplit {a held-off read with no pd fall and no dout change} -body {
+test columncheck-zerosplit {a held-off read with no pd fall and no dout change, floor of the lower output} -body {
     set figures [run_checker columncheck.tcl [file join $cases zerosplit.seq] [pwl_to_wave zerosplit_good]]
-    list [dict get $figures pd_falls] [dict get $figures dout_changes]
-} -result {0 0}
+    list [dict get $figures pd_falls] [dict get $figures dout_changes] [dict get $figures sa_min_v]
+} -result {0 0 0.8800}
 
-test columncheck-zerosplit-fired {an offset that fires pd and moves dout is counted} -body {
+test columncheck-zerosplit-fired {an offset that fires pd and moves dout is counted, the other output lowest} -body {
     set figures [run_checker columncheck.tcl [file join $cases zerosplit.seq] [pwl_to_wave zerosplit_fired]]
-    list [dict get $figures pd_falls] [dict get $figures dout_changes]
-} -result {1 1}
+    list [dict get $figures pd_falls] [dict get $figures dout_changes] [dict get $figures sa_min_v]
+} -result {1 1 0.3000}
 
 test columncheck-missing {a missing waveform file fails} -body {
     run_checker columncheck.tcl [file join $cases column.seq] [file join $cases no_such_file.dat]

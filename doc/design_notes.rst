@@ -1,0 +1,74 @@
+Design notes
+============
+
+Each failure met while building the first circuit, with its cause and the fix. Figures
+name the bench that showed them. Slice bench means a development deck of one amplifier
+with its threshold gates, detector and dout latch into 20 fF, driven by ideal data-line
+ramps; it is not a project bench and is not committed.
+
+PMOS mirror left the pair in triode
+-----------------------------------
+
+The first amplifier used a pfet_01v8 mirror, as planned for matching. At balance the pair's
+drain sits one Vsg,p below vdd and its source one Vgs,n below vdd, so its drain-source
+voltage is Vgs,n - Vsg,p, which is negative at every corner (Vsg,p of 1.12 V against
+Vgs,n of 0.88 V at tt, at 5 uA). The zero-split floor fell to 0.55 V at tt and 0.32 V at
+ss_cold, the offset sigma was near 16 mV over 10 seeds, and pd never fell at ss_cold.
+The mirror is now pfet_01v8_lvt, W=4 L=1.
+
+Schmitt thresholds far below the floor
+--------------------------------------
+
+The first Schmitt buffers had a PMOS input stack with a PMOS feedback device to vss, which
+lowers the falling trip. A DC sweep at tt gave 0.18 V for the upper cell, and the lower
+cell never tripped, so pd never fell with vhl_sel at 0 and fell late with it at 1 (column
+bench at tt). A threshold set that low also needs the data lines nearly discharged.
+
+An absolute threshold does not track the floor
+----------------------------------------------
+
+With the lvt mirror the floor is vdd - Vgs,n of the pair at half the tail current, while a
+ratioed gate with a pfet_01v8 input trips near vdd - abs(Vtp). The two move apart with
+temperature and process: at ff, 1.98 V, 105 C the gate tripped at 1.29 V against a 1.05 V
+floor, so 3 mV of offset fired it; at ss, 1.62 V, -40 C it needed 216 mV of split. No sizing
+of that gate holds at every corner.
+
+The fix makes every threshold a replica of the pair device. The detect device is an
+nfet_01v8 whose source is the output it watches, like the pair device's source on the
+tail node, and whose drain x is loaded by an lvt copy of the half's own mirror. The copy
+carries a fixed share of that half's tail current at every corner, so x collapses when the
+output falls a set amount below the floor. The detect device's length sets that amount.
+
+Start of sensing tripped the data gates
+---------------------------------------
+
+When se rises, both outputs fall from vdd towards the tail node while the heavily loaded
+mirror node lags, so the copy is still off. A detect device with its gate at vdd then
+discharged x with no split at all (slice bench at ss, sf and ff at -40 C, 1 mV of split),
+and both data gates fired. The detect device's gate is now the opposite amplifier output.
+A common-mode dip of both outputs leaves it off, and a real split, which raises the other
+output to vdd, turns it fully on.
+
+x floating at mid-rail after pd
+-------------------------------
+
+After pd the outputs are reset to vdd and the mirrors are off, so an x node left part-way
+down floated, and the Schmitt inverter behind it drew 14 uA (slice bench at tt). A device
+latching x low drew 60 uA instead, through the detect device from the output being reset.
+pd now closes both Schmitt enables and the data-gate arm (arm is se and not pd), so every x
+is precharged high as soon as pd falls, and PMOS resets also pull the mirror and tail nodes
+up. The slice's supply current 4 ns after pd fell to 0.13 uA at tt.
+
+Done latch cleared too early
+----------------------------
+
+The done latch was first cleared from clk_b. That let not_done rise while clk_buf was still
+high, and wlen pulsed at the clock fall. It is cleared from clk_low, one stage after clk_buf
+falls.
+
+Waveform names in the measurement helpers
+-----------------------------------------
+
+ngspice writes a saved current i(vsense) as vsense#branch and a saved hierarchical node as
+xdut.xcore.wl0, with no v(). The helpers failed on both until wave.tcl looked them up
+by those names too. The tclsh case branch_current.dat covers the first.
