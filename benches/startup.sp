@@ -7,13 +7,13 @@ vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 
 .tran 100p 350n 0 100p
 
-* static current late in the last idle cycle's low phase
-.meas tran i_idle avg i(vsupply) from=342n to=349n
-
 .control
 set num_threads=1
 run
 rusage time trantime tranpoints traniter
+
+* static current late in the last idle cycle's low phase
+meas tran i_idle avg i(vsupply) from=342n to=349n
 let idle_ua = abs(i_idle) * 1e6
 echo "idle_ua = $&idle_ua"
 set wr_singlescale

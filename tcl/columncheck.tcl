@@ -4,7 +4,7 @@
 #
 # reads with a wordline: errors, pd_margin_ps (pd 50% fall after dout3 is within 10% of vdd
 # of its final level), apd_misfires (reads whose pd does not fall exactly once before the
-# next clock edge), sa_off_ua (sense supply 3 ns after pd falls), pd_low_v (pd's highest
+# next clock edge), sa_off_ua (sense supply 3 ns after pd falls, averaged over 1 ns), pd_low_v (pd's highest
 # low level before se falls) and write_guard_ps (far wordline off before the latches open).
 # reads flagged no_wordline: pd_falls, dout_changes and sa_min_v (the lowest amplifier output
 # in their high phase, the zero-split floor as simulated)
@@ -95,7 +95,9 @@ proc check {sequence_path wave_path vdd} {
         lappend lows [wave::min pd3 $pd_fall $se_fall]
         set t_off [expr {$pd_fall + 3e-9}]
         if {$t_off < $next} {
-            lappend currents [expr {abs([wave::value i(vsense) $t_off])}]
+            # a point value of a source current rings with the integration method, so
+            # the current is averaged over the nanosecond around the instant
+            lappend currents [expr {abs([wave::mean i(vsense) [expr {$t_off - 0.5e-9}] [expr {$t_off + 0.5e-9}]])}]
         }
     }
 

@@ -197,6 +197,32 @@ proc wave::min {name start stop} {
 }
 
 # delay from a trigger crossing to the first target crossing after it
+# time average between start and stop, trapezoidal over the stored points
+proc wave::mean {name start stop} {
+    variable time
+    if {$stop <= $start} {
+        error "mean of $name over an empty window"
+    }
+    set values [signal $name]
+    set area 0.0
+    set previous_t $start
+    set previous_v [value $name $start]
+    set count [llength $time]
+    for {set i [expr {[index $start] + 1}]} {$i < $count} {incr i} {
+        set t [lindex $time $i]
+        if {$t >= $stop} {
+            break
+        }
+        set v [lindex $values $i]
+        set area [expr {$area + 0.5 * ($v + $previous_v) * ($t - $previous_t)}]
+        set previous_t $t
+        set previous_v $v
+    }
+    set v [value $name $stop]
+    set area [expr {$area + 0.5 * ($v + $previous_v) * ($stop - $previous_t)}]
+    return [expr {$area / ($stop - $start)}]
+}
+
 proc wave::delay {trigger trigger_level trigger_edge target target_level target_edge {start 0.0}} {
     set t0 [cross $trigger $trigger_level $trigger_edge $start]
     if {$t0 eq ""} {

@@ -59,3 +59,19 @@ test wave-branch-current {i(SOURCE) is read from the SOURCE#branch column} -body
     wave::load [file join $cases branch_current.dat]
     list [wave::value i(vsense) 1.0e-9] [wave::value a 0.0]
 } -result {-2.0e-6 0}
+
+test wave-mean-ramp {the mean of a ramp is its midpoint, in either half} -body {
+    wave::load [file join $cases ringing.dat]
+    list [near [wave::mean a 0.0 3.0e-9] 0.9 1e-9] [near [wave::mean a 0.0 1.5e-9] 0.45 1e-9] \
+        [near [wave::mean a 1.5e-9 3.0e-9] 1.35 1e-9]
+} -result {1 1 1}
+
+test wave-mean-ringing {a current ringing about zero averages near zero} -body {
+    wave::load [file join $cases ringing.dat]
+    list [near [wave::mean i(vsense) 0.5e-9 2.5e-9] 0.0 1e-12] [near [wave::value i(vsense) 1.0e-9] -4.0e-6 1e-12]
+} -result {1 1}
+
+test wave-mean-empty {an empty window fails} -body {
+    wave::load [file join $cases ringing.dat]
+    wave::mean a 2.0e-9 1.0e-9
+} -returnCodes error -match glob -result "*empty window"

@@ -105,41 +105,31 @@ C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=mirror}
 C {lab_pin.sym} 1220 400 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=pd_buf}
-T {mirror and tail reset, so no node recharges slowly after pd} 1240 350 0 0 0.2 0.2 {}
+T {mirror reset, so the copies are off at once after pd} 1240 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=mirrorb}
 C {lab_pin.sym} 1520 400 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1480 400 0 0 {name=l72 lab=pd_buf}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 20 630 0 1 {name=l74 lab=tail_a}
-C {lab_pin.sym} 20 600 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=l76 lab=pd_buf}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l73 lab=pd_inv}
+C {lab_pin.sym} 20 630 0 1 {name=l74 lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} -20 600 0 0 {name=l76 lab=pd}
+T {min pd buffer} 40 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 320 630 0 1 {name=l78 lab=tail_b}
+C {lab_pin.sym} 320 630 0 1 {name=l78 lab=pd_inv}
 C {lab_pin.sym} 320 600 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 280 600 0 0 {name=l80 lab=pd_buf}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l81 lab=pd_inv}
+C {lab_pin.sym} 280 600 0 0 {name=l80 lab=pd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l81 lab=pd_buf}
 C {lab_pin.sym} 620 630 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 580 600 0 0 {name=l84 lab=pd}
-T {min pd buffer} 640 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 600 0 0 {name=l84 lab=pd_inv}
+T {drives eight reset gates and two feet} 640 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 920 630 0 1 {name=l86 lab=pd_inv}
+C {lab_pin.sym} 920 630 0 1 {name=l86 lab=pd_buf}
 C {lab_pin.sym} 920 600 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 880 600 0 0 {name=l88 lab=pd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l89 lab=pd_buf}
-C {lab_pin.sym} 1220 630 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 1220 600 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=pd_inv}
-T {drives eight reset gates and two feet} 1240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 1520 630 0 1 {name=l94 lab=pd_buf}
-C {lab_pin.sym} 1520 600 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 1480 600 0 0 {name=l96 lab=pd_inv}
+C {lab_pin.sym} 880 600 0 0 {name=l88 lab=pd_inv}
