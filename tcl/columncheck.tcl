@@ -80,7 +80,9 @@ proc check {sequence_path wave_path vdd} {
         if {[llength $changes] > 0} {
             set band [expr {$expected ? 0.9 * $vdd : 0.1 * $vdd}]
             set valid [wave::cross dout3 $band [expr {$expected ? "rise" : "fall"}] $rise]
-            if {$valid eq ""} {
+            # a dout that never settles to the expected level in this cycle is valid only
+            # at the next edge
+            if {$valid eq "" || $valid > $next} {
                 set valid $next
             }
             lappend margins [expr {$pd_fall - $valid}]

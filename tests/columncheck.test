@@ -33,6 +33,11 @@ test columncheck-zerosplit-fired {an offset that fires pd and moves dout is coun
     list [dict get $figures pd_falls] [dict get $figures dout_changes] [dict get $figures sa_min_v]
 } -result {1 1 0.3000}
 
+test columncheck-inverted {dout moving the wrong way is an error and leaves no margin} -body {
+    set figures [column_figures column_inverted]
+    list [dict get $figures errors] [expr {[dict get $figures pd_margin_ps] < -5000.0}]
+} -result {2 1}
+
 test columncheck-missing {a missing waveform file fails} -body {
     run_checker columncheck.tcl [file join $cases column.seq] [file join $cases no_such_file.dat]
 } -returnCodes error -match glob -result "*is missing*"
