@@ -6,6 +6,12 @@ SEQUENCES := readwrite column zerosplit energy sense startup
 STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard)
 CONFIGS := $(wildcard signoff/*.toml)
 
+# a whole-macro ngspice run holds about 2.9 GB once the kit's models are expanded, so the
+# sign-off runs no more at once than the free memory holds at 3.5 GB each
+MEMORY_JOBS := $(shell awk '/MemAvailable/ {n = int($$2 / 3500000); print (n < 1) ? 1 : n}' /proc/meminfo)
+CORES := $(shell nproc)
+JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
+
 .PHONY: all build netlists schematics regular stimuli test tcltest signoff pending clean
 
 all: build
@@ -45,7 +51,10 @@ build/benches/%_stim.spice: benches/%.seq tcl/stimulus.tcl tcl/sequence.tcl
 build/benches/checkerboard_stim.spice: build/benches/checkerboard.seq tcl/stimulus.tcl tcl/sequence.tcl
 	tclsh tcl/stimulus.tcl $< > $@
 
-test: build tcltest signoff pending
+# the pending list is printed whatever the verdict, and the verdict decides the exit
+test: build tcltest
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status
 
 tcltest:
 	tclsh tests/all.tcl
@@ -53,7 +62,8 @@ tcltest:
 # every configuration runs whole; the verdict of each is its last line
 signoff: build
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  signoff run $$config || status=1; done; exit $$status
+	  echo "signoff run -j $(JOBS) $$config"; \
+	  signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

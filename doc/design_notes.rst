@@ -59,6 +59,34 @@ pd now closes both Schmitt enables and the data-gate arm (arm is se and not pd),
 is precharged high as soon as pd falls, and PMOS resets also pull the mirror and tail nodes
 up. The slice's supply current 4 ns after pd fell to 0.13 uA at tt.
 
+Tail resets pulled the data lines down
+--------------------------------------
+
+PMOS resets on the tail nodes, added so that no node recharged slowly after pd, left both
+tails at vdd. At the next se rise each tail swung by about 1.7 V and coupled through the
+gate-source capacitance of both pair devices into the data lines, so the data line that
+should stay high sagged by 0.3 V in the first reads of word 63 at tt (readwrite bench).
+The tail resets were removed; the mirror resets stay.
+
+A point value of a supply current rings
+---------------------------------------
+
+The sense supply's current, read at the single instant 3 ns after pd, alternated between
++4 and -4 uA from one time point to the next (column bench at tt), because a voltage
+source driving capacitance alone carries the integration method's ringing. The figure is
+now the average over the nanosecond around that instant, 0.36 uA at tt.
+
+Current after pd at ff_hot
+--------------------------
+
+The sense supply carries 0.81 uA 3 ns after pd at ff, 1.98 V, 105 C, against the
+specification's 0.5 uA (column bench). By then se has fallen and the amplifier's nodes
+and the detector are recovering, so the current decays, to 0.58 uA at 5 ns. An nfet that
+lifts each tail node to its resting level while pd is low gave 0.76 uA (trial copy, column
+bench at ff_hot), so it was not adopted. The device currents averaged over that window
+put most of the rest in the detector's NAND stack and the lower Schmitt's inverter. The row
+is listed as unmet.
+
 Done latch cleared too early
 ----------------------------
 

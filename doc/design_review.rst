@@ -176,3 +176,11 @@ yet, the row says so.
      - Not fixed in the first cut. The offset bench prints the margin at every corner and
        the offset row is listed where it misses.
      - offset row
+   * - S8
+     - After pd, with the lower pair selected, the amplifier's supply current 3 ns later
+       was 0.60 uA at ff, 1.98 V, 105 C in a reviewer's slice bench (0.24 uA at 5 ns), a
+       recovery of the mirror and tail nodes rather than leakage.
+     - medium
+     - PMOS resets on the mirror nodes, driven from the buffered pd. Tail resets were tried
+       and removed, because they coupled into the data lines (design notes).
+     - sa_current_after_pd row at ff_hot
