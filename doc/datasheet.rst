@@ -67,11 +67,82 @@ for the high phase and ends at the clock fall.
 Figures
 -------
 
-FIGURES
+All figures are from the CI run of commit 737a47b on 2026-12-25, simulated on transistors
+from the schematic netlists, with no block extracted yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 20 16
+
+   * - figure
+     - tt
+     - worst
+     - where
+     - limit
+   * - access time, clk 50% to dout 50%, 20 fF (ns)
+     - 1.94
+     - 3.19
+     - ss_cold at 105 C
+     - 5.0
+   * - clk to wlen (ns)
+     - 0.32
+     - 0.47
+     - ss_cold at 105 C
+     -
+   * - clk to far-end wordline 50% (ns)
+     - 0.45
+     - 0.68
+     - ss_cold at 105 C
+     -
+   * - clk to 100 mV on the data lines (ns)
+     - 0.54
+     - 0.82
+     - ss_cold at 105 C
+     -
+   * - clk to the falling output at 0.4 vdd (ns)
+     - 1.06
+     - 1.74
+     - ss_cold at 105 C
+     -
+   * - pd after dout valid (ps)
+     - 772
+     - 463
+     - ff, 1.98 V, -40 C, vhl_sel 1
+     - at least 200
+   * - read energy at 50 MHz (pJ)
+     - 4.60
+     -
+     - tt
+     - 3.0 (missed)
+   * - sense supply 3 ns after pd (uA)
+     - 0.36
+     - 0.81
+     - ff_hot
+     - 0.5 (missed)
+   * - amplifier offset sigma, 50 seeds (mV)
+     - 8.5
+     - 10.6
+     - ss_cold
+     - 12
+   * - idle supply current after start-up (uA)
+     - 0.19
+     -
+     - tt
+     -
+
+The stage times are those of the first timed read of word 63 in the readwrite bench.
+The access time at tt with vhl_sel at 1 is 1.94 ns as well, because the detector acts
+only after dout has switched.
 
 Read of word 63
 ---------------
 
 .. image:: plots/read_word63_tt.png
 
-PLOT_CAPTION
+A read of word 63 at tt, the last read of the readwrite bench in the same CI run (clock
+edge at 350 ns, dout3 rising), typed out by doc/plots/read_word63.py from the bench's
+waveform file. The far-end wordline rises 0.45 ns after clk, dlb3 falls, sa_outb3 falls
+to its tail node and on towards vss, and dout3 rises 1.94 ns after clk. pd3 falls 1.7 ns
+after dout3 has settled, the amplifier outputs are reset to vdd, and the NOR of the four
+pd ends the wordline and se. The data line that stays high sags by about 0.3 V while the
+other half's tail collapses (design notes).

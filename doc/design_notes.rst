@@ -59,14 +59,16 @@ pd now closes both Schmitt enables and the data-gate arm (arm is se and not pd),
 is precharged high as soon as pd falls, and PMOS resets also pull the mirror and tail nodes
 up. The slice's supply current 4 ns after pd fell to 0.13 uA at tt.
 
-Tail resets pulled the data lines down
---------------------------------------
+The high data line sags while the other half collapses
+-----------------------------------------------------
 
-PMOS resets on the tail nodes, added so that no node recharged slowly after pd, left both
-tails at vdd. At the next se rise each tail swung by about 1.7 V and coupled through the
-gate-source capacitance of both pair devices into the data lines, so the data line that
-should stay high sagged by 0.3 V in the first reads of word 63 at tt (readwrite bench).
-The tail resets were removed; the mirror resets stay.
+In a read the data line that should stay high sags by about 0.3 V (readwrite bench at tt,
+read of word 63). It is the gate of the output-side pair device in the half whose output
+falls, and that half's tail node collapses from its resting level to vss with the output,
+coupling through the device's gate-source capacitance. By then the other data line is
+below 0.5 V, so the read is not disturbed. PMOS resets on the tail nodes, added at first so
+that nothing recharged slowly after pd, were blamed for the sag and removed; the sag is the
+same without them, and they stay out because the plan has none.
 
 A point value of a supply current rings
 ---------------------------------------
@@ -86,6 +88,17 @@ lifts each tail node to its resting level while pd is low gave 0.76 uA (trial co
 bench at ff_hot), so it was not adopted. The device currents averaged over that window
 put most of the rest in the detector's NAND stack and the lower Schmitt's inverter. The row
 is listed as unmet.
+
+Read energy over the limit
+--------------------------
+
+A read at 50 MHz takes 4.60 pJ at tt against the specification's 3.0 pJ (energy bench in
+the CI run): 0.61 pJ for the array, 1.31 pJ for the control, decoders and input latches, and
+2.68 pJ for the four slices. Each amplifier draws about 90 uA at balance and stays on for
+about 2 ns, until the selected Schmitt buffer trips, and its two lvt mirror nodes (about
+65 fF each) swing by 0.8 V every read. Tripping the Schmitt buffers earlier, with shorter
+detect devices and larger copies, saved only 0.07 pC a slice and brought the pd margin down
+to 70 ps at ff, 1.98 V, -40 C (slice bench), so it was not kept. The row is listed as unmet.
 
 Done latch cleared too early
 ----------------------------

@@ -181,6 +181,7 @@ yet, the row says so.
        was 0.60 uA at ff, 1.98 V, 105 C in a reviewer's slice bench (0.24 uA at 5 ns), a
        recovery of the mirror and tail nodes rather than leakage.
      - medium
-     - PMOS resets on the mirror nodes, driven from the buffered pd. Tail resets were tried
-       and removed, because they coupled into the data lines (design notes).
+     - PMOS resets on the mirror nodes, driven from the buffered pd. Tail resets and an
+       nfet lifting the tails were tried and dropped (design notes). The row misses at
+       ff_hot and is listed.
      - sa_current_after_pd row at ff_hot
