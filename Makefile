@@ -8,8 +8,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 # a whole-macro ngspice run holds about 2.9 GB once the kit's models are expanded, so the
 # sign-off runs no more at once than the free memory holds at 3.5 GB each
-MEMORY_JOBS := $(shell awk '/MemAvailable/ {n = int($$2 / 3500000); print (n < 1) ? 1 : n}' /proc/meminfo)
-CORES := $(shell nproc)
+MEMORY_JOBS = $(shell awk '/MemAvailable/ {n = int($$2 / 3500000); print (n < 1) ? 1 : n}' /proc/meminfo)
+CORES = $(shell nproc)
 JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
 
 .PHONY: all build netlists schematics regular stimuli test tcltest signoff pending clean

@@ -4,8 +4,9 @@
 #
 # reads with a wordline: errors, pd_margin_ps (pd 50% fall after dout3 is within 10% of vdd
 # of its final level), apd_misfires (reads whose pd does not fall exactly once before the
-# next clock edge), sa_off_ua (sense supply 3 ns after pd falls, averaged over 1 ns), pd_low_v (pd's highest
-# low level before se falls) and write_guard_ps (far wordline off before the latches open).
+# next clock edge), sa_off_ua (sense supply 3 ns after pd falls, averaged over 1 ns),
+# pd_low_v (pd's highest low level before se falls) and write_guard_ps (far wordline off
+# before the latches open).
 # reads flagged no_wordline: pd_falls, dout_changes and sa_min_v (the lowest amplifier output
 # in their high phase, the zero-split floor as simulated)
 

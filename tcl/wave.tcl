@@ -196,7 +196,6 @@ proc wave::min {name start stop} {
     return [extreme $name $start $stop min]
 }
 
-# delay from a trigger crossing to the first target crossing after it
 # time average between start and stop, trapezoidal over the stored points
 proc wave::mean {name start stop} {
     variable time
@@ -223,6 +222,7 @@ proc wave::mean {name start stop} {
     return [expr {$area / ($stop - $start)}]
 }
 
+# delay from a trigger crossing to the first target crossing after it
 proc wave::delay {trigger trigger_level trigger_edge target target_level target_edge {start 0.0}} {
     set t0 [cross $trigger $trigger_level $trigger_edge $start]
     if {$t0 eq ""} {

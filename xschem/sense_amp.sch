@@ -127,7 +127,7 @@ C {lab_pin.sym} 620 570 0 1 {name=l81 lab=pd_buf}
 C {lab_pin.sym} 620 630 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 620 600 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 580 600 0 0 {name=l84 lab=pd_inv}
-T {drives eight reset gates and two feet} 640 550 0 0 0.2 0.2 {}
+T {drives six reset gates and two feet} 640 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 920 630 0 1 {name=l86 lab=pd_buf}
