@@ -19,7 +19,7 @@ The amplifier has two halves in opposite sense, each an nfet_01v8 pair over a pf
 
 ## Results
 
-The figures below come from the one CI run of the first circuit: `.ci/run` on a clean clone of commit 737a47b on 2026-12-25, which ended in SIGNOFF OPEN after 57 minutes. Every figure is simulated on transistors from the schematic netlists, with junction areas and estimated wire loads; no block is drawn or extracted yet. The worst corner is the one the row's limit bears hardest on, over every corner and vhl_sel value that the row names.
+The figures below come from the CI run of the first circuit: `.ci/run` on a clean clone of commit 737a47b on 2026-12-25, which ended in SIGNOFF OPEN after 57 minutes. A second run, on a clean clone of bb03af9 (comments and the Makefile's job count only), gave the same figures and verdict. Every figure is simulated on transistors from the schematic netlists, with junction areas and estimated wire loads; no block is drawn or extracted yet. The worst corner is the one the row's limit bears hardest on, over every corner and vhl_sel value that the row names.
 
 | row | tt | worst | where | limit | status |
 |---|---|---|---|---|---|
@@ -81,4 +81,4 @@ Counts are ngspice's own (rusage) from the CI run above, on one thread a run. Th
 | sense | 19 (tt) | 1 |
 | offset | DC only, no count printed | 250 |
 
-CI took 57 minutes of wall time (338 minutes of CPU) on eight cores, inside the 60 minutes budgeted and over the 30 that CI aims at.
+CI took 57 minutes of wall time (338 minutes of CPU) for 737a47b and 71 minutes (419 minutes of CPU) for bb03af9, both on eight cores with six runs at once. The second is over the 60 minutes budgeted, and both are over the 30 that CI aims at.
