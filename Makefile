@@ -12,7 +12,7 @@ MEMORY_JOBS = $(shell awk '/MemAvailable/ {n = int($$2 / 3500000); print (n < 1)
 CORES = $(shell nproc)
 JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
 
-.PHONY: all build netlists schematics regular stimuli test tcltest signoff pending clean
+.PHONY: all build netlists schematics regular stimuli test tcltest signoff pending reference crossings clean
 
 all: build
 	signoff sim signoff/rutsa.toml readwrite --corner tt
@@ -67,6 +67,32 @@ signoff: build
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# the sign-off integration settings against gear at a 20 ps step with no device bypass,
+# readwrite, column and energy at tt; outside CI
+REFERENCE_BENCHES := readwrite column energy
+reference: build
+	rm -rf build/reference
+	signoff sim signoff/rutsa.toml $(REFERENCE_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/reference/settings
+	sed 's/^options = .*/options = "klu method=gear"/' signoff/rutsa.toml > build/reference.toml
+	signoff sim build/reference.toml $(REFERENCE_BENCHES) --corner tt --samples 0 --at maxstep=20p \
+	  -j $(JOBS) --out build/reference/fine
+	tclsh tcl/reference.tcl build/reference/settings build/reference/fine
+
+# each block's shortest bench once at the crossings of the specified ranges, with the
+# upper threshold pair and at the crossing's own temperature; outside CI
+CROSSINGS := ss_hot_low:105 sf_cold_low:-40 ff_hot_low:105 fs_hot_high:105 ff_cold_high:-40 \
+  tt_rc_high:27 tt_rc_low:27
+crossings: build
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	set -o pipefail; for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; temp=$${crossing#*:}; \
+	  signoff sim benches/crossings.toml offset --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner/offset || exit 1; \
+	  signoff sim benches/crossings.toml column zerosplit readwrite --corner $$corner --samples 0 \
+	    --at temp=$$temp --at vhl_sel=1 -j $(JOBS) --out build/crossings/$$corner/benches || exit 1; \
+	done 2>&1 | tee build/crossings/crossings.log
 
 clean:
 	rm -rf build

@@ -5,7 +5,8 @@ rutsa checkerboard: all 64 words, then the inverse on the farthest row
 vsupply vdd 0 {vdd}
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 
-.tran 100p 2750n 0 100p
+.param maxstep=100p
+.tran 100p {period*(cycles+0.5)} 0 {maxstep}
 
 .control
 set num_threads=1

@@ -6,7 +6,8 @@ vsupply vdd 0 {vdd}
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 xrow15 vdd vss vss vss wlen wl15 row_driver
 
-.tran 100p 230n 0 100p
+.param maxstep=50p
+.tran 100p {period*(cycles+0.5)} 0 {maxstep}
 
 .control
 set num_threads=1

@@ -22,7 +22,8 @@ cload2 dout2 vss 20f
 cload3 dout3 vss 20f
 
 .save v(clk) v(vdd) v(dout0) v(dout3) i(varray) i(vcontrol) i(vslice)
-.tran 100p 170n 0 100p
+.param maxstep=50p
+.tran 100p {period*(cycles+0.5)} 0 {maxstep}
 
 .control
 set num_threads=1

@@ -5,7 +5,8 @@ rutsa readwrite: both values into four words, the farthest among them, read back
 vsupply vdd 0 {vdd}
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 
-.tran 100p 370n 0 100p
+.param maxstep=70p
+.tran 100p {period*(cycles+0.5)} 0 {maxstep}
 
 .control
 set num_threads=1

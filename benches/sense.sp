@@ -14,7 +14,8 @@ xbase_load vdd vss se_base base_out base_outb base_mirror base_mirrorb base_dout
 cbase_load base_dout vss 20f
 
 .save v(clk) v(vdd) v(dout3) v(pd3) v(se_base) i(vsense) i(vbase)
-.tran 100p 170n 0 100p
+.param maxstep=50p
+.tran 100p {period*(cycles+0.5)} 0 {maxstep}
 
 .control
 set num_threads=1

@@ -2,10 +2,11 @@ rutsa startup: supply ramp from 0 V with the clock running, then a write and rea
 .param vhl_sel=0
 .include $ROOT/benches/macro.spice
 .include $ROOT/build/benches/startup_stim.spice
-vsupply vdd 0 pwl(0 0 200n {vdd})
+vsupply vdd 0 pwl(0 0 60n {vdd})
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 
-.tran 100p 350n 0 100p
+.param maxstep=100p
+.tran 100p {period*(cycles+0.5)} 0 {maxstep}
 
 .control
 set num_threads=1
@@ -13,7 +14,7 @@ run
 rusage time trantime tranpoints traniter
 
 * static current late in the last idle cycle's low phase
-meas tran i_idle avg i(vsupply) from=342n to=349n
+meas tran i_idle avg i(vsupply) from=182n to=189n
 let idle_ua = abs(i_idle) * 1e6
 echo "idle_ua = $&idle_ua"
 set wr_singlescale

@@ -9,7 +9,8 @@ vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 xdeselect wl_allow vss vss vdd vdd row15_b sky130_fd_sc_hd__inv_1
 xrow15 vdd vss row15_b vss wlen wl15 row_driver
 
-.tran 100p 190n 0 100p
+.param maxstep=100p
+.tran 100p {period*(cycles+0.5)} 0 {maxstep}
 
 .control
 set num_threads=1

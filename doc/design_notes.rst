@@ -113,3 +113,30 @@ Waveform names in the measurement helpers
 ngspice writes a saved current i(vsense) as vsense#branch and a saved hierarchical node as
 xdut.xcore.wl0, with no v(). The helpers failed on both until wave.tcl looked them up
 by those names too. The tclsh case branch_current.dat covers the first.
+
+Integration method and step
+---------------------------
+
+The first circuit was signed off with trapezoidal integration at a 100 ps maximum step on
+ngspice's Sparse solver. Its delays moved with the step, and against gear at a 20 ps step
+(readwrite, column and energy at tt) the column bench's pd margin at vhl_sel 0 read 36 ps
+short. A 10 ps gear run gave the same figures as the 20 ps one within 3 ps (column bench
+at tt), so gear at 20 ps with no device bypass is the reference.
+
+KLU and device bypass (`.option klu bypass=1`) left every figure of a readwrite run at tt
+within 0.5 ps and cut its CPU by 40% and 35% again. Gear at a 500 ps step then ran the
+readwrite bench at tt in two thirds of the iterations, but in the column bench at tt the
+done latch flipped with fb low during one 230 ps step, se fell before pd, and four reads
+counted as misfires; at 250 ps two did, at 200 ps and below none. A long step also misplaced
+slow crossings: the pd margin at vhl_sel 0, set by an output drifting at about 0.1 V/ns
+through the lower Schmitt trip, read 1461 ps at 200 ps and 1581 ps at 100 ps against
+1607 ps in the reference, and 1608 ps at 50 ps. The access time read 1.868 ns at 200 ps,
+1.918 ns at 100 ps and 1.929 ns at 70 ps against 1.934 ns.
+
+The benches whose rows are delays or energies now run with gear, KLU and bypass at a
+50 ps maximum step (column, energy, sense) or 70 ps (readwrite, where it takes 15%
+fewer iterations than 50 ps for 2.7 ps more error), and those whose rows are counts
+(checkerboard, zerosplit, startup) at 100 ps. The integration settings are compared with
+the reference by `make reference`. In the energy bench at tt, gear at 50 to 100 ps reads
+the array share 1.1 to 1.4% below the reference with or without bypass, while the read
+energy stays within 0.3%.
