@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 SEQUENCES := readwrite column zerosplit energy sense startup
-STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard)
+STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard hold)
 CONFIGS := $(wildcard signoff/*.toml)
 
 # a whole-macro ngspice run holds about 2.9 GB once the kit's models are expanded, so the
@@ -50,6 +50,11 @@ build/benches/%_stim.spice: benches/%.seq tcl/stimulus.tcl tcl/sequence.tcl
 
 build/benches/checkerboard_stim.spice: build/benches/checkerboard.seq tcl/stimulus.tcl tcl/sequence.tcl
 	tclsh tcl/stimulus.tcl $< > $@
+
+# the hold bench's pins come from flip-flops clocked ahead of clk
+build/benches/hold_stim.spice: benches/hold.seq tcl/stimulus.tcl tcl/sequence.tcl
+	@mkdir -p build/benches
+	tclsh tcl/stimulus.tcl -flops $< > $@
 
 # the pending list is printed whatever the verdict, and the verdict decides the exit
 test: build tcltest

@@ -2,8 +2,8 @@
 # usage: tclsh tcl/readcheck.tcl SEQUENCE WAVEFORM [VD_FRACTION]
 # with SIGNOFF_VDD set, and the waveform taken from SIGNOFF_DIR where that is set
 #
-# prints errors (read bits wrong plus accesses whose wordline or column select set is not
-# exactly the addressed one), tacc_ns over the reads of word 63, and, with the data gate
+# prints errors (read bits wrong, accesses whose wordline or column select set is not
+# exactly the addressed one, and idle cycles after the first access that raise a wordline), tacc_ns over the reads of word 63, and, with the data gate
 # threshold as a fraction of vdd, each stage's crossing time from clk on the first timed read
 
 set here [file dirname [info script]]
@@ -40,6 +40,7 @@ proc check {sequence_path wave_path vdd {vd ""}} {
     set missing 0
     set timed_read ""
     set previous ""
+    set accessed 0
     set k 0
     foreach cycle $cycles {
         set rise [sequence::edge $k]
@@ -48,8 +49,17 @@ proc check {sequence_path wave_path vdd {vd ""}} {
         set data [dict get $cycle data]
         incr k
         if {$op eq "idle"} {
+            # the leading idle cycles may still be settling from the supply ramp
+            if {$accessed} {
+                set rows [raised wl 16 $rise [expr {$rise + $period / 2.0}] $half]
+                if {[llength $rows]} {
+                    incr decode_errors
+                    puts "note: idle cycle $k raised wordlines {$rows}"
+                }
+            }
             continue
         }
+        set accessed 1
 
         set rows [raised wl 16 $rise [expr {$rise + $period / 2.0}] $half]
         set columns [raised csel 4 $rise [expr {$rise + $period / 2.0}] $half]

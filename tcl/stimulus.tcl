@@ -1,11 +1,16 @@
 # writes the input sources of a testbench from an access sequence
-# usage: tclsh tcl/stimulus.tcl SEQUENCE > STIMULUS.spice
+# usage: tclsh tcl/stimulus.tcl ?-flops? SEQUENCE > STIMULUS.spice
 #
 # every pin is driven by a kit buffer from a source with 100 ps edges, clk by a clkbuf.
 # inputs take the next access's values at the falling clock edge and are scrambled
 # 1 ns after the rising edge, so that both hold and the latches' closing are exercised.
 # a read flagged no_wordline holds wl_allow low through its cycle, for a testbench that
 # gates its wordline driver with it
+#
+# with -flops every pin, vhl_sel too, is the Q of a dfxtp_1 on the clock fclk, which
+# leads clk by the deck's parameter flop_lead, so each pin changes just after the edge
+# that captures it. pins that an access does not use take the complement of the cycle
+# before, and vhl_sel inverts every cycle
 
 source [file join [file dirname [info script]] sequence.tcl]
 
@@ -102,11 +107,140 @@ proc main {path} {
     }
 }
 
+# values of every pin in each cycle for the flop mode, then those after the last cycle
+proc flop_values {cycles pins} {
+    set rows {}
+    set k 0
+    foreach cycle $cycles {
+        if {[llength [dict get $cycle flags]]} {
+            error "the flop mode takes no access flags"
+        }
+        set op [dict get $cycle op]
+        set address [dict get $cycle address]
+        set data [dict get $cycle data]
+        set row [dict create csb [expr {$op eq "idle"}] web [expr {$op ne "write"}] vhl_sel_in [expr {$k % 2}]]
+        for {set i 0} {$i < 6} {incr i} {
+            dict set row addr$i [expr {($address >> $i) & 1}]
+        }
+        for {set i 0} {$i < 4} {incr i} {
+            dict set row din$i [expr {($data >> $i) & 1}]
+        }
+        lappend rows [list $op $row]
+        incr k
+    }
+
+    # unused pins invert from their neighbour, so every pin the access does not need moves
+    set values {}
+    set count [llength $rows]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $rows $k] op row
+        if {$op ne "write"} {
+            if {$k > 0} {
+                set neighbour [lindex $values end]
+            } elseif {$count > 1} {
+                set neighbour [lindex $rows 1 1]
+            } else {
+                set neighbour $row
+            }
+            set free [expr {$op eq "idle" ? [lsearch -all -inline -not $pins csb] : {din0 din1 din2 din3}}]
+            foreach pin $free {
+                if {$pin ne "vhl_sel_in"} {
+                    dict set row $pin [expr {![dict get $neighbour $pin]}]
+                }
+            }
+        }
+        lappend values $row
+    }
+    set last [lindex $values end]
+    set after {}
+    foreach pin $pins {
+        dict set after $pin [expr {![dict get $last $pin]}]
+    }
+    dict set after csb 1
+    lappend values $after
+    return $values
+}
+
+# a time in seconds shifted by the flop clock's lead, as a deck expression
+proc lead_time {t {floor ""}} {
+    set text [format %.4fn [expr {$t * 1e9}]]
+    if {$floor ne ""} {
+        return "{max([format %.4fn [expr {$floor * 1e9}]],$text-flop_lead)}"
+    }
+    return "{$text-flop_lead}"
+}
+
+proc main_flops {path} {
+    global edge_time
+    set cycles [sequence::load $path]
+    set period $sequence::period
+    set count [llength $cycles]
+    set pins {csb web addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 vhl_sel_in}
+    set values [flop_values $cycles $pins]
+    set level(0) 0
+    set level(1) "{vdd}"
+
+    # a first fclk pulse loads cycle 0's values, each later edge the next cycle's
+    set init_rise 1e-9
+    set init_fall 2e-9
+    set settle 4e-9
+    set clock [list 0 0 [format %.4fn [expr {$init_rise * 1e9}]] 0 \
+        [format %.4fn [expr {($init_rise + $edge_time) * 1e9}]] "{vdd}" \
+        [format %.4fn [expr {$init_fall * 1e9}]] "{vdd}" \
+        [format %.4fn [expr {($init_fall + $edge_time) * 1e9}]] 0]
+    for {set k 0} {$k < $count} {incr k} {
+        set rise [expr {[sequence::edge $k] - $edge_time / 2.0}]
+        set fall [expr {$rise + $period / 2.0}]
+        lappend clock [lead_time $rise] 0 [lead_time [expr {$rise + $edge_time}]] "{vdd}"
+        lappend clock [lead_time $fall] "{vdd}" [lead_time [expr {$fall + $edge_time}]] 0
+    }
+
+    puts "* written by tcl/stimulus.tcl -flops from [file tail $path]; do not edit"
+    puts "* the deck sets flop_lead, the time by which the flops' clock source leads clk's"
+    puts ".param period=[format %.4g [expr {$period * 1e9}]]n cycles=$count"
+    puts "vclk src_clk 0 pulse(0 {vdd} [format %.4fn [expr {($period / 2.0 - $edge_time / 2.0) * 1e9}]] 100p 100p [format %.4fn [expr {($period / 2.0 - $edge_time) * 1e9}]] [format %.4fn [expr {$period * 1e9}]])"
+    puts "xbclk src_clk vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4"
+    puts "vfclk src_fclk 0 pwl([join $clock " "])"
+    puts "xbfclk src_fclk vss vss vdd vdd fclk sky130_fd_sc_hd__clkbuf_4"
+
+    # d of cycle k settles half a period before the flop edge that launches it
+    foreach pin $pins {
+        set points [list 0 $level([dict get [lindex $values 0] $pin])]
+        set previous [dict get [lindex $values 0] $pin]
+        for {set k 1} {$k <= $count} {incr k} {
+            set value [dict get [lindex $values $k] $pin]
+            if {$value == $previous} {
+                continue
+            }
+            set change [expr {[sequence::edge [expr {$k - 1}]] - $period / 2.0}]
+            lappend points [lead_time $change $settle] $level($previous)
+            lappend points [lead_time [expr {$change + $edge_time}] [expr {$settle + $edge_time}]] $level($value)
+            set previous $value
+        }
+        if {[llength $points] == 2} {
+            lappend points 1n [lindex $points 1]
+        }
+        puts "v$pin src_$pin 0 pwl([join $points " "])"
+    }
+    foreach pin [lrange $pins 0 end-1] {
+        puts "xb$pin src_$pin vss vss vdd vdd d_$pin sky130_fd_sc_hd__buf_2"
+        puts "xf$pin fclk d_$pin vss vss vdd vdd $pin sky130_fd_sc_hd__dfxtp_1"
+    }
+    puts "xbvhl src_vhl_sel_in src_vhl_sel_base vss vss vdd vdd d_vhl_sel sky130_fd_sc_hd__xor2_1"
+    puts "xfvhl fclk d_vhl_sel vss vss vdd vdd vhl_sel sky130_fd_sc_hd__dfxtp_1"
+}
+
+set flops 0
+if {[lindex $argv 0] eq "-flops"} {
+    set flops 1
+    set argv [lrange $argv 1 end]
+    incr argc -1
+}
 if {$argc != 1} {
-    puts stderr "usage: tclsh tcl/stimulus.tcl SEQUENCE"
+    puts stderr "usage: tclsh tcl/stimulus.tcl ?-flops? SEQUENCE"
     exit 2
 }
-if {[catch {main [lindex $argv 0]} message]} {
+if {[catch {if {$flops} {main_flops [lindex $argv 0]} else {main [lindex $argv 0]}} message]} {
     puts stderr "stimulus: $message"
     exit 1
 }

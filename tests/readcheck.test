@@ -30,6 +30,12 @@ test readcheck-alias {a second wordline in one access is an error} -body {
     list [dict get $figures decode_errors] [dict get $figures errors]
 } -result {1 1}
 
+test readcheck-idle {a wordline raised in an idle cycle after the first access is an error} -body {
+    global cases
+    set figures [run_checker readcheck.tcl [file join $cases read_idle.seq] [pwl_to_wave read_idle]]
+    list [dict get $figures decode_errors] [dict get $figures read_errors] [dict get $figures errors]
+} -result {1 0 1}
+
 test readcheck-missing {a missing waveform file fails} -body {
     run_checker readcheck.tcl [file join $cases read.seq] [file join $cases no_such_file.dat]
 } -returnCodes error -match glob -result "*is missing*"

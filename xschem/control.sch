@@ -94,42 +94,42 @@ C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1480 200 0 0 {name=l48 lab=pre_n}
 T {half the pull-up, fall waits on dwl anyway} 1540 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 20 430 0 1 {name=l50 lab=lat_en}
+C {lab_pin.sym} 20 430 0 1 {name=l50 lab=lat_p}
 C {lab_pin.sym} 20 400 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l52 lab=pre_b}
-T {twice n for a balanced edge} 40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=l53 lab=lat_en}
-C {lab_pin.sym} 320 430 0 1 {name=l54 lab=vss}
-C {lab_pin.sym} 320 400 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 280 400 0 0 {name=l56 lab=pre_b}
-T {13 latch gates and their wire} 340 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 620 430 0 1 {name=l58 lab=lat_mid}
-C {lab_pin.sym} 620 400 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 580 400 0 0 {name=l60 lab=pre_b}
-T {twice n for a balanced edge} 640 350 0 0 0.2 0.2 {}
+T {series pair, the opening edge is not timed} 40 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 370 0 1 {name=l53 lab=lat_p}
+C {lab_pin.sym} 320 430 0 1 {name=l54 lab=lat_en}
+C {lab_pin.sym} 320 400 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 280 400 0 0 {name=l56 lab=clk}
+T {series pair, the opening edge is not timed} 340 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 370 0 1 {name=l57 lab=lat_en}
+C {lab_pin.sym} 620 430 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 620 400 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 580 400 0 0 {name=l60 lab=clk}
+T {closes 13 latches one stage after the clk pin} 640 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 370 0 1 {name=l61 lab=lat_mid}
+C {lab_pin.sym} 920 370 0 1 {name=l61 lab=lat_en}
 C {lab_pin.sym} 920 430 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 880 400 0 0 {name=l64 lab=pre_b}
-T {min width, light pre_b load} 940 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {min width, pre_b rises after clk} 940 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M17 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=lat_enb}
 C {lab_pin.sym} 1220 400 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=lat_mid}
-T {twice n for a balanced edge} 1240 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=lat_en}
+T {closes the pfet side of 13 latches} 1240 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l69 lab=lat_enb}
 C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1520 400 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1480 400 0 0 {name=l72 lab=lat_mid}
-T {13 latch gates and their wire} 1540 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 400 0 0 {name=l72 lab=lat_en}
+T {opening edge, not timed} 1540 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 20 630 0 1 {name=l74 lab=cs}
@@ -384,3 +384,4 @@ C {lab_pin.sym} 1480 1800 0 0 {name=l240 lab=wdrv_b}
 T {half the pull-up, release is not critical} 1540 1750 0 0 0.2 0.2 {}
 T {pre_b falls only after dwl. the wide dwl pull-down keeps pre_n low until dwl is well below half supply.} 0 2050 0 0 0.2 0.2 {}
 T {the done latch clears from clk_low, one stage after clk_buf falls. clearing it from clk_b would let not_done rise while clk_buf is still high and pulse wlen at the clk fall.} 0 2090 0 0 0.2 0.2 {}
+T {the latches close from the clk pin through one nor stage, not from pre_b, so their hold time is negative. they open only when pre_b has fallen, which waits on dwl.} 0 2130 0 0 0.2 0.2 {}

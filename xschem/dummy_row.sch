@@ -9,84 +9,84 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vss}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=wl}
-T {access device size, both sides on precharged bitlines} 40 -50 0 0 0.2 0.2 {}
+T {access device of the side that holds 0: its channel forms as in a real cell} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 320 30 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 320 30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 620 30 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 620 30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 920 30 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 920 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 20 230 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 20 230 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 320 230 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 320 170 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 320 230 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 620 230 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 620 170 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 620 230 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l36 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 170 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 920 230 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 920 170 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 920 230 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 880 200 0 0 {name=l40 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1480 200 0 0 {name=l48 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 20 430 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 20 430 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l52 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 320 430 0 1 {name=l54 lab=vdd}
+C {lab_pin.sym} 320 370 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 320 430 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 280 400 0 0 {name=l56 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 620 430 0 1 {name=l58 lab=vdd}
+C {lab_pin.sym} 620 370 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 620 430 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 580 400 0 0 {name=l60 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 370 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 920 430 0 1 {name=l62 lab=vdd}
+C {lab_pin.sym} 920 370 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 920 430 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 880 400 0 0 {name=l64 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -94,6 +94,7 @@ C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=vdd}
 C {lab_pin.sym} 1220 400 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=wl}
+T {access device of the side that holds 1: both ends at vdd as on a precharged bitline} 1240 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=vdd}
@@ -169,7 +170,8 @@ C {lab_pin.sym} 320 970 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 320 1030 0 1 {name=l126 lab=vdd}
 C {lab_pin.sym} 320 1000 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 280 1000 0 0 {name=l128 lab=wl}
-C {capa.sym} 600 1000 0 0 {name=C1 m=1 value=5f}
+C {capa.sym} 600 1000 0 0 {name=C1 m=1 value=6.4f}
 C {lab_pin.sym} 600 970 0 0 {name=l129 lab=wl}
 C {lab_pin.sym} 600 1030 0 0 {name=l130 lab=vss}
-T {24 um of wordline across 16 columns} 630 990 0 0 0.2 0.2 {}
+T {64 um of wordline, as a real row} 630 990 0 0 0.2 0.2 {}
+T {half the devices have their channel formed when wl rises, as the access devices on the 0 side of a real row do, so dwl carries a real row's load and falls with it.} 0 1250 0 0 0.2 0.2 {}

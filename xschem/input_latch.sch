@@ -13,61 +13,86 @@ C {ipin.sym} -400 -320 0 0 {name=p5 lab=d}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=q}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=in_p}
+C {lab_pin.sym} 20 30 0 1 {name=l2 lab=d_b}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=d}
-T {min width, low clock energy} 40 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=in_p}
-C {lab_pin.sym} 320 30 0 1 {name=l6 lab=state}
-C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=enb}
-T {min width, clock load of 13 latches} 340 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=state}
-C {lab_pin.sym} 620 30 0 1 {name=l10 lab=in_n}
-C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 580 0 0 0 {name=l12 lab=en}
-T {min width, clock load of 13 latches} 640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=in_n}
-C {lab_pin.sym} 920 30 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 880 0 0 0 {name=l16 lab=d}
-T {min width, low clock energy} 940 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=q}
-C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=state}
-T {min width, settles in the low phase} 1240 -50 0 0 0.2 0.2 {}
+T {min inverter, delays the data past the closing edge} 40 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=d_b}
+C {lab_pin.sym} 320 30 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 280 0 0 0 {name=l8 lab=d}
+T {min inverter, delays the data past the closing edge} 340 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 620 30 0 1 {name=l10 lab=in_p}
+C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l12 lab=d_b}
+T {min width, low clock energy} 640 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=in_p}
+C {lab_pin.sym} 920 30 0 1 {name=l14 lab=state}
+C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 880 0 0 0 {name=l16 lab=enb}
+T {min width, clock load of 13 latches} 940 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=state}
+C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=in_n}
+C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=en}
+T {min width, clock load of 13 latches} 1240 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=q}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=in_n}
 C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=state}
-T {min width, settles in the low phase} 1540 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=d_b}
+T {min width, low clock energy} 1540 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 20 230 0 1 {name=l26 lab=hold_p}
+C {lab_pin.sym} 20 230 0 1 {name=l26 lab=state_b}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} -20 200 0 0 {name=l28 lab=q}
-T {min width, holds only} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l29 lab=hold_p}
-C {lab_pin.sym} 320 230 0 1 {name=l30 lab=state}
-C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 280 200 0 0 {name=l32 lab=en}
-T {min width, holds only} 340 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l33 lab=state}
-C {lab_pin.sym} 620 230 0 1 {name=l34 lab=hold_n}
-C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 580 200 0 0 {name=l36 lab=enb}
+C {lab_pin.sym} -20 200 0 0 {name=l28 lab=state}
+T {min width, settles in the low phase} 40 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 170 0 1 {name=l29 lab=state_b}
+C {lab_pin.sym} 320 230 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 280 200 0 0 {name=l32 lab=state}
+T {min width, settles in the low phase} 340 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 620 230 0 1 {name=l34 lab=hold_p}
+C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 580 200 0 0 {name=l36 lab=state_b}
 T {min width, holds only} 640 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 170 0 1 {name=l37 lab=hold_n}
-C {lab_pin.sym} 920 230 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 880 200 0 0 {name=l40 lab=q}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 170 0 1 {name=l37 lab=hold_p}
+C {lab_pin.sym} 920 230 0 1 {name=l38 lab=state}
+C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 880 200 0 0 {name=l40 lab=en}
 T {min width, holds only} 940 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=state}
+C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=hold_n}
+C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=enb}
+T {min width, holds only} 1240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=hold_n}
+C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1480 200 0 0 {name=l48 lab=state_b}
+T {min width, holds only} 1540 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 20 430 0 1 {name=l50 lab=q}
+C {lab_pin.sym} 20 400 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} -20 400 0 0 {name=l52 lab=state_b}
+T {min width, settles in the low phase} 40 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 370 0 1 {name=l53 lab=q}
+C {lab_pin.sym} 320 430 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 320 400 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 280 400 0 0 {name=l56 lab=state_b}
+T {min width, settles in the low phase} 340 350 0 0 0.2 0.2 {}
+T {d passes one inverter before the clocked stage, so a change of d at the closing clock edge arrives after the latch has closed.} 0 650 0 0 0.2 0.2 {}

@@ -1,0 +1,30 @@
+rutsa hold: every pin from a dfxtp_1 whose clock leads clk, so each pin changes just after the edge that captures it
+.param vhl_sel=0
+* the flops' clock pin leads clk by about 100 ps at tt, because fclk carries 13 clock pins
+.param flop_lead=125p
+.include $ROOT/benches/macro.spice
+.include $ROOT/build/benches/hold_stim.spice
+vsupply vdd 0 {vdd}
+vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
+.save v(fclk)
+
+.tran 100p 170n 0 100p
+
+.control
+set num_threads=1
+run
+rusage time trantime tranpoints traniter
+
+* lead of the flops' clock pin over clk at the first timed edge
+meas tran vtop max v(clk) from=5n to=20n
+let half = vtop / 2
+meas tran t_flop when v(fclk)=$&half rise=2
+meas tran t_clk when v(clk)=$&half rise=1
+let flop_lead_ps = (t_clk - t_flop) * 1e12
+echo "flop_lead_ps = $&flop_lead_ps"
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata hold.dat all
+.endc
+.end
