@@ -15,7 +15,7 @@ xld3 vdd vss lat_en lat_enb din3 d3 input_latch
 xlvs vdd vss lat_en lat_enb vhl_sel vhl input_latch
 
 * control, with the other three bits' pd tied low
-xctl vdd vss clk cs_b we_b dwl pre_b vss vss vss pd3 pre_b lat_en lat_enb wlen se wdrv control
+xctl vdd vss vdd vdd vdd vdd vdd vdd clk cs_b we_b dwl pre_b vss vss vss pd3 pre_b lat_en lat_enb wlen se wdrv control
 xcol vdd vss a0 a1 wlen csel0 csel1 csel2 csel3 col_decoder
 
 * row 15 carries the whole row's load, the four columns here and a dummy row for the rest

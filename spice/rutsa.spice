@@ -2,33 +2,36 @@
 * supplies are split in rutsa_core so that a testbench can book each share of the read energy
 
 .subckt rutsa vdd vss clk csb web addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 vhl_sel dout0 dout1 dout2 dout3
-xcore vdd vdd vdd vss clk csb web addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 vhl_sel dout0 dout1 dout2 dout3 rutsa_core
+xcore vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss
++ clk csb web addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 vhl_sel dout0 dout1 dout2 dout3 rutsa_core
 .ends
 
-.subckt rutsa_core vdd_array vdd_ctl vdd_slice vss clk csb web addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 vhl_sel dout0 dout1 dout2 dout3
+.subckt rutsa_core vdd_array vdd_latch vdd_ctl vdd_clock vdd_enable vdd_pre vdd_wlen vdd_se vdd_wdrv
++ vdd_rowdec vdd_coldec vdd_slice vdd_wd vdd_dout vss
++ clk csb web addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 vhl_sel dout0 dout1 dout2 dout3
 
 * input latches, open while precharging
-xlcs vdd_ctl vss lat_en lat_enb csb cs_b input_latch
-xlwe vdd_ctl vss lat_en lat_enb web we_b input_latch
-xla0 vdd_ctl vss lat_en lat_enb addr0 a0 input_latch
-xla1 vdd_ctl vss lat_en lat_enb addr1 a1 input_latch
-xla2 vdd_ctl vss lat_en lat_enb addr2 a2 input_latch
-xla3 vdd_ctl vss lat_en lat_enb addr3 a3 input_latch
-xla4 vdd_ctl vss lat_en lat_enb addr4 a4 input_latch
-xla5 vdd_ctl vss lat_en lat_enb addr5 a5 input_latch
-xld0 vdd_ctl vss lat_en lat_enb din0 d0 input_latch
-xld1 vdd_ctl vss lat_en lat_enb din1 d1 input_latch
-xld2 vdd_ctl vss lat_en lat_enb din2 d2 input_latch
-xld3 vdd_ctl vss lat_en lat_enb din3 d3 input_latch
-xlvs vdd_ctl vss lat_en lat_enb vhl_sel vhl input_latch
+xlcs vdd_latch vss lat_en lat_enb csb cs_b input_latch
+xlwe vdd_latch vss lat_en lat_enb web we_b input_latch
+xla0 vdd_latch vss lat_en lat_enb addr0 a0 input_latch
+xla1 vdd_latch vss lat_en lat_enb addr1 a1 input_latch
+xla2 vdd_latch vss lat_en lat_enb addr2 a2 input_latch
+xla3 vdd_latch vss lat_en lat_enb addr3 a3 input_latch
+xla4 vdd_latch vss lat_en lat_enb addr4 a4 input_latch
+xla5 vdd_latch vss lat_en lat_enb addr5 a5 input_latch
+xld0 vdd_latch vss lat_en lat_enb din0 d0 input_latch
+xld1 vdd_latch vss lat_en lat_enb din1 d1 input_latch
+xld2 vdd_latch vss lat_en lat_enb din2 d2 input_latch
+xld3 vdd_latch vss lat_en lat_enb din3 d3 input_latch
+xlvs vdd_latch vss lat_en lat_enb vhl_sel vhl input_latch
 
 * control
 * pre_b_far is the same net as pre_b here, because the wire is booked as capacitance only
-xctl vdd_ctl vss clk cs_b we_b dwl pre_b pd0 pd1 pd2 pd3 pre_b lat_en lat_enb wlen se wdrv control
+xctl vdd_ctl vss vdd_clock vdd_enable vdd_pre vdd_wlen vdd_se vdd_wdrv clk cs_b we_b dwl pre_b pd0 pd1 pd2 pd3 pre_b lat_en lat_enb wlen se wdrv control
 
 * decoders
-xrow vdd_ctl vss a2 a3 a4 a5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl row_decoder
-xcol vdd_ctl vss a0 a1 wlen csel0 csel1 csel2 csel3 col_decoder
+xrow vdd_rowdec vss a2 a3 a4 a5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 dwl row_decoder
+xcol vdd_coldec vss a0 a1 wlen csel0 csel1 csel2 csel3 col_decoder
 
 * cell array with bitline precharge
 xarray vdd_array vss pre_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -42,16 +45,16 @@ xslice2 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl8 blb8 bl9 blb9 bl10 b
 xslice3 vdd_slice vdd_slice vss csel0 csel1 csel2 csel3 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 dl3 dlb3 se vhl pd3 arm3 sa_out3 sa_outb3 mirror3 mirrorb3 slice
 
 * write drivers
-xwd0 vdd_slice vss pre_b wdrv d0 dl0 dlb0 write_driver
-xwd1 vdd_slice vss pre_b wdrv d1 dl1 dlb1 write_driver
-xwd2 vdd_slice vss pre_b wdrv d2 dl2 dlb2 write_driver
-xwd3 vdd_slice vss pre_b wdrv d3 dl3 dlb3 write_driver
+xwd0 vdd_wd vss pre_b wdrv d0 dl0 dlb0 write_driver
+xwd1 vdd_wd vss pre_b wdrv d1 dl1 dlb1 write_driver
+xwd2 vdd_wd vss pre_b wdrv d2 dl2 dlb2 write_driver
+xwd3 vdd_wd vss pre_b wdrv d3 dl3 dlb3 write_driver
 
 * output latches
-xdo0 vdd_slice vss arm0 sa_out0 sa_outb0 mirror0 mirrorb0 dout0 dout_latch
-xdo1 vdd_slice vss arm1 sa_out1 sa_outb1 mirror1 mirrorb1 dout1 dout_latch
-xdo2 vdd_slice vss arm2 sa_out2 sa_outb2 mirror2 mirrorb2 dout2 dout_latch
-xdo3 vdd_slice vss arm3 sa_out3 sa_outb3 mirror3 mirrorb3 dout3 dout_latch
+xdo0 vdd_dout vss arm0 sa_out0 sa_outb0 mirror0 mirrorb0 dout0 dout_latch
+xdo1 vdd_dout vss arm1 sa_out1 sa_outb1 mirror1 mirrorb1 dout1 dout_latch
+xdo2 vdd_dout vss arm2 sa_out2 sa_outb2 mirror2 mirrorb2 dout2 dout_latch
+xdo3 vdd_dout vss arm3 sa_out3 sa_outb3 mirror3 mirrorb3 dout3 dout_latch
 
 * wire estimates across the macro, about 0.1 fF/um
 cpre pre_b vss 10f

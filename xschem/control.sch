@@ -7,25 +7,31 @@ E {}
 T {typed out by tcl/schematic.tcl from xschem/devices/control.txt, edit the table} -400 -480 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=clk}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=cs_b}
-C {ipin.sym} -400 -320 0 0 {name=p5 lab=we_b}
-C {ipin.sym} -400 -300 0 0 {name=p6 lab=dwl}
-C {ipin.sym} -400 -280 0 0 {name=p7 lab=pre_b_far}
-C {ipin.sym} -400 -260 0 0 {name=p8 lab=pd0}
-C {ipin.sym} -400 -240 0 0 {name=p9 lab=pd1}
-C {ipin.sym} -400 -220 0 0 {name=p10 lab=pd2}
-C {ipin.sym} -400 -200 0 0 {name=p11 lab=pd3}
-C {opin.sym} -400 -180 0 0 {name=p12 lab=pre_b}
-C {opin.sym} -400 -160 0 0 {name=p13 lab=lat_en}
-C {opin.sym} -400 -140 0 0 {name=p14 lab=lat_enb}
-C {opin.sym} -400 -120 0 0 {name=p15 lab=wlen}
-C {opin.sym} -400 -100 0 0 {name=p16 lab=se}
-C {opin.sym} -400 -80 0 0 {name=p17 lab=wdrv}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=vdd_clock}
+C {iopin.sym} -400 -340 0 0 {name=p4 lab=vdd_enable}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=vdd_pre}
+C {iopin.sym} -400 -300 0 0 {name=p6 lab=vdd_wlen}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=vdd_se}
+C {iopin.sym} -400 -260 0 0 {name=p8 lab=vdd_wdrv}
+C {ipin.sym} -400 -240 0 0 {name=p9 lab=clk}
+C {ipin.sym} -400 -220 0 0 {name=p10 lab=cs_b}
+C {ipin.sym} -400 -200 0 0 {name=p11 lab=we_b}
+C {ipin.sym} -400 -180 0 0 {name=p12 lab=dwl}
+C {ipin.sym} -400 -160 0 0 {name=p13 lab=pre_b_far}
+C {ipin.sym} -400 -140 0 0 {name=p14 lab=pd0}
+C {ipin.sym} -400 -120 0 0 {name=p15 lab=pd1}
+C {ipin.sym} -400 -100 0 0 {name=p16 lab=pd2}
+C {ipin.sym} -400 -80 0 0 {name=p17 lab=pd3}
+C {opin.sym} -400 -60 0 0 {name=p18 lab=pre_b}
+C {opin.sym} -400 -40 0 0 {name=p19 lab=lat_en}
+C {opin.sym} -400 -20 0 0 {name=p20 lab=lat_enb}
+C {opin.sym} -400 0 0 0 {name=p21 lab=wlen}
+C {opin.sym} -400 20 0 0 {name=p22 lab=se}
+C {opin.sym} -400 40 0 0 {name=p23 lab=wdrv}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd_clock}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=clk_b}
-C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd_clock}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=clk}
 T {twice n for a balanced edge} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -35,9 +41,9 @@ C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=clk}
 T {small clock pin load} 340 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd_clock}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=clk_buf}
-C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd_clock}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=clk_b}
 T {twice n for a balanced edge} 640 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -47,9 +53,9 @@ C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=clk_b}
 T {fanout of two to the nor and nand4} 940 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd_clock}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=clk_low}
-C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vdd_clock}
 C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=clk_buf}
 T {twice n for a balanced edge} 1240 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -59,15 +65,15 @@ C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=clk_buf}
 T {min width, resets the done latch} 1540 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd_pre}
 C {lab_pin.sym} 20 230 0 1 {name=l26 lab=pre_mid}
-C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd_pre}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=clk_buf}
 T {series pair, pre_b fall is not timed} 40 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l29 lab=pre_mid}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=pre_n}
-C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vdd_pre}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=dwl}
 T {series pair, pre_b fall is not timed} 340 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -83,9 +89,9 @@ C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 880 200 0 0 {name=l40 lab=dwl}
 T {wide, so dwl must fall low before pre_b falls} 940 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vdd_pre}
 C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=pre_b}
-C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vdd_pre}
 C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=pre_n}
 T {inv_8 class, 60 precharge gates and 100 um of wire} 1240 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -95,15 +101,15 @@ C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1480 200 0 0 {name=l48 lab=pre_n}
 T {half the pull-up, fall waits on dwl anyway} 1540 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vdd_enable}
 C {lab_pin.sym} 20 430 0 1 {name=l50 lab=lat_p}
-C {lab_pin.sym} 20 400 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 20 400 0 1 {name=l51 lab=vdd_enable}
 C {lab_pin.sym} -20 400 0 0 {name=l52 lab=pre_b}
 T {series pair, the opening edge is not timed} 40 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l53 lab=lat_p}
 C {lab_pin.sym} 320 430 0 1 {name=l54 lab=lat_en}
-C {lab_pin.sym} 320 400 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 320 400 0 1 {name=l55 lab=vdd_enable}
 C {lab_pin.sym} 280 400 0 0 {name=l56 lab=clk}
 T {series pair, the opening edge is not timed} 340 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -119,9 +125,9 @@ C {lab_pin.sym} 920 400 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 880 400 0 0 {name=l64 lab=pre_b}
 T {min width, pre_b rises after clk} 940 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M17 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=vdd_enable}
 C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=lat_enb}
-C {lab_pin.sym} 1220 400 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 1220 400 0 1 {name=l67 lab=vdd_enable}
 C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=lat_en}
 T {closes the pfet side of 13 latches} 1240 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -251,27 +257,27 @@ C {lab_pin.sym} 320 1200 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 280 1200 0 0 {name=l152 lab=done}
 T {min width latch device} 340 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M39 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 620 1170 0 1 {name=l153 lab=vdd_wlen}
 C {lab_pin.sym} 620 1230 0 1 {name=l154 lab=wlen_b}
-C {lab_pin.sym} 620 1200 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 620 1200 0 1 {name=l155 lab=vdd_wlen}
 C {lab_pin.sym} 580 1200 0 0 {name=l156 lab=pre_b_far}
 T {small, keeps the pre_b tap light} 640 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=M40 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1170 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 920 1170 0 1 {name=l157 lab=vdd_wlen}
 C {lab_pin.sym} 920 1230 0 1 {name=l158 lab=wlen_b}
-C {lab_pin.sym} 920 1200 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 920 1200 0 1 {name=l159 lab=vdd_wlen}
 C {lab_pin.sym} 880 1200 0 0 {name=l160 lab=clk_buf}
 T {ends writes at the clk fall} 940 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M41 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 1220 1170 0 1 {name=l161 lab=vdd_wlen}
 C {lab_pin.sym} 1220 1230 0 1 {name=l162 lab=wlen_b}
-C {lab_pin.sym} 1220 1200 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 1220 1200 0 1 {name=l163 lab=vdd_wlen}
 C {lab_pin.sym} 1180 1200 0 0 {name=l164 lab=cs}
 T {static in the access} 1240 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M42 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 1520 1170 0 1 {name=l165 lab=vdd_wlen}
 C {lab_pin.sym} 1520 1230 0 1 {name=l166 lab=wlen_b}
-C {lab_pin.sym} 1520 1200 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} 1520 1200 0 1 {name=l167 lab=vdd_wlen}
 C {lab_pin.sym} 1480 1200 0 0 {name=l168 lab=not_done}
 T {ends reads on the done set} 1540 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M43 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -299,9 +305,9 @@ C {lab_pin.sym} 920 1400 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 880 1400 0 0 {name=l184 lab=not_done}
 T {four in series, tripled} 940 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 1220 1370 0 1 {name=l185 lab=vdd_wlen}
 C {lab_pin.sym} 1220 1430 0 1 {name=l186 lab=wlen}
-C {lab_pin.sym} 1220 1400 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 1220 1400 0 1 {name=l187 lab=vdd_wlen}
 C {lab_pin.sym} 1180 1400 0 0 {name=l188 lab=wlen_b}
 T {17 row nands, 4 column nand3 and 80 um of wire} 1240 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -311,15 +317,15 @@ C {lab_pin.sym} 1520 1400 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 1480 1400 0 0 {name=l192 lab=wlen_b}
 T {half the pull-up, wlen fall is not critical} 1540 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M49 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} 20 1570 0 1 {name=l193 lab=vdd_se}
 C {lab_pin.sym} 20 1630 0 1 {name=l194 lab=se_b}
-C {lab_pin.sym} 20 1600 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 20 1600 0 1 {name=l195 lab=vdd_se}
 C {lab_pin.sym} -20 1600 0 0 {name=l196 lab=wlen}
 T {small wlen load} 40 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=M50 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1570 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 320 1570 0 1 {name=l197 lab=vdd_se}
 C {lab_pin.sym} 320 1630 0 1 {name=l198 lab=se_b}
-C {lab_pin.sym} 320 1600 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 320 1600 0 1 {name=l199 lab=vdd_se}
 C {lab_pin.sym} 280 1600 0 0 {name=l200 lab=we_b}
 T {static in the access} 340 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -335,9 +341,9 @@ C {lab_pin.sym} 920 1600 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 880 1600 0 0 {name=l208 lab=we_b}
 T {two in series, doubled} 940 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M53 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 1220 1570 0 1 {name=l209 lab=vdd_se}
 C {lab_pin.sym} 1220 1630 0 1 {name=l210 lab=se}
-C {lab_pin.sym} 1220 1600 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 1220 1600 0 1 {name=l211 lab=vdd_se}
 C {lab_pin.sym} 1180 1600 0 0 {name=l212 lab=se_b}
 T {four slices and 100 um of wire} 1240 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=M54 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -347,15 +353,15 @@ C {lab_pin.sym} 1520 1600 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 1480 1600 0 0 {name=l216 lab=se_b}
 T {half the pull-up, se fall is not critical} 1540 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M55 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 20 1770 0 1 {name=l217 lab=vdd_wdrv}
 C {lab_pin.sym} 20 1830 0 1 {name=l218 lab=wdrv_b}
-C {lab_pin.sym} 20 1800 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 20 1800 0 1 {name=l219 lab=vdd_wdrv}
 C {lab_pin.sym} -20 1800 0 0 {name=l220 lab=wlen}
 T {small wlen load} 40 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1800 0 0 {name=M56 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1770 0 1 {name=l221 lab=vdd}
+C {lab_pin.sym} 320 1770 0 1 {name=l221 lab=vdd_wdrv}
 C {lab_pin.sym} 320 1830 0 1 {name=l222 lab=wdrv_b}
-C {lab_pin.sym} 320 1800 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 320 1800 0 1 {name=l223 lab=vdd_wdrv}
 C {lab_pin.sym} 280 1800 0 0 {name=l224 lab=we}
 T {static in the access} 340 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=M57 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -371,9 +377,9 @@ C {lab_pin.sym} 920 1800 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 880 1800 0 0 {name=l232 lab=we}
 T {two in series, doubled} 940 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M59 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=l233 lab=vdd}
+C {lab_pin.sym} 1220 1770 0 1 {name=l233 lab=vdd_wdrv}
 C {lab_pin.sym} 1220 1830 0 1 {name=l234 lab=wdrv}
-C {lab_pin.sym} 1220 1800 0 1 {name=l235 lab=vdd}
+C {lab_pin.sym} 1220 1800 0 1 {name=l235 lab=vdd_wdrv}
 C {lab_pin.sym} 1180 1800 0 0 {name=l236 lab=wdrv_b}
 T {four write drivers and 100 um of wire} 1240 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1800 0 0 {name=M60 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -385,3 +391,4 @@ T {half the pull-up, release is not critical} 1540 1750 0 0 0.2 0.2 {}
 T {pre_b falls only after dwl. the wide dwl pull-down keeps pre_n low until dwl is well below half supply.} 0 2050 0 0 0.2 0.2 {}
 T {the done latch clears from clk_low, one stage after clk_buf falls. clearing it from clk_b would let not_done rise while clk_buf is still high and pulse wlen at the clk fall.} 0 2090 0 0 0.2 0.2 {}
 T {the latches close from the clk pin through one nor stage, not from pre_b, so their hold time is negative. they open only when pre_b has fallen, which waits on dwl.} 0 2130 0 0 0.2 0.2 {}
+T {the clock buffer, the latch enable, pre_b, wlen, se and wdrv drivers have supply pins of their own, tied at the top level, so that a testbench can book their energy.} 0 2170 0 0 0.2 0.2 {}
