@@ -12,7 +12,7 @@ MEMORY_JOBS = $(shell awk '/MemAvailable/ {n = int($$2 / 3500000); print (n < 1)
 CORES = $(shell nproc)
 JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
 
-.PHONY: all build netlists schematics regular stimuli test tcltest signoff pending clean
+.PHONY: all build netlists schematics regular stimuli test tcltest signoff pending clean setup-hold
 
 all: build
 	signoff sim signoff/rutsa.toml readwrite --corner tt
@@ -75,3 +75,11 @@ pending:
 
 clean:
 	rm -rf build
+
+# setup and hold of the pins at every corner, outside CI: a bisection of the lead of the
+# input flops' clock over clk in the input, control and decode fixture, three corners at once
+CORNERS := tt ss_cold ff_hot fs_cold sf_hot
+setup-hold: build
+	@mkdir -p build/setuphold
+	@printf '%s\n' $(CORNERS) | xargs -P 3 -I{} tclsh tcl/setuphold.tcl {} build/setuphold
+	@cat $(patsubst %,build/setuphold/%/result.txt,$(CORNERS))

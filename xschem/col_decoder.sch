@@ -74,13 +74,13 @@ C {lab_pin.sym} 920 230 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 880 200 0 0 {name=l40 lab=a0_b}
 T {three in series for the select rise} 940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=csel0}
 C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=csel0_b}
 T {four mux cells and 100 um of wire} 1240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=csel0}
 C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
@@ -122,13 +122,13 @@ C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1520 400 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1480 400 0 0 {name=l72 lab=a0}
 T {three in series for the select rise} 1540 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M19 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 20 630 0 1 {name=l74 lab=csel1}
 C {lab_pin.sym} 20 600 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l76 lab=csel1_b}
 T {four mux cells and 100 um of wire} 40 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M20 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l77 lab=csel1}
 C {lab_pin.sym} 320 630 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 320 600 0 1 {name=l79 lab=vss}
@@ -170,13 +170,13 @@ C {lab_pin.sym} 320 830 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 320 800 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 280 800 0 0 {name=l104 lab=a0_b}
 T {three in series for the select rise} 340 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M27 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M27 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 620 830 0 1 {name=l106 lab=csel2}
 C {lab_pin.sym} 620 800 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l108 lab=csel2_b}
 T {four mux cells and 100 um of wire} 640 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M28 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 770 0 1 {name=l109 lab=csel2}
 C {lab_pin.sym} 920 830 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 920 800 0 1 {name=l111 lab=vss}
@@ -218,13 +218,13 @@ C {lab_pin.sym} 920 1030 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 920 1000 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 880 1000 0 0 {name=l136 lab=a0}
 T {three in series for the select rise} 940 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M35 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M35 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 1220 1030 0 1 {name=l138 lab=csel3}
 C {lab_pin.sym} 1220 1000 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1180 1000 0 0 {name=l140 lab=csel3_b}
 T {four mux cells and 100 um of wire} 1240 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M36 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 1 {name=l141 lab=csel3}
 C {lab_pin.sym} 1520 1030 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 1520 1000 0 1 {name=l143 lab=vss}

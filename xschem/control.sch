@@ -28,30 +28,30 @@ C {opin.sym} -400 -20 0 0 {name=p20 lab=lat_enb}
 C {opin.sym} -400 0 0 0 {name=p21 lab=wlen}
 C {opin.sym} -400 20 0 0 {name=p22 lab=se}
 C {opin.sym} -400 40 0 0 {name=p23 lab=wdrv}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd_clock}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=clk_b}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd_clock}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=clk}
 T {twice n for a balanced edge} 40 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=clk_b}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=clk}
-T {small clock pin load} 340 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {min width, small clock pin load} 340 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd_clock}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=clk_buf}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd_clock}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=clk_b}
 T {twice n for a balanced edge} 640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=clk_buf}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=clk_b}
-T {fanout of two to the nor and nand4} 940 -50 0 0 0.2 0.2 {}
+T {fanout of four to the pre_n, clk_low and wlen gates} 940 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd_clock}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=clk_low}
@@ -64,37 +64,37 @@ C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=clk_buf}
 T {min width, resets the done latch} 1540 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd_pre}
 C {lab_pin.sym} 20 230 0 1 {name=l26 lab=pre_mid}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd_pre}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=clk_buf}
 T {series pair, pre_b fall is not timed} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l29 lab=pre_mid}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=pre_n}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vdd_pre}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=dwl}
 T {series pair, pre_b fall is not timed} 340 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l33 lab=pre_n}
 C {lab_pin.sym} 620 230 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l36 lab=clk_buf}
-T {drives the pre_b driver gate at fanout 4} 640 150 0 0 0.2 0.2 {}
+T {drives the pre_b driver gate at fanout 6} 640 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l37 lab=pre_n}
 C {lab_pin.sym} 920 230 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 880 200 0 0 {name=l40 lab=dwl}
 T {wide, so dwl must fall low before pre_b falls} 940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vdd_pre}
 C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=pre_b}
 C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vdd_pre}
 C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=pre_n}
-T {inv_8 class, 60 precharge gates and 100 um of wire} 1240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {56 precharge gates and 100 um of wire, sized down for energy} 1240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=pre_b}
 C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
@@ -280,37 +280,37 @@ C {lab_pin.sym} 1520 1230 0 1 {name=l166 lab=wlen_b}
 C {lab_pin.sym} 1520 1200 0 1 {name=l167 lab=vdd_wlen}
 C {lab_pin.sym} 1480 1200 0 0 {name=l168 lab=not_done}
 T {ends reads on the done set} 1540 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M43 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M43 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l169 lab=wlen_b}
 C {lab_pin.sym} 20 1430 0 1 {name=l170 lab=wlen_s1}
 C {lab_pin.sym} 20 1400 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} -20 1400 0 0 {name=l172 lab=pre_b_far}
 T {pre_b_far next to the output, it arrives last} 40 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=M44 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=M44 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 1 {name=l173 lab=wlen_s1}
 C {lab_pin.sym} 320 1430 0 1 {name=l174 lab=wlen_s2}
 C {lab_pin.sym} 320 1400 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 280 1400 0 0 {name=l176 lab=clk_buf}
-T {four in series, tripled} 340 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=M45 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, doubled} 340 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l177 lab=wlen_s2}
 C {lab_pin.sym} 620 1430 0 1 {name=l178 lab=wlen_s3}
 C {lab_pin.sym} 620 1400 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 580 1400 0 0 {name=l180 lab=cs}
-T {four in series, tripled} 640 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=M46 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, doubled} 640 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=M46 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l181 lab=wlen_s3}
 C {lab_pin.sym} 920 1430 0 1 {name=l182 lab=vss}
 C {lab_pin.sym} 920 1400 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 880 1400 0 0 {name=l184 lab=not_done}
-T {four in series, tripled} 940 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, doubled} 940 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l185 lab=vdd_wlen}
 C {lab_pin.sym} 1220 1430 0 1 {name=l186 lab=wlen}
 C {lab_pin.sym} 1220 1400 0 1 {name=l187 lab=vdd_wlen}
 C {lab_pin.sym} 1180 1400 0 0 {name=l188 lab=wlen_b}
-T {17 row nands, 4 column nand3 and 80 um of wire} 1240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {17 row nands, 4 column nand3 and 160 um of wire, sized down for energy} 1240 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l189 lab=wlen}
 C {lab_pin.sym} 1520 1430 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 1520 1400 0 1 {name=l191 lab=vss}
@@ -340,13 +340,13 @@ C {lab_pin.sym} 920 1630 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 920 1600 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 880 1600 0 0 {name=l208 lab=we_b}
 T {two in series, doubled} 940 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M53 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M53 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l209 lab=vdd_se}
 C {lab_pin.sym} 1220 1630 0 1 {name=l210 lab=se}
 C {lab_pin.sym} 1220 1600 0 1 {name=l211 lab=vdd_se}
 C {lab_pin.sym} 1180 1600 0 0 {name=l212 lab=se_b}
-T {four slices and 100 um of wire} 1240 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=M54 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four slices and 100 um of wire, sized down for energy} 1240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=M54 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 1 {name=l213 lab=se}
 C {lab_pin.sym} 1520 1630 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 1520 1600 0 1 {name=l215 lab=vss}

@@ -47,12 +47,12 @@ C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=wl_b}
 C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=sel}
 T {min width, sel is static in the access} 1540 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=wl_b}
 C {lab_pin.sym} 20 230 0 1 {name=l26 lab=nand_n}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=wlen}
-T {wlen next to the output, it arrives last} 40 150 0 0 0.2 0.2 {}
+T {min width, light wlen load from 17 rows} 40 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l29 lab=nand_n}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=vss}
