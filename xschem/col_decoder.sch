@@ -56,12 +56,12 @@ C {lab_pin.sym} 20 230 0 1 {name=l26 lab=csel0_b}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=a0_b}
 T {min width, address static in the access} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l29 lab=csel0_b}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=top0}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=wlen}
-T {wlen next to the output, it arrives last} 340 150 0 0 0.2 0.2 {}
+T {min width, light wlen load} 340 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l33 lab=top0}
 C {lab_pin.sym} 620 230 0 1 {name=l34 lab=bottom0}
@@ -104,12 +104,12 @@ C {lab_pin.sym} 620 430 0 1 {name=l58 lab=csel1_b}
 C {lab_pin.sym} 620 400 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 580 400 0 0 {name=l60 lab=a0}
 T {min width, address static in the access} 640 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l61 lab=csel1_b}
 C {lab_pin.sym} 920 430 0 1 {name=l62 lab=top1}
 C {lab_pin.sym} 920 400 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 880 400 0 0 {name=l64 lab=wlen}
-T {wlen next to the output, it arrives last} 940 350 0 0 0.2 0.2 {}
+T {min width, light wlen load} 940 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=top1}
 C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=bottom1}
@@ -152,12 +152,12 @@ C {lab_pin.sym} 1220 630 0 1 {name=l90 lab=csel2_b}
 C {lab_pin.sym} 1220 600 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=a0_b}
 T {min width, address static in the access} 1240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l93 lab=csel2_b}
 C {lab_pin.sym} 1520 630 0 1 {name=l94 lab=top2}
 C {lab_pin.sym} 1520 600 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1480 600 0 0 {name=l96 lab=wlen}
-T {wlen next to the output, it arrives last} 1540 550 0 0 0.2 0.2 {}
+T {min width, light wlen load} 1540 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l97 lab=top2}
 C {lab_pin.sym} 20 830 0 1 {name=l98 lab=bottom2}
@@ -200,12 +200,12 @@ C {lab_pin.sym} 20 1030 0 1 {name=l122 lab=csel3_b}
 C {lab_pin.sym} 20 1000 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l124 lab=a0}
 T {min width, address static in the access} 40 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M32 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=l125 lab=csel3_b}
 C {lab_pin.sym} 320 1030 0 1 {name=l126 lab=top3}
 C {lab_pin.sym} 320 1000 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 280 1000 0 0 {name=l128 lab=wlen}
-T {wlen next to the output, it arrives last} 340 950 0 0 0.2 0.2 {}
+T {min width, light wlen load} 340 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l129 lab=top3}
 C {lab_pin.sym} 620 1030 0 1 {name=l130 lab=bottom3}

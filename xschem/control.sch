@@ -64,19 +64,19 @@ C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=clk_buf}
 T {min width, resets the done latch} 1540 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd_pre}
 C {lab_pin.sym} 20 230 0 1 {name=l26 lab=pre_mid}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd_pre}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=clk_buf}
 T {series pair, pre_b fall is not timed} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l29 lab=pre_mid}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=pre_n}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vdd_pre}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=dwl}
 T {series pair, pre_b fall is not timed} 340 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l33 lab=pre_n}
 C {lab_pin.sym} 620 230 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vss}
@@ -88,13 +88,13 @@ C {lab_pin.sym} 920 230 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 880 200 0 0 {name=l40 lab=dwl}
 T {wide, so dwl must fall low before pre_b falls} 940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vdd_pre}
 C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=pre_b}
 C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vdd_pre}
 C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=pre_n}
 T {56 precharge gates and 100 um of wire, sized down for energy} 1240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=pre_b}
 C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
@@ -124,13 +124,13 @@ C {lab_pin.sym} 920 430 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 880 400 0 0 {name=l64 lab=pre_b}
 T {min width, pre_b rises after clk} 940 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M17 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=vdd_enable}
 C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=lat_enb}
 C {lab_pin.sym} 1220 400 0 1 {name=l67 lab=vdd_enable}
 C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=lat_en}
 T {closes the pfet side of 13 latches} 1240 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M18 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l69 lab=lat_enb}
 C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1520 400 0 1 {name=l71 lab=vss}
@@ -304,78 +304,78 @@ C {lab_pin.sym} 920 1430 0 1 {name=l182 lab=vss}
 C {lab_pin.sym} 920 1400 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 880 1400 0 0 {name=l184 lab=not_done}
 T {four in series, doubled} 940 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l185 lab=vdd_wlen}
 C {lab_pin.sym} 1220 1430 0 1 {name=l186 lab=wlen}
 C {lab_pin.sym} 1220 1400 0 1 {name=l187 lab=vdd_wlen}
 C {lab_pin.sym} 1180 1400 0 0 {name=l188 lab=wlen_b}
 T {17 row nands, 4 column nand3 and 160 um of wire, sized down for energy} 1240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l189 lab=wlen}
 C {lab_pin.sym} 1520 1430 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 1520 1400 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 1480 1400 0 0 {name=l192 lab=wlen_b}
 T {half the pull-up, wlen fall is not critical} 1540 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M49 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l193 lab=vdd_se}
 C {lab_pin.sym} 20 1630 0 1 {name=l194 lab=se_b}
 C {lab_pin.sym} 20 1600 0 1 {name=l195 lab=vdd_se}
 C {lab_pin.sym} -20 1600 0 0 {name=l196 lab=wlen}
-T {small wlen load} 40 1550 0 0 0.2 0.2 {}
+T {min width, light wlen load} 40 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=M50 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1570 0 1 {name=l197 lab=vdd_se}
 C {lab_pin.sym} 320 1630 0 1 {name=l198 lab=se_b}
 C {lab_pin.sym} 320 1600 0 1 {name=l199 lab=vdd_se}
 C {lab_pin.sym} 280 1600 0 0 {name=l200 lab=we_b}
 T {static in the access} 340 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l201 lab=se_b}
 C {lab_pin.sym} 620 1630 0 1 {name=l202 lab=se_s}
 C {lab_pin.sym} 620 1600 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 580 1600 0 0 {name=l204 lab=wlen}
 T {wlen next to the output, it arrives last} 640 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=M52 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=M52 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 1 {name=l205 lab=se_s}
 C {lab_pin.sym} 920 1630 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 920 1600 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 880 1600 0 0 {name=l208 lab=we_b}
-T {two in series, doubled} 940 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M53 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two in series} 940 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M53 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l209 lab=vdd_se}
 C {lab_pin.sym} 1220 1630 0 1 {name=l210 lab=se}
 C {lab_pin.sym} 1220 1600 0 1 {name=l211 lab=vdd_se}
 C {lab_pin.sym} 1180 1600 0 0 {name=l212 lab=se_b}
 T {four slices and 100 um of wire, sized down for energy} 1240 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=M54 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=M54 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 1 {name=l213 lab=se}
 C {lab_pin.sym} 1520 1630 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 1520 1600 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 1480 1600 0 0 {name=l216 lab=se_b}
 T {half the pull-up, se fall is not critical} 1540 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M55 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M55 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l217 lab=vdd_wdrv}
 C {lab_pin.sym} 20 1830 0 1 {name=l218 lab=wdrv_b}
 C {lab_pin.sym} 20 1800 0 1 {name=l219 lab=vdd_wdrv}
 C {lab_pin.sym} -20 1800 0 0 {name=l220 lab=wlen}
-T {small wlen load} 40 1750 0 0 0.2 0.2 {}
+T {min width, light wlen load} 40 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1800 0 0 {name=M56 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 1 {name=l221 lab=vdd_wdrv}
 C {lab_pin.sym} 320 1830 0 1 {name=l222 lab=wdrv_b}
 C {lab_pin.sym} 320 1800 0 1 {name=l223 lab=vdd_wdrv}
 C {lab_pin.sym} 280 1800 0 0 {name=l224 lab=we}
 T {static in the access} 340 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=M57 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=M57 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 1 {name=l225 lab=wdrv_b}
 C {lab_pin.sym} 620 1830 0 1 {name=l226 lab=wdrv_s}
 C {lab_pin.sym} 620 1800 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 580 1800 0 0 {name=l228 lab=wlen}
 T {wlen next to the output, it arrives last} 640 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=M58 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=M58 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1770 0 1 {name=l229 lab=wdrv_s}
 C {lab_pin.sym} 920 1830 0 1 {name=l230 lab=vss}
 C {lab_pin.sym} 920 1800 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 880 1800 0 0 {name=l232 lab=we}
-T {two in series, doubled} 940 1750 0 0 0.2 0.2 {}
+T {two in series} 940 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M59 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l233 lab=vdd_wdrv}
 C {lab_pin.sym} 1220 1830 0 1 {name=l234 lab=wdrv}
