@@ -1,7 +1,7 @@
 rutsa hold: every pin from a dfxtp_1 whose clock leads clk, so each pin changes just after the edge that captures it
 .param vhl_sel=0
-* the flops' clock pin leads clk by about 100 ps at tt, because fclk carries 13 clock pins
-.param flop_lead=125p
+* fclk carries 13 clock pins, so its source leads clk's by more than the 100 ps wanted at the pins
+.param flop_lead=135p
 .include $ROOT/benches/macro.spice
 .include $ROOT/build/benches/hold_stim.spice
 vsupply vdd 0 {vdd}
