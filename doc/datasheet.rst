@@ -48,11 +48,13 @@ Operation
 ---------
 
 Every input is captured by a latch that is transparent while clk is low and the
-wordline is off, so the row and column decode settle in the low phase. The setup time to
-the rising edge therefore includes the decode. The latches close at the rising edge and
-reopen only after the dummy wordline at the far end of the array has fallen, so a
-changing address or din never reaches a row that is still on. Inputs may change from
-the clock fall onwards and from 1 ns after the rising edge; the benches drive them so.
+wordline is off. The latches are closed by a NOR of the clk pin and pre_b, one stage
+after the pin, and each input passes an inverter ahead of its latch, so the hold time is
+negative at every corner and the inputs may come from flip-flops on the same clock. The
+latches reopen only after the dummy wordline at the far end of the array has fallen, so a
+changing address or din never reaches a row that is still on. The row and column decode
+settle while the latches are open and before wlen rises, so the setup time includes the
+decode.
 
 In a read, pre_b rises, wlen rises from the far end of the pre_b wire, and the addressed
 wordline and column select rise with se. The selected cells discharge one bitline of
@@ -133,6 +135,64 @@ from the schematic netlists, with no block extracted yet.
 The stage times are those of the first timed read of word 63 in the readwrite bench.
 The access time at tt with vhl_sel at 1 is 1.94 ns as well, because the detector acts
 only after dout has switched.
+
+After the control changes of commit bae1e6f, the energy bench at tt gives 4.44 pJ a read
+with vhl_sel at 0 and 4.13 pJ with it at 1. At vhl_sel 0 the array takes 0.58 pJ, the
+control, input latches and decoders 1.17 pJ, the slices 2.10 pJ, the write drivers with
+the data-line precharge 0.19 pJ and the dout latches 0.40 pJ. The latches open 405 ps or
+more after the far-end wordline has fallen after a write, at every corner and both vhl_sel
+values (column bench, same commit), and 504 ps after it in a whole-macro run of the
+readwrite sequence at tt. The smaller drivers cost access time: the readwrite bench on the
+same commit reads word 63 in 3.14 ns at ss_cold and in 3.59 ns at ss_cold with 105 C
+(vhl_sel 0), against 3.19 ns at the latter before.
+
+Input timing
+------------
+
+Setup and hold are found by ``make setup-hold``, which drives every pin from a
+sky130_fd_sc_hd__dfxtp_1 and bisects the lead of the flops' clock over clk to 10 ps, in a
+fixture of the 13 input latches, the control and both decoders (benches/timing.spice). A
+run passes when every cycle latches its access's pins and raises exactly its wordline and
+column select. The times are those of the data pins' 50% crossings against clk's in the
+last passing run, and the lead is that of the flops' clock pin over clk. Figures are from
+``make setup-hold`` on commit bae1e6f, simulated on transistors from the schematic
+netlists, in 41 minutes of one-thread runs over the five corners. The setup times are
+short because wlen rises about 0.3 ns after clk at tt, and the decode may settle in that
+time. They judge the decode only: a pin that arrives at the setup limit can delay the
+wordline, and with it the access.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - corner
+     - setup (ps)
+     - hold (ps)
+     - flops' clock lead at the hold limit, at the pins (ps)
+   * - tt
+     - 73
+     - -56
+     - 222
+   * - ss_cold
+     - 169
+     - -113
+     - 434
+   * - ff_hot
+     - 43
+     - -11
+     - 145
+   * - fs_cold
+     - 98
+     - -51
+     - 292
+   * - sf_hot
+     - 58
+     - -39
+     - 187
+
+With every pin from such a flop whose clock pin leads clk's by 102 to 114 ps, a short
+write and read sequence in which the pins change just after every edge reads no bit wrong
+and raises no wrong wordline at every corner (hold bench on commit 85f4f92).
 
 Read of word 63
 ---------------

@@ -107,6 +107,109 @@ The done latch was first cleared from clk_b. That let not_done rise while clk_bu
 high, and wlen pulsed at the clock fall. It is cleared from clk_low, one stage after clk_buf
 falls.
 
+Input latches closed six stages after clk
+-----------------------------------------
+
+lat_en and lat_enb came from pre_b, so the input latches closed six stages after the clk
+pin (clk_b, clk_buf, pre_n, pre_b, lat_en, and lat_mid with lat_enb). lat_en fell 245 ps
+after clk at tt (column bench), and a pin that changed about 100 ps after the edge was
+still taken. Pins from same-clock dfxtp_1 flops whose clock led clk by 95 ps overwrote
+the access that the edge had started. lat_en is now a NOR of the clk pin and pre_b, and
+falls 46 ps after clk at tt (column bench); lat_enb is its inverse. The latches still
+open only once pre_b has fallen, which waits for dwl. Each latch passes d through a
+minimum inverter ahead of its clocked stage, so that a change at the edge reaches the
+clocked stage after it has closed. In a development deck of one latch under the
+13-latch enable load, a change of d 17 ps before clk at ff, 1.98 V, 105 C and 50 ps
+before clk at tt was no longer taken. The hold bench and the setup-hold search give the
+figures of record (datasheet). The inverter costs energy, because every pin toggles
+twice a cycle in the energy bench (latch share 0.04 pJ before, 0.12 pJ after, at tt).
+
+A latch with a transmission gate and an unclocked weak keeper would have halved the load
+on lat_en and lat_enb. In the same development deck it could not be written in time: with
+a keeper of L=2 um the state node stopped at 0.7 V when the gate closed at tt, and with
+L=4 um the output had not settled 1.7 ns after closing. It was not adopted.
+
+Dummy wordline lighter than a row
+---------------------------------
+
+Every access device of the dummy row had both ends at vdd, so no channel formed when dwl
+rose, and dwl carried about 11 fF against about 21 fF for a real row. dwl fell early and
+write_guard read optimistic. Half the dummy devices now have both ends at vss, so their
+channel forms as on the 0 side of a real cell, and the dummy wire is 6.4 fF as in the
+array. In the whole-macro readwrite sequence at tt, dwl now falls below 10% of vdd 11 ps
+after the written row does. write_guard also moved with the latch change above, because
+lat_en now rises through the NOR's series pfets after pre_b falls: 249 ps before both
+changes and 518 ps after them (column bench at tt, vhl_sel 0). With the drivers of the
+energy work below (bae1e6f) it is 405 ps at ff_hot, the least over every corner and both
+vhl_sel values (column bench), and 504 ps in a whole-macro run of the readwrite sequence
+at tt with lat_en saved (a development copy of the readwrite deck, not committed).
+
+Read energy of the control domain
+---------------------------------
+
+The energy bench books each block on its own supply, and the control block's clock
+buffer, latch enable, pre_b, wlen, se and wdrv drivers on their own supplies. Figures are
+per read at tt with vhl_sel at 0, in pJ, from the energy bench on the commit named. The
+domain is the control block, the input latches and both decoders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - circuit
+     - control
+     - latches
+     - row decoder
+     - column decoder
+     - domain
+     - read
+   * - first circuit (CI run of 737a47b)
+     - 0.92
+     - 0.04
+     - 0.23
+     - 0.11
+     - 1.31
+     - 4.60
+   * - latch and dummy-row changes above (a0eaaf0)
+     - 0.93
+     - 0.12
+     - 0.24
+     - 0.11
+     - 1.40
+     - 4.71
+   * - pre_b, wlen, se and column select drivers smaller, equalizers out (bcd1757)
+     - 0.77
+     - 0.14
+     - 0.24
+     - 0.10
+     - 1.25
+     - 4.49
+   * - pre_b, wlen and se drivers and their nand inputs smaller again (bae1e6f, kept)
+     - 0.72
+     - 0.12
+     - 0.23
+     - 0.10
+     - 1.17
+     - 4.44
+
+In the kept circuit the control block splits into 0.17 pJ for the latch enable, 0.16 for
+wlen, 0.15 for se, 0.14 for pre_b, 0.05 for the clock buffer and 0.05 for the rest (done
+latch, fb NOR, cs and we). The drivers were sized down against the access-time slack,
+which cost 0.4 ns at the slowest point: the readwrite bench on bae1e6f reads word 63 in
+3.14 ns at ss_cold and in 3.59 ns at ss_cold with 105 C, where it read in 3.19 ns before,
+and wlen rises 0.63 ns after clk there (0.47 ns before). The bitline and data-line
+equalizers were removed, because the precharge devices alone bring both lines to vdd
+within the low phase.
+
+Most of what is left is the load itself: 13 latches with two clocked gates on each enable
+and 12 fF of wire, 17 row nands and their wire on wlen, the slices' gates on se, 40
+precharge gates on pre_b, and about 21 fF each on the selected wordline and the dummy
+wordline. Gating wlen into the upper predecoder would take 16 row gates off wlen, but the
+selected predecode line would then switch every read, for an estimated saving near zero,
+so it was not tried. Clocking the latches' pfet side from clk and pre_b directly would
+remove lat_enb but move the same load onto pre_b and the clk pin. The domain stays over
+the 0.8 pJ allotted to it.
+
 Waveform names in the measurement helpers
 -----------------------------------------
 

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by readers who had only the
 specification, the locked limits and the plan, and who worked concrete cases through it
 without simulation. A second reading of the plan added cases P1 and P2. Rows S1 to S7 come
 from the change to the sense amplifier and its threshold gates, which was read by a fresh
-reviewer with simulation at each of its two steps and once more in its final form. Each row names
+reviewer with simulation at each of its two steps and once more in its final form. Rows V1
+to V7 come from a review of the landed circuit, in which one reviewer worked cases through
+the netlists and ran two whole-macro simulations. Each row names
 the bench or row that now covers the case; where that bench has not run at every corner
 yet, the row says so.
 
@@ -185,3 +187,27 @@ yet, the row says so.
        nfet lifting the tails were tried and dropped (design notes). The row misses at
        ff_hot and is listed.
      - sa_current_after_pd row at ff_hot
+   * - V1
+     - A read costs 4.60 pJ at tt against 3.0 pJ, 1.31 pJ of it in the control block, the
+       input latches and the decoders, and the review allots about 0.8 pJ to that domain.
+     - high
+     - Supply pins of their own for every block and for the control's clock, latch
+       enable, pre_b, wlen, se and wdrv drivers; drivers sized down against the access
+       slack and the equalizers removed. The domain came to 1.17 pJ and is still over its
+       allotment (design notes).
+     - energy bench, every share at both vhl_sel values; read_energy row
+   * - V3
+     - Pins from same-clock dfxtp_1 flops whose clock leads clk by 95 ps overwrote the
+       access, because the input latches closed six stages after clk.
+     - high
+     - The latches close from a NOR of the clk pin and pre_b, and each pin passes an
+       inverter ahead of its latch, so the hold time is negative at every corner.
+     - row hold_flops (hold bench, every pin from a flop clocked at least 100 ps ahead,
+       every corner); setup-hold search for the datasheet
+   * - V4
+     - The dummy row's devices never formed a channel, so dwl carried about 11 fF against
+       21 fF for a real row and write_guard read optimistic.
+     - medium
+     - Half the dummy devices have both ends at vss, so their channel forms as in a real
+       row, and the dummy wire matches the array's.
+     - write_guard row at every corner and both vhl_sel values; one whole-macro run

@@ -93,7 +93,7 @@ C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vdd_pre}
 C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=pre_b}
 C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vdd_pre}
 C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=pre_n}
-T {56 precharge gates and 100 um of wire, sized down for energy} 1240 150 0 0 0.2 0.2 {}
+T {40 precharge gates and 100 um of wire, sized down for energy} 1240 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=pre_b}
 C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 1220 1370 0 1 {name=l185 lab=vdd_wlen}
 C {lab_pin.sym} 1220 1430 0 1 {name=l186 lab=wlen}
 C {lab_pin.sym} 1220 1400 0 1 {name=l187 lab=vdd_wlen}
 C {lab_pin.sym} 1180 1400 0 0 {name=l188 lab=wlen_b}
-T {17 row nands, 4 column nand3 and 160 um of wire, sized down for energy} 1240 1350 0 0 0.2 0.2 {}
+T {17 row nands, 4 column nand3 and their wire, sized down for energy} 1240 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l189 lab=wlen}
 C {lab_pin.sym} 1520 1430 0 1 {name=l190 lab=vss}
