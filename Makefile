@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 SEQUENCES := readwrite column zerosplit energy sense startup
-STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard)
+STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard hold)
 CONFIGS := $(wildcard signoff/*.toml)
 
 # a whole-macro ngspice run holds about 2.9 GB once the kit's models are expanded, so the
@@ -12,7 +12,7 @@ MEMORY_JOBS = $(shell awk '/MemAvailable/ {n = int($$2 / 3500000); print (n < 1)
 CORES = $(shell nproc)
 JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
 
-.PHONY: all build netlists schematics regular stimuli test tcltest signoff pending reference crossings clean
+.PHONY: all build netlists schematics regular stimuli test tcltest signoff pending reference crossings setup-hold clean
 
 all: build
 	signoff sim signoff/rutsa.toml readwrite --corner tt
@@ -50,6 +50,11 @@ build/benches/%_stim.spice: benches/%.seq tcl/stimulus.tcl tcl/sequence.tcl
 
 build/benches/checkerboard_stim.spice: build/benches/checkerboard.seq tcl/stimulus.tcl tcl/sequence.tcl
 	tclsh tcl/stimulus.tcl $< > $@
+
+# the hold bench's pins come from flip-flops clocked ahead of clk
+build/benches/hold_stim.spice: benches/hold.seq tcl/stimulus.tcl tcl/sequence.tcl
+	@mkdir -p build/benches
+	tclsh tcl/stimulus.tcl -flops $< > $@
 
 # the pending list is printed whatever the verdict, and the verdict decides the exit
 test: build tcltest
@@ -96,3 +101,11 @@ crossings: build
 
 clean:
 	rm -rf build
+
+# setup and hold of the pins at every corner, outside CI: a bisection of the lead of the
+# input flops' clock over clk in the input, control and decode fixture, three corners at once
+CORNERS := tt ss_cold ff_hot fs_cold sf_hot
+setup-hold: build
+	@mkdir -p build/setuphold
+	@printf '%s\n' $(CORNERS) | xargs -P 3 -I{} tclsh tcl/setuphold.tcl {} build/setuphold
+	@cat $(patsubst %,build/setuphold/%/result.txt,$(CORNERS))

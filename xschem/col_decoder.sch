@@ -56,12 +56,12 @@ C {lab_pin.sym} 20 230 0 1 {name=l26 lab=csel0_b}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=a0_b}
 T {min width, address static in the access} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l29 lab=csel0_b}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=top0}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=wlen}
-T {wlen next to the output, it arrives last} 340 150 0 0 0.2 0.2 {}
+T {min width, light wlen load} 340 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l33 lab=top0}
 C {lab_pin.sym} 620 230 0 1 {name=l34 lab=bottom0}
@@ -74,13 +74,13 @@ C {lab_pin.sym} 920 230 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 880 200 0 0 {name=l40 lab=a0_b}
 T {three in series for the select rise} 940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=csel0}
 C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=csel0_b}
 T {four mux cells and 100 um of wire} 1240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=csel0}
 C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
@@ -104,12 +104,12 @@ C {lab_pin.sym} 620 430 0 1 {name=l58 lab=csel1_b}
 C {lab_pin.sym} 620 400 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 580 400 0 0 {name=l60 lab=a0}
 T {min width, address static in the access} 640 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l61 lab=csel1_b}
 C {lab_pin.sym} 920 430 0 1 {name=l62 lab=top1}
 C {lab_pin.sym} 920 400 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 880 400 0 0 {name=l64 lab=wlen}
-T {wlen next to the output, it arrives last} 940 350 0 0 0.2 0.2 {}
+T {min width, light wlen load} 940 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=top1}
 C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=bottom1}
@@ -122,13 +122,13 @@ C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1520 400 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1480 400 0 0 {name=l72 lab=a0}
 T {three in series for the select rise} 1540 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M19 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 20 630 0 1 {name=l74 lab=csel1}
 C {lab_pin.sym} 20 600 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l76 lab=csel1_b}
 T {four mux cells and 100 um of wire} 40 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M20 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l77 lab=csel1}
 C {lab_pin.sym} 320 630 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 320 600 0 1 {name=l79 lab=vss}
@@ -152,12 +152,12 @@ C {lab_pin.sym} 1220 630 0 1 {name=l90 lab=csel2_b}
 C {lab_pin.sym} 1220 600 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=a0_b}
 T {min width, address static in the access} 1240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l93 lab=csel2_b}
 C {lab_pin.sym} 1520 630 0 1 {name=l94 lab=top2}
 C {lab_pin.sym} 1520 600 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 1480 600 0 0 {name=l96 lab=wlen}
-T {wlen next to the output, it arrives last} 1540 550 0 0 0.2 0.2 {}
+T {min width, light wlen load} 1540 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l97 lab=top2}
 C {lab_pin.sym} 20 830 0 1 {name=l98 lab=bottom2}
@@ -170,13 +170,13 @@ C {lab_pin.sym} 320 830 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 320 800 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 280 800 0 0 {name=l104 lab=a0_b}
 T {three in series for the select rise} 340 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M27 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M27 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 620 830 0 1 {name=l106 lab=csel2}
 C {lab_pin.sym} 620 800 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l108 lab=csel2_b}
 T {four mux cells and 100 um of wire} 640 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M28 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 770 0 1 {name=l109 lab=csel2}
 C {lab_pin.sym} 920 830 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 920 800 0 1 {name=l111 lab=vss}
@@ -200,12 +200,12 @@ C {lab_pin.sym} 20 1030 0 1 {name=l122 lab=csel3_b}
 C {lab_pin.sym} 20 1000 0 1 {name=l123 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l124 lab=a0}
 T {min width, address static in the access} 40 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M32 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=l125 lab=csel3_b}
 C {lab_pin.sym} 320 1030 0 1 {name=l126 lab=top3}
 C {lab_pin.sym} 320 1000 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 280 1000 0 0 {name=l128 lab=wlen}
-T {wlen next to the output, it arrives last} 340 950 0 0 0.2 0.2 {}
+T {min width, light wlen load} 340 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1000 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l129 lab=top3}
 C {lab_pin.sym} 620 1030 0 1 {name=l130 lab=bottom3}
@@ -218,13 +218,13 @@ C {lab_pin.sym} 920 1030 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 920 1000 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 880 1000 0 0 {name=l136 lab=a0}
 T {three in series for the select rise} 940 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M35 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M35 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 1220 1030 0 1 {name=l138 lab=csel3}
 C {lab_pin.sym} 1220 1000 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 1180 1000 0 0 {name=l140 lab=csel3_b}
 T {four mux cells and 100 um of wire} 1240 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M36 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 1 {name=l141 lab=csel3}
 C {lab_pin.sym} 1520 1030 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 1520 1000 0 1 {name=l143 lab=vss}
