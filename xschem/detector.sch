@@ -64,11 +64,12 @@ C {lab_pin.sym} 620 170 0 1 {name=l33 lab=up_en}
 C {lab_pin.sym} 620 230 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l36 lab=up_enb}
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 920 230 0 1 {name=l38 lab=up_en}
 C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l40 lab=up_enb}
+T {min, an off wide device leaks at ff_hot} 940 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=lo_enb}
 C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=lo_s}
@@ -104,7 +105,7 @@ C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=lo_en}
 C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1220 400 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=lo_enb}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=lo_en}
 C {lab_pin.sym} 1520 400 0 1 {name=l71 lab=vdd}
@@ -135,7 +136,7 @@ C {lab_pin.sym} 1220 570 0 1 {name=l89 lab=arm}
 C {lab_pin.sym} 1220 630 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=arm_b}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M46 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 1520 630 0 1 {name=l94 lab=arm}
 C {lab_pin.sym} 1520 600 0 1 {name=l95 lab=vdd}
@@ -183,12 +184,12 @@ C {lab_pin.sym} 320 970 0 1 {name=l125 lab=n3}
 C {lab_pin.sym} 320 1030 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 320 1000 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 280 1000 0 0 {name=l128 lab=lo_outb}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=M31 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 620 1030 0 1 {name=l130 lab=pd}
 C {lab_pin.sym} 620 1000 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 580 1000 0 0 {name=l132 lab=se}
-T {precharge wins over the keeper at se fall} 640 950 0 0 0.2 0.2 {}
+T {precharge, the keeper is released with the evaluation foot} 640 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 970 0 1 {name=l133 lab=pd}
 C {lab_pin.sym} 920 1030 0 1 {name=l134 lab=eval}
@@ -212,10 +213,10 @@ C {lab_pin.sym} 20 1200 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l148 lab=pd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=M36 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 1 {name=l149 lab=pd}
-C {lab_pin.sym} 320 1230 0 1 {name=l150 lab=vss}
+C {lab_pin.sym} 320 1230 0 1 {name=l150 lab=eval}
 C {lab_pin.sym} 320 1200 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 280 1200 0 0 {name=l152 lab=pd_b}
-T {long keeper, loses to the precharge at se fall} 340 1150 0 0 0.2 0.2 {}
+T {keeper on the evaluation foot, so se falling releases it and pd rises with no fight} 340 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M37 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 620 1230 0 1 {name=l154 lab=pd}

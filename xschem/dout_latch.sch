@@ -25,12 +25,12 @@ C {lab_pin.sym} 320 30 0 1 {name=l6 lab=reset_x}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=arm}
 T {precharge until the amplifier is armed, and again once pd falls} 340 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.5 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=reset_x}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=sa_out}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=sa_outb}
-T {pair replica near its density, the earliest trip} 640 -50 0 0 0.2 0.2 {}
+T {pair replica near its density, the earliest trip, width follows the mirror ratio} 640 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=reset}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 20 230 0 1 {name=l26 lab=set_x}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=arm}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M8 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M8 L=0.5 W=0.56 nf=1 mult=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l29 lab=set_x}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=sa_outb}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vss}

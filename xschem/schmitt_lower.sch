@@ -30,12 +30,12 @@ C {lab_pin.sym} 620 30 0 1 {name=l10 lab=y}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=en}
 T {opens the unselected pair} 640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=y}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=in}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=ref}
-T {twice the upper length, trips later} 940 -50 0 0 0.2 0.2 {}
+T {a third shorter than the upper, trips later} 940 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=p_mid}

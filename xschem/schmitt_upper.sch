@@ -30,7 +30,7 @@ C {lab_pin.sym} 620 30 0 1 {name=l10 lab=y}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=en}
 T {opens the unselected pair} 640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=1.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=y}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=in}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}

@@ -26,24 +26,24 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=sa_out}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=tail_a}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=dlb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M3 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=mirror}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=mirror}
-T {low vt keeps the pair out of triode, area for matching} 640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {low vt keeps the pair out of triode, width traded against the mirror charge of every read} 640 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M4 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=sa_out}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=mirror}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=tail_a}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=foot_a}
 C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=se}
-T {tail current sets the output slew below the floor} 1240 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {half the first tail current, lifts the pair towards saturation and sets the output slew below the floor} 1240 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=foot_a}
 C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
@@ -59,22 +59,22 @@ C {lab_pin.sym} 320 170 0 1 {name=l29 lab=sa_outb}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=tail_b}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=dl}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=M13 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=M13 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 620 230 0 1 {name=l34 lab=mirrorb}
 C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l36 lab=mirrorb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M14 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M14 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 920 230 0 1 {name=l38 lab=sa_outb}
 C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l40 lab=mirrorb}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M15 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M15 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=tail_b}
 C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=foot_b}
 C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=se}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=foot_b}
 C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
@@ -111,25 +111,46 @@ C {lab_pin.sym} 1520 370 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=mirrorb}
 C {lab_pin.sym} 1520 400 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1480 400 0 0 {name=l72 lab=pd_buf}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l73 lab=pd_inv}
-C {lab_pin.sym} 20 630 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=l76 lab=pd}
-T {min pd buffer} 40 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 20 630 0 1 {name=l74 lab=tail_a}
+C {lab_pin.sym} 20 600 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l76 lab=se}
+T {tail reset from pd until the next se, so no pair device recharges a floating tail} 40 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 320 630 0 1 {name=l78 lab=pd_inv}
+C {lab_pin.sym} 320 630 0 1 {name=l78 lab=tail_a}
 C {lab_pin.sym} 320 600 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 280 600 0 0 {name=l80 lab=pd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l81 lab=pd_buf}
-C {lab_pin.sym} 620 630 0 1 {name=l82 lab=vss}
-C {lab_pin.sym} 620 600 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 580 600 0 0 {name=l84 lab=pd_inv}
-T {drives six reset gates and two feet} 640 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 600 0 0 {name=l80 lab=pd_buf}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 620 630 0 1 {name=l82 lab=tail_b}
+C {lab_pin.sym} 620 600 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 580 600 0 0 {name=l84 lab=se}
+C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 920 630 0 1 {name=l86 lab=pd_buf}
+C {lab_pin.sym} 920 630 0 1 {name=l86 lab=tail_b}
 C {lab_pin.sym} 920 600 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 880 600 0 0 {name=l88 lab=pd_inv}
+C {lab_pin.sym} 880 600 0 0 {name=l88 lab=pd_buf}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l89 lab=pd_inv}
+C {lab_pin.sym} 1220 630 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 1220 600 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=pd}
+T {min pd buffer} 1240 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 1520 630 0 1 {name=l94 lab=pd_inv}
+C {lab_pin.sym} 1520 600 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 1480 600 0 0 {name=l96 lab=pd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l97 lab=pd_buf}
+C {lab_pin.sym} 20 830 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 20 800 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} -20 800 0 0 {name=l100 lab=pd_inv}
+T {drives eight reset gates and two feet} 40 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 770 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 320 830 0 1 {name=l102 lab=pd_buf}
+C {lab_pin.sym} 320 800 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 280 800 0 0 {name=l104 lab=pd_inv}
