@@ -13,21 +13,63 @@ xbase vdd_base vss dl dlb se_base vdd base_out base_outb base_mirror base_mirror
 xbase_load vdd vss se_base base_out base_outb base_mirror base_mirrorb base_dout dout_latch
 cbase_load base_dout vss 20f
 
-.save v(clk) v(vdd) v(dout3) v(pd3) v(se_base) i(vsense) i(vbase)
+.save v(clk) v(vdd) v(vhl_sel) v(dout3) v(pd3) v(se_base) i(vsense) i(vbase)
 .tran 100p 170n 0 100p
 
 .control
 set num_threads=1
-run
-rusage time trantime tranpoints traniter
 
-* four read cycles, from the first read's rising edge to the fifth edge
-meas tran supply avg v(vdd) from=70n to=150n
-meas tran q_apd integ i(vsense) from=70n to=150n
-meas tran q_base integ i(vbase) from=70n to=150n
-let apd_pj = -q_apd * supply * 0.25e12
-let base_pj = -q_base * supply * 0.25e12
-let ratio_pct = 100 * apd_pj / base_pj
+* one run at each vhl_sel value, the deck's own value first. Each run makes a plot of its
+* own, so the figures cross between runs as shell variables.
+foreach pass 0 1
+  if $pass > 0
+    let base_level = (1 - $vhl_first) * $supply_first
+    alter vvhl dc = $&base_level
+  end
+  run
+  rusage time trantime tranpoints traniter
+
+  * four read cycles, from the first read's rising edge to the fifth edge
+  meas tran supply avg v(vdd) from=70n to=150n
+  meas tran vhl_level avg v(vhl_sel) from=70n to=150n
+  meas tran q_apd integ i(vsense) from=70n to=150n
+  meas tran q_base integ i(vbase) from=70n to=150n
+  let vhl_now = vhl_level > supply / 2
+  let apd_now = -q_apd * supply * 0.25e12
+  let base_now = -q_base * supply * 0.25e12
+  let ratio_now = 100 * apd_now / base_now
+  if $pass < 1
+    set vhl_first = $&vhl_now
+    set supply_first = $&supply
+  end
+  if vhl_now > 0.5
+    set apd_vhl1 = $&apd_now
+    set base_vhl1 = $&base_now
+    set ratio_vhl1 = $&ratio_now
+  else
+    set apd_vhl0 = $&apd_now
+    set base_vhl0 = $&base_now
+    set ratio_vhl0 = $&ratio_now
+  end
+end
+
+* a value left out by both runs is an unset variable, which voids the deck
+echo "apd_pj_vhl0 = $apd_vhl0"
+echo "base_pj_vhl0 = $base_vhl0"
+echo "ratio_pct_vhl0 = $ratio_vhl0"
+echo "apd_pj_vhl1 = $apd_vhl1"
+echo "base_pj_vhl1 = $base_vhl1"
+echo "ratio_pct_vhl1 = $ratio_vhl1"
+
+* the row takes the larger ratio, with its own energies
+let ratio_pct = $ratio_vhl0
+let apd_pj = $apd_vhl0
+let base_pj = $base_vhl0
+if $ratio_vhl1 > $ratio_vhl0
+  let ratio_pct = $ratio_vhl1
+  let apd_pj = $apd_vhl1
+  let base_pj = $base_vhl1
+end
 echo "apd_pj = $&apd_pj"
 echo "base_pj = $&base_pj"
 echo "ratio_pct = $&ratio_pct"
