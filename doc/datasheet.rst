@@ -59,7 +59,8 @@ wordline and column select rise with se. The selected cells discharge one bitlin
 each column, the split reaches the data lines through the column mux, and one output of
 each amplifier falls. Its data gate sets the dout latch, and later the selected Schmitt
 buffer trips and the detector pulls pd low. pd cuts the amplifier's tails, closes its
-threshold gates and resets its outputs to vdd. When all four pd are low, fb sets the done
+threshold gates and resets its outputs, mirror nodes and tail nodes to vdd, where the
+tails stay until the next read. When all four pd are low, fb sets the done
 latch, which ends wlen, the wordline, the column select and se. A clock high phase gives
 exactly one access. A write drives one data line of each bit low through the column mux
 for the high phase and ends at the clock fall.
@@ -67,82 +68,155 @@ for the high phase and ends at the clock fall.
 Figures
 -------
 
-All figures are from the CI run of commit 737a47b on 2026-12-25, simulated on transistors
-from the schematic netlists, with no block extracted yet.
+The figures are simulated on transistors from the schematic netlists, with junction areas
+and estimated wire loads and no block extracted yet. Those of the present sizing come from
+single runs of the benches named in the last column, made with the sign-off command's
+simulation of one bench and corner (signoff sim). The idle current after start-up is still
+the figure of the CI run of commit 737a47b, made on the first sizing of the sense slice.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 20 16
+   :widths: 34 10 10 22 10 14
 
    * - figure
      - tt
      - worst
      - where
      - limit
+     - bench
    * - access time, clk 50% to dout 50%, 20 fF (ns)
-     - 1.94
-     - 3.19
+     - 2.51
+     - 4.25
      - ss_cold at 105 C
      - 5.0
+     - readwrite
    * - clk to wlen (ns)
      - 0.32
      - 0.47
      - ss_cold at 105 C
      -
+     - readwrite
    * - clk to far-end wordline 50% (ns)
      - 0.45
      - 0.68
      - ss_cold at 105 C
      -
+     - readwrite
    * - clk to 100 mV on the data lines (ns)
      - 0.54
-     - 0.82
+     - 0.83
      - ss_cold at 105 C
      -
+     - readwrite
    * - clk to the falling output at 0.4 vdd (ns)
-     - 1.06
-     - 1.74
+     - 1.52
+     - 2.64
      - ss_cold at 105 C
      -
+     - readwrite
    * - pd after dout valid (ps)
-     - 772
-     - 463
+     - 875
+     - 491
      - ff, 1.98 V, -40 C, vhl_sel 1
      - at least 200
-   * - read energy at 50 MHz (pJ)
-     - 4.60
+     - column
+   * - pd after dout valid, 30 seeds (ps)
      -
-     - tt
+     - 884
+     - ss_cold, vhl_sel 1, seed 9
+     - at least 200
+     - column
+   * - read energy at 50 MHz (pJ)
+     - 4.08
+     -
+     - tt, vhl_sel 0
      - 3.0 (missed)
+     - energy
+   * - sense energy, amplifier and detector, a read (pJ)
+     - 0.376
+     -
+     - tt, vhl_sel 0
+     -
+     - sense
    * - sense supply 3 ns after pd (uA)
-     - 0.36
-     - 0.81
-     - ff_hot
-     - 0.5 (missed)
+     - 0.089
+     - 0.289
+     - ff_hot, vhl_sel 1
+     - 0.5
+     - column
    * - amplifier offset sigma, 50 seeds (mV)
-     - 8.5
-     - 10.6
+     - 7.95
+     - 10.02
      - ss_cold
      - 12
+     - offset
    * - idle supply current after start-up (uA)
      - 0.19
      -
      - tt
      -
+     - startup, first sizing
 
-The stage times are those of the first timed read of word 63 in the readwrite bench.
-The access time at tt with vhl_sel at 1 is 1.94 ns as well, because the detector acts
-only after dout has switched.
+The stage times are those of the first timed read of word 63 in the readwrite bench at
+vhl_sel 0. The worst corner of pd after dout is the fastest point of the range, which the
+column bench reaches as ff_hot at -40 C.
+
+Offset
+------
+
+The input offset is set by the lvt mirror more than by the pair. The offset bench refers
+each device's threshold spread to the input through the measured gm ratio of mirror to
+pair. Each pair device (W=2 L=0.5) adds 2.38 mV at every corner. Each mirror device (W=3
+L=1) adds 3.28 mV at tt, 5.47 mV at ss_cold and 4.87 mV at sf_hot, and only 2.5 to
+2.6 mV at fs_cold and ff_hot. At ss_cold and sf_hot the pair works at the edge of triode
+at balance (vds_margin_v -0.095 and -0.126 V), so its gm falls and the gm ratio rises to
+0.96 and 0.86, against 0.44 to 0.47 where the pair is saturated. The tail current sets that
+margin, because it sets the source-gate voltage of the mirror. A narrower mirror or a
+larger tail current therefore costs offset at the slow corners first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_hot
+   * - sigma of 50 seeds (mV)
+     - 7.95
+     - 10.02
+     - 7.56
+     - 7.50
+     - 9.36
+   * - one mirror device's share (mV)
+     - 3.28
+     - 5.47
+     - 2.64
+     - 2.52
+     - 4.87
+   * - gm ratio, mirror to pair
+     - 0.58
+     - 0.96
+     - 0.47
+     - 0.44
+     - 0.86
+
+The shares and gm ratios come from the offset bench without mismatch, the sigmas from its
+50-seed runs.
 
 Read of word 63
 ---------------
 
 .. image:: plots/read_word63_tt.png
 
-A read of word 63 at tt, the last read of the readwrite bench in the same CI run (clock
-edge at 350 ns, dout3 rising), typed out by doc/plots/read_word63.py from the bench's
+A read of word 63 at tt, the last read of the readwrite bench in the CI run of commit
+737a47b, on the first sizing of the sense slice (clock edge at 350 ns, dout3 rising), typed out by doc/plots/read_word63.py from the bench's
 waveform file. The far-end wordline rises 0.45 ns after clk, dlb3 falls, sa_outb3 falls
 to its tail node and on towards vss, and dout3 rises 1.94 ns after clk. pd3 falls 1.7 ns
 after dout3 has settled, the amplifier outputs are reset to vdd, and the NOR of the four
 pd ends the wordline and se. The data line that stays high sags by about 0.3 V while the
-other half's tail collapses (design notes).
+other half's tail collapses (design notes). With the present sizing the same read is
+slower, dout3 at 2.41 ns and the falling output at 0.4 vdd at 1.52 ns after clk
+(readwrite bench at tt); the plot has not been redrawn.

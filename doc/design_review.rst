@@ -52,7 +52,8 @@ yet, the row says so.
        sf and -40 C, so the 12 mV sigma fails at some corners.
      - high
      - The plan made the mirror pfet_01v8. Measured, that mirror left the pair in triode at
-       every corner (row S1), so the mirror is pfet_01v8_lvt drawn at W=4 L=1 for area, and
+       every corner (row S1), so the mirror is pfet_01v8_lvt (W=4 L=1 at first, W=3 L=1 with a
+       tail of half the current since the energy work), and
        the offset row stands on the offset bench's 50 seeds. Where it misses, it is listed.
      - offset bench prints each device's share of sigma at every corner; offset row
    * - R6
@@ -127,7 +128,7 @@ yet, the row says so.
        0.32 V at ss_cold, an offset sigma near 16 mV over 10 seeds, and pd never fell at
        ss_cold.
      - high
-     - Mirror in pfet_01v8_lvt, W=4 L=1.
+     - Mirror in pfet_01v8_lvt, W=4 L=1, now W=3 L=1 over a tail of L=2.
      - offset bench (vds_margin_v, floor_v); column rows
    * - S2
      - A threshold gate with a pfet_01v8 input trips near vdd - abs(Vtp), which does not
@@ -137,7 +138,10 @@ yet, the row says so.
      - Every data gate and Schmitt input is a replica of the pair device, an nfet_01v8 whose
        source is the output it watches, loaded by an lvt copy of its own half's mirror, so
        its trip follows the tail current and the floor at every corner. Its length sets how
-       far below the floor it trips (0.5 um data gate, 2 um upper, 4 um lower).
+       far below the floor it trips (0.5 um data gate, 2 um upper, 4 um lower at first). With
+       the mirror at W=3 every copy carries a larger share, so the data gate is W=0.56 and
+       the upper replica L=1.5 to keep their depth below the floor, and the lower replica is
+       L=2, still below the upper.
      - zerosplit rows; column rows at both vhl_sel values
    * - S3
      - With the copy's gate on the lagging mirror node, the copy is off at the start of
@@ -173,15 +177,17 @@ yet, the row says so.
      - At the cold corners the pair is still near triode at balance (vds_margin_v -0.09 V
        at tt with the L=1 tail), which raises the input-referred offset.
      - medium
-     - Not fixed in the first cut. The offset bench prints the margin at every corner and
-       the offset row is listed where it misses.
+     - Not fixed in the first cut. The tail of L=2 that came with the energy work lifts the
+       margin to -0.024 V at tt and -0.095 V at ss_cold (offset bench), and the offset row is
+       met at every corner.
      - offset row
    * - S8
      - After pd, with the lower pair selected, the amplifier's supply current 3 ns later
        was 0.60 uA at ff, 1.98 V, 105 C in a reviewer's slice bench (0.24 uA at 5 ns), a
        recovery of the mirror and tail nodes rather than leakage.
      - medium
-     - PMOS resets on the mirror nodes, driven from the buffered pd. Tail resets and an
-       nfet lifting the tails were tried and dropped (design notes). The row misses at
-       ff_hot and is listed.
+     - PMOS resets on the mirror nodes, driven from the buffered pd, and PMOS resets on the
+       tail nodes, driven from se and the buffered pd, so the tails stay at vdd from pd until
+       the next read and no pair device recharges them or pulls a mirror down. 0.289 uA at
+       ff_hot, vhl_sel 1 (column bench).
      - sa_current_after_pd row at ff_hot
