@@ -204,7 +204,8 @@ mismatch runs of the column were already under way on the committed cells.
 
 The energy bench at tt now gives 4.08 pJ a read at vhl_sel 0: 0.61 pJ for the array,
 1.33 pJ for the control, decoders and latches, and 2.14 pJ for the slices with their write
-drivers and dout latches. The sense bench at tt gives 0.376 pJ a read for the amplifier
+drivers and dout latches. At vhl_sel 1 it gives 4.02 pJ, 2.08 pJ of it for the slices.
+The sense bench at tt gives 0.376 pJ a read for the amplifier
 and detector at vhl_sel 0 and 0.361 pJ at vhl_sel 1. Its baseline, the same amplifier held
 on through the clock-high half, fell to 0.381 pJ with the halved tail current, so the
 ratio rose from 71.1% in the CI run of the first sizing to 98.6%.
