@@ -158,7 +158,8 @@ the figure of the CI run of commit 737a47b, made on the first sizing of the sens
      - startup, first sizing
 
 The stage times are those of the first timed read of word 63 in the readwrite bench at
-vhl_sel 0. The worst corner of pd after dout is the fastest point of the range, which the
+vhl_sel 0. The readwrite figures of the present sizing were run at tt, ss_cold and fs_cold
+only, at both temperatures, so their worst is the worst of those three corners. The worst corner of pd after dout is the fastest point of the range, which the
 column bench reaches as ff_hot at -40 C.
 
 Offset

@@ -195,6 +195,31 @@ row stays missed with the figures below.
 The access time grew with the smaller tail current, from 3.19 to 4.25 ns at ss_cold
 and 105 C and from 1.94 to 2.51 ns at tt (readwrite bench).
 
+Runs of the kept sizing, all on the schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - bench and corners
+     - result
+   * - column, every corner, vhl_sel 0 and 1, and ff_hot at -40 C
+     - no read error and no misfire, pd after dout at least 491 ps (ff_hot at -40 C,
+       vhl_sel 1), current 3 ns after pd at most 0.289 uA (ff_hot, vhl_sel 1), pd held at
+       most 0.064 V
+   * - column, ss_cold, 30 seeds at each vhl_sel
+     - no read error, pd after dout at least 1093 ps (vhl_sel 0, seed 15) and 884 ps
+       (vhl_sel 1, seed 9)
+   * - zerosplit, every corner, vhl_sel 0 and 1
+     - no pd fall and no dout change, lowest output 0.524 V (ss_cold)
+   * - zerosplit, ss_cold, 30 seeds at each vhl_sel
+     - no pd fall and no dout change, lowest output 0.514 V
+   * - offset, every corner, 50 seeds
+     - sigma at most 10.02 mV (ss_cold)
+   * - readwrite, tt, ss_cold and fs_cold at -40 and 105 C, vhl_sel 0
+     - no error, access time at most 4.25 ns (ss_cold at 105 C), 3.64 ns at fs_cold and
+       105 C
+
 The dout latch draws 0.096 pJ a read (split column bench at tt, vhl_sel 0), of which the
 output stage into 20 fF takes about 60 fJ with its driver. A longer nfet (L=0.5) in the
 inverters behind the data gates changed nothing (0.094 pJ) and delayed dout by 0.1 ns.
