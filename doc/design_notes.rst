@@ -342,8 +342,10 @@ latch, fb NOR, cs and we). The drivers were sized down against the access-time s
 which cost 0.4 ns at the slowest point: the readwrite bench on bae1e6f reads word 63 in
 3.14 ns at ss_cold and in 3.59 ns at ss_cold with 105 C, where it read in 3.19 ns before,
 and wlen rises 0.63 ns after clk there (0.47 ns before). The bitline and data-line
-equalizers were removed, because the precharge devices alone bring both lines to vdd
-within the low phase.
+equalizers were removed at first, because the precharge devices alone bring both lines to
+vdd within the low phase. They were put back, since the specification's array has PMOS
+precharge and equalize, and a split left on a pair after a write reaches the amplifier as
+offset; their 20 minimum gates are back on pre_b.
 
 Most of what is left is the load itself: 13 latches with two clocked gates on each enable
 and 12 fF of wire, 17 row nands and their wire on wlen, the slices' gates on se, 40

@@ -21,3 +21,9 @@ C {lab_pin.sym} 320 30 0 1 {name=l6 lab=blb}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=pre_b}
 T {same as the bl side} 340 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mequalize L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=bl}
+C {lab_pin.sym} 620 30 0 1 {name=l10 lab=blb}
+C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l12 lab=pre_b}
+T {min width, only evens out the last few mV} 640 -50 0 0 0.2 0.2 {}

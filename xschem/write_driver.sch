@@ -24,69 +24,75 @@ C {lab_pin.sym} 320 30 0 1 {name=l6 lab=dlb}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=pre_b}
 T {same as the dl side} 340 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mdin_invert_p L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 620 30 0 1 {name=l10 lab=din_b}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mequalize L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=dl}
+C {lab_pin.sym} 620 30 0 1 {name=l10 lab=dlb}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l12 lab=din}
-T {min inverter} 640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mdin_invert_n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=din_b}
-C {lab_pin.sym} 920 30 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 580 0 0 0 {name=l12 lab=pre_b}
+T {min width, only evens out the last few mV} 640 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Mdin_invert_p L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 920 30 0 1 {name=l14 lab=din_b}
+C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=din}
 T {min inverter} 940 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mwdrv_invert_p L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=wdrv_b}
-C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=wdrv}
-T {same as the din inverter} 1240 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Mwdrv_invert_n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=wdrv_b}
-C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=Mdin_invert_n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=din_b}
+C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=din}
+T {min inverter} 1240 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=Mwdrv_invert_p L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=wdrv_b}
+C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=wdrv}
 T {same as the din inverter} 1540 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=Mheader L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 20 230 0 1 {name=l26 lab=latch_supply}
-C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} -20 200 0 0 {name=l28 lab=wdrv_b}
-T {feeds both latch devices} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=Mlatch_dl L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l29 lab=latch_supply}
-C {lab_pin.sym} 320 230 0 1 {name=l30 lab=dl}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mwdrv_invert_n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l25 lab=wdrv_b}
+C {lab_pin.sym} 20 230 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} -20 200 0 0 {name=l28 lab=wdrv}
+T {same as the din inverter} 40 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=Mheader L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 170 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 320 230 0 1 {name=l30 lab=latch_supply}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 280 200 0 0 {name=l32 lab=dlb}
-T {min, only holds the high line} 340 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=Mlatch_dlb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 200 0 0 {name=l32 lab=wdrv_b}
+T {feeds both latch devices} 340 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=Mlatch_dl L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l33 lab=latch_supply}
-C {lab_pin.sym} 620 230 0 1 {name=l34 lab=dlb}
+C {lab_pin.sym} 620 230 0 1 {name=l34 lab=dl}
 C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 580 200 0 0 {name=l36 lab=dl}
-T {same as the dl side} 640 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=Mpull_dl_enable L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 170 0 1 {name=l37 lab=dl}
-C {lab_pin.sym} 920 230 0 1 {name=l38 lab=pull_dl}
-C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 880 200 0 0 {name=l40 lab=wdrv}
-T {two in series pull the far cell at fs_cold} 940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=Mpull_dl_data L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=pull_dl}
-C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} 580 200 0 0 {name=l36 lab=dlb}
+T {min, only holds the high line} 640 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=Mlatch_dlb L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 170 0 1 {name=l37 lab=latch_supply}
+C {lab_pin.sym} 920 230 0 1 {name=l38 lab=dlb}
+C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 880 200 0 0 {name=l40 lab=dl}
+T {same as the dl side} 940 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=Mpull_dl_enable L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=dl}
+C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=pull_dl}
 C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=din_b}
-T {same as the enable device} 1240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=Mpull_dlb_enable L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=dlb}
-C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=pull_dlb}
+C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=wdrv}
+T {two in series pull the far cell at fs_cold} 1240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=Mpull_dl_data L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=pull_dl}
+C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1480 200 0 0 {name=l48 lab=wdrv}
-T {same as the dl side} 1540 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mpull_dlb_data L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l49 lab=pull_dlb}
-C {lab_pin.sym} 20 430 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1480 200 0 0 {name=l48 lab=din_b}
+T {same as the enable device} 1540 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mpull_dlb_enable L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l49 lab=dlb}
+C {lab_pin.sym} 20 430 0 1 {name=l50 lab=pull_dlb}
 C {lab_pin.sym} 20 400 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} -20 400 0 0 {name=l52 lab=din}
+C {lab_pin.sym} -20 400 0 0 {name=l52 lab=wdrv}
 T {same as the dl side} 40 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Mpull_dlb_data L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 370 0 1 {name=l53 lab=pull_dlb}
+C {lab_pin.sym} 320 430 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 320 400 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 280 400 0 0 {name=l56 lab=din}
+T {same as the dl side} 340 350 0 0 0.2 0.2 {}
