@@ -70,3 +70,26 @@ pending:
 
 clean:
 	rm -rf build
+
+# drawn sense slice and its LVS reference
+.PHONY: layout lvs_schematic slice_plot
+
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -5 build/layout/slice.log; exit 1; }
+	@tail -1 build/layout/slice.log
+
+# the slice's wire capacitors are estimates that the extraction replaces, so the reference leaves them out
+SLICE_LEAVES := colmux sense_amp schmitt_upper schmitt_lower detector
+
+lvs_schematic: build/lvs/slice.spice
+
+build/lvs/slice.spice: $(patsubst %,build/netlist/%.spice,$(SLICE_LEAVES)) spice/slice.spice
+	@mkdir -p build/lvs
+	{ cat $(filter build/netlist/%,$^); awk 'tolower($$1) !~ /^c/' spice/slice.spice; } > $@
+
+slice_plot: build/layout/slice.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/slice.gds doc/plots/slice_layout.png
