@@ -176,6 +176,9 @@ set slot_pitch 0.8
 set slots 20
 set supply_slot {vss 0 vdd 19 vdd_sense 19}
 
+# the amplifier's nodes and pd keep their tracks clear of others on each side
+set sensitive {sa_out sa_outb mirror mirrorb pd up.x upb.x lo.x lob.x det.fire}
+
 proc lowest {values} { lindex [lsort -real $values] 0 }
 proc highest {values} { lindex [lsort -real $values] end }
 
@@ -197,6 +200,12 @@ proc via1 {x y} { rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.33}] [expr {$x + 0.19}] [expr {$y + 0.33}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 
 proc net_of {instance local} {
@@ -280,21 +289,29 @@ foreach {net x} $pins {
     dict lappend levels $net [expr {2 * $row_count}]
 }
 
-# vertical trunks in met3, on slots of the column grid; bitlines and supplies have fixed slots
+# vertical trunks in met3, on slots of the column grid; bitlines and supplies have fixed slots.
+# the amplifier's nodes and pd run in met4 instead, a free slot apart, and keep their met3 slot
+# empty below them
 set trunk {}
 set occupied {}
-proc slot_free {slot low high} {
-    global occupied
-    if {![dict exists $occupied $slot]} { return 1 }
-    foreach {a b} [dict get $occupied $slot] {
+set upper {}
+proc slot_free {slot low high {layer occupied}} {
+    upvar #0 $layer taken
+    if {![dict exists $taken $slot]} { return 1 }
+    foreach {a b} [dict get $taken $slot] {
         if {!($b + 1 < $low || $high + 1 < $a)} { return 0 }
     }
     return 1
 }
 proc take_slot {net slot low high} {
-    global occupied trunk slot_pitch
+    global occupied upper trunk slot_pitch sensitive
     if {![slot_free $slot $low $high]} { error "slot $slot is taken for $net" }
     dict lappend occupied $slot $low $high
+    if {[lsearch -exact $sensitive $net] >= 0} {
+        foreach neighbour [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] {
+            dict lappend upper $neighbour $low $high
+        }
+    }
     dict set trunk $net [expr {0.4 + $slot * $slot_pitch}]
 }
 foreach {net slot} $supply_slot {
@@ -312,8 +329,13 @@ dict for {net list} $levels {
     if {[llength $span] < 2 && [lsearch -exact $ports $net] < 0} continue
     lappend wanted [list $net [lindex $span 0] [lindex $span end]]
 }
+set first {}
+set rest {}
 foreach item [lsort -command {apply {{a b} {
         expr {([lindex $b 2] - [lindex $b 1]) - ([lindex $a 2] - [lindex $a 1])}}}} $wanted] {
+    if {[lsearch -exact $sensitive [lindex $item 0]] >= 0} { lappend first $item } else { lappend rest $item }
+}
+foreach item [concat $first $rest] {
     lassign $item net low high
     set xs {}
     foreach {r n x} $stubs { if {$n eq $net} { lappend xs $x } }
@@ -321,6 +343,7 @@ foreach item [lsort -command {apply {{a b} {
     set best ""
     for {set slot 0} {$slot < $slots} {incr slot} {
         if {![slot_free $slot $low $high]} continue
+        if {[lsearch -exact $sensitive $net] >= 0 && ![slot_free $slot $low $high upper]} continue
         set distance [expr {abs(0.4 + $slot * $slot_pitch - $mean)}]
         if {$best eq "" || $distance < $best_distance} { set best $slot; set best_distance $distance }
     }
@@ -329,6 +352,17 @@ foreach item [lsort -command {apply {{a b} {
 }
 
 # horizontal tracks in met2, packed in each channel
+proc track_free {used track left right quiet} {
+    foreach t [list [expr {$track - 1}] $track [expr {$track + 1}]] {
+        if {$t < 0 || ![dict exists $used $t]} continue
+        foreach other [dict get $used $t] {
+            lassign $other a b other_quiet
+            if {$t != $track && $quiet && $other_quiet} continue
+            if {!($b + 0.3 < $left || $right + 0.3 < $a)} { return 0 }
+        }
+    }
+    return 1
+}
 for {set r 0} {$r < $row_count} {incr r} {
     set spans {}
     dict for {key xs} $channel_x {
@@ -338,16 +372,19 @@ for {set r 0} {$r < $row_count} {incr r} {
         lappend spans [list $net [expr {[lowest $xs] - 0.22}] \
                 [expr {[highest $xs] + 0.22}]]
     }
-    set ends {}
+    set used {}
     foreach span [lsort -real -index 1 $spans] {
         lassign $span net left right
+        set quiet [expr {[lsearch -exact $sensitive $net] < 0}]
         set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + 0.3 > $left} { incr track }
-        if {$track == [llength $ends]} { lappend ends $right } else { lset ends $track $right }
+        while {![track_free $used $track $left $right $quiet]} { incr track }
+        dict lappend used $track [list $left $right $quiet]
         dict set track_of $r $net $track
         dict set track_span $r $net [list $left $right]
     }
-    dict set track_count $r [llength $ends]
+    set count 0
+    dict for {track list} $used { set count [expr {max($count, $track + 1)}] }
+    dict set track_count $r $count
 }
 
 load slice
@@ -435,6 +472,7 @@ set height [expr {$y - 0.2}]
 
 # trunks with their vias; supplies drop onto every rail of their own
 dict for {net x} $trunk {
+    set layer [expr {[lsearch -exact $sensitive $net] >= 0 ? "m4" : "m3"}]
     set ys [dict get $via_y $net]
     foreach vy $ys {
         if {[string match vdd* $net] || $net eq "vss"} {
@@ -446,12 +484,13 @@ dict for {net x} $trunk {
             }
         }
         via2 $x $vy
+        if {$layer eq "m4"} { via3 $x $vy }
     }
     set low [expr {[lowest $ys] - 0.17}]
     set high [expr {[highest $ys] + 0.17}]
     if {[dict exists $pins $net]} { set high $height }
-    rect m3 [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
-    dict set label_at $net [list m3 $x [expr {[dict exists $pins $net] ? $height - 0.2 : ($low + $high) / 2.0}]]
+    rect $layer [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
+    dict set label_at $net [list $layer $x [expr {[dict exists $pins $net] ? $height - 0.2 : ($low + $high) / 2.0}]]
 }
 
 # port labels on metal
