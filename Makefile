@@ -93,3 +93,6 @@ build/lvs/slice.spice: $(patsubst %,build/netlist/%.spice,$(SLICE_LEAVES)) spice
 
 slice_plot: build/layout/slice.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/slice.gds doc/plots/slice_layout.png
+
+# the slice's configuration judges the drawn layout against its LVS reference
+signoff: layout lvs_schematic
