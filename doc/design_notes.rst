@@ -117,35 +117,36 @@ by those names too. The tclsh case branch_current.dat covers the first.
 Drawn slice slower than its schematic
 -------------------------------------
 
-The first drawn slice passed DRC and LVS, but on the slice bench its amplifier resolved in
-1.18 ns at tt against 0.22 ns for the schematic, and pd did not fall within 8 ns
-(`signoff sim signoff/slice.toml slice --corner tt`). The extraction put about 23 fF on
-each amplifier output and mirror node against the 2 fF that the schematic estimates, and
-6.3 fF of it was coupling between sa_out and mirror, whose trunks ran side by side over the
-Schmitt rows. The outputs fall on the tail current alone, so their slew follows that
-capacitance, and the lower Schmitt buffer's x node, loaded by its own wiring, took 8 ns to
-collapse.
+The first drawn slice passed DRC and LVS, but on the bench of the slice's own configuration
+its amplifier resolved in 1.18 ns at tt against 0.22 ns for the schematic, and pd did not
+fall within 8 ns (`signoff sim signoff/slice.toml slice --corner tt`). The extraction put
+about 23 fF on each amplifier output and mirror node against the 2 fF that the schematic
+estimates, and 6.3 fF of it was coupling between sa_out and mirror, whose trunks ran side
+by side over the Schmitt rows. The outputs fall on the tail current alone, so their slew
+follows that capacitance, and the lower Schmitt buffer's x node, loaded by its own wiring,
+took 8 ns to collapse.
 
 The amplifier nodes, pd, the detector's fire node and the four Schmitt x nodes now run in
 met4 with the slots beside them left empty, and no other track runs next to their met2
 tracks. That brought sa_out to 21 fF and mirror to 17 fF, and pd now falls. A full run
-(`signoff run signoff/slice.toml`) gives these figures on the extracted slice, against the
-schematic (`signoff sim ... --schematic`):
+(`signoff run signoff/slice.toml`) gives these figures on the extracted slice, beside the
+schematic's from `signoff sim` with --schematic:
 
-======== ======== ====================== ======================= ====================
-corner   vhl_sel  resolve, extracted (ns) resolve, schematic (ns) detector, extracted
-                                                                  and schematic (ns)
-======== ======== ====================== ======================= ====================
-tt       0        1.10                   0.22                    5.94 / 2.65
-tt       1        1.13                   0.22                    4.41 / 1.86
-ss_cold  0        1.36                   0.20                    7.75 / 3.14
-ss_cold  1        1.38                   0.20                    5.88 / 2.25
-ff_hot   0        1.02                   0.23                    5.06 / 2.38
-ff_hot   1        1.05                   0.23                    3.65 / 1.62
-======== ======== ====================== ======================= ====================
+=======  ========  ==========  ==========  ===========  ===========
+corner   vhl_sel   resolve,    resolve,    detector,    detector,
+                   extracted   schematic   extracted    schematic
+                   (ns)        (ns)        (ns)         (ns)
+=======  ========  ==========  ==========  ===========  ===========
+tt       0         1.10        0.22        5.94         2.65
+tt       1         1.13        0.22        4.41         1.86
+ss_cold  0         1.36        0.20        7.75         3.14
+ss_cold  1         1.38        0.20        5.88         2.25
+ff_hot   0         1.02        0.23        5.06         2.38
+ff_hot   1         1.05        0.23        3.65         1.62
+=======  ========  ==========  ==========  ===========  ===========
 
-The resolve row (at most 1.10 ns, the amplifier's share of the access time at ss_cold)
-is missed at tt and ss_cold. Placing the threshold cells' P and N rows on one shared
-channel would remove most of the trunks and halve the channels, and is the next step. The
+The resolve row (at most 1.10 ns, the amplifier's share of the access time at ss_cold) is
+missed at tt and ss_cold. Placing each threshold cell's P and N rows on one shared channel
+would remove most of the trunks and halve the channels, and is the next step. The
 schematic's 2 fF output estimate is far below what a 16 um slice with four threshold cells
 gives, so the circuit also needs its tail current or output load revisited.
