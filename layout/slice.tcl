@@ -176,7 +176,7 @@ set slot_pitch 0.8
 set slots 20
 set supply_slot {vss 0 vdd 19 vdd_sense 19}
 
-# the amplifier's nodes and pd keep their tracks clear of others on each side
+# nodes that the extraction slowed: met4 trunks, and no neighbouring track alongside
 set sensitive {sa_out sa_outb mirror mirrorb pd up.x upb.x lo.x lob.x det.fire}
 
 proc lowest {values} { lindex [lsort -real $values] 0 }
