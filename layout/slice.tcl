@@ -174,7 +174,13 @@ set lvt_space 0.8
 set track_pitch 0.46
 set slot_pitch 0.8
 set slots 20
+
+# a trunk beside another costs as much as this much more track (um)
+set crowding 4.0
 set supply_slot {vss 0 vdd 19 vdd_sense 19}
+
+# long met4 trunks, each half's output far from its own mirror node
+set upper_slot {sa_out 2 mirrorb 6 pd 10 mirror 14 sa_outb 17}
 
 # nodes that the extraction slowed: met4 trunks, and no neighbouring track alongside
 set sensitive {sa_out sa_outb mirror mirrorb pd up.x upb.x lo.x lob.x det.fire}
@@ -294,24 +300,18 @@ foreach {net x} $pins {
 # empty below them
 set trunk {}
 set occupied {}
-set upper {}
-proc slot_free {slot low high {layer occupied}} {
-    upvar #0 $layer taken
-    if {![dict exists $taken $slot]} { return 1 }
-    foreach {a b} [dict get $taken $slot] {
+proc slot_free {slot low high} {
+    global occupied
+    if {![dict exists $occupied $slot]} { return 1 }
+    foreach {a b} [dict get $occupied $slot] {
         if {!($b + 1 < $low || $high + 1 < $a)} { return 0 }
     }
     return 1
 }
 proc take_slot {net slot low high} {
-    global occupied upper trunk slot_pitch sensitive
+    global occupied trunk slot_pitch
     if {![slot_free $slot $low $high]} { error "slot $slot is taken for $net" }
     dict lappend occupied $slot $low $high
-    if {[lsearch -exact $sensitive $net] >= 0} {
-        foreach neighbour [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] {
-            dict lappend upper $neighbour $low $high
-        }
-    }
     dict set trunk $net [expr {0.4 + $slot * $slot_pitch}]
 }
 foreach {net slot} $supply_slot {
@@ -321,6 +321,10 @@ foreach {net slot} $supply_slot {
 foreach {net x} $pins {
     set span [lsort -integer -unique [dict get $levels $net]]
     take_slot $net [expr {round(($x - 0.4) / $slot_pitch)}] [lindex $span 0] [lindex $span end]
+}
+foreach {net slot} $upper_slot {
+    set span [lsort -integer -unique [dict get $levels $net]]
+    take_slot $net $slot [lindex $span 0] [lindex $span end]
 }
 set wanted {}
 dict for {net list} $levels {
@@ -343,8 +347,10 @@ foreach item [concat $first $rest] {
     set best ""
     for {set slot 0} {$slot < $slots} {incr slot} {
         if {![slot_free $slot $low $high]} continue
-        if {[lsearch -exact $sensitive $net] >= 0 && ![slot_free $slot $low $high upper]} continue
         set distance [expr {abs(0.4 + $slot * $slot_pitch - $mean)}]
+        foreach neighbour [list [expr {$slot - 1}] [expr {$slot + 1}]] {
+            if {![slot_free $neighbour $low $high]} { set distance [expr {$distance + $crowding}] }
+        }
         if {$best eq "" || $distance < $best_distance} { set best $slot; set best_distance $distance }
     }
     if {$best eq ""} { error "no slot left for $net" }
@@ -472,7 +478,7 @@ set height [expr {$y - 0.2}]
 
 # trunks with their vias; supplies drop onto every rail of their own
 dict for {net x} $trunk {
-    set layer [expr {[lsearch -exact $sensitive $net] >= 0 ? "m4" : "m3"}]
+    set layer [expr {[dict exists $upper_slot $net] ? "m4" : "m3"}]
     set ys [dict get $via_y $net]
     foreach vy $ys {
         if {[string match vdd* $net] || $net eq "vss"} {
