@@ -15,6 +15,7 @@ styles = [
     ((68, 20), 0x2f6fd6, 0),   # met1
     ((69, 20), 0xe08a1e, 0),   # met2
     ((70, 20), 0x8c8c8c, 0),   # met3
+    ((71, 20), 0x2aa198, 0),   # met4
 ]
 
 view = lay.LayoutView()

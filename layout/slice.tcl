@@ -126,35 +126,36 @@ set instances {
         lo_out lo_out lo_outb lo_outb up_en up_en lo_en lo_en arm arm pd pd}
 }
 
-# rows from the top: rail net and devices left to right; DEVICE/N is one of N fingers,
-# and dummy/DEVICE/N a finger-sized dummy with every terminal on the rail
-set rows {
-    {vdd {mux0.Mcsel_invert_p mux0.Mpass_p_bl mux0.Mpass_p_blb
-          mux1.Mcsel_invert_p mux1.Mpass_p_bl mux1.Mpass_p_blb}}
-    {vss {mux0.Mcsel_invert_n mux0.Mpass_n_bl mux0.Mpass_n_blb
-          mux1.Mcsel_invert_n mux1.Mpass_n_bl mux1.Mpass_n_blb}}
-    {vdd {mux2.Mcsel_invert_p mux2.Mpass_p_bl mux2.Mpass_p_blb
-          mux3.Mcsel_invert_p mux3.Mpass_p_bl mux3.Mpass_p_blb}}
-    {vss {mux2.Mcsel_invert_n mux2.Mpass_n_bl mux2.Mpass_n_blb
-          mux3.Mcsel_invert_n mux3.Mpass_n_bl mux3.Mpass_n_blb}}
-    {vdd_sense {dummy/amp.M3/2 amp.M3/2 amp.M4/2 amp.M4/2 amp.M3/2 dummy/amp.M3/2}}
-    {vss {dummy/amp.M1/2 amp.M1/2 amp.M2/2 amp.M2/2 amp.M1/2 dummy/amp.M1/2 amp.M5 amp.M6}}
-    {vss {dummy/amp.M11/2 amp.M11/2 amp.M12/2 amp.M12/2 amp.M11/2 dummy/amp.M11/2 amp.M15 amp.M16}}
-    {vdd_sense {dummy/amp.M13/2 amp.M13/2 amp.M14/2 amp.M14/2 amp.M13/2 dummy/amp.M13/2}}
-    {vdd_sense {amp.M21 amp.M22 amp.M25 amp.M32 amp.M34 amp.M26 amp.M24 amp.M23}}
-    {vss {amp.M31 amp.M33}}
-    {vdd_sense {up.M1 up.M2 up.M5 up.M6 up.M9 up.M11 up.M12}}
-    {vss {up.M4 up.M3 up.M7 up.M8 up.M10 up.M13 up.M14}}
-    {vdd_sense {upb.M1 upb.M2 upb.M5 upb.M6 upb.M9 upb.M11 upb.M12}}
-    {vss {upb.M4 upb.M3 upb.M7 upb.M8 upb.M10 upb.M13 upb.M14}}
-    {vdd_sense {lo.M1 lo.M2 lo.M5 lo.M6 lo.M9 lo.M11 lo.M12}}
-    {vss {lo.M4 lo.M3 lo.M7 lo.M8 lo.M10 lo.M13 lo.M14}}
-    {vdd_sense {lob.M1 lob.M2 lob.M5 lob.M6 lob.M9 lob.M11 lob.M12}}
-    {vss {lob.M4 lob.M3 lob.M7 lob.M8 lob.M10 lob.M13 lob.M14}}
-    {vdd_sense {det.M2 det.M16 det.M5 det.M6 det.M8 det.M18 det.M11 det.M12 det.M14}}
-    {vss {det.M1 det.M3 det.M4 det.M15 det.M7 det.M9 det.M10 det.M17 det.M13 det.M34}}
-    {vdd_sense {det.M43 det.M44 det.M46 det.M21 det.M22 det.M23 det.M24 det.M31 det.M35 det.M37}}
-    {vss {det.M41 det.M42 det.M45 det.M25 det.M26 det.M27 det.M28 det.M32 det.M33 det.M36}}
+# tiers from the top, each an upper row drawn upside down over a lower row, the two facing
+# one routing channel; a row is its rail net and devices left to right. DEVICE/N is one of N
+# fingers, and dummy/DEVICE/N a finger-sized dummy with every terminal on the rail
+set tiers {
+    {{vdd {mux0.Mcsel_invert_p mux0.Mpass_p_bl mux0.Mpass_p_blb
+           mux1.Mcsel_invert_p mux1.Mpass_p_bl mux1.Mpass_p_blb}}
+     {vss {mux0.Mcsel_invert_n mux0.Mpass_n_bl mux0.Mpass_n_blb
+           mux1.Mcsel_invert_n mux1.Mpass_n_bl mux1.Mpass_n_blb}}}
+    {{vdd {mux2.Mcsel_invert_p mux2.Mpass_p_bl mux2.Mpass_p_blb
+           mux3.Mcsel_invert_p mux3.Mpass_p_bl mux3.Mpass_p_blb}}
+     {vss {mux2.Mcsel_invert_n mux2.Mpass_n_bl mux2.Mpass_n_blb
+           mux3.Mcsel_invert_n mux3.Mpass_n_bl mux3.Mpass_n_blb}}}
+    {{vdd_sense {dummy/amp.M3/2 amp.M3/2 amp.M4/2 amp.M4/2 amp.M3/2 dummy/amp.M3/2}}
+     {vss {dummy/amp.M1/2 amp.M1/2 amp.M2/2 amp.M2/2 amp.M1/2 dummy/amp.M1/2 amp.M5 amp.M6}}}
+    {{vss {dummy/amp.M11/2 amp.M11/2 amp.M12/2 amp.M12/2 amp.M11/2 dummy/amp.M11/2 amp.M15 amp.M16}}
+     {vdd_sense {dummy/amp.M13/2 amp.M13/2 amp.M14/2 amp.M14/2 amp.M13/2 dummy/amp.M13/2}}}
+    {{vdd_sense {amp.M21 amp.M22 amp.M25 amp.M32 amp.M34 amp.M26 amp.M24 amp.M23}}
+     {vss {amp.M31 amp.M33}}}
+    {{vdd_sense {up.M1 up.M2 up.M5 up.M6 up.M9 up.M11 up.M12}}
+     {vss {up.M4 up.M3 up.M7 up.M8 up.M10 up.M13 up.M14}}}
+    {{vdd_sense {upb.M1 upb.M2 upb.M5 upb.M6 upb.M9 upb.M11 upb.M12}}
+     {vss {upb.M4 upb.M3 upb.M7 upb.M8 upb.M10 upb.M13 upb.M14}}}
+    {{vdd_sense {lo.M1 lo.M2 lo.M5 lo.M6 lo.M9 lo.M11 lo.M12}}
+     {vss {lo.M4 lo.M3 lo.M7 lo.M8 lo.M10 lo.M13 lo.M14}}}
+    {{vdd_sense {lob.M1 lob.M2 lob.M5 lob.M6 lob.M9 lob.M11 lob.M12}}
+     {vss {lob.M4 lob.M3 lob.M7 lob.M8 lob.M10 lob.M13 lob.M14}}}
+    {{vdd_sense {det.M2 det.M16 det.M5 det.M6 det.M8 det.M18 det.M11 det.M12 det.M14}}
+     {vss {det.M1 det.M3 det.M4 det.M15 det.M7 det.M9 det.M10 det.M17 det.M13 det.M34}}}
+    {{vdd_sense {det.M43 det.M44 det.M46 det.M21 det.M22 det.M23 det.M24 det.M31 det.M35 det.M37}}
+     {vss {det.M41 det.M42 det.M45 det.M25 det.M26 det.M27 det.M28 det.M32 det.M33 det.M36}}}
 }
 
 # bitline pins at the top, at the column positions of the array
@@ -171,7 +172,7 @@ set ports {vdd vdd_sense vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 
 set diffusion_end 0.5
 set island_space 0.3
 set lvt_space 0.8
-set track_pitch 0.46
+set track_pitch 0.48
 set slot_pitch 0.8
 set slots 20
 
@@ -245,14 +246,9 @@ proc finger {item rail} {
     return [list $model $w $l [net_of $instance $drain] [net_of $instance $gate] [net_of $instance $source]]
 }
 
-# fingers and their x, bottom row first
-set rows [lreverse $rows]
-set row_count [llength $rows]
-set placed {}
-set stubs {}
-set levels {}
-for {set r 0} {$r < $row_count} {incr r} {
-    lassign [lindex $rows $r] rail items
+# fingers and their x; rows bottom up, each with its tier and side (0 lower, 1 upper)
+proc place {rail items offset} {
+    global width diffusion_end island_space lvt_space
     set fingers {}
     set total 0.0
     set previous ""
@@ -267,37 +263,124 @@ for {set r 0} {$r < $row_count} {incr r} {
         lappend fingers $space $f
         set previous $model
     }
-    if {$total > $width - 0.8} { error "row [expr {$row_count - $r}] from the top is [format %.2f $total] um wide" }
-    set x [expr {($width - $total) / 2.0}]
+    if {$total > $width - 0.8} { error "a $rail row is [format %.2f $total] um wide" }
+    set x [expr {max(0.4, min($width - 0.4 - $total, ($width - $total) / 2.0 + $offset))}]
     set row {}
     foreach {space f} $fingers {
         lassign $f model w l drain gate source
         set x [expr {$x + $space}]
-        set x2 [expr {$x + 2 * $diffusion_end + $l}]
         lappend row [list $x $model $w $l $drain $gate $source]
-        lappend stubs $r $gate [expr {$x + $diffusion_end + $l / 2.0}]
-        foreach net [list $source $drain] cx [list [expr {$x + 0.145}] [expr {$x2 - 0.145}]] {
-            if {$net ne $rail} { lappend stubs $r $net $cx }
-        }
-        set x $x2
+        set x [expr {$x + 2 * $diffusion_end + $l}]
     }
-    lappend placed $row
-
-    # level 2r is the rail of row r, 2r+1 its channel
-    dict lappend levels $rail [expr {2 * $r}]
+    return $row
 }
-foreach {r net x} $stubs {
-    dict lappend levels $net [expr {2 * $r + 1}]
-    set key [list $r $net]
-    dict lappend channel_x $key $x
+
+# terminals that leave a row for its channel: net and x
+proc terminals {rail row} {
+    global diffusion_end
+    set out {}
+    foreach device $row {
+        lassign $device x model w l drain gate source
+        set x2 [expr {$x + 2 * $diffusion_end + $l}]
+        lappend out $gate [expr {$x + $diffusion_end + $l / 2.0}]
+        if {$source ne $rail} { lappend out $source [expr {$x + 0.145}] }
+        if {$drain ne $rail} { lappend out $drain [expr {$x2 - 0.145}] }
+    }
+    return $out
+}
+
+# a lower stub must end below any upper stub of another net that it would touch
+proc order {lower upper} {
+    set after {}
+    foreach {n a} $lower {
+        foreach {m b} $upper {
+            if {$n ne $m && abs($a - $b) < 0.42} { dict set after $n $m 1 }
+        }
+    }
+    return $after
+}
+
+# nets of a channel in an order that keeps every lower net below the upper ones it meets
+proc sequence {nets after} {
+    set done {}
+    set left $nets
+    while {[llength $left]} {
+        set progress 0
+        foreach n $left {
+            set blocked 0
+            foreach m $left {
+                if {[dict exists $after $m] && [dict exists $after $m $n]} { set blocked 1; break }
+            }
+            if {!$blocked} {
+                lappend done $n
+                set left [lsearch -all -inline -not -exact $left $n]
+                set progress 1
+                break
+            }
+        }
+        if {!$progress} { return "" }
+    }
+    return $done
+}
+
+set tiers [lreverse $tiers]
+set tier_count [llength $tiers]
+set rows {}
+set placed {}
+set sides {}
+set orders {}
+for {set t 0} {$t < $tier_count} {incr t} {
+    set tier [lindex $tiers $t]
+    if {[llength $tier] == 1} {
+        set lower [lindex $tier 0]
+        set upper ""
+    } else {
+        lassign $tier upper lower
+    }
+    set lower_row [place {*}$lower 0.0]
+    set lower_terminals [terminals [lindex $lower 0] $lower_row]
+    set upper_row {}
+    set after {}
+    if {$upper ne ""} {
+        set found 0
+        foreach offset {0.0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.4 -0.4 0.5 -0.5 0.6 -0.6 0.8 -0.8 1.0 -1.0} {
+            set upper_row [place {*}$upper $offset]
+            set after [order $lower_terminals [terminals [lindex $upper 0] $upper_row]]
+            set nets {}
+            foreach {n x} [concat $lower_terminals [terminals [lindex $upper 0] $upper_row]] {
+                if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
+            }
+            if {[sequence $nets $after] ne ""} { set found 1; break }
+        }
+        if {!$found} { error "tier [expr {$tier_count - $t}] from the top has crossing stubs" }
+    }
+    lappend rows $lower [expr {$upper eq "" ? {} : $upper}]
+    lappend placed $lower_row $upper_row
+    dict set orders $t $after
+}
+
+# levels bottom up: 3t the lower rail of tier t, 3t+1 its channel, 3t+2 its upper rail
+set levels {}
+set stubs {}
+for {set t 0} {$t < $tier_count} {incr t} {
+    foreach side {0 1} {
+        set row [lindex $rows [expr {2 * $t + $side}]]
+        if {$row eq ""} continue
+        set rail [lindex $row 0]
+        dict lappend levels $rail [expr {3 * $t + 2 * $side}]
+        foreach {net x} [terminals $rail [lindex $placed [expr {2 * $t + $side}]]] {
+            lappend stubs $t $side $net $x
+            dict lappend levels $net [expr {3 * $t + 1}]
+            dict lappend channel_x [list $t $net] $x
+        }
+    }
 }
 foreach {net x} $pins {
-    dict lappend levels $net [expr {2 * $row_count}]
+    dict lappend levels $net [expr {3 * $tier_count}]
 }
 
-# vertical trunks in met3, on slots of the column grid; bitlines and supplies have fixed slots.
-# the amplifier's nodes and pd run in met4 instead, a free slot apart, and keep their met3 slot
-# empty below them
+# vertical trunks in met3, on slots of the column grid; bitlines, supplies and the long
+# met4 trunks have fixed slots
 set trunk {}
 set occupied {}
 proc slot_free {slot low high} {
@@ -314,35 +397,33 @@ proc take_slot {net slot low high} {
     dict lappend occupied $slot $low $high
     dict set trunk $net [expr {0.4 + $slot * $slot_pitch}]
 }
+proc span {net} {
+    global levels
+    set list [lsort -integer -unique [dict get $levels $net]]
+    return [list [lindex $list 0] [lindex $list end]]
+}
 foreach {net slot} $supply_slot {
-    set span [lsort -integer -unique [dict get $levels $net]]
-    take_slot $net $slot [lindex $span 0] [lindex $span end]
+    take_slot $net $slot {*}[span $net]
 }
 foreach {net x} $pins {
-    set span [lsort -integer -unique [dict get $levels $net]]
-    take_slot $net [expr {round(($x - 0.4) / $slot_pitch)}] [lindex $span 0] [lindex $span end]
-}
-foreach {net slot} $upper_slot {
-    set span [lsort -integer -unique [dict get $levels $net]]
-    take_slot $net $slot [lindex $span 0] [lindex $span end]
+    take_slot $net [expr {round(($x - 0.4) / $slot_pitch)}] {*}[span $net]
 }
 set wanted {}
+foreach net [dict keys $upper_slot] {
+    lappend wanted [list $net {*}[span $net]]
+}
+set greedy {}
 dict for {net list} $levels {
-    set span [lsort -integer -unique $list]
     if {[dict exists $trunk $net]} continue
-    if {[llength $span] < 2 && [lsearch -exact $ports $net] < 0} continue
-    lappend wanted [list $net [lindex $span 0] [lindex $span end]]
+    lassign [span $net] low high
+    if {$low == $high || [dict exists $upper_slot $net]} continue
+    lappend greedy [list $net $low $high]
 }
-set first {}
-set rest {}
-foreach item [lsort -command {apply {{a b} {
-        expr {([lindex $b 2] - [lindex $b 1]) - ([lindex $a 2] - [lindex $a 1])}}}} $wanted] {
-    if {[lsearch -exact $sensitive [lindex $item 0]] >= 0} { lappend first $item } else { lappend rest $item }
-}
-foreach item [concat $first $rest] {
+foreach item [concat $wanted [lsort -command {apply {{a b} {
+        expr {([lindex $b 2] - [lindex $b 1]) - ([lindex $a 2] - [lindex $a 1])}}}} $greedy]] {
     lassign $item net low high
     set xs {}
-    foreach {r n x} $stubs { if {$n eq $net} { lappend xs $x } }
+    foreach {t side n x} $stubs { if {$n eq $net} { lappend xs $x } }
     set mean [mean $xs]
     set best ""
     for {set slot 0} {$slot < $slots} {incr slot} {
@@ -357,7 +438,7 @@ foreach item [concat $first $rest] {
     take_slot $net $best $low $high
 }
 
-# horizontal tracks in met2, packed in each channel
+# horizontal tracks in met2, each channel's nets in their order, packed
 proc track_free {used track left right quiet} {
     foreach t [list [expr {$track - 1}] $track [expr {$track + 1}]] {
         if {$t < 0 || ![dict exists $used $t]} continue
@@ -369,112 +450,172 @@ proc track_free {used track left right quiet} {
     }
     return 1
 }
-for {set r 0} {$r < $row_count} {incr r} {
+for {set t 0} {$t < $tier_count} {incr t} {
     set spans {}
     dict for {key xs} $channel_x {
-        lassign $key row net
-        if {$row != $r} continue
+        lassign $key tier net
+        if {$tier != $t} continue
         if {[dict exists $trunk $net]} { lappend xs [dict get $trunk $net] }
-        lappend spans [list $net [expr {[lowest $xs] - 0.22}] \
-                [expr {[highest $xs] + 0.22}]]
+        dict set spans $net [list [expr {[lowest $xs] - 0.22}] [expr {[highest $xs] + 0.22}]]
     }
+    set after [dict get $orders $t]
+    set nets [lsort -command {apply {{a b} {
+        upvar spans spans
+        expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}}}} [dict keys $spans]]
     set used {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net left right
+    foreach net [sequence $nets $after] {
+        lassign [dict get $spans $net] left right
         set quiet [expr {[lsearch -exact $sensitive $net] < 0}]
         set track 0
+        dict for {other _} [dict get $spans] {
+            if {[dict exists $after $other $net] && [dict exists $track_of $t $other]} {
+                set track [expr {max($track, [dict get $track_of $t $other] + 1)}]
+            }
+        }
         while {![track_free $used $track $left $right $quiet]} { incr track }
         dict lappend used $track [list $left $right $quiet]
-        dict set track_of $r $net $track
-        dict set track_span $r $net [list $left $right]
+        dict set track_of $t $net $track
+        dict set track_span $t $net [list $left $right]
     }
     set count 0
     dict for {track list} $used { set count [expr {max($count, $track + 1)}] }
-    dict set track_count $r $count
+    dict set track_count $t $count
 }
 
 load slice
 drc off
 box values 0 0 0 0
 
-# rows, rails and channels, bottom up
-set y 0.0
-set via_y {}
-for {set r 0} {$r < $row_count} {incr r} {
-    set rail [lindex $rows $r 0]
+# one row from its rail edge at origin, growing in direction (1 up, -1 down); u runs away
+# from the rail. Returns the stubs that still have to reach the channel
+proc urect {layer x1 u1 x2 u2} {
+    global origin direction
+    set y1 [expr {$origin + $direction * $u1}]
+    set y2 [expr {$origin + $direction * $u2}]
+    rect $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+}
+proc draw_row {rail row} {
+    global width diffusion_end origin direction
     set pwell [expr {![string match vdd* $rail]}]
     set diffusion [expr {$pwell ? "ndiff" : "pdiff"}]
     set contact [expr {$pwell ? "ndc" : "pdc"}]
 
     # rail over its tap strip
-    rect [expr {$pwell ? "psd" : "nsd"}] 0.3 [expr {$y + 0.035}] [expr {$width - 0.3}] [expr {$y + 0.445}]
-    rect [expr {$pwell ? "psc" : "nsc"}] 0.4 [expr {$y + 0.155}] [expr {$width - 0.4}] [expr {$y + 0.325}]
-    rect li 0.3 [expr {$y + 0.155}] [expr {$width - 0.3}] [expr {$y + 0.325}]
-    rect mcon 0.4 [expr {$y + 0.155}] [expr {$width - 0.4}] [expr {$y + 0.325}]
-    rect m1 0.0 $y $width [expr {$y + 0.48}]
-    dict lappend via_y $rail [expr {$y + 0.24}]
-    dict set rail_y $r [expr {$y + 0.24}]
+    urect [expr {$pwell ? "psd" : "nsd"}] 0.3 0.035 [expr {$width - 0.3}] 0.445
+    urect [expr {$pwell ? "psc" : "nsc"}] 0.4 0.155 [expr {$width - 0.4}] 0.325
+    urect li 0.3 0.155 [expr {$width - 0.3}] 0.325
+    urect mcon 0.4 0.155 [expr {$width - 0.4}] 0.325
+    urect m1 0.0 0.0 $width 0.48
 
     # islands
-    set yd [expr {$y + 0.83}]
+    set ud 0.83
     set wmax 0.0
-    set row_stubs {}
-    foreach device [lindex $placed $r] {
+    set stubs {}
+    foreach device $row {
         lassign $device x model w l drain gate source
         set wmax [expr {max($wmax, $w)}]
         set x2 [expr {$x + 2 * $diffusion_end + $l}]
         set gx [expr {$x + $diffusion_end + $l / 2.0}]
-        rect $diffusion $x $yd $x2 [expr {$yd + $w}]
-        rect poly [expr {$gx - $l / 2.0}] [expr {$yd - 0.13}] [expr {$gx + $l / 2.0}] [expr {$yd + $w + 0.25}]
+        urect $diffusion $x $ud $x2 [expr {$ud + $w}]
+        urect poly [expr {$gx - $l / 2.0}] [expr {$ud - 0.13}] [expr {$gx + $l / 2.0}] [expr {$ud + $w + 0.25}]
         if {$model eq "pfet_lvt"} {
-            rect pfetlvt [expr {$gx - $l / 2.0}] $yd [expr {$gx + $l / 2.0}] [expr {$yd + $w}]
+            urect pfetlvt [expr {$gx - $l / 2.0}] $ud [expr {$gx + $l / 2.0}] [expr {$ud + $w}]
         }
 
-        # gate contact above the island
-        set py [expr {$yd + $w + 0.25}]
-        rect poly [expr {$gx - 0.135}] [expr {$py - 0.08}] [expr {$gx + 0.135}] [expr {$py + 0.25}]
-        rect pc [expr {$gx - 0.085}] $py [expr {$gx + 0.085}] [expr {$py + 0.17}]
-        rect li [expr {$gx - 0.115}] [expr {$py - 0.08}] [expr {$gx + 0.115}] [expr {$py + 0.25}]
-        rect mcon [expr {$gx - 0.085}] $py [expr {$gx + 0.085}] [expr {$py + 0.17}]
-        lappend row_stubs $gate $gx [expr {$py - 0.06}]
+        # gate contact beyond the island
+        set pu [expr {$ud + $w + 0.25}]
+        urect poly [expr {$gx - 0.135}] [expr {$pu - 0.08}] [expr {$gx + 0.135}] [expr {$pu + 0.25}]
+        urect pc [expr {$gx - 0.085}] $pu [expr {$gx + 0.085}] [expr {$pu + 0.17}]
+        urect li [expr {$gx - 0.115}] [expr {$pu - 0.08}] [expr {$gx + 0.115}] [expr {$pu + 0.25}]
+        urect mcon [expr {$gx - 0.085}] $pu [expr {$gx + 0.085}] [expr {$pu + 0.17}]
+        lappend stubs $gate $gx [expr {$origin + $direction * ($pu - 0.06)}]
 
-        # source and drain, on the rail or up to the channel
+        # source and drain, on the rail or on to the channel
         foreach net [list $source $drain] cx [list [expr {$x + 0.145}] [expr {$x2 - 0.145}]] {
-            set my [expr {$yd + $w / 2.0}]
-            rect $contact [expr {$cx - 0.085}] [expr {$yd + 0.06}] [expr {$cx + 0.085}] [expr {$yd + $w - 0.06}]
-            rect li [expr {$cx - 0.165}] [expr {$yd + 0.06}] [expr {$cx + 0.165}] [expr {$yd + $w - 0.06}]
-            rect mcon [expr {$cx - 0.085}] [expr {$my - 0.085}] [expr {$cx + 0.085}] [expr {$my + 0.085}]
+            set mu [expr {$ud + $w / 2.0}]
+            urect $contact [expr {$cx - 0.085}] [expr {$ud + 0.06}] [expr {$cx + 0.085}] [expr {$ud + $w - 0.06}]
+            urect li [expr {$cx - 0.165}] [expr {$ud + 0.06}] [expr {$cx + 0.165}] [expr {$ud + $w - 0.06}]
+            urect mcon [expr {$cx - 0.085}] [expr {$mu - 0.085}] [expr {$cx + 0.085}] [expr {$mu + 0.085}]
             if {$net eq $rail} {
-                rect m1 [expr {$cx - 0.13}] [expr {$y + 0.3}] [expr {$cx + 0.13}] [expr {$my + 0.145}]
+                urect m1 [expr {$cx - 0.13}] 0.3 [expr {$cx + 0.13}] [expr {$mu + 0.145}]
             } else {
-                lappend row_stubs $net $cx [expr {$my - 0.145}]
+                lappend stubs $net $cx [expr {$origin + $direction * ($mu - 0.145)}]
             }
         }
     }
     if {!$pwell} {
-        rect nwell 0.0 [expr {$y - 0.2}] $width [expr {$yd + $wmax + 0.2}]
+        urect nwell 0.0 -0.2 $width [expr {$ud + $wmax + 0.2}]
+    }
+    return $stubs
+}
+proc reach {row} {
+    set wmax 0.0
+    foreach device $row { set wmax [expr {max($wmax, [lindex $device 2])}] }
+    expr {0.83 + $wmax + 0.75}
+}
+
+# tiers bottom up
+set y 0.0
+set via_y {}
+set rail_y {}
+set previous_well 0
+for {set t 0} {$t < $tier_count} {incr t} {
+    set lower [lindex $rows [expr {2 * $t}]]
+    set upper [lindex $rows [expr {2 * $t + 1}]]
+    set lower_row [lindex $placed [expr {2 * $t}]]
+    set upper_row [lindex $placed [expr {2 * $t + 1}]]
+    set lower_well [string match vdd* [lindex $lower 0]]
+    if {$t > 0} { set y [expr {$y + ($lower_well && $previous_well ? 1.7 : 0.8)}] }
+
+    # lower row and the channel's first track
+    set origin $y
+    set direction 1
+    set stub_list [draw_row [lindex $lower 0] $lower_row]
+    dict lappend via_y [lindex $lower 0] [expr {$y + 0.24}]
+    lappend rail_y [expr {$y + 0.24}] [lindex $lower 0]
+    set base [expr {$y + [reach $lower_row]}]
+    set last [expr {$base + ([dict get $track_count $t] - 1) * $track_pitch}]
+
+    # upper row, upside down above the channel
+    if {$upper ne ""} {
+        set top [expr {max($last + [reach $upper_row], $y + [reach $lower_row] + [reach $upper_row] + 0.8)}]
+        set origin $top
+        set direction -1
+        lappend stub_list {*}[draw_row [lindex $upper 0] $upper_row]
+        dict lappend via_y [lindex $upper 0] [expr {$top - 0.24}]
+        lappend rail_y [expr {$top - 0.24}] [lindex $upper 0]
+        set previous_well [string match vdd* [lindex $upper 0]]
+        set y $top
+    } else {
+        set y [expr {max($last + 0.6, $y + [reach $lower_row] + 0.8)}]
+        set previous_well 0
     }
 
-    # channel: stubs up to their tracks, tracks across to the trunks
-    set base [expr {$yd + $wmax + 0.75}]
-    foreach {net x bottom} $row_stubs {
-        set ty [expr {$base + [dict get $track_of $r $net] * $track_pitch}]
-        rect m1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] [expr {$ty + 0.16}]
-        via1 $x $ty
-    }
-    if {[dict exists $track_span $r]} {
-        dict for {net span} [dict get $track_span $r] {
-            set ty [expr {$base + [dict get $track_of $r $net] * $track_pitch}]
-            lassign $span left right
-            rect m2 $left [expr {$ty - 0.16}] $right [expr {$ty + 0.16}]
-            dict lappend via_y $net $ty
-            dict set label_at $net [list m2 [expr {$left + 0.22}] $ty]
+    # stubs to their tracks, tracks across to the trunks; an upper stub that lands next to a
+    # lower one of its own net shares its via, and a bridge closes the gap between them
+    set vias {}
+    foreach {net x from} $stub_list {
+        set ty [expr {$base + [dict get $track_of $t $net] * $track_pitch}]
+        set to [expr {$from < $ty ? $ty + 0.16 : $ty - 0.16}]
+        rect m1 [expr {$x - 0.13}] [expr {min($from, $to)}] [expr {$x + 0.13}] [expr {max($from, $to)}]
+        set near ""
+        foreach {n vx} $vias { if {$n eq $net && abs($vx - $x) < 0.45} { set near $vx } }
+        if {$near eq ""} {
+            via1 $x $ty
+            lappend vias $net $x
+        } else {
+            rect m1 [expr {min($x, $near) - 0.13}] [expr {$ty - 0.16}] [expr {max($x, $near) + 0.13}] [expr {$ty + 0.16}]
         }
     }
-    set top [expr {$base + ([dict get $track_count $r] - 1) * $track_pitch + 0.16}]
-    set y [expr {max($top + 0.4, $yd + $wmax + 1.9)}]
+    dict for {net span} [dict get $track_span $t] {
+        set ty [expr {$base + [dict get $track_of $t $net] * $track_pitch}]
+        lassign $span left right
+        rect m2 $left [expr {$ty - 0.16}] $right [expr {$ty + 0.16}]
+        dict lappend via_y $net $ty
+        dict set label_at $net [list m2 [expr {$left + 0.22}] $ty]
+    }
 }
-set height [expr {$y - 0.2}]
+set height [expr {$y + 0.2}]
 
 # trunks with their vias; supplies drop onto every rail of their own
 dict for {net x} $trunk {
@@ -482,11 +623,11 @@ dict for {net x} $trunk {
     set ys [dict get $via_y $net]
     foreach vy $ys {
         if {[string match vdd* $net] || $net eq "vss"} {
-            set on_rail 0
-            dict for {r ry} $rail_y { if {abs($ry - $vy) < 0.01} { set on_rail 1 } }
-            if {$on_rail} {
-                via1 $x $vy
-                rect m2 [expr {$x - 0.19}] [expr {$vy - 0.16}] [expr {$x + 0.19}] [expr {$vy + 0.16}]
+            foreach {ry rail} $rail_y {
+                if {abs($ry - $vy) < 0.01} {
+                    via1 $x $vy
+                    rect m2 [expr {$x - 0.19}] [expr {$vy - 0.16}] [expr {$x + 0.19}] [expr {$vy + 0.16}]
+                }
             }
         }
         via2 $x $vy
@@ -502,8 +643,8 @@ dict for {net x} $trunk {
 # port labels on metal
 foreach net $ports {
     if {[string match vdd* $net] || $net eq "vss"} {
-        dict for {r ry} $rail_y {
-            if {[lindex $rows $r 0] eq $net} { set where [list m1 [expr {$width / 2.0}] $ry] }
+        foreach {ry rail} $rail_y {
+            if {$rail eq $net} { set where [list m1 [expr {$width / 2.0}] $ry] }
         }
     } else {
         set where [dict get $label_at $net]
