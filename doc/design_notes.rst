@@ -119,16 +119,20 @@ Drawn slice slower than its schematic
 
 The first drawn slice passed DRC and LVS, but on the bench of the slice's own configuration
 its amplifier resolved in 1.18 ns at tt against 0.22 ns for the schematic, and pd did not
-fall within 8 ns (`signoff sim signoff/slice.toml slice --corner tt`). The extraction put
-about 23 fF on each amplifier output and mirror node against the 2 fF that the schematic
-estimates, and 6.3 fF of it was coupling between sa_out and mirror, whose trunks ran side
-by side over the Schmitt rows. The outputs fall on the tail current alone, so their slew
-follows that capacitance, and the lower Schmitt buffer's x node, loaded by its own wiring,
-took 8 ns to collapse.
+fall within 8 ns (`signoff sim signoff/slice.toml slice --corner tt`). Each row then had its
+own channel above it. The extraction put about 23 fF on each amplifier output and mirror
+node against the 2 fF that the schematic estimates, 6.3 fF of it coupling between sa_out
+and mirror, whose trunks ran side by side over the Schmitt rows, and 41 fF on se. With the
+parasitic capacitors of the slice removed from the extracted netlist, the same bench gave
+0.28 ns, and removing only those on sa_out and sa_outb gave 0.64 ns, so the outputs, which
+fall on the tail current alone, set most of the delay. The lower Schmitt buffer's x node,
+loaded by its own wiring, took 8 ns to collapse.
 
-The amplifier nodes, pd, the detector's fire node and the four Schmitt x nodes now run in
-met4 with the slots beside them left empty, and no other track runs next to their met2
-tracks. That brought sa_out to 21 fF and mirror to 17 fF, and pd now falls. A full run
+The amplifier nodes and pd now run in met4, the Schmitt x nodes and the detector's fire
+node keep the met2 tracks beside theirs empty, trunks avoid the slots next to others, and
+each P row faces an N row across one shared channel, so the slice went from 129 um to
+114 um tall and most intra-cell nets lost their trunks. That left sa_out at 20 fF, mirror at
+16 fF, pd at 24 fF and se at 32 fF, and pd falls at every corner. A full run
 (`signoff run signoff/slice.toml`) gives these figures on the extracted slice, beside the
 schematic's from `signoff sim` with --schematic:
 
@@ -137,16 +141,16 @@ corner   vhl_sel   resolve,    resolve,    detector,    detector,
                    extracted   schematic   extracted    schematic
                    (ns)        (ns)        (ns)         (ns)
 =======  ========  ==========  ==========  ===========  ===========
-tt       0         1.10        0.22        5.94         2.65
-tt       1         1.13        0.22        4.41         1.86
-ss_cold  0         1.36        0.20        7.75         3.14
-ss_cold  1         1.38        0.20        5.88         2.25
-ff_hot   0         1.02        0.23        5.06         2.38
-ff_hot   1         1.05        0.23        3.65         1.62
+tt       0         1.03        0.22        5.39         2.65
+tt       1         1.05        0.22        4.32         1.86
+ss_cold  0         1.24        0.20        6.97         3.14
+ss_cold  1         1.27        0.20        5.71         2.25
+ff_hot   0         0.96        0.23        4.56         2.38
+ff_hot   1         0.99        0.23        3.55         1.62
 =======  ========  ==========  ==========  ===========  ===========
 
 The resolve row (at most 1.10 ns, the amplifier's share of the access time at ss_cold) is
-missed at tt and ss_cold. Placing each threshold cell's P and N rows on one shared channel
-would remove most of the trunks and halve the channels, and is the next step. The
-schematic's 2 fF output estimate is far below what a 16 um slice with four threshold cells
-gives, so the circuit also needs its tail current or output load revisited.
+missed at ss_cold. A slice 16 um wide that carries four threshold cells puts the outputs on
+wires some 60 um long, so the schematic's 2 fF output estimate cannot be met by layout
+alone, and the circuit needs its tail current or output load revisited with the extracted
+figures.
