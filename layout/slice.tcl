@@ -462,12 +462,21 @@ for {set t 0} {$t < $tier_count} {incr t} {
     set nets [lsort -command {apply {{a b} {
         upvar spans spans
         expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}}}} [dict keys $spans]]
+    # nets with a lower stub pack upwards from the lower row, the rest downwards from the upper
+    # row, so that no stub crosses more of the channel than it must
+    set from_lower {}
+    set from_upper {}
+    foreach net $nets {
+        set lower 0
+        foreach {tier side n x} $stubs { if {$tier == $t && $n eq $net && $side == 0} { set lower 1 } }
+        if {$lower} { lappend from_lower $net } else { lappend from_upper $net }
+    }
     set used {}
-    foreach net [sequence $nets $after] {
+    foreach net [sequence $from_lower $after] {
         lassign [dict get $spans $net] left right
         set quiet [expr {[lsearch -exact $sensitive $net] < 0}]
         set track 0
-        dict for {other _} [dict get $spans] {
+        dict for {other _} $spans {
             if {[dict exists $after $other $net] && [dict exists $track_of $t $other]} {
                 set track [expr {max($track, [dict get $track_of $t $other] + 1)}]
             }
@@ -479,7 +488,32 @@ for {set t 0} {$t < $tier_count} {incr t} {
     }
     set count 0
     dict for {track list} $used { set count [expr {max($count, $track + 1)}] }
-    dict set track_count $t $count
+    set down {}
+    foreach net $from_upper {
+        lassign [dict get $spans $net] left right
+        set quiet [expr {[lsearch -exact $sensitive $net] < 0}]
+        set track 0
+        while {![track_free $down $track $left $right $quiet]} { incr track }
+        dict lappend down $track [list $left $right $quiet]
+        dict set depth $net $track
+    }
+    set below 0
+    dict for {track list} $down { set below [expr {max($below, $track + 1)}] }
+
+    # the two stacks meet with a spare track only where they would clash
+    set gap 0
+    dict for {track list} $down {
+        foreach item $list {
+            lassign $item left right quiet
+            if {![track_free $used [expr {$count + $below - 1 - $track}] $left $right $quiet]} { set gap 1 }
+        }
+    }
+    foreach net $from_upper {
+        set track [expr {$count + $gap + $below - 1 - [dict get $depth $net]}]
+        dict set track_of $t $net $track
+        dict set track_span $t $net [dict get $spans $net]
+    }
+    dict set track_count $t [expr {$count + $gap + $below}]
 }
 
 load slice
