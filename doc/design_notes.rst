@@ -131,23 +131,25 @@ most of the delay.
 
 The amplifier nodes and pd now run in met4, the Schmitt x nodes and the detector's fire
 node keep the met2 tracks beside theirs empty, trunks avoid the slots next to others, and
-each P row faces an N row across one shared channel, so the slice went from 129 um to
-114 um tall and most intra-cell nets lost their trunks. That left sa_out at 20 fF, mirror at
-16 fF, pd at 24 fF and se at 32 fF, and pd falls at every corner. A full run
-(`signoff run signoff/slice.toml`) gives these figures on the extracted slice, beside the
-schematic's from `signoff sim` with --schematic:
+each P row faces an N row across one shared channel, in which nets reached only from the
+upper row stack down from it. The slice went from 129 um to 117 um tall, most intra-cell
+nets lost their trunks, and pd falls at every corner. That left sa_out at 19 fF, mirror at
+16 fF, pd at 24 fF and se at 31 fF. Placing the five met4 trunks at fixed slots 3 to 4 apart
+cut their coupling but lengthened the tracks, and gave 1.25 to 1.39 ns at ss_cold, so they
+stay near their stubs. A full run (`signoff run signoff/slice.toml`) gives these figures on
+the extracted slice, beside the schematic's from `signoff sim` with --schematic:
 
 =======  ========  ==========  ==========  ===========  ===========
 corner   vhl_sel   resolve,    resolve,    detector,    detector,
                    extracted   schematic   extracted    schematic
                    (ns)        (ns)        (ns)         (ns)
 =======  ========  ==========  ==========  ===========  ===========
-tt       0         1.03        0.22        5.39         2.65
-tt       1         1.05        0.22        4.32         1.86
-ss_cold  0         1.24        0.20        6.97         3.14
-ss_cold  1         1.27        0.20        5.71         2.25
-ff_hot   0         0.96        0.23        4.56         2.38
-ff_hot   1         0.99        0.23        3.55         1.62
+tt       0         0.97        0.22        5.51         2.65
+tt       1         1.00        0.22        4.43         1.86
+ss_cold  0         1.17        0.20        7.11         3.14
+ss_cold  1         1.20        0.20        5.85         2.25
+ff_hot   0         0.91        0.23        4.64         2.38
+ff_hot   1         0.94        0.23        3.63         1.62
 =======  ========  ==========  ==========  ===========  ===========
 
 The resolve row (at most 1.10 ns, the amplifier's share of the access time at ss_cold) is

@@ -180,10 +180,10 @@ set slots 20
 set crowding 4.0
 set supply_slot {vss 0 vdd 19 vdd_sense 19}
 
-# long met4 trunks, each half's output far from its own mirror node
-set upper_slot {sa_out 2 mirrorb 6 pd 10 mirror 14 sa_outb 17}
+# the amplifier nodes and pd, whose long trunks run in met4 and are placed first
+set upper_nets {sa_out mirrorb pd mirror sa_outb}
 
-# nodes that the extraction slowed: met4 trunks, and no neighbouring track alongside
+# nodes that the extraction slowed, which keep the met2 tracks beside theirs empty
 set sensitive {sa_out sa_outb mirror mirrorb pd up.x upb.x lo.x lob.x det.fire}
 
 proc lowest {values} { lindex [lsort -real $values] 0 }
@@ -379,8 +379,9 @@ foreach {net x} $pins {
     dict lappend levels $net [expr {3 * $tier_count}]
 }
 
-# vertical trunks in met3, on slots of the column grid; bitlines, supplies and the long
-# met4 trunks have fixed slots
+# vertical trunks in met3, or met4 for the amplifier nodes, on slots of the column grid;
+# bitlines and supplies have fixed slots, the others go near their stubs and away from
+# other trunks
 set trunk {}
 set occupied {}
 proc slot_free {slot low high} {
@@ -409,14 +410,14 @@ foreach {net x} $pins {
     take_slot $net [expr {round(($x - 0.4) / $slot_pitch)}] {*}[span $net]
 }
 set wanted {}
-foreach net [dict keys $upper_slot] {
+foreach net $upper_nets {
     lappend wanted [list $net {*}[span $net]]
 }
 set greedy {}
 dict for {net list} $levels {
     if {[dict exists $trunk $net]} continue
     lassign [span $net] low high
-    if {$low == $high || [dict exists $upper_slot $net]} continue
+    if {$low == $high || [lsearch -exact $upper_nets $net] >= 0} continue
     lappend greedy [list $net $low $high]
 }
 foreach item [concat $wanted [lsort -command {apply {{a b} {
@@ -653,7 +654,7 @@ set height [expr {$y + 0.2}]
 
 # trunks with their vias; supplies drop onto every rail of their own
 dict for {net x} $trunk {
-    set layer [expr {[dict exists $upper_slot $net] ? "m4" : "m3"}]
+    set layer [expr {[lsearch -exact $upper_nets $net] >= 0 ? "m4" : "m3"}]
     set ys [dict get $via_y $net]
     foreach vy $ys {
         if {[string match vdd* $net] || $net eq "vss"} {
