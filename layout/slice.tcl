@@ -172,7 +172,7 @@ set ports {vdd vdd_sense vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 
 set diffusion_end 0.5
 set island_space 0.3
 set lvt_space 0.8
-set track_pitch 0.48
+set track_pitch 0.5
 set slot_pitch 0.8
 set slots 20
 
@@ -563,6 +563,7 @@ proc draw_row {rail row} {
         urect pc [expr {$gx - 0.085}] $pu [expr {$gx + 0.085}] [expr {$pu + 0.17}]
         urect li [expr {$gx - 0.115}] [expr {$pu - 0.08}] [expr {$gx + 0.115}] [expr {$pu + 0.25}]
         urect mcon [expr {$gx - 0.085}] $pu [expr {$gx + 0.085}] [expr {$pu + 0.17}]
+        urect m1 [expr {$gx - 0.13}] [expr {$pu - 0.06}] [expr {$gx + 0.13}] [expr {$pu + 0.23}]
         lappend stubs $gate $gx [expr {$origin + $direction * ($pu - 0.06)}]
 
         # source and drain, on the rail or on to the channel
@@ -574,6 +575,7 @@ proc draw_row {rail row} {
             if {$net eq $rail} {
                 urect m1 [expr {$cx - 0.13}] 0.3 [expr {$cx + 0.13}] [expr {$mu + 0.145}]
             } else {
+                urect m1 [expr {$cx - 0.13}] [expr {$mu - 0.145}] [expr {$cx + 0.13}] [expr {$mu + 0.145}]
                 lappend stubs $net $cx [expr {$origin + $direction * ($mu - 0.145)}]
             }
         }
@@ -632,7 +634,9 @@ for {set t 0} {$t < $tier_count} {incr t} {
     foreach {net x from} $stub_list {
         set ty [expr {$base + [dict get $track_of $t $net] * $track_pitch}]
         set to [expr {$from < $ty ? $ty + 0.16 : $ty - 0.16}]
-        rect m1 [expr {$x - 0.13}] [expr {min($from, $to)}] [expr {$x + 0.13}] [expr {max($from, $to)}]
+        set half [expr {abs($to - $from) < 0.9 ? 0.13 : 0.07}]
+        rect m1 [expr {$x - $half}] [expr {min($from, $to)}] [expr {$x + $half}] [expr {max($from, $to)}]
+        rect m1 [expr {$x - 0.13}] [expr {$ty - 0.16}] [expr {$x + 0.13}] [expr {$ty + 0.16}]
         set near ""
         foreach {n vx} $vias { if {$n eq $net && abs($vx - $x) < 0.45} { set near $vx } }
         if {$near eq ""} {
@@ -645,7 +649,27 @@ for {set t 0} {$t < $tier_count} {incr t} {
     dict for {net span} [dict get $track_span $t] {
         set ty [expr {$base + [dict get $track_of $t $net] * $track_pitch}]
         lassign $span left right
-        rect m2 $left [expr {$ty - 0.16}] $right [expr {$ty + 0.16}]
+        rect m2 $left [expr {$ty - 0.07}] $right [expr {$ty + 0.07}]
+
+        # via pads on the thin track, merged where they stand close
+        set pads {}
+        foreach {n x from} $stub_list { if {$n eq $net} { lappend pads $x } }
+        if {[dict exists $trunk $net]} {
+            set x [dict get $trunk $net]
+            lappend pads $x
+            rect m2 [expr {$x - 0.14}] [expr {$ty - 0.185}] [expr {$x + 0.14}] [expr {$ty + 0.185}]
+        }
+        set pads [lsort -real $pads]
+        set start [lindex $pads 0]
+        set end $start
+        foreach x [lrange $pads 1 end] {
+            if {$x - $end > 0.6} {
+                rect m2 [expr {$start - 0.14}] [expr {$ty - 0.16}] [expr {$end + 0.14}] [expr {$ty + 0.16}]
+                set start $x
+            }
+            set end $x
+        }
+        rect m2 [expr {$start - 0.14}] [expr {$ty - 0.16}] [expr {$end + 0.14}] [expr {$ty + 0.16}]
         dict lappend via_y $net $ty
         dict set label_at $net [list m2 [expr {$left + 0.22}] $ty]
     }
