@@ -129,31 +129,35 @@ gave 0.28 ns, with only those on sa_out and sa_outb deleted 0.64 ns, and with on
 se (41 fF) deleted 0.76 ns. The outputs fall on the tail current alone, so their wiring sets
 most of the delay.
 
-The amplifier nodes and pd now run in met4, the Schmitt x nodes and the detector's fire
-node keep the met2 tracks beside theirs empty, trunks avoid the slots next to others, and
-each P row faces an N row across one shared channel, in which nets reached only from the
-upper row stack down from it. The slice went from 129 um to 117 um tall, most intra-cell
-nets lost their trunks, and pd falls at every corner. That left sa_out at 19 fF, mirror at
-16 fF, pd at 24 fF and se at 31 fF. Placing the five met4 trunks at fixed slots 3 to 4 apart
-cut their coupling but lengthened the tracks, and gave 1.25 to 1.39 ns at ss_cold, so they
-stay near their stubs. A full run (`signoff run signoff/slice.toml`) gives these figures on
-the extracted slice, beside the schematic's from `signoff sim` with --schematic:
+Three changes brought the delay down. Each P row now faces an N row across one shared
+channel, in which nets reached only from the upper row stack down from it, so most
+intra-cell nets lost their trunks. Stubs and tracks are 0.14 um wide between their via pads
+instead of 0.26 and 0.32 um. The amplifier nodes and pd run in met4, and every trunk avoids
+the slots next to others. Two other trials were dropped. Placing the five met4 trunks at
+fixed slots 3 to 4 apart cut their coupling but lengthened the tracks (1.25 to 1.39 ns at
+ss_cold), and keeping the tracks beside the amplifier nodes empty cost more in channel
+height than it saved once the tracks were thin (1.07 to 1.10 ns at ss_cold with it, 1.01 to
+1.04 ns without). The slice is now 102 um tall, with 17 fF on sa_out, 14 fF on mirror,
+20 fF on pd and 26 fF on se, and pd falls at every corner. A full run
+(`signoff run signoff/slice.toml`) gives these figures on the extracted slice, beside the
+schematic's from `signoff sim` with --schematic:
 
 =======  ========  ==========  ==========  ===========  ===========
 corner   vhl_sel   resolve,    resolve,    detector,    detector,
                    extracted   schematic   extracted    schematic
                    (ns)        (ns)        (ns)         (ns)
 =======  ========  ==========  ==========  ===========  ===========
-tt       0         0.97        0.22        5.51         2.65
-tt       1         1.00        0.22        4.43         1.86
-ss_cold  0         1.17        0.20        7.11         3.14
-ss_cold  1         1.20        0.20        5.85         2.25
-ff_hot   0         0.91        0.23        4.64         2.38
-ff_hot   1         0.94        0.23        3.63         1.62
+tt       0         0.85        0.22        5.03         2.65
+tt       1         0.88        0.22        3.89         1.86
+ss_cold  0         1.01        0.20        6.43         3.14
+ss_cold  1         1.04        0.20        5.08         2.25
+ff_hot   0         0.81        0.23        4.27         2.38
+ff_hot   1         0.83        0.23        3.20         1.62
 =======  ========  ==========  ==========  ===========  ===========
 
 The resolve row (at most 1.10 ns, the amplifier's share of the access time at ss_cold) is
-missed at ss_cold. A slice 16 um wide that carries four threshold cells puts the outputs on
-wires some 60 um long, so the schematic's 2 fF output estimate cannot be met by layout
-alone, and the circuit needs its tail current or output load revisited with the extracted
-figures.
+met with 60 ps to spare at ss_cold. The detector takes twice its schematic time, and the
+amplifier four to five times, because a slice 16 um wide that carries four threshold cells
+puts its outputs on wires some 60 um long. The schematic's 2 fF output estimate cannot be
+met by layout alone, so the macro benches need the extracted slice before the access-time
+and pd-margin figures are taken as final.

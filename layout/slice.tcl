@@ -183,9 +183,6 @@ set supply_slot {vss 0 vdd 19 vdd_sense 19}
 # the amplifier nodes and pd, whose long trunks run in met4 and are placed first
 set upper_nets {sa_out mirrorb pd mirror sa_outb}
 
-# nodes that the extraction slowed, which keep the met2 tracks beside theirs empty
-set sensitive {sa_out sa_outb mirror mirrorb pd up.x upb.x lo.x lob.x det.fire}
-
 proc lowest {values} { lindex [lsort -real $values] 0 }
 proc highest {values} { lindex [lsort -real $values] end }
 
@@ -440,14 +437,11 @@ foreach item [concat $wanted [lsort -command {apply {{a b} {
 }
 
 # horizontal tracks in met2, each channel's nets in their order, packed
-proc track_free {used track left right quiet} {
-    foreach t [list [expr {$track - 1}] $track [expr {$track + 1}]] {
-        if {$t < 0 || ![dict exists $used $t]} continue
-        foreach other [dict get $used $t] {
-            lassign $other a b other_quiet
-            if {$t != $track && $quiet && $other_quiet} continue
-            if {!($b + 0.3 < $left || $right + 0.3 < $a)} { return 0 }
-        }
+proc track_free {used track left right} {
+    if {![dict exists $used $track]} { return 1 }
+    foreach other [dict get $used $track] {
+        lassign $other a b
+        if {!($b + 0.3 < $left || $right + 0.3 < $a)} { return 0 }
     }
     return 1
 }
@@ -475,15 +469,14 @@ for {set t 0} {$t < $tier_count} {incr t} {
     set used {}
     foreach net [sequence $from_lower $after] {
         lassign [dict get $spans $net] left right
-        set quiet [expr {[lsearch -exact $sensitive $net] < 0}]
         set track 0
         dict for {other _} $spans {
             if {[dict exists $after $other $net] && [dict exists $track_of $t $other]} {
                 set track [expr {max($track, [dict get $track_of $t $other] + 1)}]
             }
         }
-        while {![track_free $used $track $left $right $quiet]} { incr track }
-        dict lappend used $track [list $left $right $quiet]
+        while {![track_free $used $track $left $right]} { incr track }
+        dict lappend used $track [list $left $right]
         dict set track_of $t $net $track
         dict set track_span $t $net [list $left $right]
     }
@@ -492,10 +485,9 @@ for {set t 0} {$t < $tier_count} {incr t} {
     set down {}
     foreach net $from_upper {
         lassign [dict get $spans $net] left right
-        set quiet [expr {[lsearch -exact $sensitive $net] < 0}]
         set track 0
-        while {![track_free $down $track $left $right $quiet]} { incr track }
-        dict lappend down $track [list $left $right $quiet]
+        while {![track_free $down $track $left $right]} { incr track }
+        dict lappend down $track [list $left $right]
         dict set depth $net $track
     }
     set below 0
@@ -505,8 +497,8 @@ for {set t 0} {$t < $tier_count} {incr t} {
     set gap 0
     dict for {track list} $down {
         foreach item $list {
-            lassign $item left right quiet
-            if {![track_free $used [expr {$count + $below - 1 - $track}] $left $right $quiet]} { set gap 1 }
+            lassign $item left right
+            if {![track_free $used [expr {$count + $below - 1 - $track}] $left $right]} { set gap 1 }
         }
     }
     foreach net $from_upper {
