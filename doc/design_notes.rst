@@ -135,9 +135,9 @@ intra-cell nets lost their trunks. Stubs and tracks are 0.14 um wide between the
 instead of 0.26 and 0.32 um. The amplifier nodes and pd run in met4, and every trunk avoids
 the slots next to others. Two other trials were dropped. Placing the five met4 trunks at
 fixed slots 3 to 4 apart cut their coupling but lengthened the tracks (1.25 to 1.39 ns at
-ss_cold), and keeping the tracks beside the amplifier nodes empty cost more in channel
-height than it saved once the tracks were thin (1.07 to 1.10 ns at ss_cold with it, 1.01 to
-1.04 ns without). The slice is now 102 um tall, with 17 fF on sa_out, 14 fF on mirror,
+ss_cold), and keeping the tracks beside the amplifier nodes, pd and the Schmitt x nodes
+empty cost more in channel height than it saved once the tracks were thin (1.07 to 1.10 ns
+at ss_cold with it, 1.01 to 1.04 ns without). The slice is now 102 um tall, with 17 fF on sa_out, 14 fF on mirror,
 20 fF on pd and 26 fF on se, and pd falls at every corner. A full run
 (`signoff run signoff/slice.toml`) gives these figures on the extracted slice, beside the
 schematic's from `signoff sim` with --schematic:
