@@ -123,7 +123,7 @@ fall within 8 ns (`signoff sim signoff/slice.toml slice --corner tt`). Each row 
 own channel above it. The extraction put about 23 fF on each amplifier output and mirror
 node against the 2 fF that the schematic estimates, 6.3 fF of it coupling between sa_out
 and mirror, whose trunks ran side by side over the Schmitt rows. The lower Schmitt buffer's
-x node, loaded by its own wiring, took 8 ns to collapse. On a later cut (1.12 ns at tt,
+x node, loaded by its own wiring, was still falling at 8 ns. On a later cut (1.12 ns at tt,
 vhl_sel at 1), ngspice runs of the same deck with the slice's parasitic capacitors deleted
 gave 0.28 ns, with only those on sa_out and sa_outb deleted 0.64 ns, and with only those on
 se (41 fF) deleted 0.76 ns. The outputs fall on the tail current alone, so their wiring sets
