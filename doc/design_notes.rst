@@ -389,3 +389,51 @@ fewer iterations than 50 ps for 2.7 ps more error), and those whose rows are cou
 the reference by `make reference`. In the energy bench at tt, gear at 50 to 100 ps reads
 the array share 1.1 to 1.4% below the reference with or without bypass, while the read
 energy stays within 0.3%.
+
+Drawn slice slower than its schematic
+-------------------------------------
+
+The first drawn slice passed DRC and LVS, but on the bench of the slice's own configuration
+its amplifier resolved in 1.18 ns at tt against 0.22 ns for the schematic, and pd did not
+fall within 8 ns (`signoff sim signoff/slice.toml slice --corner tt`). Each row then had its
+own channel above it. The extraction put about 23 fF on each amplifier output and mirror
+node against the 2 fF that the schematic estimates, 6.3 fF of it coupling between sa_out
+and mirror, whose trunks ran side by side over the Schmitt rows. The lower Schmitt buffer's
+x node, loaded by its own wiring, was still falling at 8 ns. On a later cut (1.12 ns at tt,
+vhl_sel at 1), ngspice runs of the same deck with the slice's parasitic capacitors deleted
+gave 0.28 ns, with only those on sa_out and sa_outb deleted 0.64 ns, and with only those on
+se (41 fF) deleted 0.76 ns. The outputs fall on the tail current alone, so their wiring sets
+most of the delay.
+
+Three changes brought the delay down. Each P row now faces an N row across one shared
+channel, in which nets reached only from the upper row stack down from it, so most
+intra-cell nets lost their trunks. Stubs and tracks are 0.14 um wide between their via pads
+instead of 0.26 and 0.32 um. The amplifier nodes and pd run in met4, and every trunk avoids
+the slots next to others. Two other trials were dropped. Placing the five met4 trunks at
+fixed slots 3 to 4 apart cut their coupling but lengthened the tracks (1.25 to 1.39 ns at
+ss_cold), and keeping the tracks beside the amplifier nodes, pd and the Schmitt x nodes
+empty cost more in channel height than it saved once the tracks were thin (1.07 to 1.10 ns
+at ss_cold with it, 1.01 to 1.04 ns without). The slice is now 102 um tall, with 17 fF on sa_out, 14 fF on mirror,
+20 fF on pd and 26 fF on se, and pd falls at every corner. A full run
+(`signoff run signoff/slice.toml`) gives these figures on the extracted slice, beside the
+schematic's from `signoff sim` with --schematic:
+
+=======  ========  ==========  ==========  ===========  ===========
+corner   vhl_sel   resolve,    resolve,    detector,    detector,
+                   extracted   schematic   extracted    schematic
+                   (ns)        (ns)        (ns)         (ns)
+=======  ========  ==========  ==========  ===========  ===========
+tt       0         0.85        0.22        5.03         2.65
+tt       1         0.88        0.22        3.89         1.86
+ss_cold  0         1.01        0.20        6.43         3.14
+ss_cold  1         1.04        0.20        5.08         2.25
+ff_hot   0         0.81        0.23        4.27         2.38
+ff_hot   1         0.83        0.23        3.20         1.62
+=======  ========  ==========  ==========  ===========  ===========
+
+The resolve row (at most 1.10 ns, the amplifier's share of the access time at ss_cold) is
+met with 60 ps to spare at ss_cold. The detector takes twice its schematic time, and the
+amplifier four to five times, because a slice 16 um wide that carries four threshold cells
+puts its outputs on wires some 60 um long. The schematic's 2 fF output estimate cannot be
+met by layout alone, so the macro benches need the extracted slice before the access-time
+and pd-margin figures are taken as final.

@@ -1,0 +1,715 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
+# writes build/layout/slice.mag and slice.gds
+
+# devices of each leaf cell: model, W, L, drain, gate, source (um)
+set devices {
+    colmux {
+        Mcsel_invert_p pfet 0.42 0.15 csel_b csel vdd
+        Mcsel_invert_n nfet 0.42 0.15 csel_b csel vss
+        Mpass_n_bl nfet 0.64 0.15 bl csel dl
+        Mpass_p_bl pfet 0.84 0.15 dl csel_b bl
+        Mpass_n_blb nfet 0.64 0.15 blb csel dlb
+        Mpass_p_blb pfet 0.84 0.15 dlb csel_b blb
+    }
+    sense_amp {
+        M1 nfet 2 0.5 mirror dl tail_a
+        M2 nfet 2 0.5 sa_out dlb tail_a
+        M3 pfet_lvt 4 1 mirror mirror vdd
+        M4 pfet_lvt 4 1 sa_out mirror vdd
+        M5 nfet 0.42 1 tail_a se foot_a
+        M6 nfet 0.84 0.15 foot_a pd_buf vss
+        M11 nfet 2 0.5 mirrorb dlb tail_b
+        M12 nfet 2 0.5 sa_outb dl tail_b
+        M13 pfet_lvt 4 1 mirrorb mirrorb vdd
+        M14 pfet_lvt 4 1 sa_outb mirrorb vdd
+        M15 nfet 0.42 1 tail_b se foot_b
+        M16 nfet 0.84 0.15 foot_b pd_buf vss
+        M21 pfet 0.42 0.15 sa_out se vdd
+        M22 pfet 0.42 0.15 sa_out pd_buf vdd
+        M23 pfet 0.42 0.15 sa_outb se vdd
+        M24 pfet 0.42 0.15 sa_outb pd_buf vdd
+        M25 pfet 0.42 0.15 mirror pd_buf vdd
+        M26 pfet 0.42 0.15 mirrorb pd_buf vdd
+        M31 nfet 0.42 0.15 pd_inv pd vss
+        M32 pfet 0.42 0.15 pd_inv pd vdd
+        M33 nfet 0.42 0.15 pd_buf pd_inv vss
+        M34 pfet 0.84 0.15 pd_buf pd_inv vdd
+    }
+    schmitt_upper {
+        M1 pfet_lvt 0.42 1 x mirror vdd
+        M2 pfet 0.42 0.15 x en vdd
+        M3 nfet 0.42 0.15 x en y
+        M4 nfet 0.42 2 y ref in
+        M5 pfet 0.84 0.15 p_mid x vdd
+        M6 pfet 0.84 0.15 x_b x p_mid
+        M7 nfet 0.42 0.15 x_b x n_mid
+        M8 nfet 0.42 0.15 n_mid x vss
+        M9 pfet 0.42 0.15 p_mid x_b vss
+        M10 nfet 0.42 0.15 n_mid x_b vdd
+        M11 pfet 0.42 0.15 out x_b vdd
+        M12 pfet 0.42 0.15 out en vdd
+        M13 nfet 0.42 0.15 out x_b stack
+        M14 nfet 0.42 0.15 stack en vss
+    }
+    schmitt_lower {
+        M1 pfet_lvt 0.42 1 x mirror vdd
+        M2 pfet 0.42 0.15 x en vdd
+        M3 nfet 0.42 0.15 x en y
+        M4 nfet 0.42 4 y ref in
+        M5 pfet 0.84 0.15 p_mid x vdd
+        M6 pfet 0.84 0.15 x_b x p_mid
+        M7 nfet 0.42 0.15 x_b x n_mid
+        M8 nfet 0.42 0.15 n_mid x vss
+        M9 pfet 0.42 0.15 p_mid x_b vss
+        M10 nfet 0.42 0.15 n_mid x_b vdd
+        M11 pfet 0.42 0.15 out x_b vdd
+        M12 pfet 0.42 0.15 out en vdd
+        M13 nfet 0.42 0.15 out x_b stack
+        M14 nfet 0.42 0.15 stack en vss
+    }
+    detector {
+        M1 nfet 0.42 0.15 vhl_selb vhl_sel vss
+        M2 pfet 0.42 0.15 vhl_selb vhl_sel vdd
+        M3 nfet 0.42 0.15 up_enb se up_s
+        M4 nfet 0.42 0.15 up_s vhl_sel up_t
+        M15 nfet 0.42 0.15 up_t pd vss
+        M16 pfet 0.42 0.15 up_enb pd vdd
+        M5 pfet 0.42 0.15 up_enb se vdd
+        M6 pfet 0.42 0.15 up_enb vhl_sel vdd
+        M7 nfet 0.42 0.15 up_en up_enb vss
+        M8 pfet 0.84 0.15 up_en up_enb vdd
+        M9 nfet 0.42 0.15 lo_enb se lo_s
+        M10 nfet 0.42 0.15 lo_s vhl_selb lo_t
+        M17 nfet 0.42 0.15 lo_t pd vss
+        M18 pfet 0.42 0.15 lo_enb pd vdd
+        M11 pfet 0.42 0.15 lo_enb se vdd
+        M12 pfet 0.42 0.15 lo_enb vhl_selb vdd
+        M13 nfet 0.42 0.15 lo_en lo_enb vss
+        M14 pfet 0.84 0.15 lo_en lo_enb vdd
+        M41 nfet 0.42 0.15 arm_b se arm_s
+        M42 nfet 0.42 0.15 arm_s pd vss
+        M43 pfet 0.42 0.15 arm_b se vdd
+        M44 pfet 0.42 0.15 arm_b pd vdd
+        M45 nfet 0.42 0.15 arm arm_b vss
+        M46 pfet 0.84 0.15 arm arm_b vdd
+        M21 pfet 0.42 0.15 fire up_out vdd
+        M22 pfet 0.42 0.15 fire up_outb vdd
+        M23 pfet 0.42 0.15 fire lo_out vdd
+        M24 pfet 0.42 0.15 fire lo_outb vdd
+        M25 nfet 0.42 0.15 fire up_out n1
+        M26 nfet 0.42 0.15 n1 up_outb n2
+        M27 nfet 0.42 0.15 n2 lo_out n3
+        M28 nfet 0.42 0.15 n3 lo_outb vss
+        M31 pfet 0.84 0.15 pd se vdd
+        M32 nfet 0.42 0.15 pd fire eval
+        M33 nfet 0.42 0.15 eval se vss
+        M34 nfet 0.42 0.15 pd_b pd vss
+        M35 pfet 0.42 0.15 pd_b pd vdd
+        M36 nfet 0.42 1 pd pd_b vss
+        M37 pfet 0.42 0.5 pd pd_b vdd
+    }
+}
+
+# instances of the slice: leaf cell and its ports on slice nets
+set instances {
+    mux0 colmux {vdd vdd vss vss csel csel0 bl bl0 blb blb0 dl dl dlb dlb}
+    mux1 colmux {vdd vdd vss vss csel csel1 bl bl1 blb blb1 dl dl dlb dlb}
+    mux2 colmux {vdd vdd vss vss csel csel2 bl bl2 blb blb2 dl dl dlb dlb}
+    mux3 colmux {vdd vdd vss vss csel csel3 bl bl3 blb blb3 dl dl dlb dlb}
+    amp sense_amp {vdd vdd_sense vss vss dl dl dlb dlb se se pd pd sa_out sa_out
+        sa_outb sa_outb mirror mirror mirrorb mirrorb}
+    up schmitt_upper {vdd vdd_sense vss vss en up_en in sa_out ref sa_outb mirror mirror out up_out}
+    upb schmitt_upper {vdd vdd_sense vss vss en up_en in sa_outb ref sa_out mirror mirrorb out up_outb}
+    lo schmitt_lower {vdd vdd_sense vss vss en lo_en in sa_out ref sa_outb mirror mirror out lo_out}
+    lob schmitt_lower {vdd vdd_sense vss vss en lo_en in sa_outb ref sa_out mirror mirrorb out lo_outb}
+    det detector {vdd vdd_sense vss vss se se vhl_sel vhl_sel up_out up_out up_outb up_outb
+        lo_out lo_out lo_outb lo_outb up_en up_en lo_en lo_en arm arm pd pd}
+}
+
+# tiers from the top, each an upper row drawn upside down over a lower row, the two facing
+# one routing channel; a row is its rail net and devices left to right. DEVICE/N is one of N
+# fingers, and dummy/DEVICE/N a finger-sized dummy with every terminal on the rail
+set tiers {
+    {{vdd {mux0.Mcsel_invert_p mux0.Mpass_p_bl mux0.Mpass_p_blb
+           mux1.Mcsel_invert_p mux1.Mpass_p_bl mux1.Mpass_p_blb}}
+     {vss {mux0.Mcsel_invert_n mux0.Mpass_n_bl mux0.Mpass_n_blb
+           mux1.Mcsel_invert_n mux1.Mpass_n_bl mux1.Mpass_n_blb}}}
+    {{vdd {mux2.Mcsel_invert_p mux2.Mpass_p_bl mux2.Mpass_p_blb
+           mux3.Mcsel_invert_p mux3.Mpass_p_bl mux3.Mpass_p_blb}}
+     {vss {mux2.Mcsel_invert_n mux2.Mpass_n_bl mux2.Mpass_n_blb
+           mux3.Mcsel_invert_n mux3.Mpass_n_bl mux3.Mpass_n_blb}}}
+    {{vdd_sense {dummy/amp.M3/2 amp.M3/2 amp.M4/2 amp.M4/2 amp.M3/2 dummy/amp.M3/2}}
+     {vss {dummy/amp.M1/2 amp.M1/2 amp.M2/2 amp.M2/2 amp.M1/2 dummy/amp.M1/2 amp.M5 amp.M6}}}
+    {{vss {dummy/amp.M11/2 amp.M11/2 amp.M12/2 amp.M12/2 amp.M11/2 dummy/amp.M11/2 amp.M15 amp.M16}}
+     {vdd_sense {dummy/amp.M13/2 amp.M13/2 amp.M14/2 amp.M14/2 amp.M13/2 dummy/amp.M13/2}}}
+    {{vdd_sense {amp.M21 amp.M22 amp.M25 amp.M32 amp.M34 amp.M26 amp.M24 amp.M23}}
+     {vss {amp.M31 amp.M33}}}
+    {{vdd_sense {up.M1 up.M2 up.M5 up.M6 up.M9 up.M11 up.M12}}
+     {vss {up.M4 up.M3 up.M7 up.M8 up.M10 up.M13 up.M14}}}
+    {{vdd_sense {upb.M1 upb.M2 upb.M5 upb.M6 upb.M9 upb.M11 upb.M12}}
+     {vss {upb.M4 upb.M3 upb.M7 upb.M8 upb.M10 upb.M13 upb.M14}}}
+    {{vdd_sense {lo.M1 lo.M2 lo.M5 lo.M6 lo.M9 lo.M11 lo.M12}}
+     {vss {lo.M4 lo.M3 lo.M7 lo.M8 lo.M10 lo.M13 lo.M14}}}
+    {{vdd_sense {lob.M1 lob.M2 lob.M5 lob.M6 lob.M9 lob.M11 lob.M12}}
+     {vss {lob.M4 lob.M3 lob.M7 lob.M8 lob.M10 lob.M13 lob.M14}}}
+    {{vdd_sense {det.M2 det.M16 det.M5 det.M6 det.M8 det.M18 det.M11 det.M12 det.M14}}
+     {vss {det.M1 det.M3 det.M4 det.M15 det.M7 det.M9 det.M10 det.M17 det.M13 det.M34}}}
+    {{vdd_sense {det.M43 det.M44 det.M46 det.M21 det.M22 det.M23 det.M24 det.M31 det.M35 det.M37}}
+     {vss {det.M41 det.M42 det.M45 det.M25 det.M26 det.M27 det.M28 det.M32 det.M33 det.M36}}}
+}
+
+# bitline pins at the top, at the column positions of the array
+set width 16.0
+set pitch 4.0
+set pins {}
+for {set column 0} {$column < 4} {incr column} {
+    lappend pins bl$column [expr {$column * $pitch + 1.2}] blb$column [expr {$column * $pitch + 2.8}]
+}
+set ports {vdd vdd_sense vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
+    dl dlb se vhl_sel pd arm sa_out sa_outb mirror mirrorb}
+
+# rules used for placement (um)
+set diffusion_end 0.5
+set island_space 0.3
+set lvt_space 0.8
+set track_pitch 0.5
+set slot_pitch 0.8
+set slots 20
+
+# a trunk beside another costs as much as this much more track (um)
+set crowding 4.0
+set supply_slot {vss 0 vdd 19 vdd_sense 19}
+
+# the amplifier nodes and pd, whose long trunks run in met4 and are placed first
+set upper_nets {sa_out mirrorb pd mirror sa_outb}
+
+proc lowest {values} { lindex [lsort -real $values] 0 }
+proc highest {values} { lindex [lsort -real $values] end }
+
+proc mean {values} {
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value}] }
+    expr {$sum / [llength $values]}
+}
+
+proc grid {value} { expr {round($value * 200) / 200.0} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum [grid $x1]] [format %.3fum [grid $y1]] \
+        [format %.3fum [grid $x2]] [format %.3fum [grid $y2]]
+    paint $layer
+}
+
+proc via1 {x y} { rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.33}] [expr {$x + 0.19}] [expr {$y + 0.33}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+proc net_of {instance local} {
+    global instances
+    foreach {name cell map} $instances {
+        if {$name ne $instance} continue
+        if {[dict exists $map $local]} { return [dict get $map $local] }
+        return $instance.$local
+    }
+    error "no instance $instance"
+}
+
+# one island per finger: model, W, L and its three slice nets
+proc finger {item rail} {
+    global devices instances
+    set dummy 0
+    set parts [split $item /]
+    if {[lindex $parts 0] eq "dummy"} {
+        set dummy 1
+        set parts [lrange $parts 1 end]
+    }
+    lassign $parts path count
+    if {$count eq ""} { set count 1 }
+    lassign [split $path .] instance device
+    set cell [lindex $instances [expr {[lsearch -exact $instances $instance] + 1}]]
+    set row [lsearch -exact [dict get $devices $cell] $device]
+    if {$row < 0} { error "no device $device in $cell" }
+    lassign [lrange [dict get $devices $cell] $row+1 $row+6] model w l drain gate source
+    set w [expr {$w / double($count)}]
+    if {$dummy} { return [list $model $w $l $rail $rail $rail] }
+    return [list $model $w $l [net_of $instance $drain] [net_of $instance $gate] [net_of $instance $source]]
+}
+
+# fingers and their x; rows bottom up, each with its tier and side (0 lower, 1 upper)
+proc place {rail items offset} {
+    global width diffusion_end island_space lvt_space
+    set fingers {}
+    set total 0.0
+    set previous ""
+    foreach item $items {
+        set f [finger $item $rail]
+        set model [lindex $f 0]
+        set space 0.0
+        if {$previous ne ""} {
+            set space [expr {($model eq "pfet_lvt") != ($previous eq "pfet_lvt") ? $lvt_space : $island_space}]
+        }
+        set total [expr {$total + $space + 2 * $diffusion_end + [lindex $f 2]}]
+        lappend fingers $space $f
+        set previous $model
+    }
+    if {$total > $width - 0.8} { error "a $rail row is [format %.2f $total] um wide" }
+    set x [expr {max(0.4, min($width - 0.4 - $total, ($width - $total) / 2.0 + $offset))}]
+    set row {}
+    foreach {space f} $fingers {
+        lassign $f model w l drain gate source
+        set x [expr {$x + $space}]
+        lappend row [list $x $model $w $l $drain $gate $source]
+        set x [expr {$x + 2 * $diffusion_end + $l}]
+    }
+    return $row
+}
+
+# terminals that leave a row for its channel: net and x
+proc terminals {rail row} {
+    global diffusion_end
+    set out {}
+    foreach device $row {
+        lassign $device x model w l drain gate source
+        set x2 [expr {$x + 2 * $diffusion_end + $l}]
+        lappend out $gate [expr {$x + $diffusion_end + $l / 2.0}]
+        if {$source ne $rail} { lappend out $source [expr {$x + 0.145}] }
+        if {$drain ne $rail} { lappend out $drain [expr {$x2 - 0.145}] }
+    }
+    return $out
+}
+
+# a lower stub must end below any upper stub of another net that it would touch
+proc order {lower upper} {
+    set after {}
+    foreach {n a} $lower {
+        foreach {m b} $upper {
+            if {$n ne $m && abs($a - $b) < 0.42} { dict set after $n $m 1 }
+        }
+    }
+    return $after
+}
+
+# nets of a channel in an order that keeps every lower net below the upper ones it meets
+proc sequence {nets after} {
+    set done {}
+    set left $nets
+    while {[llength $left]} {
+        set progress 0
+        foreach n $left {
+            set blocked 0
+            foreach m $left {
+                if {[dict exists $after $m] && [dict exists $after $m $n]} { set blocked 1; break }
+            }
+            if {!$blocked} {
+                lappend done $n
+                set left [lsearch -all -inline -not -exact $left $n]
+                set progress 1
+                break
+            }
+        }
+        if {!$progress} { return "" }
+    }
+    return $done
+}
+
+set tiers [lreverse $tiers]
+set tier_count [llength $tiers]
+set rows {}
+set placed {}
+set sides {}
+set orders {}
+for {set t 0} {$t < $tier_count} {incr t} {
+    set tier [lindex $tiers $t]
+    if {[llength $tier] == 1} {
+        set lower [lindex $tier 0]
+        set upper ""
+    } else {
+        lassign $tier upper lower
+    }
+    set lower_row [place {*}$lower 0.0]
+    set lower_terminals [terminals [lindex $lower 0] $lower_row]
+    set upper_row {}
+    set after {}
+    if {$upper ne ""} {
+        set found 0
+        foreach offset {0.0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.4 -0.4 0.5 -0.5 0.6 -0.6 0.8 -0.8 1.0 -1.0} {
+            set upper_row [place {*}$upper $offset]
+            set after [order $lower_terminals [terminals [lindex $upper 0] $upper_row]]
+            set nets {}
+            foreach {n x} [concat $lower_terminals [terminals [lindex $upper 0] $upper_row]] {
+                if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
+            }
+            if {[sequence $nets $after] ne ""} { set found 1; break }
+        }
+        if {!$found} { error "tier [expr {$tier_count - $t}] from the top has crossing stubs" }
+    }
+    lappend rows $lower [expr {$upper eq "" ? {} : $upper}]
+    lappend placed $lower_row $upper_row
+    dict set orders $t $after
+}
+
+# levels bottom up: 3t the lower rail of tier t, 3t+1 its channel, 3t+2 its upper rail
+set levels {}
+set stubs {}
+for {set t 0} {$t < $tier_count} {incr t} {
+    foreach side {0 1} {
+        set row [lindex $rows [expr {2 * $t + $side}]]
+        if {$row eq ""} continue
+        set rail [lindex $row 0]
+        dict lappend levels $rail [expr {3 * $t + 2 * $side}]
+        foreach {net x} [terminals $rail [lindex $placed [expr {2 * $t + $side}]]] {
+            lappend stubs $t $side $net $x
+            dict lappend levels $net [expr {3 * $t + 1}]
+            dict lappend channel_x [list $t $net] $x
+        }
+    }
+}
+foreach {net x} $pins {
+    dict lappend levels $net [expr {3 * $tier_count}]
+}
+
+# vertical trunks in met3, or met4 for the amplifier nodes, on slots of the column grid;
+# bitlines and supplies have fixed slots, the others go near their stubs and away from
+# other trunks
+set trunk {}
+set occupied {}
+proc slot_free {slot low high} {
+    global occupied
+    if {![dict exists $occupied $slot]} { return 1 }
+    foreach {a b} [dict get $occupied $slot] {
+        if {!($b + 1 < $low || $high + 1 < $a)} { return 0 }
+    }
+    return 1
+}
+proc take_slot {net slot low high} {
+    global occupied trunk slot_pitch
+    if {![slot_free $slot $low $high]} { error "slot $slot is taken for $net" }
+    dict lappend occupied $slot $low $high
+    dict set trunk $net [expr {0.4 + $slot * $slot_pitch}]
+}
+proc span {net} {
+    global levels
+    set list [lsort -integer -unique [dict get $levels $net]]
+    return [list [lindex $list 0] [lindex $list end]]
+}
+foreach {net slot} $supply_slot {
+    take_slot $net $slot {*}[span $net]
+}
+foreach {net x} $pins {
+    take_slot $net [expr {round(($x - 0.4) / $slot_pitch)}] {*}[span $net]
+}
+set wanted {}
+foreach net $upper_nets {
+    lappend wanted [list $net {*}[span $net]]
+}
+set greedy {}
+dict for {net list} $levels {
+    if {[dict exists $trunk $net]} continue
+    lassign [span $net] low high
+    if {$low == $high || [lsearch -exact $upper_nets $net] >= 0} continue
+    lappend greedy [list $net $low $high]
+}
+foreach item [concat $wanted [lsort -command {apply {{a b} {
+        expr {([lindex $b 2] - [lindex $b 1]) - ([lindex $a 2] - [lindex $a 1])}}}} $greedy]] {
+    lassign $item net low high
+    set xs {}
+    foreach {t side n x} $stubs { if {$n eq $net} { lappend xs $x } }
+    set mean [mean $xs]
+    set best ""
+    for {set slot 0} {$slot < $slots} {incr slot} {
+        if {![slot_free $slot $low $high]} continue
+        set distance [expr {abs(0.4 + $slot * $slot_pitch - $mean)}]
+        foreach neighbour [list [expr {$slot - 1}] [expr {$slot + 1}]] {
+            if {![slot_free $neighbour $low $high]} { set distance [expr {$distance + $crowding}] }
+        }
+        if {$best eq "" || $distance < $best_distance} { set best $slot; set best_distance $distance }
+    }
+    if {$best eq ""} { error "no slot left for $net" }
+    take_slot $net $best $low $high
+}
+
+# horizontal tracks in met2, each channel's nets in their order, packed
+proc track_free {used track left right} {
+    if {![dict exists $used $track]} { return 1 }
+    foreach other [dict get $used $track] {
+        lassign $other a b
+        if {!($b + 0.3 < $left || $right + 0.3 < $a)} { return 0 }
+    }
+    return 1
+}
+for {set t 0} {$t < $tier_count} {incr t} {
+    set spans {}
+    dict for {key xs} $channel_x {
+        lassign $key tier net
+        if {$tier != $t} continue
+        if {[dict exists $trunk $net]} { lappend xs [dict get $trunk $net] }
+        dict set spans $net [list [expr {[lowest $xs] - 0.22}] [expr {[highest $xs] + 0.22}]]
+    }
+    set after [dict get $orders $t]
+    set nets [lsort -command {apply {{a b} {
+        upvar spans spans
+        expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}}}} [dict keys $spans]]
+    # nets with a lower stub pack upwards from the lower row, the rest downwards from the upper
+    # row, so that no stub crosses more of the channel than it must
+    set from_lower {}
+    set from_upper {}
+    foreach net $nets {
+        set lower 0
+        foreach {tier side n x} $stubs { if {$tier == $t && $n eq $net && $side == 0} { set lower 1 } }
+        if {$lower} { lappend from_lower $net } else { lappend from_upper $net }
+    }
+    set used {}
+    foreach net [sequence $from_lower $after] {
+        lassign [dict get $spans $net] left right
+        set track 0
+        dict for {other _} $spans {
+            if {[dict exists $after $other $net] && [dict exists $track_of $t $other]} {
+                set track [expr {max($track, [dict get $track_of $t $other] + 1)}]
+            }
+        }
+        while {![track_free $used $track $left $right]} { incr track }
+        dict lappend used $track [list $left $right]
+        dict set track_of $t $net $track
+        dict set track_span $t $net [list $left $right]
+    }
+    set count 0
+    dict for {track list} $used { set count [expr {max($count, $track + 1)}] }
+    set down {}
+    foreach net $from_upper {
+        lassign [dict get $spans $net] left right
+        set track 0
+        while {![track_free $down $track $left $right]} { incr track }
+        dict lappend down $track [list $left $right]
+        dict set depth $net $track
+    }
+    set below 0
+    dict for {track list} $down { set below [expr {max($below, $track + 1)}] }
+
+    # the two stacks meet with a spare track only where they would clash
+    set gap 0
+    dict for {track list} $down {
+        foreach item $list {
+            lassign $item left right
+            if {![track_free $used [expr {$count + $below - 1 - $track}] $left $right]} { set gap 1 }
+        }
+    }
+    foreach net $from_upper {
+        set track [expr {$count + $gap + $below - 1 - [dict get $depth $net]}]
+        dict set track_of $t $net $track
+        dict set track_span $t $net [dict get $spans $net]
+    }
+    dict set track_count $t [expr {$count + $gap + $below}]
+}
+
+load slice
+drc off
+box values 0 0 0 0
+
+# one row from its rail edge at origin, growing in direction (1 up, -1 down); u runs away
+# from the rail. Returns the stubs that still have to reach the channel
+proc urect {layer x1 u1 x2 u2} {
+    global origin direction
+    set y1 [expr {$origin + $direction * $u1}]
+    set y2 [expr {$origin + $direction * $u2}]
+    rect $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+}
+proc draw_row {rail row} {
+    global width diffusion_end origin direction
+    set pwell [expr {![string match vdd* $rail]}]
+    set diffusion [expr {$pwell ? "ndiff" : "pdiff"}]
+    set contact [expr {$pwell ? "ndc" : "pdc"}]
+
+    # rail over its tap strip
+    urect [expr {$pwell ? "psd" : "nsd"}] 0.3 0.035 [expr {$width - 0.3}] 0.445
+    urect [expr {$pwell ? "psc" : "nsc"}] 0.4 0.155 [expr {$width - 0.4}] 0.325
+    urect li 0.3 0.155 [expr {$width - 0.3}] 0.325
+    urect mcon 0.4 0.155 [expr {$width - 0.4}] 0.325
+    urect m1 0.0 0.0 $width 0.48
+
+    # islands
+    set ud 0.83
+    set wmax 0.0
+    set stubs {}
+    foreach device $row {
+        lassign $device x model w l drain gate source
+        set wmax [expr {max($wmax, $w)}]
+        set x2 [expr {$x + 2 * $diffusion_end + $l}]
+        set gx [expr {$x + $diffusion_end + $l / 2.0}]
+        urect $diffusion $x $ud $x2 [expr {$ud + $w}]
+        urect poly [expr {$gx - $l / 2.0}] [expr {$ud - 0.13}] [expr {$gx + $l / 2.0}] [expr {$ud + $w + 0.25}]
+        if {$model eq "pfet_lvt"} {
+            urect pfetlvt [expr {$gx - $l / 2.0}] $ud [expr {$gx + $l / 2.0}] [expr {$ud + $w}]
+        }
+
+        # gate contact beyond the island
+        set pu [expr {$ud + $w + 0.25}]
+        urect poly [expr {$gx - 0.135}] [expr {$pu - 0.08}] [expr {$gx + 0.135}] [expr {$pu + 0.25}]
+        urect pc [expr {$gx - 0.085}] $pu [expr {$gx + 0.085}] [expr {$pu + 0.17}]
+        urect li [expr {$gx - 0.115}] [expr {$pu - 0.08}] [expr {$gx + 0.115}] [expr {$pu + 0.25}]
+        urect mcon [expr {$gx - 0.085}] $pu [expr {$gx + 0.085}] [expr {$pu + 0.17}]
+        urect m1 [expr {$gx - 0.13}] [expr {$pu - 0.06}] [expr {$gx + 0.13}] [expr {$pu + 0.23}]
+        lappend stubs $gate $gx [expr {$origin + $direction * ($pu - 0.06)}]
+
+        # source and drain, on the rail or on to the channel
+        foreach net [list $source $drain] cx [list [expr {$x + 0.145}] [expr {$x2 - 0.145}]] {
+            set mu [expr {$ud + $w / 2.0}]
+            urect $contact [expr {$cx - 0.085}] [expr {$ud + 0.06}] [expr {$cx + 0.085}] [expr {$ud + $w - 0.06}]
+            urect li [expr {$cx - 0.165}] [expr {$ud + 0.06}] [expr {$cx + 0.165}] [expr {$ud + $w - 0.06}]
+            urect mcon [expr {$cx - 0.085}] [expr {$mu - 0.085}] [expr {$cx + 0.085}] [expr {$mu + 0.085}]
+            if {$net eq $rail} {
+                urect m1 [expr {$cx - 0.13}] 0.3 [expr {$cx + 0.13}] [expr {$mu + 0.145}]
+            } else {
+                urect m1 [expr {$cx - 0.13}] [expr {$mu - 0.145}] [expr {$cx + 0.13}] [expr {$mu + 0.145}]
+                lappend stubs $net $cx [expr {$origin + $direction * ($mu - 0.145)}]
+            }
+        }
+    }
+    if {!$pwell} {
+        urect nwell 0.0 -0.2 $width [expr {$ud + $wmax + 0.2}]
+    }
+    return $stubs
+}
+proc reach {row} {
+    set wmax 0.0
+    foreach device $row { set wmax [expr {max($wmax, [lindex $device 2])}] }
+    expr {0.83 + $wmax + 0.75}
+}
+
+# tiers bottom up
+set y 0.0
+set via_y {}
+set rail_y {}
+set previous_well 0
+for {set t 0} {$t < $tier_count} {incr t} {
+    set lower [lindex $rows [expr {2 * $t}]]
+    set upper [lindex $rows [expr {2 * $t + 1}]]
+    set lower_row [lindex $placed [expr {2 * $t}]]
+    set upper_row [lindex $placed [expr {2 * $t + 1}]]
+    set lower_well [string match vdd* [lindex $lower 0]]
+    if {$t > 0} { set y [expr {$y + ($lower_well && $previous_well ? 1.7 : 0.8)}] }
+
+    # lower row and the channel's first track
+    set origin $y
+    set direction 1
+    set stub_list [draw_row [lindex $lower 0] $lower_row]
+    dict lappend via_y [lindex $lower 0] [expr {$y + 0.24}]
+    lappend rail_y [expr {$y + 0.24}] [lindex $lower 0]
+    set base [expr {$y + [reach $lower_row]}]
+    set last [expr {$base + ([dict get $track_count $t] - 1) * $track_pitch}]
+
+    # upper row, upside down above the channel
+    if {$upper ne ""} {
+        set top [expr {max($last + [reach $upper_row], $y + [reach $lower_row] + [reach $upper_row] + 0.8)}]
+        set origin $top
+        set direction -1
+        lappend stub_list {*}[draw_row [lindex $upper 0] $upper_row]
+        dict lappend via_y [lindex $upper 0] [expr {$top - 0.24}]
+        lappend rail_y [expr {$top - 0.24}] [lindex $upper 0]
+        set previous_well [string match vdd* [lindex $upper 0]]
+        set y $top
+    } else {
+        set y [expr {max($last + 0.6, $y + [reach $lower_row] + 0.8)}]
+        set previous_well 0
+    }
+
+    # stubs to their tracks, tracks across to the trunks; an upper stub that lands next to a
+    # lower one of its own net shares its via, and a bridge closes the gap between them
+    set vias {}
+    foreach {net x from} $stub_list {
+        set ty [expr {$base + [dict get $track_of $t $net] * $track_pitch}]
+        set to [expr {$from < $ty ? $ty + 0.16 : $ty - 0.16}]
+        set half [expr {abs($to - $from) < 0.9 ? 0.13 : 0.07}]
+        rect m1 [expr {$x - $half}] [expr {min($from, $to)}] [expr {$x + $half}] [expr {max($from, $to)}]
+        rect m1 [expr {$x - 0.13}] [expr {$ty - 0.16}] [expr {$x + 0.13}] [expr {$ty + 0.16}]
+        set near ""
+        foreach {n vx} $vias { if {$n eq $net && abs($vx - $x) < 0.45} { set near $vx } }
+        if {$near eq ""} {
+            via1 $x $ty
+            lappend vias $net $x
+        } else {
+            rect m1 [expr {min($x, $near) - 0.13}] [expr {$ty - 0.16}] [expr {max($x, $near) + 0.13}] [expr {$ty + 0.16}]
+        }
+    }
+    dict for {net span} [dict get $track_span $t] {
+        set ty [expr {$base + [dict get $track_of $t $net] * $track_pitch}]
+        lassign $span left right
+        rect m2 $left [expr {$ty - 0.07}] $right [expr {$ty + 0.07}]
+
+        # via pads on the thin track, merged where they stand close
+        set pads {}
+        foreach {n x from} $stub_list { if {$n eq $net} { lappend pads $x } }
+        if {[dict exists $trunk $net]} {
+            set x [dict get $trunk $net]
+            lappend pads $x
+            rect m2 [expr {$x - 0.14}] [expr {$ty - 0.185}] [expr {$x + 0.14}] [expr {$ty + 0.185}]
+        }
+        set pads [lsort -real $pads]
+        set start [lindex $pads 0]
+        set end $start
+        foreach x [lrange $pads 1 end] {
+            if {$x - $end > 0.6} {
+                rect m2 [expr {$start - 0.14}] [expr {$ty - 0.16}] [expr {$end + 0.14}] [expr {$ty + 0.16}]
+                set start $x
+            }
+            set end $x
+        }
+        rect m2 [expr {$start - 0.14}] [expr {$ty - 0.16}] [expr {$end + 0.14}] [expr {$ty + 0.16}]
+        dict lappend via_y $net $ty
+        dict set label_at $net [list m2 [expr {$left + 0.22}] $ty]
+    }
+}
+set height [expr {$y + 0.2}]
+
+# trunks with their vias; supplies drop onto every rail of their own
+dict for {net x} $trunk {
+    set layer [expr {[lsearch -exact $upper_nets $net] >= 0 ? "m4" : "m3"}]
+    set ys [dict get $via_y $net]
+    foreach vy $ys {
+        if {[string match vdd* $net] || $net eq "vss"} {
+            foreach {ry rail} $rail_y {
+                if {abs($ry - $vy) < 0.01} {
+                    via1 $x $vy
+                    rect m2 [expr {$x - 0.19}] [expr {$vy - 0.16}] [expr {$x + 0.19}] [expr {$vy + 0.16}]
+                }
+            }
+        }
+        via2 $x $vy
+        if {$layer eq "m4"} { via3 $x $vy }
+    }
+    set low [expr {[lowest $ys] - 0.17}]
+    set high [expr {[highest $ys] + 0.17}]
+    if {[dict exists $pins $net]} { set high $height }
+    rect $layer [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
+    dict set label_at $net [list $layer $x [expr {[dict exists $pins $net] ? $height - 0.2 : ($low + $high) / 2.0}]]
+}
+
+# port labels on metal
+foreach net $ports {
+    if {[string match vdd* $net] || $net eq "vss"} {
+        foreach {ry rail} $rail_y {
+            if {$rail eq $net} { set where [list m1 [expr {$width / 2.0}] $ry] }
+        }
+    } else {
+        set where [dict get $label_at $net]
+    }
+    lassign $where layer lx ly
+    box [format %.3fum $lx] [format %.3fum $ly] [format %.3fum $lx] [format %.3fum $ly]
+    label $net c $layer
+    port make
+}
+
+select top cell
+file mkdir build/layout
+cd build/layout
+save slice
+gds write slice
+puts "slice: [format %.2f $width] x [format %.2f $height] um, [llength [concat {*}$placed]] islands"
+quit -noprompt
