@@ -3,15 +3,18 @@
 # one access a line:  write ADDRESS DATA | read ADDRESS DATA | idle
 # followed by optional flags (toggle_vhl: vhl_sel inverts at that rising edge;
 # no_wordline: the wordline is held off through that access)
-# and one setting line:  period NANOSECONDS
+# and the setting lines:  period NANOSECONDS | steady (the pins change only at the falling
+# edge, with no scramble after the rising edge)
 
 namespace eval sequence {
     variable period 20e-9
+    variable steady 0
     variable cycles {}
 }
 
 proc sequence::load {path} {
     variable period
+    variable steady
     variable cycles
     if {![file readable $path]} {
         error "sequence file $path is missing"
@@ -20,6 +23,7 @@ proc sequence::load {path} {
     set text [read $chan]
     close $chan
     set cycles {}
+    set steady 0
     set line_number 0
     foreach line [split $text "\n"] {
         incr line_number
@@ -36,6 +40,12 @@ proc sequence::load {path} {
                     error "$path:$line_number: period takes one number of nanoseconds"
                 }
                 set period [expr {$value * 1e-9}]
+            }
+            steady {
+                if {[llength $words] != 1} {
+                    error "$path:$line_number: steady takes no argument"
+                }
+                set steady 1
             }
             idle {
                 if {[llength $words] != 1} {

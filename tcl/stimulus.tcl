@@ -3,7 +3,8 @@
 #
 # every pin is driven by a kit buffer from a source with 100 ps edges, clk by a clkbuf.
 # inputs take the next access's values at the falling clock edge and are scrambled
-# 1 ns after the rising edge, so that both hold and the latches' closing are exercised.
+# 1 ns after the rising edge, so that both hold and the latches' closing are exercised,
+# unless the sequence is steady.
 # a read flagged no_wordline holds wl_allow low through its cycle, for a testbench that
 # gates its wordline driver with it
 #
@@ -73,7 +74,7 @@ proc main {path} {
         set values(vhl_sel_in) 0
         foreach pin $pins {
             lappend events($pin) $setup $values($pin)
-            if {$pin ne "vhl_sel_in"} {
+            if {$pin ne "vhl_sel_in" && !$sequence::steady} {
                 lappend events($pin) $hold [expr {!$values($pin)}]
             }
         }

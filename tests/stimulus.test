@@ -61,4 +61,23 @@ test stimulus-flops-missing {a missing sequence fails} -body {
     exec tclsh [file join $root tcl stimulus.tcl] -flops [file join [temporaryDirectory] no_such.seq]
 } -returnCodes error -match glob -result "*is missing*"
 
+proc plain_stimulus {text} {
+    global root
+    return [exec tclsh [file join $root tcl stimulus.tcl] [sequence_file $text]]
+}
+
+test stimulus-scramble {a pin held through two reads moves after each rise and back at the fall between} -body {
+    set counts [changes [plain_stimulus "period 20\nread 5 0\nread 5 0\n"]]
+    list [dict get $counts addr0] [dict get $counts addr1] [dict get $counts csb]
+} -result {3 3 3}
+
+test stimulus-steady {in a steady sequence only the address bit that differs moves, once a cycle} -body {
+    set counts [changes [plain_stimulus "period 20\nsteady\nread 5 0\nread 4 0\nread 5 0\n"]]
+    list [dict get $counts addr0] [dict get $counts addr1] [dict get $counts csb]
+} -result {2 0 0}
+
+test stimulus-steady-argument {steady takes no argument} -body {
+    plain_stimulus "period 20\nsteady 1\nread 5 0\n"
+} -returnCodes error -match glob -result {*steady takes no argument*}
+
 finish
