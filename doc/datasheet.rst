@@ -143,8 +143,8 @@ the data-line precharge 0.19 pJ and the dout latches 0.40 pJ. The latches open 4
 more after the far-end wordline has fallen after a write, at every corner and both vhl_sel
 values (column bench, same commit), and 504 ps after it in a whole-macro run of the
 readwrite sequence at tt. The smaller drivers cost access time: the readwrite bench on the
-same commit reads word 63 in 3.14 ns at ss_cold and in 3.59 ns at ss_cold with 105 C
-(vhl_sel 0), against 3.19 ns at the latter before.
+same commit reads word 63 in 2.28 ns at tt, 3.14 ns at ss_cold and 3.59 ns at ss_cold
+with 105 C (vhl_sel 0), against 1.94 ns at tt and 3.19 ns at ss_cold with 105 C before.
 
 Input timing
 ------------
