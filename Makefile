@@ -119,7 +119,7 @@ build/layout/slice.gds: layout/slice.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -5 build/layout/slice.log; exit 1; }
-	@tail -1 build/layout/slice.log
+	@grep '^slice:' build/layout/slice.log || { grep -i error build/layout/slice.log; rm -f $@; exit 1; }
 
 # the slice's wire capacitors are estimates that the extraction replaces, so the reference leaves them out
 SLICE_LEAVES := colmux sense_amp schmitt_upper schmitt_lower detector

@@ -14,22 +14,26 @@ set devices {
     sense_amp {
         M1 nfet 2 0.5 mirror dl tail_a
         M2 nfet 2 0.5 sa_out dlb tail_a
-        M3 pfet_lvt 4 1 mirror mirror vdd
-        M4 pfet_lvt 4 1 sa_out mirror vdd
-        M5 nfet 0.42 1 tail_a se foot_a
-        M6 nfet 0.84 0.15 foot_a pd_buf vss
+        M3 pfet_lvt 3 1 mirror mirror vdd
+        M4 pfet_lvt 3 1 sa_out mirror vdd
+        M5 nfet 0.42 2 tail_a se foot_a
+        M6 nfet 0.42 0.15 foot_a pd_buf vss
         M11 nfet 2 0.5 mirrorb dlb tail_b
         M12 nfet 2 0.5 sa_outb dl tail_b
-        M13 pfet_lvt 4 1 mirrorb mirrorb vdd
-        M14 pfet_lvt 4 1 sa_outb mirrorb vdd
-        M15 nfet 0.42 1 tail_b se foot_b
-        M16 nfet 0.84 0.15 foot_b pd_buf vss
+        M13 pfet_lvt 3 1 mirrorb mirrorb vdd
+        M14 pfet_lvt 3 1 sa_outb mirrorb vdd
+        M15 nfet 0.42 2 tail_b se foot_b
+        M16 nfet 0.42 0.15 foot_b pd_buf vss
         M21 pfet 0.42 0.15 sa_out se vdd
         M22 pfet 0.42 0.15 sa_out pd_buf vdd
         M23 pfet 0.42 0.15 sa_outb se vdd
         M24 pfet 0.42 0.15 sa_outb pd_buf vdd
         M25 pfet 0.42 0.15 mirror pd_buf vdd
         M26 pfet 0.42 0.15 mirrorb pd_buf vdd
+        M27 pfet 0.42 0.15 tail_a se vdd
+        M28 pfet 0.42 0.15 tail_a pd_buf vdd
+        M29 pfet 0.42 0.15 tail_b se vdd
+        M30 pfet 0.42 0.15 tail_b pd_buf vdd
         M31 nfet 0.42 0.15 pd_inv pd vss
         M32 pfet 0.42 0.15 pd_inv pd vdd
         M33 nfet 0.42 0.15 pd_buf pd_inv vss
@@ -39,7 +43,7 @@ set devices {
         M1 pfet_lvt 0.42 1 x mirror vdd
         M2 pfet 0.42 0.15 x en vdd
         M3 nfet 0.42 0.15 x en y
-        M4 nfet 0.42 2 y ref in
+        M4 nfet 0.42 1.5 y ref in
         M5 pfet 0.84 0.15 p_mid x vdd
         M6 pfet 0.84 0.15 x_b x p_mid
         M7 nfet 0.42 0.15 x_b x n_mid
@@ -55,7 +59,7 @@ set devices {
         M1 pfet_lvt 0.42 1 x mirror vdd
         M2 pfet 0.42 0.15 x en vdd
         M3 nfet 0.42 0.15 x en y
-        M4 nfet 0.42 4 y ref in
+        M4 nfet 0.42 2 y ref in
         M5 pfet 0.84 0.15 p_mid x vdd
         M6 pfet 0.84 0.15 x_b x p_mid
         M7 nfet 0.42 0.15 x_b x n_mid
@@ -77,7 +81,7 @@ set devices {
         M5 pfet 0.42 0.15 up_enb se vdd
         M6 pfet 0.42 0.15 up_enb vhl_sel vdd
         M7 nfet 0.42 0.15 up_en up_enb vss
-        M8 pfet 0.84 0.15 up_en up_enb vdd
+        M8 pfet 0.42 0.15 up_en up_enb vdd
         M9 nfet 0.42 0.15 lo_enb se lo_s
         M10 nfet 0.42 0.15 lo_s vhl_selb lo_t
         M17 nfet 0.42 0.15 lo_t pd vss
@@ -85,13 +89,13 @@ set devices {
         M11 pfet 0.42 0.15 lo_enb se vdd
         M12 pfet 0.42 0.15 lo_enb vhl_selb vdd
         M13 nfet 0.42 0.15 lo_en lo_enb vss
-        M14 pfet 0.84 0.15 lo_en lo_enb vdd
+        M14 pfet 0.42 0.15 lo_en lo_enb vdd
         M41 nfet 0.42 0.15 arm_b se arm_s
         M42 nfet 0.42 0.15 arm_s pd vss
         M43 pfet 0.42 0.15 arm_b se vdd
         M44 pfet 0.42 0.15 arm_b pd vdd
         M45 nfet 0.42 0.15 arm arm_b vss
-        M46 pfet 0.84 0.15 arm arm_b vdd
+        M46 pfet 0.42 0.15 arm arm_b vdd
         M21 pfet 0.42 0.15 fire up_out vdd
         M22 pfet 0.42 0.15 fire up_outb vdd
         M23 pfet 0.42 0.15 fire lo_out vdd
@@ -100,12 +104,12 @@ set devices {
         M26 nfet 0.42 0.15 n1 up_outb n2
         M27 nfet 0.42 0.15 n2 lo_out n3
         M28 nfet 0.42 0.15 n3 lo_outb vss
-        M31 pfet 0.84 0.15 pd se vdd
+        M31 pfet 0.42 0.15 pd se vdd
         M32 nfet 0.42 0.15 pd fire eval
         M33 nfet 0.42 0.15 eval se vss
         M34 nfet 0.42 0.15 pd_b pd vss
         M35 pfet 0.42 0.15 pd_b pd vdd
-        M36 nfet 0.42 1 pd pd_b vss
+        M36 nfet 0.42 1 pd pd_b eval
         M37 pfet 0.42 0.5 pd pd_b vdd
     }
 }
@@ -138,19 +142,19 @@ set tiers {
            mux3.Mcsel_invert_p mux3.Mpass_p_bl mux3.Mpass_p_blb}}
      {vss {mux2.Mcsel_invert_n mux2.Mpass_n_bl mux2.Mpass_n_blb
            mux3.Mcsel_invert_n mux3.Mpass_n_bl mux3.Mpass_n_blb}}}
-    {{vdd_sense {dummy/amp.M3/2 amp.M3/2 amp.M4/2 amp.M4/2 amp.M3/2 dummy/amp.M3/2}}
-     {vss {dummy/amp.M1/2 amp.M1/2 amp.M2/2 amp.M2/2 amp.M1/2 dummy/amp.M1/2 amp.M5 amp.M6}}}
-    {{vss {dummy/amp.M11/2 amp.M11/2 amp.M12/2 amp.M12/2 amp.M11/2 dummy/amp.M11/2 amp.M15 amp.M16}}
-     {vdd_sense {dummy/amp.M13/2 amp.M13/2 amp.M14/2 amp.M14/2 amp.M13/2 dummy/amp.M13/2}}}
-    {{vdd_sense {amp.M21 amp.M22 amp.M25 amp.M32 amp.M34 amp.M26 amp.M24 amp.M23}}
-     {vss {amp.M31 amp.M33}}}
-    {{vdd_sense {up.M1 up.M2 up.M5 up.M6 up.M9 up.M11 up.M12}}
+    {{vdd_sense {amp.M25 up.M1 up.M2 up.M5 up.M6 up.M9 up.M11 up.M12}}
      {vss {up.M4 up.M3 up.M7 up.M8 up.M10 up.M13 up.M14}}}
-    {{vdd_sense {upb.M1 upb.M2 upb.M5 upb.M6 upb.M9 upb.M11 upb.M12}}
-     {vss {upb.M4 upb.M3 upb.M7 upb.M8 upb.M10 upb.M13 upb.M14}}}
-    {{vdd_sense {lo.M1 lo.M2 lo.M5 lo.M6 lo.M9 lo.M11 lo.M12}}
+    {{vdd_sense {lo.M1 lo.M2 lo.M5 lo.M6 lo.M9 lo.M11 lo.M12 amp.M22 amp.M21}}
      {vss {lo.M4 lo.M3 lo.M7 lo.M8 lo.M10 lo.M13 lo.M14}}}
-    {{vdd_sense {lob.M1 lob.M2 lob.M5 lob.M6 lob.M9 lob.M11 lob.M12}}
+    {{vdd_sense {dummy/amp.M3/2 amp.M3/2 amp.M4/2 amp.M4/2 amp.M3/2 dummy/amp.M3/2}}
+     {vss {dummy/amp.M1/2 amp.M1/2 amp.M2/2 amp.M2/2 amp.M1/2 dummy/amp.M1/2 amp.M5}}}
+    {{vdd_sense {amp.M27 amp.M28 amp.M32 amp.M34 amp.M30 amp.M29}}
+     {vss {amp.M6 amp.M31 amp.M33 amp.M16}}}
+    {{vss {dummy/amp.M11/2 amp.M11/2 amp.M12/2 amp.M12/2 amp.M11/2 dummy/amp.M11/2 amp.M15}}
+     {vdd_sense {dummy/amp.M13/2 amp.M13/2 amp.M14/2 amp.M14/2 amp.M13/2 dummy/amp.M13/2}}}
+    {{vdd_sense {upb.M1 upb.M2 upb.M5 upb.M6 upb.M9 upb.M11 upb.M12 amp.M24 amp.M23}}
+     {vss {upb.M4 upb.M3 upb.M7 upb.M8 upb.M10 upb.M13 upb.M14}}}
+    {{vdd_sense {amp.M26 lob.M1 lob.M2 lob.M5 lob.M6 lob.M9 lob.M11 lob.M12}}
      {vss {lob.M4 lob.M3 lob.M7 lob.M8 lob.M10 lob.M13 lob.M14}}}
     {{vdd_sense {det.M2 det.M16 det.M5 det.M6 det.M8 det.M18 det.M11 det.M12 det.M14}}
      {vss {det.M1 det.M3 det.M4 det.M15 det.M7 det.M9 det.M10 det.M17 det.M13 det.M34}}}
@@ -168,29 +172,66 @@ for {set column 0} {$column < 4} {incr column} {
 set ports {vdd vdd_sense vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
     dl dlb se vhl_sel pd arm sa_out sa_outb mirror mirrorb}
 
-# rules used for placement (um)
+# rules used for placement and wiring (um)
 set diffusion_end 0.5
 set island_space 0.3
 set lvt_space 0.8
 set track_pitch 0.5
 set slot_pitch 0.8
-set slots 20
 
-# a trunk beside another costs as much as this much more track (um)
-set crowding 4.0
-set supply_slot {vss 0 vdd 19 vdd_sense 19}
+# vertical trunks on the slots of the column grid (x = 0.4 + 0.8 slot): net, layer, slot
+set trunks {
+    vss m3 0
+    vdd m3 19
+    vdd_sense m3 19
+    bl0 m3 1
+    blb0 m3 3
+    bl1 m3 6
+    blb1 m3 8
+    bl2 m3 11
+    blb2 m3 13
+    bl3 m3 16
+    blb3 m3 18
+    sa_out m4 8
+    mirrorb m4 6
+    pd m4 11
+    mirror m4 6
+    sa_outb m4 13
+    up_out m3 15
+    se m3 10
+    lo_out m3 17
+    up_en m3 4
+    lo_en m3 12
+    amp.pd_buf m3 2
+    dlb m3 9
+    dl m3 7
+    up_outb m3 14
+    lo_outb m3 16
+    det.pd_b m3 8
+    amp.tail_b m3 14
+    amp.foot_b m3 16
+    amp.foot_a m3 5
+    amp.tail_a m3 3
+}
 
-# the amplifier nodes and pd, whose long trunks run in met4 and are placed first
-set upper_nets {sa_out mirrorb pd mirror sa_outb}
+# channels from the top: how far the upper row is shifted off centre, then the tracks from
+# the lower row up; nets in one brace share a track
+set channels {
+    {-0.5 {{csel0 csel1} dl dlb {mux0.csel_b mux1.csel_b} bl0 blb0 bl1 blb1}}
+    {-0.5 {{csel2 csel3} dl dlb {mux2.csel_b mux3.csel_b} bl2 blb2 bl3 blb3}}
+    {0.0 {{sa_out vdd_sense} sa_outb {up.y up.n_mid} up_en {up.x up.stack} up.x_b up_out mirror {amp.pd_buf up.p_mid} vss}}
+    {-0.2 {sa_outb {lo.y lo.n_mid} vdd_sense lo.stack lo_en sa_out lo.x lo.x_b lo_out se amp.pd_buf {mirror lo.p_mid} vss}}
+    {0.0 {vss amp.tail_a dl amp.foot_a {dlb se} mirror sa_out vdd_sense}}
+    {0.0 {amp.pd_buf {amp.foot_a pd amp.foot_b} amp.pd_inv se {amp.tail_a amp.tail_b}}}
+    {0.0 {vdd_sense sa_outb mirrorb {dl se} dlb amp.tail_b {vss amp.foot_b}}}
+    {0.5 {sa_outb {sa_out vdd_sense} {upb.y upb.n_mid} upb.x_b {upb.x upb.stack} up_outb up_en se {mirrorb upb.p_mid} amp.pd_buf vss}}
+    {0.2 {sa_outb {sa_out vdd_sense} {lob.y lob.n_mid} lo_en {lob.x lob.stack} lob.x_b lo_outb mirrorb {amp.pd_buf lob.p_mid} vss}}
+    {0.2 {{det.up_s det.pd_b} {vhl_sel det.lo_s} se det.vhl_selb {det.up_t det.lo_t} up_en pd {det.up_enb det.lo_enb} lo_en}}
+    {0.2 {{det.arm_s det.n1 det.eval} {arm det.n2} {det.arm_b up_outb} det.n3 lo_out lo_outb pd se det.fire up_out det.pd_b}}
+}
 
 proc lowest {values} { lindex [lsort -real $values] 0 }
 proc highest {values} { lindex [lsort -real $values] end }
-
-proc mean {values} {
-    set sum 0.0
-    foreach value $values { set sum [expr {$sum + $value}] }
-    expr {$sum / [llength $values]}
-}
 
 proc grid {value} { expr {round($value * 200) / 200.0} }
 
@@ -286,46 +327,14 @@ proc terminals {rail row} {
     return $out
 }
 
-# a lower stub must end below any upper stub of another net that it would touch
-proc order {lower upper} {
-    set after {}
-    foreach {n a} $lower {
-        foreach {m b} $upper {
-            if {$n ne $m && abs($a - $b) < 0.42} { dict set after $n $m 1 }
-        }
-    }
-    return $after
-}
 
-# nets of a channel in an order that keeps every lower net below the upper ones it meets
-proc sequence {nets after} {
-    set done {}
-    set left $nets
-    while {[llength $left]} {
-        set progress 0
-        foreach n $left {
-            set blocked 0
-            foreach m $left {
-                if {[dict exists $after $m] && [dict exists $after $m $n]} { set blocked 1; break }
-            }
-            if {!$blocked} {
-                lappend done $n
-                set left [lsearch -all -inline -not -exact $left $n]
-                set progress 1
-                break
-            }
-        }
-        if {!$progress} { return "" }
-    }
-    return $done
-}
-
+# rows of each tier and the track of every net in its channel, bottom up
 set tiers [lreverse $tiers]
+set channels [lreverse $channels]
 set tier_count [llength $tiers]
+if {[llength $channels] != $tier_count} { error "[llength $channels] channels for $tier_count tiers" }
 set rows {}
 set placed {}
-set sides {}
-set orders {}
 for {set t 0} {$t < $tier_count} {incr t} {
     set tier [lindex $tiers $t]
     if {[llength $tier] == 1} {
@@ -334,179 +343,59 @@ for {set t 0} {$t < $tier_count} {incr t} {
     } else {
         lassign $tier upper lower
     }
-    set lower_row [place {*}$lower 0.0]
-    set lower_terminals [terminals [lindex $lower 0] $lower_row]
-    set upper_row {}
-    set after {}
-    if {$upper ne ""} {
-        set found 0
-        foreach offset {0.0 0.1 -0.1 0.2 -0.2 0.3 -0.3 0.4 -0.4 0.5 -0.5 0.6 -0.6 0.8 -0.8 1.0 -1.0} {
-            set upper_row [place {*}$upper $offset]
-            set after [order $lower_terminals [terminals [lindex $upper 0] $upper_row]]
-            set nets {}
-            foreach {n x} [concat $lower_terminals [terminals [lindex $upper 0] $upper_row]] {
-                if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
-            }
-            if {[sequence $nets $after] ne ""} { set found 1; break }
-        }
-        if {!$found} { error "tier [expr {$tier_count - $t}] from the top has crossing stubs" }
+    lassign [lindex $channels $t] offset tracks
+    lappend rows $lower $upper
+    lappend placed [place {*}$lower 0.0] [expr {$upper eq "" ? {} : [place {*}$upper $offset]}]
+    set track 0
+    foreach nets $tracks {
+        foreach net $nets { dict set track_of $t $net $track }
+        incr track
     }
-    lappend rows $lower [expr {$upper eq "" ? {} : $upper}]
-    lappend placed $lower_row $upper_row
-    dict set orders $t $after
+    dict set track_count $t $track
 }
 
-# levels bottom up: 3t the lower rail of tier t, 3t+1 its channel, 3t+2 its upper rail
-set levels {}
-set stubs {}
+set trunk {}
+set used {}
+foreach {net layer slot} $trunks {
+    dict set trunk $net [expr {0.4 + $slot * $slot_pitch}]
+    dict set trunk_layer $net $layer
+}
+
+# spans of the tracks; a lower stub must end below the upper stubs of other nets that it
+# meets, and nets that share a track must keep apart
 for {set t 0} {$t < $tier_count} {incr t} {
+    set channel [expr {$tier_count - $t}]
+    set xs {}
+    set ends {{} {}}
     foreach side {0 1} {
         set row [lindex $rows [expr {2 * $t + $side}]]
         if {$row eq ""} continue
-        set rail [lindex $row 0]
-        dict lappend levels $rail [expr {3 * $t + 2 * $side}]
-        foreach {net x} [terminals $rail [lindex $placed [expr {2 * $t + $side}]]] {
-            lappend stubs $t $side $net $x
-            dict lappend levels $net [expr {3 * $t + 1}]
-            dict lappend channel_x [list $t $net] $x
+        foreach {net x} [terminals [lindex $row 0] [lindex $placed [expr {2 * $t + $side}]]] {
+            if {![dict exists $track_of $t $net]} { error "channel $channel has no track for $net" }
+            dict lappend xs $net $x
+            lset ends $side [concat [lindex $ends $side] [list $net $x]]
         }
     }
-}
-foreach {net x} $pins {
-    dict lappend levels $net [expr {3 * $tier_count}]
-}
-
-# vertical trunks in met3, or met4 for the amplifier nodes, on slots of the column grid;
-# bitlines and supplies have fixed slots, the others go near their stubs and away from
-# other trunks
-set trunk {}
-set occupied {}
-proc slot_free {slot low high} {
-    global occupied
-    if {![dict exists $occupied $slot]} { return 1 }
-    foreach {a b} [dict get $occupied $slot] {
-        if {!($b + 1 < $low || $high + 1 < $a)} { return 0 }
-    }
-    return 1
-}
-proc take_slot {net slot low high} {
-    global occupied trunk slot_pitch
-    if {![slot_free $slot $low $high]} { error "slot $slot is taken for $net" }
-    dict lappend occupied $slot $low $high
-    dict set trunk $net [expr {0.4 + $slot * $slot_pitch}]
-}
-proc span {net} {
-    global levels
-    set list [lsort -integer -unique [dict get $levels $net]]
-    return [list [lindex $list 0] [lindex $list end]]
-}
-foreach {net slot} $supply_slot {
-    take_slot $net $slot {*}[span $net]
-}
-foreach {net x} $pins {
-    take_slot $net [expr {round(($x - 0.4) / $slot_pitch)}] {*}[span $net]
-}
-set wanted {}
-foreach net $upper_nets {
-    lappend wanted [list $net {*}[span $net]]
-}
-set greedy {}
-dict for {net list} $levels {
-    if {[dict exists $trunk $net]} continue
-    lassign [span $net] low high
-    if {$low == $high || [lsearch -exact $upper_nets $net] >= 0} continue
-    lappend greedy [list $net $low $high]
-}
-foreach item [concat $wanted [lsort -command {apply {{a b} {
-        expr {([lindex $b 2] - [lindex $b 1]) - ([lindex $a 2] - [lindex $a 1])}}}} $greedy]] {
-    lassign $item net low high
-    set xs {}
-    foreach {t side n x} $stubs { if {$n eq $net} { lappend xs $x } }
-    set mean [mean $xs]
-    set best ""
-    for {set slot 0} {$slot < $slots} {incr slot} {
-        if {![slot_free $slot $low $high]} continue
-        set distance [expr {abs(0.4 + $slot * $slot_pitch - $mean)}]
-        foreach neighbour [list [expr {$slot - 1}] [expr {$slot + 1}]] {
-            if {![slot_free $neighbour $low $high]} { set distance [expr {$distance + $crowding}] }
-        }
-        if {$best eq "" || $distance < $best_distance} { set best $slot; set best_distance $distance }
-    }
-    if {$best eq ""} { error "no slot left for $net" }
-    take_slot $net $best $low $high
-}
-
-# horizontal tracks in met2, each channel's nets in their order, packed
-proc track_free {used track left right} {
-    if {![dict exists $used $track]} { return 1 }
-    foreach other [dict get $used $track] {
-        lassign $other a b
-        if {!($b + 0.3 < $left || $right + 0.3 < $a)} { return 0 }
-    }
-    return 1
-}
-for {set t 0} {$t < $tier_count} {incr t} {
-    set spans {}
-    dict for {key xs} $channel_x {
-        lassign $key tier net
-        if {$tier != $t} continue
-        if {[dict exists $trunk $net]} { lappend xs [dict get $trunk $net] }
-        dict set spans $net [list [expr {[lowest $xs] - 0.22}] [expr {[highest $xs] + 0.22}]]
-    }
-    set after [dict get $orders $t]
-    set nets [lsort -command {apply {{a b} {
-        upvar spans spans
-        expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}}}} [dict keys $spans]]
-    # nets with a lower stub pack upwards from the lower row, the rest downwards from the upper
-    # row, so that no stub crosses more of the channel than it must
-    set from_lower {}
-    set from_upper {}
-    foreach net $nets {
-        set lower 0
-        foreach {tier side n x} $stubs { if {$tier == $t && $n eq $net && $side == 0} { set lower 1 } }
-        if {$lower} { lappend from_lower $net } else { lappend from_upper $net }
-    }
-    set used {}
-    foreach net [sequence $from_lower $after] {
-        lassign [dict get $spans $net] left right
-        set track 0
-        dict for {other _} $spans {
-            if {[dict exists $after $other $net] && [dict exists $track_of $t $other]} {
-                set track [expr {max($track, [dict get $track_of $t $other] + 1)}]
+    foreach {n a} [lindex $ends 0] {
+        foreach {m b} [lindex $ends 1] {
+            if {$n ne $m && abs($a - $b) < 0.42 && [dict get $track_of $t $n] >= [dict get $track_of $t $m]} {
+                error "stubs of $n and $m cross in channel $channel"
             }
         }
-        while {![track_free $used $track $left $right]} { incr track }
-        dict lappend used $track [list $left $right]
-        dict set track_of $t $net $track
+    }
+    dict for {net list} $xs {
+        if {[dict exists $trunk $net]} { lappend list [dict get $trunk $net] }
+        set left [expr {[lowest $list] - 0.22}]
+        set right [expr {[highest $list] + 0.22}]
+        set track [dict get $track_of $t $net]
+        if {[dict exists $used [list $t $track]]} {
+            foreach {other a b} [dict get $used [list $t $track]] {
+                if {!($b + 0.3 < $left || $right + 0.3 < $a)} { error "$net and $other overlap in channel $channel" }
+            }
+        }
+        dict lappend used [list $t $track] $net $left $right
         dict set track_span $t $net [list $left $right]
     }
-    set count 0
-    dict for {track list} $used { set count [expr {max($count, $track + 1)}] }
-    set down {}
-    foreach net $from_upper {
-        lassign [dict get $spans $net] left right
-        set track 0
-        while {![track_free $down $track $left $right]} { incr track }
-        dict lappend down $track [list $left $right]
-        dict set depth $net $track
-    }
-    set below 0
-    dict for {track list} $down { set below [expr {max($below, $track + 1)}] }
-
-    # the two stacks meet with a spare track only where they would clash
-    set gap 0
-    dict for {track list} $down {
-        foreach item $list {
-            lassign $item left right
-            if {![track_free $used [expr {$count + $below - 1 - $track}] $left $right]} { set gap 1 }
-        }
-    }
-    foreach net $from_upper {
-        set track [expr {$count + $gap + $below - 1 - [dict get $depth $net]}]
-        dict set track_of $t $net $track
-        dict set track_span $t $net [dict get $spans $net]
-    }
-    dict set track_count $t [expr {$count + $gap + $below}]
 }
 
 load slice
@@ -670,7 +559,7 @@ set height [expr {$y + 0.2}]
 
 # trunks with their vias; supplies drop onto every rail of their own
 dict for {net x} $trunk {
-    set layer [expr {[lsearch -exact $upper_nets $net] >= 0 ? "m4" : "m3"}]
+    set layer [dict get $trunk_layer $net]
     set ys [dict get $via_y $net]
     foreach vy $ys {
         if {[string match vdd* $net] || $net eq "vss"} {
