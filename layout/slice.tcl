@@ -132,7 +132,8 @@ set instances {
 
 # tiers from the top, each an upper row drawn upside down over a lower row, the two facing
 # one routing channel; a row is its rail net and devices left to right. DEVICE/N is one of N
-# fingers, and dummy/DEVICE/N a finger-sized dummy with every terminal on the rail
+# fingers, dummy/DEVICE/N a finger-sized dummy with every terminal on the rail, and ~DEVICE
+# has its drain on the left
 set tiers {
     {{vdd {mux0.Mcsel_invert_p mux0.Mpass_p_bl mux0.Mpass_p_blb
            mux1.Mcsel_invert_p mux1.Mpass_p_bl mux1.Mpass_p_blb}}
@@ -143,19 +144,19 @@ set tiers {
      {vss {mux2.Mcsel_invert_n mux2.Mpass_n_bl mux2.Mpass_n_blb
            mux3.Mcsel_invert_n mux3.Mpass_n_bl mux3.Mpass_n_blb}}}
     {{vdd_sense {amp.M25 up.M1 up.M2 up.M5 up.M6 up.M9 up.M11 up.M12}}
-     {vss {up.M4 up.M3 up.M7 up.M8 up.M10 up.M13 up.M14}}}
-    {{vdd_sense {lo.M1 lo.M2 lo.M5 lo.M6 lo.M9 lo.M11 lo.M12 amp.M22 amp.M21}}
-     {vss {lo.M4 lo.M3 lo.M7 lo.M8 lo.M10 lo.M13 lo.M14}}}
-    {{vdd_sense {dummy/amp.M3/2 amp.M3/2 amp.M4/2 amp.M4/2 amp.M3/2 dummy/amp.M3/2}}
-     {vss {dummy/amp.M1/2 amp.M1/2 amp.M2/2 amp.M2/2 amp.M1/2 dummy/amp.M1/2 amp.M5}}}
-    {{vdd_sense {amp.M27 amp.M28 amp.M32 amp.M34 amp.M30 amp.M29}}
+     {vss {up.M8 up.M7 up.M4 up.M3 up.M10 up.M13 up.M14}}}
+    {{vdd_sense {lo.M1 lo.M2 lo.M5 lo.M6 lo.M9 lo.M11 lo.M12}}
+     {vss {lo.M8 lo.M7 lo.M4 lo.M3 lo.M10 lo.M13 lo.M14}}}
+    {{vdd_sense {dummy/amp.M3/2 amp.M3/2 amp.M4/2 ~amp.M4/2 ~amp.M3/2 dummy/amp.M3/2}}
+     {vss {dummy/amp.M1/2 amp.M1/2 amp.M2/2 ~amp.M2/2 ~amp.M1/2 dummy/amp.M1/2 amp.M5}}}
+    {{vdd_sense {amp.M27 amp.M28 amp.M22 amp.M21 amp.M23 amp.M24 amp.M30 amp.M29 amp.M32 amp.M34}}
      {vss {amp.M6 amp.M31 amp.M33 amp.M16}}}
-    {{vss {dummy/amp.M11/2 amp.M11/2 amp.M12/2 amp.M12/2 amp.M11/2 dummy/amp.M11/2 amp.M15}}
-     {vdd_sense {dummy/amp.M13/2 amp.M13/2 amp.M14/2 amp.M14/2 amp.M13/2 dummy/amp.M13/2}}}
-    {{vdd_sense {upb.M1 upb.M2 upb.M5 upb.M6 upb.M9 upb.M11 upb.M12 amp.M24 amp.M23}}
-     {vss {upb.M4 upb.M3 upb.M7 upb.M8 upb.M10 upb.M13 upb.M14}}}
+    {{vss {dummy/amp.M11/2 amp.M11/2 amp.M12/2 ~amp.M12/2 ~amp.M11/2 dummy/amp.M11/2 amp.M15}}
+     {vdd_sense {dummy/amp.M13/2 amp.M13/2 amp.M14/2 ~amp.M14/2 ~amp.M13/2 dummy/amp.M13/2}}}
+    {{vdd_sense {upb.M1 upb.M2 upb.M5 upb.M6 upb.M9 upb.M11 upb.M12}}
+     {vss {upb.M8 upb.M7 ~upb.M3 ~upb.M4 upb.M10 upb.M13 upb.M14}}}
     {{vdd_sense {amp.M26 lob.M1 lob.M2 lob.M5 lob.M6 lob.M9 lob.M11 lob.M12}}
-     {vss {lob.M4 lob.M3 lob.M7 lob.M8 lob.M10 lob.M13 lob.M14}}}
+     {vss {lob.M8 lob.M7 ~lob.M3 ~lob.M4 lob.M10 lob.M13 lob.M14}}}
     {{vdd_sense {det.M2 det.M16 det.M5 det.M6 det.M8 det.M18 det.M11 det.M12 det.M14}}
      {vss {det.M1 det.M3 det.M4 det.M15 det.M7 det.M9 det.M10 det.M17 det.M13 det.M34}}}
     {{vdd_sense {det.M43 det.M44 det.M46 det.M21 det.M22 det.M23 det.M24 det.M31 det.M35 det.M37}}
@@ -184,6 +185,26 @@ set trunks {
     vss m3 0
     vdd m3 19
     vdd_sense m3 19
+    mirror m4 3
+    mirrorb m4 3
+    sa_out m4 6
+    sa_outb m4 9
+    pd m4 14
+    up_out m4 17
+    dl m3 12
+    dlb m3 15
+    se m3 16
+    lo_out m3 18
+    up_outb m3 12
+    lo_outb m3 15
+    up_en m3 2
+    lo_en m3 13
+    amp.pd_buf m3 1
+    det.pd_b m3 6
+    amp.tail_a m3 5
+    amp.foot_a m3 8
+    amp.tail_b m3 11
+    amp.foot_b m3 10
     bl0 m3 1
     blb0 m3 3
     bl1 m3 6
@@ -192,26 +213,6 @@ set trunks {
     blb2 m3 13
     bl3 m3 16
     blb3 m3 18
-    sa_out m4 8
-    mirrorb m4 6
-    pd m4 11
-    mirror m4 6
-    sa_outb m4 13
-    up_out m3 15
-    se m3 10
-    lo_out m3 17
-    up_en m3 4
-    lo_en m3 12
-    amp.pd_buf m3 2
-    dlb m3 9
-    dl m3 7
-    up_outb m3 14
-    lo_outb m3 16
-    det.pd_b m3 8
-    amp.tail_b m3 14
-    amp.foot_b m3 16
-    amp.foot_a m3 5
-    amp.tail_a m3 3
 }
 
 # channels from the top: how far the upper row is shifted off centre, then the tracks from
@@ -219,15 +220,15 @@ set trunks {
 set channels {
     {-0.5 {{csel0 csel1} dl dlb {mux0.csel_b mux1.csel_b} bl0 blb0 bl1 blb1}}
     {-0.5 {{csel2 csel3} dl dlb {mux2.csel_b mux3.csel_b} bl2 blb2 bl3 blb3}}
-    {0.0 {{sa_out vdd_sense} sa_outb {up.y up.n_mid} up_en {up.x up.stack} up.x_b up_out mirror {amp.pd_buf up.p_mid} vss}}
-    {-0.2 {sa_outb {lo.y lo.n_mid} vdd_sense lo.stack lo_en sa_out lo.x lo.x_b lo_out se amp.pd_buf {mirror lo.p_mid} vss}}
-    {0.0 {vss amp.tail_a dl amp.foot_a {dlb se} mirror sa_out vdd_sense}}
-    {0.0 {amp.pd_buf {amp.foot_a pd amp.foot_b} amp.pd_inv se {amp.tail_a amp.tail_b}}}
-    {0.0 {vdd_sense sa_outb mirrorb {dl se} dlb amp.tail_b {vss amp.foot_b}}}
-    {0.5 {sa_outb {sa_out vdd_sense} {upb.y upb.n_mid} upb.x_b {upb.x upb.stack} up_outb up_en se {mirrorb upb.p_mid} amp.pd_buf vss}}
-    {0.2 {sa_outb {sa_out vdd_sense} {lob.y lob.n_mid} lo_en {lob.x lob.stack} lob.x_b lo_outb mirrorb {amp.pd_buf lob.p_mid} vss}}
-    {0.2 {{det.up_s det.pd_b} {vhl_sel det.lo_s} se det.vhl_selb {det.up_t det.lo_t} up_en pd {det.up_enb det.lo_enb} lo_en}}
-    {0.2 {{det.arm_s det.n1 det.eval} {arm det.n2} {det.arm_b up_outb} det.n3 lo_out lo_outb pd se det.fire up_out det.pd_b}}
+    {0.0 {up.n_mid {sa_out sa_outb vdd_sense} up_en {up.y up.stack} up.x_b {up.x up_out} mirror {amp.pd_buf up.p_mid} vss}}
+    {-0.1 {lo.n_mid {sa_out sa_outb vdd_sense} lo_en {lo.y lo.stack} lo.x lo.x_b lo_out {mirror lo.p_mid} vss}}
+    {-0.3 {{vss se} amp.tail_a dl dlb sa_out mirror amp.foot_a vdd_sense}}
+    {0.0 {{amp.foot_a amp.pd_inv} pd amp.pd_buf amp.foot_b {sa_out amp.tail_b} {amp.tail_a sa_outb} se}}
+    {0.3 {vdd_sense mirrorb sa_outb amp.foot_b dl dlb amp.tail_b {vss se}}}
+    {0.1 {upb.n_mid {sa_out vdd_sense} {upb.y upb.stack} {sa_outb up_outb} upb.x up_en upb.x_b {mirrorb upb.p_mid} vss}}
+    {0.0 {lob.n_mid {sa_out vdd_sense} {lob.y sa_outb lob.stack} lo_en {lob.x lo_outb} lob.x_b mirrorb {amp.pd_buf lob.p_mid} vss}}
+    {0.2 {{det.up_s det.lo_s} {vhl_sel det.lo_t} se det.vhl_selb det.up_t det.pd_b up_en pd {det.up_enb det.lo_enb} lo_en}}
+    {0.2 {{det.arm_s det.n1 det.eval} {arm det.n2} {det.arm_b up_outb} det.n3 lo_out lo_outb pd se det.pd_b det.fire up_out}}
 }
 
 proc lowest {values} { lindex [lsort -real $values] 0 }
@@ -266,8 +267,9 @@ proc net_of {instance local} {
 # one island per finger: model, W, L and its three slice nets
 proc finger {item rail} {
     global devices instances
+    set flip [string match ~* $item]
     set dummy 0
-    set parts [split $item /]
+    set parts [split [string trimleft $item ~] /]
     if {[lindex $parts 0] eq "dummy"} {
         set dummy 1
         set parts [lrange $parts 1 end]
@@ -281,6 +283,7 @@ proc finger {item rail} {
     lassign [lrange [dict get $devices $cell] $row+1 $row+6] model w l drain gate source
     set w [expr {$w / double($count)}]
     if {$dummy} { return [list $model $w $l $rail $rail $rail] }
+    if {$flip} { lassign [list $source $drain] drain source }
     return [list $model $w $l [net_of $instance $drain] [net_of $instance $gate] [net_of $instance $source]]
 }
 
