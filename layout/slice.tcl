@@ -144,19 +144,19 @@ set tiers {
      {vss {mux2.Mcsel_invert_n mux2.Mpass_n_bl mux2.Mpass_n_blb
            mux3.Mcsel_invert_n mux3.Mpass_n_bl mux3.Mpass_n_blb}}}
     {{vdd_sense {amp.M25 up.M1 up.M2 up.M5 up.M6 up.M9 up.M11 up.M12}}
-     {vss {up.M8 up.M7 up.M4 up.M3 up.M10 up.M13 up.M14}}}
+     {vss {up.M8 up.M7 up.M3 up.M10 up.M13 up.M14}}}
     {{vdd_sense {lo.M1 lo.M2 lo.M5 lo.M6 lo.M9 lo.M11 lo.M12}}
-     {vss {lo.M8 lo.M7 lo.M4 lo.M3 lo.M10 lo.M13 lo.M14}}}
+     {vss {lo.M8 lo.M7 lo.M3 lo.M10 lo.M13 lo.M14 amp.M6}}}
     {{vdd_sense {dummy/amp.M3/2 amp.M3/2 amp.M4/2 ~amp.M4/2 ~amp.M3/2 dummy/amp.M3/2}}
      {vss {dummy/amp.M1/2 amp.M1/2 amp.M2/2 ~amp.M2/2 ~amp.M1/2 dummy/amp.M1/2 amp.M5}}}
-    {{vdd_sense {amp.M27 amp.M28 amp.M22 amp.M21 amp.M23 amp.M24 amp.M30 amp.M29 amp.M32 amp.M34}}
-     {vss {amp.M6 amp.M31 amp.M33 amp.M16}}}
+    {{vdd_sense {amp.M27 amp.M28 amp.M22 amp.M21 amp.M23 amp.M24 amp.M30 amp.M29}}
+     {vss {up.M4 lo.M4 ~upb.M4 ~lob.M4}}}
     {{vss {dummy/amp.M11/2 amp.M11/2 amp.M12/2 ~amp.M12/2 ~amp.M11/2 dummy/amp.M11/2 amp.M15}}
      {vdd_sense {dummy/amp.M13/2 amp.M13/2 amp.M14/2 ~amp.M14/2 ~amp.M13/2 dummy/amp.M13/2}}}
-    {{vdd_sense {upb.M1 upb.M2 upb.M5 upb.M6 upb.M9 upb.M11 upb.M12}}
-     {vss {upb.M8 upb.M7 ~upb.M3 ~upb.M4 upb.M10 upb.M13 upb.M14}}}
+    {{vdd_sense {upb.M1 upb.M2 upb.M5 upb.M6 upb.M9 upb.M11 upb.M12 amp.M32 amp.M34}}
+     {vss {amp.M16 amp.M31 amp.M33 upb.M8 upb.M7 upb.M3 upb.M10 upb.M13 upb.M14}}}
     {{vdd_sense {amp.M26 lob.M1 lob.M2 lob.M5 lob.M6 lob.M9 lob.M11 lob.M12}}
-     {vss {lob.M8 lob.M7 ~lob.M3 ~lob.M4 lob.M10 lob.M13 lob.M14}}}
+     {vss {lob.M8 lob.M7 lob.M3 lob.M10 lob.M13 lob.M14}}}
     {{vdd_sense {det.M2 det.M16 det.M5 det.M6 det.M8 det.M18 det.M11 det.M12 det.M14}}
      {vss {det.M1 det.M3 det.M4 det.M15 det.M7 det.M9 det.M10 det.M17 det.M13 det.M34}}}
     {{vdd_sense {det.M43 det.M44 det.M46 det.M21 det.M22 det.M23 det.M24 det.M31 det.M35 det.M37}}
@@ -175,6 +175,7 @@ set ports {vdd vdd_sense vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 
 
 # rules used for placement and wiring (um)
 set diffusion_end 0.5
+set long_end 0.3
 set island_space 0.3
 set lvt_space 0.8
 set track_pitch 0.5
@@ -189,22 +190,14 @@ set trunks {
     mirrorb m4 3
     sa_out m4 6
     sa_outb m4 9
-    pd m4 14
-    up_out m4 17
+    pd m4 13
+    se m4 16
+    up_out m3 18
     dl m3 12
     dlb m3 15
-    se m3 16
-    lo_out m3 18
+    lo_out m3 17
     up_outb m3 12
     lo_outb m3 15
-    up_en m3 2
-    lo_en m3 13
-    amp.pd_buf m3 1
-    det.pd_b m3 6
-    amp.tail_a m3 5
-    amp.foot_a m3 8
-    amp.tail_b m3 11
-    amp.foot_b m3 10
     bl0 m3 1
     blb0 m3 3
     bl1 m3 6
@@ -213,6 +206,18 @@ set trunks {
     blb2 m3 13
     bl3 m3 16
     blb3 m3 18
+    up_en m3 11
+    lo_en m3 8
+    amp.pd_buf m3 5
+    lob.y m3 10
+    up.y m3 2
+    upb.y m3 7
+    lo.y m3 13
+    det.pd_b m3 6
+    amp.foot_b m3 2
+    amp.tail_b m3 14
+    amp.tail_a m3 4
+    amp.foot_a m3 10
 }
 
 # channels from the top: how far the upper row is shifted off centre, then the tracks from
@@ -220,19 +225,26 @@ set trunks {
 set channels {
     {-0.5 {{csel0 csel1} dl dlb {mux0.csel_b mux1.csel_b} bl0 blb0 bl1 blb1}}
     {-0.5 {{csel2 csel3} dl dlb {mux2.csel_b mux3.csel_b} bl2 blb2 bl3 blb3}}
-    {0.0 {up.n_mid {sa_out sa_outb vdd_sense} up_en {up.y up.stack} up.x_b {up.x up_out} mirror {amp.pd_buf up.p_mid} vss}}
-    {-0.1 {lo.n_mid {sa_out sa_outb vdd_sense} lo_en {lo.y lo.stack} lo.x lo.x_b lo_out {mirror lo.p_mid} vss}}
-    {-0.3 {{vss se} amp.tail_a dl dlb sa_out mirror amp.foot_a vdd_sense}}
-    {0.0 {{amp.foot_a amp.pd_inv} pd amp.pd_buf amp.foot_b {sa_out amp.tail_b} {amp.tail_a sa_outb} se}}
-    {0.3 {vdd_sense mirrorb sa_outb amp.foot_b dl dlb amp.tail_b {vss se}}}
-    {0.1 {upb.n_mid {sa_out vdd_sense} {upb.y upb.stack} {sa_outb up_outb} upb.x up_en upb.x_b {mirrorb upb.p_mid} vss}}
-    {0.0 {lob.n_mid {sa_out vdd_sense} {lob.y sa_outb lob.stack} lo_en {lob.x lo_outb} lob.x_b mirrorb {amp.pd_buf lob.p_mid} vss}}
-    {0.2 {{det.up_s det.lo_s} {vhl_sel det.lo_t} se det.vhl_selb det.up_t det.pd_b up_en pd {det.up_enb det.lo_enb} lo_en}}
+    {0.0 {{up.y vdd_sense} {up.n_mid up_out} up.stack up.x_b up_en up.x mirror {amp.pd_buf up.p_mid} vss}}
+    {0.0 {{lo.n_mid lo_out} amp.pd_buf lo.y lo.x vdd_sense amp.foot_a lo.stack lo.x_b lo_en {mirror lo.p_mid} vss}}
+    {-0.5 {{vss se} amp.tail_a dl dlb sa_out mirror amp.foot_a vdd_sense}}
+    {-0.2 {{up.y upb.y} lo.y sa_out lob.y sa_outb amp.pd_buf {amp.tail_a amp.tail_b} se}}
+    {0.5 {mirrorb vdd_sense sa_outb dl dlb amp.tail_b amp.foot_b {vss se}}}
+    {0.0 {{amp.foot_b upb.y vdd_sense} amp.pd_buf upb.n_mid {upb.x upb.stack} upb.x_b amp.pd_inv up_en up_outb pd {mirrorb upb.p_mid} vss}}
+    {0.0 {{lob.n_mid lo_outb} {lob.y lob.stack} vdd_sense lob.x_b lo_en lob.x mirrorb {amp.pd_buf lob.p_mid} vss}}
+    {0.2 {{det.up_s det.lo_s} {vhl_sel det.lo_t} se det.vhl_selb {det.up_t up_en} det.pd_b pd {det.up_enb det.lo_enb} lo_en}}
     {0.2 {{det.arm_s det.n1 det.eval} {arm det.n2} {det.arm_b up_outb} det.n3 lo_out lo_outb pd se det.pd_b det.fire up_out}}
 }
 
 proc lowest {values} { lindex [lsort -real $values] 0 }
 proc highest {values} { lindex [lsort -real $values] end }
+
+# a short gate's contact sits beside the stubs of its source and drain, so only gates of
+# 0.5 um and more get the shorter diffusion end and its smaller junctions
+proc overhang {l} {
+    global diffusion_end long_end
+    expr {$l >= 0.5 ? $long_end : $diffusion_end}
+}
 
 proc grid {value} { expr {round($value * 200) / 200.0} }
 
@@ -289,7 +301,7 @@ proc finger {item rail} {
 
 # fingers and their x; rows bottom up, each with its tier and side (0 lower, 1 upper)
 proc place {rail items offset} {
-    global width diffusion_end island_space lvt_space
+    global width island_space lvt_space
     set fingers {}
     set total 0.0
     set previous ""
@@ -300,7 +312,7 @@ proc place {rail items offset} {
         if {$previous ne ""} {
             set space [expr {($model eq "pfet_lvt") != ($previous eq "pfet_lvt") ? $lvt_space : $island_space}]
         }
-        set total [expr {$total + $space + 2 * $diffusion_end + [lindex $f 2]}]
+        set total [expr {$total + $space + 2 * [overhang [lindex $f 2]] + [lindex $f 2]}]
         lappend fingers $space $f
         set previous $model
     }
@@ -311,19 +323,18 @@ proc place {rail items offset} {
         lassign $f model w l drain gate source
         set x [expr {$x + $space}]
         lappend row [list $x $model $w $l $drain $gate $source]
-        set x [expr {$x + 2 * $diffusion_end + $l}]
+        set x [expr {$x + 2 * [overhang $l] + $l}]
     }
     return $row
 }
 
 # terminals that leave a row for its channel: net and x
 proc terminals {rail row} {
-    global diffusion_end
     set out {}
     foreach device $row {
         lassign $device x model w l drain gate source
-        set x2 [expr {$x + 2 * $diffusion_end + $l}]
-        lappend out $gate [expr {$x + $diffusion_end + $l / 2.0}]
+        set x2 [expr {$x + 2 * [overhang $l] + $l}]
+        lappend out $gate [expr {$x + [overhang $l] + $l / 2.0}]
         if {$source ne $rail} { lappend out $source [expr {$x + 0.145}] }
         if {$drain ne $rail} { lappend out $drain [expr {$x2 - 0.145}] }
     }
@@ -414,7 +425,7 @@ proc urect {layer x1 u1 x2 u2} {
     rect $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
 }
 proc draw_row {rail row} {
-    global width diffusion_end origin direction
+    global width origin direction
     set pwell [expr {![string match vdd* $rail]}]
     set diffusion [expr {$pwell ? "ndiff" : "pdiff"}]
     set contact [expr {$pwell ? "ndc" : "pdc"}]
@@ -433,8 +444,8 @@ proc draw_row {rail row} {
     foreach device $row {
         lassign $device x model w l drain gate source
         set wmax [expr {max($wmax, $w)}]
-        set x2 [expr {$x + 2 * $diffusion_end + $l}]
-        set gx [expr {$x + $diffusion_end + $l / 2.0}]
+        set x2 [expr {$x + 2 * [overhang $l] + $l}]
+        set gx [expr {$x + [overhang $l] + $l / 2.0}]
         urect $diffusion $x $ud $x2 [expr {$ud + $w}]
         urect poly [expr {$gx - $l / 2.0}] [expr {$ud - 0.13}] [expr {$gx + $l / 2.0}] [expr {$ud + $w + 0.25}]
         if {$model eq "pfet_lvt"} {
