@@ -17,7 +17,8 @@ JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) 
 all: build
 	signoff sim signoff/rutsa.toml readwrite --corner tt
 
-build: netlists stimuli
+# the benches simulate the slice as extracted from its layout
+build: netlists stimuli layout lvs_schematic
 
 netlists: $(NETLISTS)
 
@@ -121,14 +122,13 @@ build/layout/slice.gds: layout/slice.tcl
 	  layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -5 build/layout/slice.log; exit 1; }
 	@grep '^slice:' build/layout/slice.log || { grep -i error build/layout/slice.log; rm -f $@; exit 1; }
 
-# the slice's wire capacitors are estimates that the extraction replaces, so the reference leaves them out
 SLICE_LEAVES := colmux sense_amp schmitt_upper schmitt_lower detector
 
 lvs_schematic: build/lvs/slice.spice
 
 build/lvs/slice.spice: $(patsubst %,build/netlist/%.spice,$(SLICE_LEAVES)) spice/slice.spice
 	@mkdir -p build/lvs
-	{ cat $(filter build/netlist/%,$^); awk 'tolower($$1) !~ /^c/' spice/slice.spice; } > $@
+	cat $^ > $@
 
 slice_plot: build/layout/slice.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/slice.gds doc/plots/slice_layout.png

@@ -192,7 +192,7 @@ set trunks {
     sa_outb m4 9
     pd m4 13
     se m4 16
-    up_out m3 18
+    up_out m4 18
     dl m3 12
     dlb m3 15
     lo_out m3 17

@@ -8,10 +8,6 @@ xmux1 vdd vss csel1 bl1 blb1 dl dlb colmux
 xmux2 vdd vss csel2 bl2 blb2 dl dlb colmux
 xmux3 vdd vss csel3 bl3 blb3 dl dlb colmux
 
-* data-line wire, about 30 um of met1 across four columns and into the amplifier
-cdl dl vss 5f
-cdlb dlb vss 5f
-
 * amplifier
 xamp vdd_sense vss dl dlb se pd sa_out sa_outb mirror mirrorb sense_amp
 
@@ -22,8 +18,4 @@ xlo vdd_sense vss lo_en sa_out sa_outb mirror lo_out schmitt_lower
 xlob vdd_sense vss lo_en sa_outb sa_out mirrorb lo_outb schmitt_lower
 
 xdet vdd_sense vss se vhl_sel up_out up_outb lo_out lo_outb up_en lo_en arm pd detector
-
-* output wire to the dout latch, about 20 um
-csa_out sa_out vss 2f
-csa_outb sa_outb vss 2f
 .ends
