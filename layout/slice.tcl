@@ -148,10 +148,10 @@ set tiers {
     {{vdd_sense {lo.M1 lo.M2 lo.M5 lo.M6 lo.M9 lo.M11 lo.M12}}
      {vss {lo.M8 lo.M7 lo.M3 lo.M10 lo.M13 lo.M14 amp.M6}}}
     {{vdd_sense {dummy/amp.M3/2 amp.M3/2 amp.M4/2 ~amp.M4/2 ~amp.M3/2 dummy/amp.M3/2}}
-     {vss {dummy/amp.M1/2 amp.M1/2 amp.M2/2 ~amp.M2/2 ~amp.M1/2 dummy/amp.M1/2 amp.M5}}}
+     {vss {dummy/amp.M1/2 ~amp.M1/2 amp.M2/2 ~amp.M2/2 amp.M1/2 dummy/amp.M1/2 ~amp.M5}}}
     {{vdd_sense {amp.M27 amp.M28 amp.M22 amp.M21 amp.M23 amp.M24 amp.M30 amp.M29}}
      {vss {up.M4 lo.M4 ~upb.M4 ~lob.M4}}}
-    {{vss {dummy/amp.M11/2 amp.M11/2 amp.M12/2 ~amp.M12/2 ~amp.M11/2 dummy/amp.M11/2 amp.M15}}
+    {{vss {dummy/amp.M11/2 ~amp.M11/2 amp.M12/2 ~amp.M12/2 amp.M11/2 dummy/amp.M11/2 ~amp.M15}}
      {vdd_sense {dummy/amp.M13/2 amp.M13/2 amp.M14/2 ~amp.M14/2 ~amp.M13/2 dummy/amp.M13/2}}}
     {{vdd_sense {upb.M1 upb.M2 upb.M5 upb.M6 upb.M9 upb.M11 upb.M12 amp.M32 amp.M34}}
      {vss {amp.M16 amp.M31 amp.M33 upb.M8 upb.M7 upb.M3 upb.M10 upb.M13 upb.M14}}}
@@ -227,9 +227,9 @@ set channels {
     {-0.5 {{csel2 csel3} dl dlb {mux2.csel_b mux3.csel_b} bl2 blb2 bl3 blb3}}
     {0.0 {{up.y vdd_sense} {up.n_mid up_out} up.stack up.x_b up_en up.x mirror {amp.pd_buf up.p_mid} vss}}
     {0.0 {{lo.n_mid lo_out} amp.pd_buf lo.y lo.x vdd_sense amp.foot_a lo.stack lo.x_b lo_en {mirror lo.p_mid} vss}}
-    {-0.5 {{vss se} amp.tail_a dl dlb sa_out mirror amp.foot_a vdd_sense}}
+    {0.0 {{vss se} amp.tail_a dl sa_out dlb mirror amp.foot_a vdd_sense}}
     {-0.2 {{up.y upb.y} lo.y sa_out lob.y sa_outb amp.pd_buf {amp.tail_a amp.tail_b} se}}
-    {0.5 {mirrorb vdd_sense sa_outb dl dlb amp.tail_b amp.foot_b {vss se}}}
+    {0.0 {mirrorb vdd_sense sa_outb dl amp.tail_b dlb amp.foot_b {vss se}}}
     {0.0 {{amp.foot_b upb.y vdd_sense} amp.pd_buf upb.n_mid {upb.x upb.stack} upb.x_b amp.pd_inv up_en up_outb pd {mirrorb upb.p_mid} vss}}
     {0.0 {{lob.n_mid lo_outb} {lob.y lob.stack} vdd_sense lob.x_b lo_en lob.x mirrorb {amp.pd_buf lob.p_mid} vss}}
     {0.2 {{det.up_s det.lo_s} {vhl_sel det.lo_t} se det.vhl_selb {det.up_t up_en} det.pd_b pd {det.up_enb det.lo_enb} lo_en}}
