@@ -181,47 +181,24 @@ set lvt_space 0.8
 set track_pitch 0.5
 set slot_pitch 0.8
 
-# vertical trunks on the slots of the column grid (x = 0.4 + 0.8 slot): net, layer, slot
+# vertical trunks on the slots of the column grid (x = 0.4 + 0.8 slot): net, layer, slot.
+# The amplifier outputs and mirrors run in met4 three slots apart with no met3 trunk under
+# them, and the long se, pd and up_out trunks in met4 at the other side
 set trunks {
-    vss m3 0
-    vdd m3 19
-    vdd_sense m3 19
-    mirror m4 3
-    mirrorb m4 3
-    sa_out m4 6
-    sa_outb m4 9
-    pd m4 13
-    se m4 16
-    up_out m4 18
-    dl m3 12
-    dlb m3 15
-    lo_out m3 17
-    up_outb m3 12
-    lo_outb m3 15
-    bl0 m3 1
-    blb0 m3 3
-    bl1 m3 6
-    blb1 m3 8
-    bl2 m3 11
-    blb2 m3 13
-    bl3 m3 16
-    blb3 m3 18
-    up_en m3 11
-    lo_en m3 8
-    amp.pd_buf m3 5
-    lob.y m3 10
-    up.y m3 2
-    upb.y m3 7
-    lo.y m3 13
-    det.pd_b m3 6
-    amp.foot_b m3 2
-    amp.tail_b m3 14
-    amp.tail_a m3 4
-    amp.foot_a m3 10
+    vss m3 0            vdd m3 19           vdd_sense m3 19
+    bl0 m3 1            blb0 m3 3           bl1 m3 6            blb1 m3 8
+    bl2 m3 11           blb2 m3 13          bl3 m3 16           blb3 m3 18
+    dl m3 12            dlb m3 15
+    mirror m4 3         mirrorb m4 3        sa_out m4 6         sa_outb m4 9
+    amp.tail_a m3 4     amp.tail_b m3 14    amp.foot_a m3 10    amp.foot_b m3 2
+    amp.pd_buf m3 5     pd m4 13            se m4 16
+    up.y m3 2           lo.y m3 13          upb.y m3 7          lob.y m3 10
+    up_en m3 11         lo_en m3 8          det.pd_b m3 6
+    up_out m4 18        up_outb m3 12       lo_out m3 17        lo_outb m3 15
 }
 
-# channels from the top: how far the upper row is shifted off centre, then the tracks from
-# the lower row up; nets in one brace share a track
+# channels in the order of the tiers: how far the upper row is shifted off centre, then the
+# tracks from the lower row up; nets in one brace share a track
 set channels {
     {-0.5 {{csel0 csel1} dl dlb {mux0.csel_b mux1.csel_b} bl0 blb0 bl1 blb1}}
     {-0.5 {{csel2 csel3} dl dlb {mux2.csel_b mux3.csel_b} bl2 blb2 bl3 blb3}}
