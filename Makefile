@@ -122,6 +122,7 @@ build/layout/slice.gds: layout/slice.tcl
 	  layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -5 build/layout/slice.log; exit 1; }
 	@grep '^slice:' build/layout/slice.log || { grep -i error build/layout/slice.log; rm -f $@; exit 1; }
 
+# LVS reference of the slice
 SLICE_LEAVES := colmux sense_amp schmitt_upper schmitt_lower detector
 
 lvs_schematic: build/lvs/slice.spice
@@ -132,6 +133,3 @@ build/lvs/slice.spice: $(patsubst %,build/netlist/%.spice,$(SLICE_LEAVES)) spice
 
 slice_plot: build/layout/slice.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/slice.gds doc/plots/slice_layout.png
-
-# the slice's configuration judges the drawn layout against its LVS reference
-signoff: layout lvs_schematic

@@ -437,3 +437,109 @@ amplifier four to five times, because a slice 16 um wide that carries four thres
 puts its outputs on wires some 60 um long. The schematic's 2 fF output estimate cannot be
 met by layout alone, so the macro benches need the extracted slice before the access-time
 and pd-margin figures are taken as final.
+
+Drawn slice on the halved tail current
+--------------------------------------
+
+The slice was redrawn for the circuit with the halved tail current, the tail resets and
+the keeper on the evaluation foot. Its wiring is a route table in the layout script, which
+gives each trunk its slot and layer and each channel its tracks. The script only checks
+that no two stubs cross and that nets sharing a track keep apart.
+
+From the top, the slice holds the two column-mux tiers, the upper and lower Schmitt cells
+of the sa_out half, the first amplifier half, a tier with the output and tail resets over
+the four replica devices (M4 of each Schmitt cell), the second half, the Schmitt cells of
+the sa_outb half and the detector. sa_out and sa_outb therefore reach only the two
+amplifier tiers and the tier between them, and each mirror reaches only its own half and
+the two Schmitt cells that copy it. The inner fingers of each pair and mirror are drawn
+mirrored, so the two drains of each output sit together and the tail terminals come in
+pairs, and the tail device is turned to face them. Gates of 0.5 um and longer have 0.3 um
+diffusion ends instead of 0.5 um. The amplifier outputs and mirrors run in met4 three
+slots apart, with no met3 trunk under them.
+
+The table gives each net's capacitance in fF, its ground and coupling capacitors added,
+from `signoff extract signoff/slice.toml slice`. The first column is the first drawn slice
+(previous section), the second the new circuit in the old floor plan (4fd73cb), the third
+the kept layout (ab8a53e).
+
+=========  =====  =======  =====
+net        first  4fd73cb  kept
+=========  =====  =======  =====
+sa_out     17     20.2     9.3
+sa_outb           21.8     9.9
+mirror     14     12.7     11.2
+mirrorb           11.7     10.4
+se         26     30.6     22.8
+pd         20     20.2     19.0
+tail_a            7.2      5.8
+tail_b            7.1      7.0
+=========  =====  =======  =====
+
+Resolve row missed on the drawn slice
+-------------------------------------
+
+On the kept layout the slice bench misses the resolve row (at most 1.10 ns) at every corner,
+by 0.65 ns at ss_cold (`signoff run -j 3 signoff/slice.toml`, which passes DRC, LVS, pex and
+the layout fault). The schematic figures come from `signoff sim signoff/slice.toml slice
+--schematic`.
+
+=======  ========  ==========  ==========  ===========  ===========
+corner   vhl_sel   resolve,    resolve,    detector,    detector,
+                   extracted   schematic   extracted    schematic
+                   (ns)        (ns)        (ns)         (ns)
+=======  ========  ==========  ==========  ===========  ===========
+tt       0         1.44        0.54        4.95         2.31
+tt       1         1.41        0.54        4.47         2.09
+ss_cold  0         1.75        0.59        6.53         2.80
+ss_cold  1         1.73        0.59        5.88         2.57
+ff_hot   0         1.31        0.50        4.14         2.03
+ff_hot   1         1.28        0.50        3.72         1.81
+=======  ========  ==========  ==========  ===========  ===========
+
+Each tail is held at vdd until se rises, and then only the tail device's current, now half
+the first one, pulls it down to where the pair conducts. ngspice runs of the slice bench's
+deck at ss_cold and vhl_sel 0, with some of the extracted capacitors deleted, located the
+delay: 0.65 ns with none left, 1.27 ns without those on sa_out and sa_outb, 1.36 ns without
+those on se, 1.38 ns without those on the tails, and 1.72 ns without those on the mirrors,
+against 1.75 ns with all. The floor plan above brought the figure at ss_cold down from
+2.20 ns (vhl_sel 1) on an uncommitted cut that kept the replicas in their Schmitt tiers,
+but no wiring of a slice 16 um wide with four threshold
+cells and the detector brings the outputs, tails and se near the schematic's loads. The row
+is not met and is not eased.
+
+The replica devices next to the amplifier cost the detector time. Their drains (y) now run
+to the Schmitt tiers with 5.5 to 8.2 fF each, and deleting the capacitors on x and y alone
+took the detector delay at ss_cold and vhl_sel 0 from 6.56 to 4.66 ns (2946302, the same
+floor plan).
+
+Macro benches on the drawn slice
+--------------------------------
+
+signoff/rutsa.toml lists the slice as a cell with its layout, so every bench simulates the
+extracted slice in place of its leaf cells, and the slice's wire estimates are gone from
+spice/slice.spice. The run folders' cells.spice hold the slice as extracted by Magic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - run
+     - extracted slice
+     - schematic
+   * - column, tt, 27 C, vhl_sel 1
+     - no error, pd after dout 3279 ps, 10.40 uA 3 ns after pd, write guard 587 ps
+     - no error, pd after dout 891 ps, 0.067 uA, write guard 587 ps
+   * - column, ss_cold, -40 C, vhl_sel 1
+     - no error, pd after dout 4281 ps, 37.03 uA 3 ns after pd, write guard 1003 ps
+     - no error, pd after dout 1004 ps, 0.070 uA, write guard 1001 ps
+   * - readwrite, ss_cold, 105 C, vhl_sel 0
+     - no error, access time 7.65 ns (split 1.22 ns, sa 5.89 ns, dout 7.30 ns after clk)
+     - no error, access time 4.77 ns (split 1.07 ns, sa 2.96 ns, dout 4.63 ns after clk)
+
+The column runs are `signoff sim signoff/rutsa.toml column --corner tt --samples 0 --at
+vhl_sel=1 --at temp=27` and the same at ss_cold with temp=-40, with --schematic for the
+right column, and the readwrite runs take `--at temp=105 --at vhl_sel=0` at ss_cold. The
+access time misses the 5.0 ns row. The current after pd misses the 0.5 uA row because pd
+now falls about 6.9 ns after clk at tt (3.4 ns on the schematic), so the nanosecond around
+3 ns after pd covers the clock fall and the precharge behind it. Both follow from the
+resolve and detector delays above.
