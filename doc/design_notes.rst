@@ -502,10 +502,9 @@ deck at ss_cold and vhl_sel 0, with some of the extracted capacitors deleted, lo
 delay: 0.65 ns with none left, 1.27 ns without those on sa_out and sa_outb, 1.36 ns without
 those on se, 1.38 ns without those on the tails, and 1.72 ns without those on the mirrors,
 against 1.75 ns with all. The floor plan above brought the figure at ss_cold down from
-2.20 ns (vhl_sel 1) on an uncommitted cut that kept the replicas in their Schmitt tiers,
-but no wiring of a slice 16 um wide with four threshold
-cells and the detector brings the outputs, tails and se near the schematic's loads. The row
-is not met and is not eased.
+2.20 ns (vhl_sel 1) on an uncommitted cut that kept the replicas in their Schmitt tiers.
+No wiring tried in a slice 16 um wide that stacks four threshold cells and the detector
+brings the outputs, tails and se near the schematic's loads, so the row stays missed.
 
 The replica devices next to the amplifier cost the detector time. Their drains (y) now run
 to the Schmitt tiers with 5.5 to 8.2 fF each, and deleting the capacitors on x and y alone
