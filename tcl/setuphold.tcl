@@ -219,52 +219,39 @@ proc run {corner folder lead} {
     return [list [passes $vdd] {*}[pin_timing $vdd]]
 }
 
-proc search {corner out} {
+# narrows a passing and a failing lead of the flops' clock to the resolution; returns the
+# last passing lead and its run
+proc bisect {corner folder pass fail} {
     global resolution
+    set passing [run $corner $folder $pass]
+    if {![lindex $passing 0]} {
+        error "$corner: the fixture fails with the flops' clock [format %.2f [expr {$pass * 1e9}]] ns ahead"
+    }
+    if {[lindex [run $corner $folder $fail] 0]} {
+        error "$corner: still passes with the flops' clock [format %.2f [expr {$fail * 1e9}]] ns ahead"
+    }
+    while {abs($fail - $pass) > $resolution} {
+        set lead [expr {($pass + $fail) / 2.0}]
+        set result [run $corner $folder $lead]
+        if {[lindex $result 0]} {
+            set pass $lead
+            set passing $result
+        } else {
+            set fail $lead
+        }
+    }
+    return [list $pass $passing]
+}
+
+proc search {corner out} {
     set period $sequence::period
 
     # hold: the flops' clock moves earlier until a pin changes before the latches close
-    set pass 0.0
-    set fail 0.8e-9
-    set hold_run [run $corner [file join $out hold] $pass]
-    if {![lindex $hold_run 0]} {
-        error "$corner: the fixture fails with the flops on clk's own edge"
-    }
-    if {[lindex [run $corner [file join $out hold] $fail] 0]} {
-        error "$corner: still passes with the flops' clock 0.8 ns early"
-    }
-    while {$fail - $pass > $resolution} {
-        set lead [expr {($pass + $fail) / 2.0}]
-        set result [run $corner [file join $out hold] $lead]
-        if {[lindex $result 0]} {
-            set pass $lead
-            set hold_run $result
-        } else {
-            set fail $lead
-        }
-    }
-    set hold_lead $pass
+    lassign [bisect $corner [file join $out hold] 0.0 0.8e-9] - hold_run
 
     # setup: the flops' clock moves later, towards the next edge, until a pin arrives too late
-    set pass [expr {-$period + 2e-9}]
-    set fail [expr {-$period + 0.05e-9}]
-    set setup_run [run $corner [file join $out setup] $pass]
-    if {![lindex $setup_run 0]} {
-        error "$corner: the fixture fails with the flops' clock 2 ns before the next edge"
-    }
-    if {[lindex [run $corner [file join $out setup] $fail] 0]} {
-        error "$corner: still passes with the flops' clock 50 ps before the next edge"
-    }
-    while {$pass - $fail > $resolution} {
-        set lead [expr {($pass + $fail) / 2.0}]
-        set result [run $corner [file join $out setup] $lead]
-        if {[lindex $result 0]} {
-            set pass $lead
-            set setup_run $result
-        } else {
-            set fail $lead
-        }
-    }
+    lassign [bisect $corner [file join $out setup] [expr {-$period + 2e-9}] [expr {-$period + 0.05e-9}]] \
+        - setup_run
     lassign $hold_run - hold_time - hold_pin_lead
     lassign $setup_run - - latest -
     # the latest change before an edge, as a positive setup time
