@@ -14,15 +14,15 @@ set devices {
     sense_amp {
         M1 nfet 2 0.5 mirror dl tail_a
         M2 nfet 2 0.5 sa_out dlb tail_a
-        M3 pfet_lvt 3 1 mirror mirror vdd
-        M4 pfet_lvt 3 1 sa_out mirror vdd
-        M5 nfet 0.42 2 tail_a se foot_a
+        M3 pfet_lvt 4 1 mirror mirror vdd
+        M4 pfet_lvt 4 1 sa_out mirror vdd
+        M5 nfet 0.42 1 tail_a se foot_a
         M6 nfet 0.42 0.15 foot_a pd_buf vss
         M11 nfet 2 0.5 mirrorb dlb tail_b
         M12 nfet 2 0.5 sa_outb dl tail_b
-        M13 pfet_lvt 3 1 mirrorb mirrorb vdd
-        M14 pfet_lvt 3 1 sa_outb mirrorb vdd
-        M15 nfet 0.42 2 tail_b se foot_b
+        M13 pfet_lvt 4 1 mirrorb mirrorb vdd
+        M14 pfet_lvt 4 1 sa_outb mirrorb vdd
+        M15 nfet 0.42 1 tail_b se foot_b
         M16 nfet 0.42 0.15 foot_b pd_buf vss
         M21 pfet 0.42 0.15 sa_out se vdd
         M22 pfet 0.42 0.15 sa_out pd_buf vdd

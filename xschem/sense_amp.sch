@@ -26,23 +26,23 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=sa_out}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=tail_a}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=dlb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M3 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=mirror}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=mirror}
-T {low vt keeps the pair out of triode, width traded against the mirror charge of every read} 640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M4 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {low vt keeps the pair out of triode, area for matching} 640 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=sa_out}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=mirror}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=tail_a}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=foot_a}
 C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=se}
-T {half the first tail current, lifts the pair towards saturation and sets the output slew below the floor} 1240 -50 0 0 0.2 0.2 {}
+T {tail current slews the output through its drawn wiring} 1240 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=foot_a}
 C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
@@ -59,17 +59,17 @@ C {lab_pin.sym} 320 170 0 1 {name=l29 lab=sa_outb}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=tail_b}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=dl}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=M13 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=M13 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 620 230 0 1 {name=l34 lab=mirrorb}
 C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l36 lab=mirrorb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M14 L=1 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M14 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 920 230 0 1 {name=l38 lab=sa_outb}
 C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l40 lab=mirrorb}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M15 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M15 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=tail_b}
 C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=foot_b}
 C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vss}
