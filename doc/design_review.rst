@@ -194,14 +194,24 @@ yet, the row says so.
        ff_hot, vhl_sel 1 (column bench).
      - sa_current_after_pd row at ff_hot
    * - V1
-     - A read costs 4.60 pJ at tt against 3.0 pJ, 1.31 pJ of it in the control block, the
-       input latches and the decoders, and the review allots about 0.8 pJ to that domain.
+     - A read costs 4.60 pJ at tt against 3.0 pJ: 1.31 pJ in the control block, the input
+       latches and the decoders, 2.09 pJ in the four slices, 0.39 pJ in the dout latches.
+       The review allots about 0.8 pJ to the control domain and 0.25 pJ to each slice.
      - high
-     - Supply pins of their own for every block and for the control's clock, latch
-       enable, pre_b, wlen, se and wdrv drivers; drivers sized down against the access
-       slack and the equalizers removed. The domain came to 1.17 pJ and is still over its
-       allotment (design notes).
+     - Every block and the control's clock, latch enable, pre_b, wlen, se and wdrv drivers
+       on supply pins of their own; drivers sized down against the access slack; minimum
+       enable, arm and precharge devices in the detector; the energy bench reads with the
+       pins changing once a cycle. Neither allotment is reached after the attempts in the
+       design notes, and the amplifier kept its full tail current once the drawn slice's
+       wiring showed what the halved one cost in access time. The row is listed.
      - energy bench, every share at both vhl_sel values; read_energy row
+   * - V2
+     - 0.81 uA 3 ns after pd at ff_hot against 0.5 uA: the tails, left floating at pd, were
+       recharged through the pair devices, which also pulled the mirrors down.
+     - high
+     - PMOS tail resets driven from se and the buffered pd hold each tail at vdd from pd
+       until the next read.
+     - sa_current_after_pd row at ff_hot
    * - V3
      - Pins from same-clock dfxtp_1 flops whose clock leads clk by 95 ps overwrote the
        access, because the input latches closed six stages after clk.
@@ -217,3 +227,23 @@ yet, the row says so.
      - Half the dummy devices have both ends at vss, so their channel forms as in a real
        row, and the dummy wire matches the array's.
      - write_guard row at every corner and both vhl_sel values; one whole-macro run
+   * - V5
+     - With trapezoidal integration the delays moved with the step: 2.208 ns at 100 ps and
+       2.084 ns at 500 ps against 2.184 ns for gear at 20 ps (readwrite, tt, 105 C).
+     - medium
+     - Gear with KLU and device bypass, at a 50 or 70 ps maximum step where a row is a delay
+       or an energy and 100 ps where it is a count; a 500 ps step flipped the done latch in
+       the column bench and was not used.
+     - make reference (readwrite, column and energy at tt against gear at 20 ps with no
+       bypass), figures in the README
+   * - V6
+     - The unmet stretch row sense_energy was not on the pending list.
+     - low
+     - Listed with its figure while it misses.
+     - signoff/pending
+   * - V7
+     - CI took 338 to 419 CPU-minutes, about three hours on a two-core machine.
+     - high
+     - KLU, bypass and gear; readwrite, column, zerosplit and startup sequences cut to what
+       their rows name; the hold case in a bench of its own.
+     - .ci/run prints the CPU-minutes of the whole run; README
