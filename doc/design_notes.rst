@@ -542,3 +542,12 @@ access time misses the 5.0 ns row. The current after pd misses the 0.5 uA row be
 now falls about 6.9 ns after clk at tt (3.4 ns on the schematic), so the nanosecond around
 3 ns after pd covers the clock fall and the precharge behind it. Both follow from the
 resolve and detector delays above.
+
+The slice was redrawn for the W=4 mirror over the L=1 tail (b20377e). Each mirror now takes
+the channel track next to the row that holds most of its stubs, and the upper rows of the two
+amplifier channels are shifted to keep the pair terminals in line with the mirror terminals.
+`signoff extract signoff/slice.toml slice` gives 9.3 fF on sa_out, 9.6 on sa_outb, 10.7 on
+mirror, 10.1 on mirrorb, 22.4 on se, 5.8 on tail_a and 6.9 on tail_b, and `signoff run -j 2
+signoff/slice.toml` passes DRC, LVS, pex, the layout fault and the resolve row, with resolve
+at 0.85, 1.04 and 0.77 ns and the detector at 4.04, 5.41 and 3.33 ns at tt, ss_cold and
+ff_hot (vhl_sel 0).

@@ -199,16 +199,17 @@ set trunks {
 
 # channels in the order of the tiers: how far the upper row is shifted off centre, then the
 # tracks from the lower row up; nets in one brace share a track
+# a mirror takes the track next to the row that holds most of its stubs
 set channels {
     {-0.5 {{csel0 csel1} dl dlb {mux0.csel_b mux1.csel_b} bl0 blb0 bl1 blb1}}
     {-0.5 {{csel2 csel3} dl dlb {mux2.csel_b mux3.csel_b} bl2 blb2 bl3 blb3}}
-    {0.0 {{up.y vdd_sense} {up.n_mid up_out} up.stack up.x_b up_en up.x mirror {amp.pd_buf up.p_mid} vss}}
+    {0.0 {{up.y vdd_sense} {up.n_mid up_out} {up.stack amp.pd_buf} up.x_b up_en up.x up.p_mid vss mirror}}
     {0.0 {{lo.n_mid lo_out} amp.pd_buf lo.y lo.x vdd_sense amp.foot_a lo.stack lo.x_b lo_en {mirror lo.p_mid} vss}}
-    {0.0 {{vss se} amp.tail_a dl sa_out dlb mirror amp.foot_a vdd_sense}}
-    {-0.2 {{up.y upb.y} lo.y sa_out lob.y sa_outb amp.pd_buf {amp.tail_a amp.tail_b} se}}
-    {0.0 {mirrorb vdd_sense sa_outb dl amp.tail_b dlb amp.foot_b {vss se}}}
-    {0.0 {{amp.foot_b upb.y vdd_sense} amp.pd_buf upb.n_mid {upb.x upb.stack} upb.x_b amp.pd_inv up_en up_outb pd {mirrorb upb.p_mid} vss}}
-    {0.0 {{lob.n_mid lo_outb} {lob.y lob.stack} vdd_sense lob.x_b lo_en lob.x mirrorb {amp.pd_buf lob.p_mid} vss}}
+    {0.5 {{vss se} amp.tail_a dl dlb sa_out amp.foot_a vdd_sense mirror}}
+    {-0.6 {{up.y upb.y} lo.y sa_out lob.y sa_outb amp.pd_buf {amp.tail_a amp.tail_b} se}}
+    {0.8 {mirrorb sa_outb vdd_sense dl amp.tail_b dlb amp.foot_b {vss se}}}
+    {0.0 {{amp.foot_b upb.y vdd_sense} amp.pd_buf upb.n_mid {upb.x upb.stack} upb.x_b amp.pd_inv up_en up_outb pd vss {mirrorb upb.p_mid}}}
+    {0.0 {{lob.n_mid lo_outb} {lob.y lob.stack} {vdd_sense amp.pd_buf} lob.x_b lo_en lob.x lob.p_mid vss mirrorb}}
     {0.2 {{det.up_s det.lo_s} {vhl_sel det.lo_t} se det.vhl_selb {det.up_t up_en} det.pd_b pd {det.up_enb det.lo_enb} lo_en}}
     {0.2 {{det.arm_s det.n1 det.eval} {arm det.n2} {det.arm_b up_outb} det.n3 lo_out lo_outb pd se det.pd_b det.fire up_out}}
 }
