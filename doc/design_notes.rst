@@ -551,3 +551,15 @@ mirror, 10.1 on mirrorb, 22.4 on se, 5.8 on tail_a and 6.9 on tail_b, and `signo
 signoff/slice.toml` passes DRC, LVS, pex, the layout fault and the resolve row, with resolve
 at 0.85, 1.04 and 0.77 ns and the detector at 4.04, 5.41 and 3.33 ns at tt, ss_cold and
 ff_hot (vhl_sel 0).
+
+pd_latched_low read the wrong extreme
+-------------------------------------
+
+The column checker took pd's lowest level between its fall and se's fall, so the row
+pd_latched_low could not fail: a column waveform at fs, 1.98 V, 105 C with pd lifted to
+0.9 V through every latched interval still read 0.044 V (a reviewer's doctored copy of a
+column run). The checker now takes pd's highest level from 100 ps after pd settles below
+10% of vdd (or 200 ps after its fall, where it never settles) until se starts to fall, and
+the tclsh cases column_pd_lifted and column_pd_lifted_swapped cover it. On the drawn slice
+at ff_hot the corrected figure is 0.52 V at vhl_sel 1, because pd, with about 19 fF of
+drawn wire, is still falling when se starts to fall (column bench at ff_hot).

@@ -5,8 +5,8 @@
 # reads with a wordline: errors, pd_margin_ps (pd 50% fall after dout3 is within 10% of vdd
 # of its final level), apd_misfires (reads whose pd does not fall exactly once before the
 # next clock edge), sa_off_ua (sense supply 3 ns after pd falls, averaged over 1 ns),
-# pd_low_v (pd's highest low level before se falls) and write_guard_ps (far wordline off
-# before the latches open).
+# pd_low_v (pd's highest level from 100 ps after it settles below 10% of vdd, or 200 ps
+# after its fall, until se starts to fall) and write_guard_ps (far wordline off before the latches open).
 # reads flagged no_wordline: pd_falls, dout_changes and sa_min_v (the lowest amplifier output
 # in their high phase, the zero-split floor as simulated)
 
@@ -24,7 +24,7 @@ proc check {sequence_path wave_path vdd} {
     set misfires 0
     set margins {}
     set currents {}
-    set lows {}
+    set highs {}
     set guards {}
     set zero_split_reads 0
     set floors {}
@@ -91,11 +91,20 @@ proc check {sequence_path wave_path vdd} {
             puts "note: read $k left dout3 unchanged, so it gives no pd margin"
         }
 
-        set se_fall [wave::cross se $half fall $pd_fall]
-        if {$se_fall eq ""} {
-            set se_fall $next
+        # the keeper holds pd from its settling until se starts to fall
+        set settled [wave::cross pd3 [expr {0.1 * $vdd}] fall $pd_fall]
+        if {$settled eq "" || $settled > $pd_fall + 200e-12} {
+            set settled [expr {$pd_fall + 200e-12}]
+        } else {
+            set settled [expr {$settled + 100e-12}]
         }
-        lappend lows [wave::min pd3 $pd_fall $se_fall]
+        set release [wave::cross se [expr {0.9 * $vdd}] fall $pd_fall]
+        if {$release eq "" || $release > $next} {
+            set release $next
+        }
+        if {$release > $settled} {
+            lappend highs [wave::max pd3 $settled $release]
+        }
         set t_off [expr {$pd_fall + 3e-9}]
         if {$t_off < $next} {
             # a point value of a source current rings with the integration method, so
@@ -122,8 +131,8 @@ proc check {sequence_path wave_path vdd} {
     if {[llength $currents]} {
         puts "sa_off_ua = [format %.5f [expr {[wave::worst $currents] * 1e6}]]"
     }
-    if {[llength $lows]} {
-        puts "pd_low_v = [format %.4f [wave::worst $lows]]"
+    if {[llength $highs]} {
+        puts "pd_low_v = [format %.4f [wave::worst $highs]]"
     }
     if {[llength $guards]} {
         puts "write_guard_ps = [format %.1f [expr {[wave::least $guards] * 1e12}]]"

@@ -11,6 +11,14 @@ test columncheck-good {margins of 520 and 720 ps give 520} -body {
         [near [dict get $figures sa_off_ua] 0.01 1e-4] [dict get $figures write_guard_ps] [dict get $figures pd_low_v]
 } -result {0 0 520.0 1 510.0 0.0000}
 
+test columncheck-pd-lifted {pd lifted to 0.6 and 0.9 V while latched reads 0.9 V} -body {
+    dict get [column_figures column_pd_lifted] pd_low_v
+} -result 0.9000
+
+test columncheck-pd-lifted-swapped {the higher lift in the first read is still found} -body {
+    dict get [column_figures column_pd_lifted_swapped] pd_low_v
+} -result 0.9000
+
 test columncheck-swapped {the smaller margin in the later read is still found} -body {
     dict get [column_figures column_swapped] pd_margin_ps
 } -result 520.0
