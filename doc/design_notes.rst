@@ -563,3 +563,46 @@ column run). The checker now takes pd's highest level from 100 ps after pd settl
 the tclsh cases column_pd_lifted and column_pd_lifted_swapped cover it. On the drawn slice
 at ff_hot the corrected figure is 0.52 V at vhl_sel 1, because pd, with about 19 fF of
 drawn wire, is still falling when se starts to fall (column bench at ff_hot).
+
+Halved tail current against the drawn wiring
+--------------------------------------------
+
+The energy work halved the amplifier's tail current (tail L=2, mirror W=3), which read word
+63 in 4.76 ns at ss_cold and 105 C on the schematic with the smaller control drivers, and in
+7.65 ns on the extracted slice, whose outputs, mirrors, tails and se carry 6 to 23 fF of
+wire (readwrite bench). Three amplifier sizings were run on the schematic at ss_cold, for
+the access time at 105 C (readwrite) and the offset sigma over 50 seeds at ss_cold (offset
+bench):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - amplifier
+     - access (ns)
+     - offset (mV)
+     - kept
+   * - mirror W=3, tail L=1, replicas of the energy work
+     - 3.50
+     - 11.99
+     - no, no offset margin
+   * - mirror W=3, tail L=1.5, replicas of the energy work
+     - 4.13
+     - 10.79
+     - no
+   * - mirror W=4, tail L=1, first replicas (L=2 and 4)
+     - 3.86
+     - 10.28
+     - no, the L=4 replicas do not fit the slice's replica row
+
+The amplifier is now the first one (mirror W=4, tail L=1) with the replicas of the energy
+work (data gate W=0.56, upper L=1.5, lower L=2) and its tail resets, and the se driver is
+back at its first size, because se carries 22 fF of drawn wire in each slice. With these
+replicas the copies carry a smaller share of the tail current than they were sized for,
+so they trip nearer the floor. On the schematic the zerosplit bench at ss_cold showed no pd
+fall and no dout change over 30 seeds at both vhl_sel values (lowest output 0.404 V), the
+column bench had no read error and no misfire at any corner, with pd at least 388 ps after
+dout (ff_hot at -40 C, vhl_sel 1) and at least 668 ps over 30 seeds at ss_cold, and the
+offset sigma was 10.28 mV at ss_cold and 10.05 mV at sf_hot. On the extracted slice word 63
+reads in 4.95 ns at ss_cold and 105 C and 3.01 ns at tt (readwrite bench), and a read at tt
+costs far more than on the schematic, because pd falls late and the amplifier stays on.

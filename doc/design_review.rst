@@ -7,7 +7,10 @@ without simulation. A second reading of the plan added cases P1 and P2. Rows S1 
 from the change to the sense amplifier and its threshold gates, which was read by a fresh
 reviewer with simulation at each of its two steps and once more in its final form. Rows V1
 to V7 come from a review of the landed circuit, in which one reviewer worked cases through
-the netlists and ran two whole-macro simulations. Each row names
+the netlists and ran two whole-macro simulations. The changes made for V1 to V4 (the latch
+enable from the clk pin, the dummy row, the smaller drivers, the tail resets and the keeper
+on the evaluation foot) were then read by a fresh reviewer with simulation, after they were
+built; rows F1 and F2 are that review's. Row D1 comes from the drawn slice. Each row names
 the bench or row that now covers the case; where that bench has not run at every corner
 yet, the row says so.
 
@@ -247,3 +250,32 @@ yet, the row says so.
      - KLU, bypass and gear; readwrite, column, zerosplit and startup sequences cut to what
        their rows name; the hold case in a bench of its own.
      - .ci/run prints the CPU-minutes of the whole run; README
+   * - F1
+     - The row pd_latched_low took pd's lowest level between its fall and se's fall, so it
+       could not fail: a column waveform with pd lifted to 0.9 V through every latched
+       interval still read 0.044 V.
+     - medium
+     - The checker takes pd's highest level from its settling until se starts to fall. On
+       the drawn slice the row now misses at ff_hot (pd still falling when se falls) and is
+       listed.
+     - pd_latched_low row; tclsh cases column_pd_lifted and column_pd_lifted_swapped
+   * - F2
+     - With se held high for several ns after pd (the other three pd tied to vdd), the
+       sense supply 3 ns after pd reads 0.57 uA at ff_hot and 0.61 uA at fs, 1.98 V,
+       105 C, leakage through the feet and the off devices. In the macro se stays high that
+       long only if another bit's pd comes 3 ns later.
+     - low
+     - None yet. The column fixture's pd fall is followed by se within about 0.5 ns, as in
+       the macro when the four bits resolve together.
+     - reviewer's long-hold column runs; not a row
+   * - D1
+     - The drawn slice is 16 um wide and stacks four threshold cells, the amplifier and the
+       detector, so the amplifier outputs, mirrors, se and pd carry 9 to 23 fF of wire
+       against the 2 fF first estimated. With the tail current halved for energy, a read of
+       word 63 at ss_cold and 105 C took 7.65 ns on the extracted slice.
+     - high
+     - The replicas were placed next to the amplifier and the route table chosen for the
+       amplifier nodes; the amplifier went back to its full tail current and the se driver
+       to its first size. The access time is 4.95 ns there on the extracted slice, and the
+       read energy, the current after pd and pd_latched_low miss on it.
+     - slice configuration (resolve row); every macro row on the extracted slice
