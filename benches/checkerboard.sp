@@ -5,6 +5,8 @@ rutsa checkerboard: all 64 words, then the inverse on the farthest row
 vsupply vdd 0 {vdd}
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 
+* a count of read errors is this bench's only row, so it runs at a looser relative tolerance
+.option reltol=3e-3
 .param maxstep=100p
 .tran 100p {period*(cycles+0.5)} 0 {maxstep}
 

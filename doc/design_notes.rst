@@ -607,3 +607,16 @@ offset sigma was 10.28 mV at ss_cold and 10.05 mV at sf_hot. On the extracted sl
 reads in 4.95 ns at ss_cold and 105 C and 3.01 ns at tt (readwrite bench), and a read at tt
 costs 7.61 pJ against 3.93 pJ on the schematic (energy bench), 4.43 pJ of it in the four
 slices, because pd falls late and the amplifier stays on.
+
+CPU of the sign-off run
+-----------------------
+
+The first CI run of the drawn slice (make test on a clean clone of 8585d04, eight cores,
+six runs at once) took 269 CPU-minutes, 253 of them in ngspice analyses: 115 in the five
+checkerboard runs (1338 to 1418 s each), 74 in the 21 readwrite runs, 30 in the 73 column
+runs, 16 in the 70 zerosplit runs and 19 in the rest. The extracted slice adds nodes, and
+the checkerboard's 137.5 cycles cost about 10 s of CPU each. The benches whose only row is
+a count of read errors (checkerboard, startup, hold) now run at a relative tolerance of
+3e-3, which took 16% of the iterations off a readwrite run at tt with no error (trial deck,
+100 ps step), and the checkerboard's pins change once a cycle, since the hold bench now
+judges the pins just after the edge.

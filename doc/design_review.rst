@@ -67,8 +67,8 @@ yet, the row says so.
      - high
      - A dummy far-end wordline gives the wordline-off event; pre_b falls and the latches
        open only after it, and the write driver is released with wlen.
-     - readwrite and checkerboard inputs change at the clock fall and 1 ns after the rising
-       edge; column bench prints write_guard_ps (latch opening after the far wordline is off)
+     - readwrite inputs change at the clock fall and 1 ns after the rising edge, the
+       checkerboard's at the clock fall; column bench prints write_guard_ps (latch opening after the far wordline is off)
    * - R7
      - vhl_sel = 1, the value the self-test leaves in parts that pass, was never judged, and
        a change of vhl_sel just after the rising edge could glitch the NAND.

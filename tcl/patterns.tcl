@@ -11,6 +11,7 @@ proc checker {address} {
 proc checkerboard {} {
     puts "# written by tcl/patterns.tcl; do not edit"
     puts "period 20"
+    puts "steady"
     puts "idle"
     for {set address 0} {$address < 64} {incr address} {
         puts "write $address [checker $address]"
