@@ -75,29 +75,32 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # the sign-off integration settings against gear at a 20 ps step with no device bypass,
-# readwrite, column and energy at tt; outside CI
+# readwrite, column and energy at tt, 27 C and vhl_sel 0; outside CI. A missed row ends
+# signoff sim with an error and is no reason to stop; a missing run or figure stops the compare
 REFERENCE_BENCHES := readwrite column energy
+REFERENCE_POINT := --corner tt --samples 0 --at temp=27 --at vhl_sel=0
 reference: build
 	rm -rf build/reference
-	signoff sim signoff/rutsa.toml $(REFERENCE_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/reference/settings
+	-signoff sim signoff/rutsa.toml $(REFERENCE_BENCHES) $(REFERENCE_POINT) -j $(JOBS) --out build/reference/settings
 	sed 's/^options = .*/options = "klu method=gear"/' signoff/rutsa.toml > build/reference.toml
-	signoff sim build/reference.toml $(REFERENCE_BENCHES) --corner tt --samples 0 --at maxstep=20p \
+	-signoff sim build/reference.toml $(REFERENCE_BENCHES) $(REFERENCE_POINT) --at maxstep=20p \
 	  -j $(JOBS) --out build/reference/fine
 	tclsh tcl/reference.tcl build/reference/settings build/reference/fine
 
 # each block's shortest bench once at the crossings of the specified ranges, with the
-# upper threshold pair and at the crossing's own temperature; outside CI
+# upper threshold pair and at the crossing's own temperature; outside CI. A missed row is
+# recorded in the log and the next crossing runs
 CROSSINGS := ss_hot_low:105 sf_cold_low:-40 ff_hot_low:105 fs_hot_high:105 ff_cold_high:-40 \
   tt_rc_high:27 tt_rc_low:27
 crossings: build
 	rm -rf build/crossings
 	mkdir -p build/crossings
-	set -o pipefail; for crossing in $(CROSSINGS); do \
+	for crossing in $(CROSSINGS); do \
 	  corner=$${crossing%%:*}; temp=$${crossing#*:}; \
 	  signoff sim benches/crossings.toml offset --corner $$corner --samples 0 \
-	    --out build/crossings/$$corner/offset || exit 1; \
+	    --out build/crossings/$$corner/offset; \
 	  signoff sim benches/crossings.toml column zerosplit readwrite --corner $$corner --samples 0 \
-	    --at temp=$$temp --at vhl_sel=1 -j $(JOBS) --out build/crossings/$$corner/benches || exit 1; \
+	    --at temp=$$temp --at vhl_sel=1 -j $(JOBS) --out build/crossings/$$corner/benches; \
 	done 2>&1 | tee build/crossings/crossings.log
 
 clean:

@@ -70,11 +70,12 @@ for the high phase and ends at the clock fall.
 Figures
 -------
 
-The figures are simulated on transistors from the schematic netlists, with junction areas
-and estimated wire loads and no block extracted yet. Those of the present sizing come from
-single runs of the benches named in the last column, made with the sign-off command's
-simulation of one bench and corner (signoff sim). The idle current after start-up is still
-the figure of the CI run of commit 737a47b, made on the first sizing of the sense slice.
+The figures come from the CI run of commit e4b13d9 (make test on a clean clone), in which
+every bench simulates the sense slice extracted from its layout inside a schematic array,
+control and decoders with junction areas and estimated wire loads. The offset is that of
+the schematic amplifier alone. The stage times are those of the first timed read of word
+63 in the readwrite bench at vhl_sel 0, and the worst corner of pd after dout is the
+fastest point of the range, which the column bench reaches as ff_hot at -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -87,95 +88,115 @@ the figure of the CI run of commit 737a47b, made on the first sizing of the sens
      - limit
      - bench
    * - access time, clk 50% to dout 50%, 20 fF (ns)
-     - 2.51
-     - 4.25
+     - 3.01
+     - 4.95
      - ss_cold at 105 C
      - 5.0
      - readwrite
    * - clk to wlen (ns)
-     - 0.32
      - 0.47
-     - ss_cold at 105 C
-     -
-     - readwrite
-   * - clk to far-end wordline 50% (ns)
-     - 0.45
      - 0.68
      - ss_cold at 105 C
      -
      - readwrite
+   * - clk to far-end wordline 50% (ns)
+     - 0.64
+     - 0.93
+     - ss_cold at 105 C
+     -
+     - readwrite
    * - clk to 100 mV on the data lines (ns)
-     - 0.54
-     - 0.83
+     - 0.81
+     - 1.21
      - ss_cold at 105 C
      -
      - readwrite
    * - clk to the falling output at 0.4 vdd (ns)
-     - 1.52
-     - 2.64
+     - 2.15
+     - 3.50
      - ss_cold at 105 C
      -
      - readwrite
    * - pd after dout valid (ps)
-     - 875
-     - 491
+     - 2720
+     - 1721
      - ff, 1.98 V, -40 C, vhl_sel 1
      - at least 200
      - column
    * - pd after dout valid, 30 seeds (ps)
      -
-     - 884
-     - ss_cold, vhl_sel 1, seed 9
+     - 3507
+     - ss_cold, vhl_sel 1, seed 29
      - at least 200
      - column
+   * - latches open after the far wordline is off (ps)
+     - 584
+     - 419
+     - ff_hot, vhl_sel 0
+     - at least 0
+     - column
    * - read energy at 50 MHz (pJ)
-     - 4.08
+     - 7.61
      -
-     - tt, vhl_sel 0
+     - tt, vhl_sel 1
      - 3.0 (missed)
      - energy
-   * - sense energy, amplifier and detector, a read (pJ)
-     - 0.376
+   * - amplifier, thresholds and detector, a read (pJ)
+     - 1.03
      -
-     - tt, vhl_sel 0
+     - tt, vhl_sel 1
+     -
+     - sense
+   * - held-on baseline amplifier, no wiring, a read (pJ)
+     - 0.60
+     -
+     - tt, vhl_sel 1
      -
      - sense
    * - sense supply 3 ns after pd (uA)
-     - 0.089
-     - 0.289
-     - ff_hot, vhl_sel 1
-     - 0.5
+     -
+     - 0.82
+     - ff_hot
+     - 0.5 (missed)
+     - column
+   * - pd's highest level while latched (V)
+     - 0.47
+     - 0.52
+     - ff_hot, vhl_sel 0
+     - 0.18 (missed)
      - column
    * - amplifier offset sigma, 50 seeds (mV)
-     - 7.95
-     - 10.02
+     - 8.32
+     - 10.28
      - ss_cold
      - 12
      - offset
    * - idle supply current after start-up (uA)
-     - 0.19
+     - 0.40
      -
      - tt
      -
-     - startup, first sizing
+     - startup
 
-The stage times are those of the first timed read of word 63 in the readwrite bench at
-vhl_sel 0. The readwrite figures of the present sizing were run at tt, ss_cold and fs_cold
-only, at both temperatures, so their worst is the worst of those three corners. The worst corner of pd after dout is the fastest point of the range, which the
-column bench reaches as ff_hot at -40 C.
+At vhl_sel 1 a read at tt splits as 0.75 pJ for the array, 1.57 pJ for the control, input
+latches and decoders (0.54 pJ of it on se), 4.44 pJ for the four slices, 0.37 pJ for the
+write drivers with the data-line precharge and 0.47 pJ for the dout latches. On the
+schematic slice, with the same circuit, the read costs 3.93 pJ. The held-on baseline of the
+sense bench is an amplifier instance with no drawn wiring, so the ratio of the two, 177%,
+overstates what the power-down saves against it.
 
 Offset
 ------
 
 The input offset is set by the lvt mirror more than by the pair. The offset bench refers
 each device's threshold spread to the input through the measured gm ratio of mirror to
-pair. Each pair device (W=2 L=0.5) adds 2.38 mV at every corner. Each mirror device (W=3
-L=1) adds 3.28 mV at tt, 5.47 mV at ss_cold and 4.87 mV at sf_hot, and only 2.5 to
-2.6 mV at fs_cold and ff_hot. At ss_cold and sf_hot the pair works at the edge of triode
-at balance (vds_margin_v -0.095 and -0.126 V), so its gm falls and the gm ratio rises to
-0.96 and 0.86, against 0.44 to 0.47 where the pair is saturated. The tail current sets that
-margin, because it sets the source-gate voltage of the mirror. A narrower mirror or a
-larger tail current therefore costs offset at the slow corners first.
+pair. Each pair device (W=2 L=0.5) adds 2.38 mV at every corner. Each mirror device (W=4
+L=1) adds 3.97 mV at tt, 5.90 mV at ss_cold and 5.67 mV at sf_hot, and only 2.6 to
+3.1 mV at fs_cold and ff_hot. At ss_cold and sf_hot the pair works at the edge of triode
+at balance (vds_margin_v -0.12 and -0.18 V), so its gm falls and the gm ratio rises to
+1.20 and 1.15, against 0.52 to 0.63 where the pair is near saturation. The tail current
+sets that margin, because it sets the source-gate voltage of the mirror. A narrower mirror
+or a larger tail current therefore costs offset at the slow corners first.
 
 .. list-table::
    :header-rows: 1
@@ -188,36 +209,28 @@ larger tail current therefore costs offset at the slow corners first.
      - fs_cold
      - sf_hot
    * - sigma of 50 seeds (mV)
-     - 7.95
-     - 10.02
-     - 7.56
-     - 7.50
-     - 9.36
+     - 8.32
+     - 10.28
+     - 7.73
+     - 7.48
+     - 10.05
    * - one mirror device's share (mV)
-     - 3.28
-     - 5.47
-     - 2.64
-     - 2.52
-     - 4.87
+     - 3.97
+     - 5.90
+     - 3.08
+     - 2.57
+     - 5.67
    * - gm ratio, mirror to pair
-     - 0.58
-     - 0.96
-     - 0.47
-     - 0.44
-     - 0.86
+     - 0.81
+     - 1.20
+     - 0.63
+     - 0.52
+     - 1.15
 
-The shares and gm ratios come from the offset bench without mismatch, the sigmas from its
-50-seed runs.
-
-After the control changes of commit bae1e6f, the energy bench at tt gives 4.44 pJ a read
-with vhl_sel at 0 and 4.13 pJ with it at 1. At vhl_sel 0 the array takes 0.58 pJ, the
-control, input latches and decoders 1.17 pJ, the slices 2.10 pJ, the write drivers with
-the data-line precharge 0.19 pJ and the dout latches 0.40 pJ. The latches open 405 ps or
-more after the far-end wordline has fallen after a write, at every corner and both vhl_sel
-values (column bench, same commit), and 504 ps after it in a whole-macro run of the
-readwrite sequence at tt. The smaller drivers cost access time: the readwrite bench on the
-same commit reads word 63 in 2.28 ns at tt, 3.14 ns at ss_cold and 3.59 ns at ss_cold
-with 105 C (vhl_sel 0), against 1.94 ns at tt and 3.19 ns at ss_cold with 105 C before.
+The sigmas come from the 50-seed runs of the CI run of commit e4b13d9, the shares and gm
+ratios from the offset bench without mismatch on the same circuit (signoff sim, one run a
+corner). The amplifier is the schematic one, because the offset row is a schematic Monte
+Carlo.
 
 Input timing
 ------------
@@ -272,12 +285,12 @@ Read of word 63
 
 .. image:: plots/read_word63_tt.png
 
-A read of word 63 at tt, the last read of the readwrite bench in the CI run of commit
-737a47b, on the first sizing of the sense slice (clock edge at 350 ns, dout3 rising), typed out by doc/plots/read_word63.py from the bench's
-waveform file. The far-end wordline rises 0.45 ns after clk, dlb3 falls, sa_outb3 falls
-to its tail node and on towards vss, and dout3 rises 1.94 ns after clk. pd3 falls 1.7 ns
-after dout3 has settled, the amplifier outputs are reset to vdd, and the NOR of the four
-pd ends the wordline and se. The data line that stays high sags by about 0.3 V while the
-other half's tail collapses (design notes). With the present sizing the same read is
-slower, dout3 at 2.41 ns and the falling output at 0.4 vdd at 1.52 ns after clk
-(readwrite bench at tt); the plot has not been redrawn.
+A read of word 63 at tt, the second read of word 63 in the readwrite bench of the CI run of
+commit e4b13d9 (clock edge at 290 ns, dout3 rising), drawn by doc/plots/read_word63.py from
+the bench's waveform file, with the sense slice extracted. The far-end wordline rises
+0.64 ns after clk, dlb3 falls, sa_outb3 falls to its tail node and on towards vss, and
+dout3 rises 3.01 ns after clk. sa_outb3 then drifts down on the tail current through its
+drawn wiring until the lower threshold of the selected pair is reached, so pd3 falls only
+about 6.8 ns after clk, after which the outputs are reset and the NOR of the four pd ends
+the wordline and se. The amplifier stays on for that whole time, which is where the read
+energy goes (design notes).

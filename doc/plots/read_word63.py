@@ -33,7 +33,7 @@ def main():
         raise SystemExit(__doc__)
     waves = load(sys.argv[1])
     start = float(sys.argv[2]) * 1e-9
-    stop = start + 6e-9
+    stop = start + 10e-9
     time = waves["time"]
     window = [i for i, t in enumerate(time) if start <= t <= stop]
     if not window:
@@ -57,7 +57,7 @@ def main():
         axes.plot(t_ns, [waves[name][i] for i in window], label=label, color=colour, linewidth=1.2)
     axes.set_xlabel(f"time from {sys.argv[2]} ns (ns)")
     axes.set_ylabel("V")
-    axes.set_xlim(0, 6)
+    axes.set_xlim(0, 10)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="center right", fontsize=7, ncol=2)
     figure.tight_layout()
