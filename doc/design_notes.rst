@@ -611,8 +611,8 @@ slices, because pd falls late and the amplifier stays on.
 CPU of the sign-off run
 -----------------------
 
-The first CI run of the drawn slice (make test on a clean clone of 8585d04, eight cores,
-six runs at once) took 269 CPU-minutes, 253 of them in ngspice analyses: 115 in the five
+The first CI run of the drawn slice (make test on a clean clone of aae0746, eight cores,
+six runs at once, with up to three development runs beside it) took 269 CPU-minutes, 253 of them in ngspice analyses: 115 in the five
 checkerboard runs (1338 to 1418 s each), 74 in the 21 readwrite runs, 30 in the 73 column
 runs, 16 in the 70 zerosplit runs and 19 in the rest. The extracted slice adds nodes, and
 the checkerboard's 137.5 cycles cost about 10 s of CPU each. The benches whose only row is
