@@ -181,7 +181,8 @@ fastest point of the range, which the column bench reaches as ff_hot at -40 C.
 At vhl_sel 1 a read at tt splits as 0.75 pJ for the array, 1.57 pJ for the control, input
 latches and decoders (0.54 pJ of it on se), 4.44 pJ for the four slices, 0.37 pJ for the
 write drivers with the data-line precharge and 0.47 pJ for the dout latches. On the
-schematic slice, with the same circuit, the read costs 3.93 pJ. The held-on baseline of the
+schematic slice, with half the tail current and the smaller se driver of the energy work,
+the read cost 3.93 pJ. The held-on baseline of the
 sense bench is an amplifier instance with no drawn wiring, so the ratio of the two, 177%,
 overstates what the power-down saves against it.
 

@@ -605,8 +605,8 @@ column bench had no read error and no misfire at any corner, with pd at least 38
 dout (ff_hot at -40 C, vhl_sel 1) and at least 668 ps over 30 seeds at ss_cold, and the
 offset sigma was 10.28 mV at ss_cold and 10.05 mV at sf_hot. On the extracted slice word 63
 reads in 4.95 ns at ss_cold and 105 C and 3.01 ns at tt (readwrite bench), and a read at tt
-costs 7.61 pJ against 3.93 pJ on the schematic (energy bench), 4.43 pJ of it in the four
-slices, because pd falls late and the amplifier stays on.
+costs 7.61 pJ (energy bench), 4.43 pJ of it in the four slices, against 3.93 pJ for the
+halved tail on the schematic slice, because pd falls late and the amplifier stays on.
 
 CPU of the sign-off run
 -----------------------

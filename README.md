@@ -15,44 +15,89 @@ rutsa is a 64-word by 4-bit single-port SRAM hard macro for register files on SK
             +---------------------------------------------------- dout latch --> dout[b]      (x4)
 ```
 
-The amplifier has two halves in opposite sense, each an nfet_01v8 pair over a pfet_01v8_lvt mirror with its own tail gated by se and pd. Every threshold after it, the two data gates of the dout latch and the four Schmitt buffers of the detector, is a replica of the pair device: an nfet_01v8 whose source is the output it watches, whose gate is the opposite output, and whose drain is loaded by a copy of its own half's mirror current. Its trip therefore follows the amplifier's zero-split floor at every corner, and its size sets how far below that floor it trips. vhl_sel selects the upper Schmitt pair (earlier pd, less energy) or the lower one (later pd, more margin). doc/datasheet.rst gives the ports and timing, doc/design_review.rst the review table, and doc/design_notes.rst every design failure met so far.
+The input latches close one gate after the clk pin and open only once the far-end dummy wordline is off, and each pin passes an inverter ahead of its latch, so pins may come from flops on the same clock. The amplifier has two halves in opposite sense, each an nfet_01v8 pair over a pfet_01v8_lvt mirror with its own tail gated by se and pd. Every threshold after it, the two data gates of the dout latch and the four Schmitt buffers of the detector, is a replica of the pair device: an nfet_01v8 whose source is the output it watches, whose gate is the opposite output, and whose drain is loaded by a copy of its own half's mirror current. Its trip therefore follows the amplifier's zero-split floor at every corner, and its size sets how far below that floor it trips. vhl_sel selects the upper Schmitt pair (earlier pd, less energy) or the lower one (later pd, more margin). One sense slice (four column-mux cells, the amplifier, the four threshold cells and the detector) is drawn by layout/slice.tcl, and every bench simulates that slice extracted inside the schematic array. doc/datasheet.rst gives the ports and timing, doc/design_review.rst the review table, and doc/design_notes.rst every design failure met so far.
 
 ## Results
 
-The figures below come from the CI run of the first circuit: `.ci/run` on a clean clone of commit 737a47b on 2026-12-25, which ended in SIGNOFF OPEN after 57 minutes. A second run, on a clean clone of bb03af9 (comments and the Makefile's job count only), gave the same figures and verdict. Every figure is simulated on transistors from the schematic netlists, with junction areas and estimated wire loads; no block is drawn or extracted yet. The worst corner is the one the row's limit bears hardest on, over every corner and vhl_sel value that the row names.
+The figures below come from `.ci/run` on a clean clone of commit e4b13d9 on 2026-12-25, which ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn slice. Every macro bench simulates the sense slice extracted from its layout (capacitance only), inside a schematic array, control and decoders with junction areas and estimated wire loads. The worst corner is the one the row's limit bears hardest on, over every corner and vhl_sel value that the row names. The schematic column gives the same row on the schematic slice, from `signoff sim --schematic` runs of the same commit's circuit (design notes, amplifier sizing).
 
-| row | tt | worst | where | limit | status |
-|---|---|---|---|---|---|
-| access time, clk to dout (ns) | 1.94 | 3.19 | ss_cold at 105 C | at most 5.0 | met |
-| access time at typical, stretch (ns) | 1.94 | | tt | at most 3.5, extracted | met on the schematic |
-| bits read wrong, readwrite | 0 | 0 | every corner, both vhl_sel | 0 | met |
-| bits read wrong, checkerboard and inverse on row 15 | 0 | 0 | every corner | 0 | met |
-| pd after dout valid (ps) | 772 | 759 | ff_hot, vhl_sel 1 | at least 200 | met |
-| pd after dout valid, 30 seeds (ps) | | 756 | ss_cold, vhl_sel 1, seed 16 | at least 200 | met |
-| bits read wrong, 30 seeds | | 0 | ss_cold | 0 | met |
-| pd falls other than once a read | 0 | 0 | every corner | 0 | met |
-| sense supply 3 ns after pd (uA) | 0.36 | 0.81 | ff_hot | at most 0.5 | missed, listed |
-| offset sigma, 50 seeds (mV) | 8.48 | 10.60 | ss_cold | at most 12 | met |
-| read energy at 50 MHz (pJ) | 4.60 | | tt | at most 3.0 | missed, listed |
-| sense energy against the held-on baseline, stretch (%) | 71.1 | | tt | at most 40 | missed |
-| errors after the supply ramp | 0 | 0 | every corner | 0 | met |
-| pd falls and dout changes with no wordline | 0 | 0 | every corner, and 30 seeds at ss_cold | 0 | met (own row) |
-| pd after dout at ff, 1.98 V, -40 C (ps) | | 463 | vhl_sel 1 | at least 200 | met (own row) |
-| latches open after the far wordline is off (ps) | 249 | 183 | ff_hot | at least 0 | met (own row) |
-| pd's highest level while latched low (V) | -0.008 | 0.008 | ff_hot | at most 0.18 | met (own row) |
+| row | tt | worst | where | limit | status | schematic slice |
+|---|---|---|---|---|---|---|
+| access time, clk to dout (ns) | 3.01 | 4.95 | ss_cold at 105 C | at most 5.0 | met | |
+| access time at typical, stretch (ns) | 3.01 | | tt | at most 3.5 | met | |
+| bits read wrong, readwrite | 0 | 0 | every corner, both vhl_sel | 0 | met | |
+| bits read wrong, checkerboard and inverse on row 15 | 0 | 0 | every corner | 0 | met | |
+| pd after dout valid (ps) | | 2304 | ff_hot, vhl_sel 1 | at least 200 | met | 636 at ff_hot, vhl_sel 1 |
+| pd after dout valid, 30 seeds (ps) | | 3507 | ss_cold, vhl_sel 1, seed 29 | at least 200 | met | 668 |
+| bits read wrong, 30 seeds | | 0 | ss_cold | 0 | met | 0 |
+| pd falls other than once a read | 0 | 0 | every corner | 0 | met | 0 |
+| sense supply 3 ns after pd (uA) | | 0.82 | ff_hot | at most 0.5 | missed, listed | 0.29 |
+| offset sigma, 50 seeds (mV) | 8.32 | 10.28 | ss_cold | at most 12 | met (schematic amplifier) | |
+| read energy at 50 MHz (pJ) | 7.61 | | tt | at most 3.0 | missed, listed | |
+| sense energy against the held-on baseline, stretch (%) | 177 | | tt | at most 40 | missed, listed | |
+| errors after the supply ramp | 0 | 0 | every corner | 0 | met | |
+| pd falls and dout changes with no wordline | 0 | 0 | every corner, and 30 seeds at ss_cold | 0 | met (own row) | 0 |
+| pd after dout at ff, 1.98 V, -40 C (ps) | | 1721 | vhl_sel 1 | at least 200 | met (own row) | 388 |
+| latches open after the far wordline is off (ps) | 586 | 419 | ff_hot | at least 0 | met (own row) | 419 |
+| pd's highest level while the keeper holds it (V) | | 0.52 | ff_hot | at most 0.18 | missed, listed (own row) | |
+| bits read wrong with every pin from a flop clocked 100 ps ahead | 0 | 0 | every corner | 0 | met (own row) | |
+| slice resolve delay, drawn slice alone (ns) | 0.85 | 1.04 | ss_cold, vhl_sel 0 | at most 1.1 | met (slice configuration) | |
 
-The read energy splits into 0.61 pJ for the array, 1.31 pJ for the control, decoders and latches, and 2.68 pJ for the four slices with their write drivers and dout latches. The lowest amplifier output in reads with the wordline held off, the zero-split floor as simulated, is 0.62 V at tt and 0.46 V at ss_cold (0.456 V over the 30 seeds). The planted fault, data gates wired to the swapped amplifier outputs, fails pd_after_data and is caught. The real-number model, the self-test logic and its flow, and the drawn slice are not built yet, and their rows stand in signoff/pending as not built.
+The drawn slice is what sets most of these figures. It is 16 um wide, at the pitch of four columns, and stacks the four threshold cells, the amplifier and the detector, so its amplifier outputs carry about 9.5 fF of wire, the mirrors 10.5 fF, se 22 fF and pd 19 fF, where the schematic first assumed 2 fF. The amplifier outputs fall on the tail current, and the replica thresholds and the detector run on small copy currents, so pd falls about 6.8 ns after clk at tt, 3.8 ns after dout, and the amplifier stays on until then. The access time keeps 50 ps of margin at ss_cold and 105 C, while the read energy, the current 3 ns after pd and pd's level while latched miss on the extracted slice and stand in signoff/pending. The sense-energy ratio compares the extracted slice with a held-on baseline amplifier that is simulated without wiring, so it reads worse than the two circuits differ.
+
+The planted faults are caught: the data gates wired to the swapped amplifier outputs fail pd_after_data, and the first input pair drawn A B A A instead of A B B A fails the slice's LVS. The real-number model and the self-test logic with its flow are not built yet, and their rows stand in signoff/pending as not built.
+
+## Integration accuracy
+
+Every transient runs with gear integration, KLU and device bypass, at a maximum step of 50 ps (column, energy, sense), 70 ps (readwrite) or 100 ps with a relative tolerance of 3e-3 (checkerboard, startup, hold, whose rows are counts; zerosplit at 100 ps). `make reference` runs readwrite, column and energy at tt, 27 C and vhl_sel 0 with these settings and again with gear at a 20 ps step and no bypass, and compares every printed figure: a delay must lie within 10 ps of the reference and any other figure within 1%.
+
+The run recorded here was made on the circuit of commit e4b13d9 with the sense slice extracted. It compared 50 figures, and 12 lie outside their bound, so the accuracy stands on signoff/pending.
+
+| figure | settings | reference | difference |
+|---|---|---|---|
+| access time, tacc_ns (ns) | 3.005 | 3.015 | -10 ps |
+| clk to wlen, t_wlen_ns (ns) | 0.4735 | 0.4625 | +11 ps, outside |
+| clk to far wordline, t_wl15_ns (ns) | 0.6358 | 0.6296 | +6 ps |
+| clk to falling output, t_sa_ns (ns) | 2.1536 | 2.1509 | +3 ps |
+| clk to dout, t_dout_ns (ns) | 2.8809 | 2.8934 | -12.5 ps, outside |
+| pd after dout, pd_margin_ps (ps) | 3226.7 | 3226.2 | +0.5 ps |
+| latches open after the far wordline, write_guard_ps (ps) | 583.9 | 584.4 | -0.5 ps |
+| sense supply 3 ns after pd, sa_off_ua (uA) | 0.5445 | 0.5453 | -0.1% |
+| pd while latched, pd_low_v (V) | 0.4738 | 0.4733 | +0.1% |
+| read energy, read_pj (pJ) | 7.607 | 7.590 | +0.2% |
+| slices' share at vhl_sel 1 (pJ) | 4.440 | 4.440 | 0.0% |
+| dout latches' share at vhl_sel 1 (pJ) | 0.472 | 0.447 | +5.4%, outside |
+| row decoder's share at vhl_sel 0 (pJ) | 0.237 | 0.240 | -1.0%, outside |
+| input latches' share at vhl_sel 0 (pJ) | 0.0422 | 0.0412 | +2.4%, outside |
+
+The other outside figures are the row decoder and latch shares at vhl_sel 1 and the control block's two smallest shares (0.05 pJ and 0.6 fJ). Every read and error count agrees. The settings took 234 s of analysis for the readwrite run and the reference 672 s. An earlier comparison on the schematic slice of the first circuit is in the design notes (integration method and step).
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the specified ranges, with vhl_sel at 1 and at the crossing's own temperature. The resistor and capacitor corners change nothing in the macro, whose capacitors are plain wire estimates and extracted wire, so the two tt rows agree.
+
+| crossing | zero-split floor (V) | column errors, misfires | pd after dout (ps) | sense supply 3 ns after pd (uA) | pd while latched (V) | latches after wordline off (ps) | zerosplit pd falls, dout changes, lowest output (V) | readwrite errors, access (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 105 C | 0.709 | 0, 0 | 4534 | 2.20 | 0.59 | 805 | 0, 0, 0.560 | 0, 4.75 |
+| sf, 1.62 V, -40 C | 0.515 | 0, 0 | 3064 | 9.97 | 0.29 | 975 | 0, 0, 0.468 | 0, 3.49 |
+| ff, 1.62 V, 105 C | 0.723 | 0, 0 | 3028 | 0.75 | 0.46 | 559 | 0, 0, 0.573 | 0, 3.32 |
+| fs, 1.98 V, 105 C | 0.962 | 0, 0 | 2918 | 1.06 | 0.68 | 448 | 0, 0, 0.796 | 0, 2.85 |
+| ff, 1.98 V, -40 C | 0.859 | 0, 0 | 1721 | 0.30 | 0.35 | 458 | 0, 0, 0.695 | 0, 1.93 |
+| tt, resistors and capacitors high | 0.785 | 0, 0 | 2721 | 0.55 | 0.47 | 586 | 0, 0, 0.623 | 0, 2.93 |
+| tt, resistors and capacitors low | 0.785 | 0, 0 | 2721 | 0.55 | 0.47 | 586 | 0, 0, 0.623 | 0, 2.93 |
+
+Every crossing reads without error, with pd falling once a read and never with the wordline held off. pd's level while latched misses its 0.18 V at every crossing, as at the locked corners, and the sense supply 3 ns after pd, whose limit is stated at ff_hot alone, reads up to 9.97 uA at sf, 1.62 V, -40 C, where pd falls so late that the window reaches the precharge after the clock falls. Both come from the late pd of the drawn slice, and the crossings stand on signoff/pending with them. The offset, column and zerosplit runs were made on commit 5dba700, whose circuit is that of e4b13d9, and the readwrite runs on commit 011efff, with the same circuit.
 
 ## Sign-off
 
-rutsa needs `signoff`, the sign-off command installed on this kind of machine (`signoff help`). It judges every row of the specification from the project's benches, at the locked corners and with mismatch where the rows ask for it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints, and no release is cut while a row of the specification stands there.
+rutsa needs `signoff`, the sign-off command installed on this kind of machine (`signoff help`). It judges every row of the specification from the project's benches, at the locked corners and with mismatch where the rows ask for it, and judges the drawn slice (DRC in the kit's KLayout deck and in Magic's full rules, netgen LVS, its resolve row) in signoff/slice.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints, and no release is cut while a row of the specification stands there.
 
 ## Set-up and tests
 
-    bash .ci/run      # installs what is missing (make, tcl8.6, rsync), then runs make test
+    bash .ci/run      # installs what is missing (make, tcl8.6, rsync), then runs make test and prints its CPU time
     make test         # tclsh tests, signoff run on every configuration in signoff/, the pending list
 
-`make` builds the netlists and stimuli and runs the readwrite bench at tt, printing the access time and the error count. `make schematics` and `make regular` retype the leaf schematics from xschem/devices/ and the regular hierarchy netlists; both outputs are committed.
+`make` builds the netlists, the slice layout and the stimuli and runs the readwrite bench at tt, printing the access time and the error count. `make schematics` and `make regular` retype the leaf schematics from xschem/devices/ and the regular hierarchy netlists; both outputs are committed. Outside CI, `make reference` compares the integration settings with a fine-step reference, `make crossings` runs the crossings, `make setup-hold` searches the setup and hold times of the pins at every corner for the datasheet, and `make slice_plot` draws doc/plots/slice_layout.png.
 
 ## Tree
 
@@ -60,25 +105,32 @@ rutsa needs `signoff`, the sign-off command installed on this kind of machine (`
 |---|---|
 | xschem/ | leaf cells as xschem schematics, typed out by tcl/schematic.tcl from the device tables in xschem/devices/, which carry the reason for each size |
 | spice/ | the levels above: column, array and row decoder (typed out by tcl/netlists.tcl), sense slice and macro top (hand-written) |
-| benches/ | plain ngspice decks, their sequences (.seq) and the macro and column fixtures |
-| tcl/ | measurement helpers (wave, sequence, readcheck, columncheck), stimulus and pattern generators |
+| layout/ | the Magic script that places and wires the sense slice, and its plot script |
+| benches/ | plain ngspice decks, their sequences (.seq), the macro, column and timing fixtures, and the crossings configuration |
+| tcl/ | measurement helpers (wave, sequence, readcheck, columncheck, reference), stimulus and pattern generators, the setup-hold search |
 | tests/ | tclsh tests of the helpers, their cases, and the planted faults |
-| signoff/ | the configuration, the locked limits copied from the lock, and the pending list |
-| doc/ | datasheet, design review, design notes and the plot script |
+| signoff/ | the macro's and the slice's configurations, the locked limits copied from the lock, and the pending list |
+| doc/ | datasheet, design review, design notes, plots and their scripts |
 
 ## Simulation time
 
-Counts are ngspice's own (rusage) from the CI run above, on one thread a run. The whole macro takes 13.5 s of CPU a cycle at tt in readwrite (250 s for 18.5 cycles, 264 timepoints a cycle at 3.9 iterations each) and 14.2 s a cycle in the checkerboard (1946 s for 137.5 cycles, 35727 timepoints). That is over the 12 s a cycle budgeted from a comparable 64 x 4 SKY130 macro. Reading the kit's models for the whole macro takes another one to three minutes a run, which the counts leave out, and each whole-macro run holds about 2.9 GB, so `make test` lets signoff run only as many at once as free memory allows (six on this machine).
+The run above took 242.6 CPU-minutes in all, 234.0 of them in ngspice's own analysis counts, and 50.6 minutes of wall time on eight cores with six runs at once, as .ci/run printed them. For part of it the machine also ran the reference comparison and the readwrite crossings, up to three runs more, which slows every run somewhat. On a two-core machine with two runs at once that is about two hours, which reaches the 120 minutes that CI allows and is over the 180 CPU-minutes budgeted, so the CPU of the sign-off run stays on signoff/pending. The first CI run of the drawn slice (aae0746, before the count benches got their looser tolerance) took 269 CPU-minutes.
 
-| bench | analysis time a run (s) | runs in CI |
-|---|---|---|
-| readwrite | 250 (tt) to 310 (ff_hot, -40 C) | 21 |
-| checkerboard | 1857 (fs_cold) to 1946 (tt) | 5 |
-| column | 25 (tt) to 29 (ff_hot) | 73 |
-| zerosplit | 17 (ss_cold) to 20 (tt) | 70 |
-| startup | 180 (sf_hot) to 197 (ff_hot) | 5 |
-| energy | 130 (tt) | 1 |
-| sense | 19 (tt) | 1 |
-| offset | DC only, no count printed | 250 |
+Counts are ngspice's own (rusage), one thread a run.
 
-CI took 57 minutes of wall time (338 minutes of CPU) for 737a47b and 71 minutes (419 minutes of CPU) for bb03af9, both on eight cores with six runs at once. The second is over the 60 minutes budgeted, and both are over the 30 that CI aims at.
+| bench | analysis time a run (s) | runs in CI | CPU-minutes |
+|---|---|---|---|
+| checkerboard | 1010 to 1077 | 5 | 86.6 |
+| readwrite | 183 to 285 | 21 | 81.4 |
+| column | 17 to 39 | 73 | 30.5 |
+| zerosplit | 10 to 19 | 70 | 14.9 |
+| hold | 79 to 86 | 5 | 6.8 |
+| startup | 65 to 72 | 5 | 5.6 |
+| energy (both vhl_sel values) | 75 to 80 | 1 | 2.6 |
+| sense (both vhl_sel values) | 25 to 50 | 1 | 1.2 |
+| offset | DC only, under 0.1 | 250 | 0.0 |
+| slice (drawn slice alone) | 6 to 8 | 6 | 0.7 |
+
+The whole macro takes about 7.5 s of CPU a cycle in the checkerboard, whose 137.5 cycles at five corners are the largest share. Against the first circuit's CI run (338 CPU-minutes) the cut comes from KLU and device bypass, about half the CPU of an iteration, from the shorter readwrite, column, zerosplit and startup sequences, and from the looser tolerance of the count benches.
+
+Every whole-macro run holds about 2.4 GB, so `make test` lets signoff run only as many at once as free memory allows.
