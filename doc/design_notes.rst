@@ -154,7 +154,7 @@ detector), averaged over six reads.
    * - mirror W=3, tail L=2, replica sizes of the row above
      - 0.428 pJ, dout 2.1 to 2.2 ns
      - dropped, every threshold moved a third closer to the floor
-   * - mirror W=3, tail L=2, replicas rescaled to every first ratio (lower L=3), minimum detector drivers, keeper L=2
+   * - mirror W=3, tail L=2, replicas rescaled to every first ratio (lower L=3), minimum detector drivers, keeper L=2, data-gate precharge L=0.5
      - 0.486 pJ, pd_low_v 0.164 V at ff_hot
      - dropped, pd held only just under the 0.18 V row
    * - as above with the lower replica at L=2 and the keeper at L=1
@@ -187,10 +187,10 @@ The kept sizing splits as 0.228 pJ for the amplifier, 0.119 pJ for the detector,
 for the Schmitt pair and 0.096 pJ for the dout latch (split column bench at tt,
 vhl_sel 0). What is left is spread over nodes that every read swings and resets: the
 falling output and the conducting mirror (about 60 and 70 fJ), the two tails (about
-50 fJ), the buffered pd with the ten gates it drives (about 40 fJ), the detector's pd,
+50 fJ), the buffered pd with the eight gates it drives (about 40 fJ), the detector's pd,
 enable and arm nodes (about 20 fJ each), and the amplifier's current while it is on
-(about 40 fJ a nanosecond). No sizing tried brings the slice near 0.25 pJ, and the slice
-row stays missed with the figures below.
+(about 40 fJ a nanosecond). No sizing tried brings the slice near 0.25 pJ, and the read
+energy row stays missed with the figures below.
 
 The access time grew with the smaller tail current, from 3.19 to 4.25 ns at ss_cold
 and 105 C and from 1.94 to 2.51 ns at tt (readwrite bench).

@@ -148,7 +148,7 @@ C {lab_pin.sym} 20 770 0 1 {name=l97 lab=pd_buf}
 C {lab_pin.sym} 20 830 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} -20 800 0 0 {name=l100 lab=pd_inv}
-T {drives eight reset gates and two feet} 40 750 0 0 0.2 0.2 {}
+T {drives six reset gates and two feet} 40 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 320 830 0 1 {name=l102 lab=pd_buf}
