@@ -35,7 +35,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=y}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=in}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=ref}
-T {a third shorter than the upper, trips later} 940 -50 0 0 0.2 0.2 {}
+T {a third longer than the upper, trips later} 940 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=p_mid}
