@@ -620,3 +620,17 @@ a count of read errors (checkerboard, startup, hold) now run at a relative toler
 3e-3, which took 16% of the iterations off a readwrite run at tt with no error (trial deck,
 100 ps step), and the checkerboard's pins change once a cycle, since the hold bench now
 judges the pins just after the edge.
+
+Mirror held at its working level, not built
+-------------------------------------------
+
+A change of the amplifier's topology was proposed during the energy work and not built,
+because such a change is reviewed first. A PMOS switch, driven from se and the inverse of
+pd, would sit between vdd and the sources of each half's mirror pair, and the mirror resets
+M25 and M26 would go. After pd the tail resets turn the pair off and the open switch keeps
+the diode from recharging, so each mirror keeps its working level for the next read. That
+would save the mirror swing of every read (about 70 fJ a slice on the schematic) and the
+sag of the high output that delays dout. The risks are an offset at the start of a read
+that depends on the previous data, since the half that collapsed ends near vdd - abs(Vtp),
+a drift of the held level over a long idle time, and the headroom that the switch takes
+from the pair at ss_cold and sf_hot.
