@@ -6,7 +6,8 @@
 # of its final level), apd_misfires (reads whose pd does not fall exactly once before the
 # next clock edge), sa_off_ua (sense supply 3 ns after pd falls, averaged over 1 ns),
 # pd_low_v (pd's highest level from 100 ps after it settles below 10% of vdd, or 200 ps
-# after its fall, until se starts to fall) and write_guard_ps (far wordline off before the latches open).
+# after its fall, until se starts to fall) and write_guard_ps (far wordline off before the
+# latches open).
 # reads flagged no_wordline: pd_falls, dout_changes and sa_min_v (the lowest amplifier output
 # in their high phase, the zero-split floor as simulated)
 
