@@ -6,8 +6,9 @@ vsupply vdd 0 {vdd}
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 
 * a count of read errors is this bench's only row, so it runs at a looser relative tolerance
+* and a longer step; dout is sampled 15 ns after it settles
 .option reltol=3e-3
-.param maxstep=100p
+.param maxstep=200p
 .tran 100p {period*(cycles+0.5)} 0 {maxstep}
 
 .control

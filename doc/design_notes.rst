@@ -634,3 +634,58 @@ sag of the high output that delays dout. The risks are an offset at the start of
 that depends on the previous data, since the half that collapsed ends near vdd - abs(Vtp),
 a drift of the held level over a long idle time, and the headroom that the switch takes
 from the pair at ss_cold and sf_hot.
+
+pd on the drawn wiring
+----------------------
+
+On the drawn slice pd_latched_low read 0.52 V at ff_hot. pd was not lifted by a weak
+keeper. It was still falling when se started to fall, because the done path ends se about
+0.3 ns after the last pd and the minimum evaluation devices pulled pd and its 19 fF of drawn
+wire down in about 0.6 ns. The evaluation devices M32 and M33 of the detector are now 1.26
+um wide, and the pd buffer in the amplifier cell drives its 20 fF of drawn pd_buf wire with
+a 1.26 um pair behind a 0.84 um pull-up. pd_latched_low is then at most 0.082 V over every
+corner and both vhl_sel values, and the detector delay at tt falls from 4.04 to 3.86 ns at
+vhl_sel 0 and from 3.64 to 3.46 ns at vhl_sel 1 (`signoff run signoff/slice.toml`, column
+bench at every corner).
+
+The rest of the detector delay is set by the selected threshold cell. In the slice bench
+at tt, vhl_sel 0, the output falls through half the supply 0.85 ns after the split, x of
+the lower cell crosses 0.9 V 2.1 ns later, and the Schmitt stage trips near 0.4 V another
+1.3 ns after that. x starts the read at 1.93 V, lifted by 1.0 fF of drawn coupling from
+lo_en when its pull-up turns off, and all of its charge leaves through M3 and the replica
+into the falling output, which the tail current alone pulls down. These trials on the
+extracted netlist of the slice bench at tt moved the detector delay by little:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - change in the four threshold cells
+     - detector delay (ns), vhl_sel 0
+   * - none
+     - 4.04
+   * - replica and copy twice as wide
+     - 3.86
+   * - replica five times as wide
+     - 4.15, the output is held up by the replica's current
+   * - enable device M3 three times as wide
+     - 4.10
+   * - feedback device M9 at L=1
+     - 3.80
+   * - M9 at L=1, pull-ups M5 and M6 at W=1.68
+     - 3.69
+   * - inverter and feedback devices at L=1
+     - 4.40
+
+None of them was kept, because each trades the threshold that the zero-split rows guard
+for 0.1 to 0.35 ns.
+
+The sense supply 3 ns after pd is still 0.77 uA at ff_hot and vhl_sel 1 (0.74 uA at
+vhl_sel 0) on the kept sizing, against 0.82 uA before it (column bench). Nearly all of it
+flows through the output resets into the y nodes of the threshold cells. In every read the
+y node of each cell whose output falls follows that output down through the replica,
+whether its pair is enabled or not. Once se falls, the replica alone recharges y, as a
+source follower that approaches its final level in weak inversion, and each y carries 5.5
+to 9 fF of drawn wire. In a development copy of the extracted column run at ff_hot, four
+PMOS resets on y gated by se gave 0.33 uA with pd 230 ps later after dout. That is a change
+of the detector's topology, so it is reviewed before it is built.

@@ -35,9 +35,9 @@ set devices {
         M29 pfet 0.42 0.15 tail_b se vdd
         M30 pfet 0.42 0.15 tail_b pd_buf vdd
         M31 nfet 0.42 0.15 pd_inv pd vss
-        M32 pfet 0.42 0.15 pd_inv pd vdd
-        M33 nfet 0.42 0.15 pd_buf pd_inv vss
-        M34 pfet 0.84 0.15 pd_buf pd_inv vdd
+        M32 pfet 0.84 0.15 pd_inv pd vdd
+        M33 nfet 1.26 0.15 pd_buf pd_inv vss
+        M34 pfet 1.26 0.15 pd_buf pd_inv vdd
     }
     schmitt_upper {
         M1 pfet_lvt 0.42 1 x mirror vdd
@@ -105,8 +105,8 @@ set devices {
         M27 nfet 0.42 0.15 n2 lo_out n3
         M28 nfet 0.42 0.15 n3 lo_outb vss
         M31 pfet 0.42 0.15 pd se vdd
-        M32 nfet 0.42 0.15 pd fire eval
-        M33 nfet 0.42 0.15 eval se vss
+        M32 nfet 1.26 0.15 pd fire eval
+        M33 nfet 1.26 0.15 eval se vss
         M34 nfet 0.42 0.15 pd_b pd vss
         M35 pfet 0.42 0.15 pd_b pd vdd
         M36 nfet 0.42 1 pd pd_b eval

@@ -190,13 +190,13 @@ C {lab_pin.sym} 620 1030 0 1 {name=l130 lab=pd}
 C {lab_pin.sym} 620 1000 0 1 {name=l131 lab=vdd}
 C {lab_pin.sym} 580 1000 0 0 {name=l132 lab=se}
 T {precharge, the keeper is released with the evaluation foot} 640 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=M32 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 970 0 1 {name=l133 lab=pd}
 C {lab_pin.sym} 920 1030 0 1 {name=l134 lab=eval}
 C {lab_pin.sym} 920 1000 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 880 1000 0 0 {name=l136 lab=fire}
-T {evaluation} 940 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pulls pd and its 19 fF of drawn wire low before se falls} 940 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M33 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l137 lab=eval}
 C {lab_pin.sym} 1220 1030 0 1 {name=l138 lab=vss}
 C {lab_pin.sym} 1220 1000 0 1 {name=l139 lab=vss}

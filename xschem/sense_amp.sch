@@ -137,19 +137,19 @@ C {lab_pin.sym} 1220 570 0 1 {name=l89 lab=pd_inv}
 C {lab_pin.sym} 1220 630 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=pd}
-T {min pd buffer} 1240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pd buffer, light on pd} 1240 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M32 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 1520 630 0 1 {name=l94 lab=pd_inv}
 C {lab_pin.sym} 1520 600 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1480 600 0 0 {name=l96 lab=pd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M33 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l97 lab=pd_buf}
 C {lab_pin.sym} 20 830 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} -20 800 0 0 {name=l100 lab=pd_inv}
-T {drives six reset gates and two feet} 40 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {six reset gates, two feet and 20 fF of drawn wire} 40 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M34 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 320 830 0 1 {name=l102 lab=pd_buf}
 C {lab_pin.sym} 320 800 0 1 {name=l103 lab=vdd}
