@@ -386,7 +386,13 @@ The benches whose rows are delays or energies now run with gear, KLU and bypass 
 50 ps maximum step (column, energy, sense) or 70 ps (readwrite, where it takes 15%
 fewer iterations than 50 ps for 2.7 ps more error), and those whose rows are counts
 (checkerboard, zerosplit, startup) at 100 ps. The integration settings are compared with
-the reference by `make reference`. In the energy bench at tt, gear at 50 to 100 ps reads
+the reference by `make reference`.
+
+The checkerboard runs at a 200 ps step. At tt it read every word right at 100 and at 200 ps,
+and the longer step took 21% fewer iterations and 29% less analysis time (818 s against
+584 s, the two runs side by side). Its dout crossings moved by at most 224 ps, while the
+checker samples dout 0.2 ns before the next edge, about 15 ns after dout settles at the
+slowest corner. In the energy bench at tt, gear at 50 to 100 ps reads
 the array share 1.1 to 1.4% below the reference with or without bypass, while the read
 energy stays within 0.3%.
 
@@ -677,8 +683,9 @@ extracted netlist of the slice bench at tt moved the detector delay by little:
    * - inverter and feedback devices at L=1
      - 4.40
 
-None of them was kept, because each trades the threshold that the zero-split rows guard
-for 0.1 to 0.35 ns.
+None of them was kept. Each gains at most 0.35 ns, and each moves the Schmitt trip or the
+replica's share of the output current, which the zero-split and mismatch runs would have to
+clear again.
 
 The sense supply 3 ns after pd is still 0.77 uA at ff_hot and vhl_sel 1 (0.74 uA at
 vhl_sel 0) on the kept sizing, against 0.82 uA before it (column bench). Nearly all of it
