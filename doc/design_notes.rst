@@ -385,7 +385,7 @@ through the lower Schmitt trip, read 1461 ps at 200 ps and 1581 ps at 100 ps aga
 The benches whose rows are delays or energies now run with gear, KLU and bypass at a
 50 ps maximum step (column, energy, sense) or 70 ps (readwrite, where it takes 15%
 fewer iterations than 50 ps for 2.7 ps more error), and those whose rows are counts
-(checkerboard, zerosplit, startup) at 100 ps. The integration settings are compared with
+(zerosplit, startup) at 100 ps. The integration settings are compared with
 the reference by `make reference`.
 
 The checkerboard runs at a 200 ps step. At tt it read every word right at 100 and at 200 ps,

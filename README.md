@@ -49,7 +49,7 @@ The planted faults are caught: the data gates wired to the swapped amplifier out
 
 ## Integration accuracy
 
-Every transient runs with gear integration, KLU and device bypass, at a maximum step of 50 ps (column, energy, sense), 70 ps (readwrite) or 100 ps with a relative tolerance of 3e-3 (checkerboard, startup, hold, whose rows are counts; zerosplit at 100 ps). `make reference` runs readwrite, column and energy at tt, 27 C and vhl_sel 0 with these settings and again with gear at a 20 ps step and no bypass, and compares every printed figure: a delay must lie within 10 ps of the reference and any other figure within 1%.
+Every transient runs with gear integration, KLU and device bypass, at a maximum step of 50 ps (column, energy, sense), 70 ps (readwrite) or 100 ps (zerosplit). The benches whose rows are counts of errors run at a relative tolerance of 3e-3, at 100 ps (startup, hold) or 200 ps (checkerboard, whose dout is sampled about 15 ns after it settles). `make reference` runs readwrite, column and energy at tt, 27 C and vhl_sel 0 with these settings and again with gear at a 20 ps step and no bypass, and compares every printed figure: a delay must lie within 10 ps of the reference and any other figure within 1%.
 
 The run recorded here was made on the circuit of commit e4b13d9 with the sense slice extracted. It compared 50 figures, and 12 lie outside their bound, so the accuracy stands on signoff/pending.
 
