@@ -694,5 +694,24 @@ y node of each cell whose output falls follows that output down through the repl
 whether its pair is enabled or not. Once se falls, the replica alone recharges y, as a
 source follower that approaches its final level in weak inversion, and each y carries 5.5
 to 9 fF of drawn wire. In a development copy of the extracted column run at ff_hot, four
-PMOS resets on y gated by se gave 0.33 uA with pd 230 ps later after dout. That is a change
-of the detector's topology, so it is reviewed before it is built.
+PMOS resets on y gated by se gave 0.33 uA with pd 230 ps later after dout. A fresh
+reviewer ran that change at every corner (column and zerosplit benches, on copies of the
+extracted runs). y then starts each read at vdd, and the replica must pull it down before
+x can move, so pd falls 0.19 to 0.74 ns later. At ss, 1.62 V, 105 C and vhl_sel 0, where
+pd already falls only about 70 ps before the clock, it then fell after the clock as a runt.
+Resets on the two lower cells alone gave 0.34 and 0.36 uA at ff_hot (vhl_sel 0 and 1) with
+pd 54 to 125 ps later there, and were not run at the slow corners. No reset was built, and
+the current after pd stays listed with 0.74 uA at vhl_sel 0, the row's point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - attempt on the drawn slice (column bench at ff_hot)
+     - sense supply 3 ns after pd (uA), vhl_sel 0 and 1
+   * - first drawn slice with the full tail current
+     - 0.82 at vhl_sel 1
+   * - wider evaluation devices and pd buffer (kept)
+     - 0.74 and 0.77
+   * - PMOS resets on the four y nodes, gated by se (development copy, not built)
+     - 0.32 and 0.33, pd too late at ss, 1.62 V, 105 C

@@ -10,7 +10,9 @@ to V7 come from a review of the landed circuit, in which one reviewer worked cas
 the netlists and ran two whole-macro simulations. The changes made for V1 to V4 (the latch
 enable from the clk pin, the dummy row, the smaller drivers, the tail resets and the keeper
 on the evaluation foot) were then read by a fresh reviewer with simulation, after they were
-built; rows F1 and F2 are that review's. Row D1 comes from the drawn slice. Each row names
+built; rows F1 and F2 are that review's. Rows D1 and D2 come from the drawn slice. Rows Y1
+to Y3 come from a fresh reviewer's reading, with simulation, of a proposed reset on the y
+nodes of the threshold cells, which was not built. Each row names
 the bench or row that now covers the case; where that bench has not run at every corner
 yet, the row says so.
 
@@ -213,7 +215,8 @@ yet, the row says so.
        recharged through the pair devices, which also pulled the mirrors down.
      - high
      - PMOS tail resets driven from se and the buffered pd hold each tail at vdd from pd
-       until the next read.
+       until the next read. On the drawn slice the row misses again (0.77 uA), from the
+       slow recovery of the y nodes (row Y1), and it is listed.
      - sa_current_after_pd row at ff_hot
    * - V3
      - Pins from same-clock dfxtp_1 flops whose clock leads clk by 95 ps overwrote the
@@ -256,8 +259,8 @@ yet, the row says so.
        interval still read 0.044 V.
      - medium
      - The checker takes pd's highest level from its settling until se starts to fall. On
-       the drawn slice the row now misses at ff_hot (pd still falling when se falls) and is
-       listed.
+       the drawn slice the row then missed at ff_hot, with pd still falling when se fell
+       (row D2).
      - pd_latched_low row; tclsh cases column_pd_lifted and column_pd_lifted_swapped
    * - F2
      - With se held high for several ns after pd (the other three pd tied to vdd), the
@@ -279,3 +282,35 @@ yet, the row says so.
        to its first size. The access time is 4.95 ns there on the extracted slice, and the
        read energy, the current after pd and pd_latched_low miss on it.
      - slice configuration (resolve row); every macro row on the extracted slice
+   * - D2
+     - On the drawn slice pd, with 19 fF of wire, was still falling when the done path
+       ended se about 0.3 ns after it, and pd_latched_low read 0.52 V at ff_hot.
+     - medium
+     - The detector's evaluation devices are 1.26 um wide and the pd buffer drives its
+       drawn wire with a 1.26 um pair; pd_latched_low is at most 0.082 V.
+     - pd_latched_low row at every corner and both vhl_sel values
+   * - Y1
+     - PMOS resets on y, gated by se, cut the current 3 ns after pd to 0.33 uA at ff_hot,
+       but y then starts each read at vdd and the replica must pull it down before x moves,
+       so pd falls 0.19 to 0.74 ns later over the corners and a read costs about 35 fJ more
+       a slice. At ss, 1.62 V, 105 C and vhl_sel 0, pd then falls after the clock, as a
+       runt, and with the se load of all four slices one read's pd never fell. At tt and
+       105 C the window 3 ns after pd then reaches the clock fall (0.69 to 7.0 uA). Gating
+       the resets from the buffered pd gave the same delay.
+     - high
+     - Not built. The current after pd stays listed until the detector is fast enough to
+       pay for the resets.
+     - reviewer's column runs at every corner and at ss, 1.62 V, 105 C; zerosplit at every
+       corner
+   * - Y2
+     - At ss, 1.62 V, 105 C and vhl_sel 0, pd falls only about 70 ps before the clock falls
+       and pd_latched_low reads 0.181 V. No row runs there.
+     - medium
+     - None yet; it needs a faster detector.
+     - make crossings at ss, 1.62 V, 105 C (README); crossings listed on signoff/pending
+   * - Y3
+     - up_en couples 2.9 fF of drawn wire into the y node of the lower threshold cell on
+       sa_outb, which lifts it to 2.12 V at ff_hot, above the 1.98 V supply.
+     - low
+     - None. Separating the two in the route table would reduce it.
+     - reviewer's column run at ff_hot with probes
