@@ -710,7 +710,7 @@ the current after pd stays listed with 0.74 uA at vhl_sel 0, the row's point.
    * - attempt on the drawn slice (column bench at ff_hot)
      - sense supply 3 ns after pd (uA), vhl_sel 0 and 1
    * - first drawn slice with the full tail current
-     - 0.82 at vhl_sel 1
+     - 0.82 and 0.85
    * - wider evaluation devices and pd buffer (kept)
      - 0.74 and 0.77
    * - PMOS resets on the four y nodes, gated by se (development copy, not built)
