@@ -683,7 +683,10 @@ extracted netlist of the slice bench at tt moved the detector delay by little:
    * - inverter and feedback devices at L=1
      - 4.40
 
-None of them was kept. Each gains at most 0.35 ns, and each moves the Schmitt trip or the
+On the kept evaluation sizing, M9 at L=0.5 together with fire pull-ups of W=0.84 brought
+pd 0.19 to 0.53 ns earlier over the corners (0.53 ns at ss, 1.62 V, 105 C, vhl_sel 0), but
+raised the current 3 ns after pd at ff_hot from 0.74 to 0.96 uA (extracted column runs).
+None of these was kept. Each gains at most 0.35 ns on its own, and each moves the Schmitt trip or the
 replica's share of the output current, which the zero-split and mismatch runs would have to
 clear again.
 
