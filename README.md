@@ -78,15 +78,15 @@ The other outside figures are the row decoder and latch shares at vhl_sel 1 and 
 
 | crossing | zero-split floor (V) | column errors, misfires | pd after dout (ps) | sense supply 3 ns after pd (uA) | pd while latched (V) | latches after wordline off (ps) | zerosplit pd falls, dout changes, lowest output (V) | readwrite errors, access (ns) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 105 C | 0.709 | 0, 0 | 4534 | 2.20 | 0.59 | 805 | 0, 0, 0.560 | 0, 4.75 |
-| sf, 1.62 V, -40 C | 0.515 | 0, 0 | 3064 | 9.97 | 0.29 | 975 | 0, 0, 0.468 | 0, 3.49 |
-| ff, 1.62 V, 105 C | 0.723 | 0, 0 | 3028 | 0.75 | 0.46 | 559 | 0, 0, 0.573 | 0, 3.32 |
-| fs, 1.98 V, 105 C | 0.962 | 0, 0 | 2918 | 1.06 | 0.68 | 448 | 0, 0, 0.796 | 0, 2.85 |
-| ff, 1.98 V, -40 C | 0.859 | 0, 0 | 1721 | 0.30 | 0.35 | 458 | 0, 0, 0.695 | 0, 1.93 |
-| tt, resistors and capacitors high | 0.785 | 0, 0 | 2721 | 0.55 | 0.47 | 586 | 0, 0, 0.623 | 0, 2.93 |
-| tt, resistors and capacitors low | 0.785 | 0, 0 | 2721 | 0.55 | 0.47 | 586 | 0, 0, 0.623 | 0, 2.93 |
+| ss, 1.62 V, 105 C | 0.709 | 0, 0 | 4200 | 3.37 | 0.179 | 805 | 0, 0, 0.548 | 0, 4.75 |
+| sf, 1.62 V, -40 C | 0.515 | 0, 0 | 2988 | 16.93 | 0.039 | 975 | 0, 0, 0.463 | 0, 3.51 |
+| ff, 1.62 V, 105 C | 0.723 | 0, 0 | 2830 | 0.71 | 0.071 | 559 | 0, 0, 0.566 | 0, 3.36 |
+| fs, 1.98 V, 105 C | 0.962 | 0, 0 | 2612 | 0.89 | 0.085 | 448 | 0, 0, 0.789 | 0, 2.86 |
+| ff, 1.98 V, -40 C | 0.859 | 0, 0 | 1614 | 0.29 | 0.046 | 458 | 0, 0, 0.682 | 0, 1.93 |
+| tt, resistors and capacitors high | 0.785 | 0, 0 | 2560 | 0.55 | 0.067 | 586 | 0, 0, 0.613 | 0, 2.95 |
+| tt, resistors and capacitors low | 0.785 | 0, 0 | 2560 | 0.55 | 0.067 | 586 | 0, 0, 0.613 | 0, 2.95 |
 
-Every crossing reads without error, with pd falling once a read and never with the wordline held off. pd's level while latched misses its 0.18 V at every crossing, as at the locked corners, and the sense supply 3 ns after pd, whose limit is stated at ff_hot alone, reads up to 9.97 uA at sf, 1.62 V, -40 C, where pd falls so late that the window reaches the precharge after the clock falls. Both come from the late pd of the drawn slice, and the crossings stand on signoff/pending with them. The offset, column and zerosplit runs were made on commit 5dba700, whose circuit is that of e4b13d9, and the readwrite runs on commit 011efff, with the same circuit.
+Every crossing reads without error, with pd falling once a read and never with the wordline held off. pd's level while latched stays within 0.18 V at every crossing, with 0.179 V at ss, 1.62 V, 105 C. At that crossing with vhl_sel at 0, pd falls only about 70 ps before the clock does, in a reviewer's column run of the same circuit (design review, row Y2). The sense supply 3 ns after pd, whose limit is stated at ff_hot alone, reads 16.9 uA at sf, 1.62 V, -40 C and 3.4 uA at ss, 1.62 V, 105 C, where pd falls so late that the window reaches the clock fall and the precharge behind it. At the hot crossings it reads 0.71 to 0.89 uA, from the slow recovery of the threshold cells' y nodes, as at ff_hot. The crossings stand on signoff/pending with these figures. Every run was made on the circuit of commit 741b1b6.
 
 ## Sign-off
 
