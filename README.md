@@ -51,26 +51,25 @@ The planted faults are caught: the data gates wired to the swapped amplifier out
 
 Every transient runs with gear integration, KLU and device bypass, at a maximum step of 50 ps (column, energy, sense), 70 ps (readwrite) or 100 ps (zerosplit). The benches whose rows are counts of errors run at a relative tolerance of 3e-3, at 100 ps (startup, hold) or 200 ps (checkerboard, whose dout is sampled about 15 ns after it settles). `make reference` runs readwrite, column and energy at tt, 27 C and vhl_sel 0 with these settings and again with gear at a 20 ps step and no bypass, and compares every printed figure: a delay must lie within 10 ps of the reference and any other figure within 1%.
 
-The run recorded here was made on the circuit of commit e4b13d9 with the sense slice extracted. It compared 50 figures, and 12 lie outside their bound, so the accuracy stands on signoff/pending.
+The run recorded here was made on the circuit of commit 741b1b6 with the sense slice extracted. It compared 50 figures, and 12 lie outside their bound, so the accuracy stands on signoff/pending.
 
 | figure | settings | reference | difference |
 |---|---|---|---|
-| access time, tacc_ns (ns) | 3.005 | 3.015 | -10 ps |
+| access time, tacc_ns (ns) | 3.0266 | 3.0344 | -7.8 ps |
 | clk to wlen, t_wlen_ns (ns) | 0.4735 | 0.4625 | +11 ps, outside |
-| clk to far wordline, t_wl15_ns (ns) | 0.6358 | 0.6296 | +6 ps |
-| clk to falling output, t_sa_ns (ns) | 2.1536 | 2.1509 | +3 ps |
-| clk to dout, t_dout_ns (ns) | 2.8809 | 2.8934 | -12.5 ps, outside |
-| pd after dout, pd_margin_ps (ps) | 3226.7 | 3226.2 | +0.5 ps |
+| clk to far wordline, t_wl15_ns (ns) | 0.6358 | 0.6296 | +6.2 ps |
+| clk to data-line split, t_split_ns (ns) | 0.8044 | 0.8120 | -7.6 ps |
+| clk to falling output, t_sa_ns (ns) | 2.1598 | 2.1730 | -13.2 ps, outside |
+| clk to dout, t_dout_ns (ns) | 2.8864 | 2.9142 | -27.8 ps, outside |
+| pd after dout, pd_margin_ps (ps) | 3041.2 | 3046.9 | -5.7 ps |
 | latches open after the far wordline, write_guard_ps (ps) | 583.9 | 584.4 | -0.5 ps |
-| sense supply 3 ns after pd, sa_off_ua (uA) | 0.5445 | 0.5453 | -0.1% |
-| pd while latched, pd_low_v (V) | 0.4738 | 0.4733 | +0.1% |
-| read energy, read_pj (pJ) | 7.607 | 7.590 | +0.2% |
-| slices' share at vhl_sel 1 (pJ) | 4.440 | 4.440 | 0.0% |
-| dout latches' share at vhl_sel 1 (pJ) | 0.472 | 0.447 | +5.4%, outside |
-| row decoder's share at vhl_sel 0 (pJ) | 0.237 | 0.240 | -1.0%, outside |
+| sense supply 3 ns after pd, sa_off_ua (uA) | 0.5249 | 0.5173 | +1.5%, outside |
+| pd while latched, pd_low_v (V) | 0.0661 | 0.0729 | -9.3%, outside |
+| read energy, read_pj (pJ) | 7.650 | 7.657 | -0.1% |
+| slices' share at vhl_sel 1 (pJ) | 4.603 | 4.598 | +0.1% |
 | input latches' share at vhl_sel 0 (pJ) | 0.0422 | 0.0412 | +2.4%, outside |
 
-The other outside figures are the row decoder and latch shares at vhl_sel 1 and the control block's two smallest shares (0.05 pJ and 0.6 fJ). Every read and error count agrees. The settings took 234 s of analysis for the readwrite run and the reference 672 s. An earlier comparison on the schematic slice of the first circuit is in the design notes (integration method and step).
+The other outside figures are the input latches' share at vhl_sel 1, the row decoder's share at vhl_sel 1 (-1.1%) and the control block's two smallest shares at both vhl_sel values (0.05 pJ and 0.6 fJ). Every read and error count agrees. t_dout_ns is the first timed read's dout crossing, while the access row's figure (tacc_ns, the worst edge of every read of word 63) lies within 8 ps. The settings took 176 s of analysis for the readwrite run and the reference 480 s. An earlier comparison on the schematic slice of the first circuit is in the design notes (integration method and step).
 
 ## Crossings
 
