@@ -627,6 +627,15 @@ a count of read errors (checkerboard, startup, hold) now run at a relative toler
 100 ps step), and the checkerboard's pins change once a cycle, since the hold bench now
 judges the pins just after the edge.
 
+The CI run of e4b13d9 took 242.6 CPU-minutes, part of it with the reference and crossing
+runs on the machine as well. A run's CPU time depends on how many runs share the machine.
+Six identical readwrite runs at tt started together took 145 to 175 s of analysis each
+(163 s on average), and two started together 126 and 131 s, with the same 20216 iterations
+(development runs on the circuit of 741b1b6, nothing else running). The readwrite runs of
+the e4b13d9 CI run took 183 to 285 s. The extracted slice costs about a quarter of the CPU
+of an iteration: the same readwrite run at tt on the schematic slice took 131 s for 19846
+iterations, against 165 s for 20216 on the extracted one (side by side).
+
 Mirror held at its working level, not built
 -------------------------------------------
 
