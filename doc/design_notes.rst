@@ -634,7 +634,8 @@ Six identical readwrite runs at tt started together took 145 to 175 s of analysi
 (development runs on the circuit of 741b1b6, nothing else running). The readwrite runs of
 the e4b13d9 CI run took 183 to 285 s. The extracted slice costs about a quarter of the CPU
 of an iteration: the same readwrite run at tt on the schematic slice took 131 s for 19846
-iterations, against 165 s for 20216 on the extracted one (side by side).
+iterations, against 165 s for 20216 on the extracted one, each with about five other runs
+on the machine.
 
 Mirror held at its working level, not built
 -------------------------------------------
