@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 xrow15 vdd vss vss vss wlen wl15 row_driver
 
-.param maxstep=50p
+.param maxstep=70p
 .tran 100p {period*(cycles+0.5)} 0 {maxstep}
 
 .control

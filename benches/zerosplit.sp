@@ -9,7 +9,8 @@ vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 xdeselect wl_allow vss vss vdd vdd row15_b sky130_fd_sc_hd__inv_1
 xrow15 vdd vss row15_b vss wlen wl15 row_driver
 
-.param maxstep=100p
+* its rows count pd falls and dout changes
+.param maxstep=200p
 .tran 100p {period*(cycles+0.5)} 0 {maxstep}
 
 .control

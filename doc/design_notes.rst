@@ -383,18 +383,32 @@ through the lower Schmitt trip, read 1461 ps at 200 ps and 1581 ps at 100 ps aga
 1.918 ns at 100 ps and 1.929 ns at 70 ps against 1.934 ns.
 
 The benches whose rows are delays or energies now run with gear, KLU and bypass at a
-50 ps maximum step (column, energy, sense) or 70 ps (readwrite, where it takes 15%
-fewer iterations than 50 ps for 2.7 ps more error), and those whose rows are counts
-(zerosplit, startup) at 100 ps. The integration settings are compared with
-the reference by `make reference`.
+50 ps maximum step (energy, sense) or 70 ps (readwrite, where it takes 15% fewer
+iterations than 50 ps for 2.7 ps more error, and column), and those whose rows are counts
+at 100 ps (startup, hold) or 200 ps (zerosplit, checkerboard). The integration settings
+are compared with the reference by `make reference`. In the energy bench at tt, gear at
+50 to 100 ps reads the array share 1.1 to 1.4% below the reference with or without bypass,
+while the read energy stays within 0.3%.
+
+The column bench at tt (circuit of 741b1b6) lies as close to the reference at 70 ps as at
+50 ps: pd margin +1.2 ps against -5.7 ps, write guard -1.5 ps against -0.5 ps, and the
+current after pd -0.8% against +1.5%, in 17% fewer iterations. Over the other corners its pd
+margins moved by -21 to +15 ps from 50 to 70 ps, against at least 1,600 ps of margin. At
+100 ps the pd margin read 18 ps long and the current after pd 6% low, so 70 ps was kept.
 
 The checkerboard runs at a 200 ps step. At tt it read every word right at 100 and at 200 ps,
 and the longer step took 21% fewer iterations and 29% less analysis time (818 s against
 584 s, the two runs side by side). Its dout crossings moved by at most 224 ps, while the
 checker samples dout 0.2 ns before the next edge, about 15 ns after dout settles at the
-slowest corner. In the energy bench at tt, gear at 50 to 100 ps reads
-the array share 1.1 to 1.4% below the reference with or without bypass, while the read
-energy stays within 0.3%.
+slowest corner. At 300 ps it still read every word right in 11% fewer iterations, but at
+400 ps it read two bits of word 61 wrong in the inverse section, so the step stays at
+200 ps.
+
+The zerosplit bench runs at 200 ps. At every corner and both vhl_sel values it counted no pd
+fall and no dout change at 100 and at 200 ps, with the lowest output within 7 mV, in 19%
+fewer iterations. The startup bench stays at 100 ps: at 200 ps its counts agreed, but the
+idle current that it prints for the datasheet moved by up to a third, and its access time
+by 0.19 ns.
 
 Drawn slice slower than its schematic
 -------------------------------------

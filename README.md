@@ -49,9 +49,9 @@ The planted faults are caught: the data gates wired to the swapped amplifier out
 
 ## Integration accuracy
 
-Every transient runs with gear integration, KLU and device bypass, at a maximum step of 50 ps (column, energy, sense), 70 ps (readwrite) or 100 ps (zerosplit). The benches whose rows are counts of errors run at a relative tolerance of 3e-3, at 100 ps (startup, hold) or 200 ps (checkerboard, whose dout is sampled about 15 ns after it settles). `make reference` runs readwrite, column and energy at tt, 27 C and vhl_sel 0 with these settings and again with gear at a 20 ps step and no bypass, and compares every printed figure: a delay must lie within 10 ps of the reference and any other figure within 1%.
+Every transient runs with gear integration, KLU and device bypass, at a maximum step of 50 ps (energy, sense), 70 ps (readwrite, column) or 200 ps (zerosplit, whose rows count pd falls and dout changes). The benches whose rows are counts of errors run at a relative tolerance of 3e-3, at 100 ps (startup, hold) or 200 ps (checkerboard, whose dout is sampled about 15 ns after it settles). `make reference` runs readwrite, column and energy at tt, 27 C and vhl_sel 0 with these settings and again with gear at a 20 ps step and no bypass, and compares every printed figure: a delay must lie within 10 ps of the reference and any other figure within 1%.
 
-The run recorded here was made on the circuit of commit 741b1b6 with the sense slice extracted. It compared 50 figures, and 12 lie outside their bound, so the accuracy stands on signoff/pending.
+The run recorded here was made on the circuit of commit 741b1b6 with the sense slice extracted, the column bench at 70 ps (its settings run of `make reference` was at 50 ps, and the 70 ps run of the same point was compared in its place with tcl/reference.tcl). It compared 50 figures, and 11 lie outside their bound, so the accuracy stands on signoff/pending.
 
 | figure | settings | reference | difference |
 |---|---|---|---|
@@ -61,10 +61,10 @@ The run recorded here was made on the circuit of commit 741b1b6 with the sense s
 | clk to data-line split, t_split_ns (ns) | 0.8044 | 0.8120 | -7.6 ps |
 | clk to falling output, t_sa_ns (ns) | 2.1598 | 2.1730 | -13.2 ps, outside |
 | clk to dout, t_dout_ns (ns) | 2.8864 | 2.9142 | -27.8 ps, outside |
-| pd after dout, pd_margin_ps (ps) | 3041.2 | 3046.9 | -5.7 ps |
-| latches open after the far wordline, write_guard_ps (ps) | 583.9 | 584.4 | -0.5 ps |
-| sense supply 3 ns after pd, sa_off_ua (uA) | 0.5249 | 0.5173 | +1.5%, outside |
-| pd while latched, pd_low_v (V) | 0.0661 | 0.0729 | -9.3%, outside |
+| pd after dout, pd_margin_ps (ps) | 3048.1 | 3046.9 | +1.2 ps |
+| latches open after the far wordline, write_guard_ps (ps) | 582.9 | 584.4 | -1.5 ps |
+| sense supply 3 ns after pd, sa_off_ua (uA) | 0.5130 | 0.5173 | -0.8% |
+| pd while latched, pd_low_v (V) | 0.0653 | 0.0729 | -10.4%, outside |
 | read energy, read_pj (pJ) | 7.650 | 7.657 | -0.1% |
 | slices' share at vhl_sel 1 (pJ) | 4.603 | 4.598 | +0.1% |
 | input latches' share at vhl_sel 0 (pJ) | 0.0422 | 0.0412 | +2.4%, outside |
