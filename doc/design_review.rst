@@ -238,8 +238,9 @@ yet, the row says so.
        2.084 ns at 500 ps against 2.184 ns for gear at 20 ps (readwrite, tt, 105 C).
      - medium
      - Gear with KLU and device bypass, at a 50 or 70 ps maximum step where a row is a delay
-       or an energy and 100 ps where it is a count; a 500 ps step flipped the done latch in
-       the column bench and was not used.
+       or an energy and 100 or 200 ps where it is a count; a 500 ps step flipped the done
+       latch in the column bench, and a 400 ps step misread two bits in the checkerboard, so
+       neither is used.
      - make reference (readwrite, column and energy at tt against gear at 20 ps with no
        bypass), figures in the README
    * - V6
@@ -251,7 +252,8 @@ yet, the row says so.
      - CI took 338 to 419 CPU-minutes, about three hours on a two-core machine.
      - high
      - KLU, bypass and gear; readwrite, column, zerosplit and startup sequences cut to what
-       their rows name; the hold case in a bench of its own.
+       their rows name; the hold case in a bench of its own; longer steps for the count
+       benches; at most two runs at once, as on a two-core machine.
      - .ci/run prints the CPU-minutes of the whole run; README
    * - F1
      - The row pd_latched_low took pd's lowest level between its fall and se's fall, so it
