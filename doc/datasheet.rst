@@ -70,7 +70,7 @@ for the high phase and ends at the clock fall.
 Figures
 -------
 
-The figures come from the CI run of commit e4b13d9 (make test on a clean clone), in which
+The figures come from the CI run of commit ab1e100 (make test on a clean clone), in which
 every bench simulates the sense slice extracted from its layout inside a schematic array,
 control and decoders with junction areas and estimated wire loads. The offset is that of
 the schematic amplifier alone. The stage times are those of the first timed read of word
@@ -88,8 +88,8 @@ fastest point of the range, which the column bench reaches as ff_hot at -40 C.
      - limit
      - bench
    * - access time, clk 50% to dout 50%, 20 fF (ns)
-     - 3.01
-     - 4.95
+     - 3.03
+     - 4.91
      - ss_cold at 105 C
      - 5.0
      - readwrite
@@ -106,43 +106,43 @@ fastest point of the range, which the column bench reaches as ff_hot at -40 C.
      -
      - readwrite
    * - clk to 100 mV on the data lines (ns)
-     - 0.81
-     - 1.21
+     - 0.80
+     - 1.22
      - ss_cold at 105 C
      -
      - readwrite
    * - clk to the falling output at 0.4 vdd (ns)
-     - 2.15
-     - 3.50
+     - 2.16
+     - 3.49
      - ss_cold at 105 C
      -
      - readwrite
    * - pd after dout valid (ps)
-     - 2720
-     - 1721
+     - 2570
+     - 1626
      - ff, 1.98 V, -40 C, vhl_sel 1
      - at least 200
      - column
    * - pd after dout valid, 30 seeds (ps)
      -
-     - 3507
-     - ss_cold, vhl_sel 1, seed 29
+     - 3358
+     - ss_cold, vhl_sel 1, seed 24
      - at least 200
      - column
    * - latches open after the far wordline is off (ps)
-     - 584
-     - 419
+     - 583
+     - 418
      - ff_hot, vhl_sel 0
      - at least 0
      - column
    * - read energy at 50 MHz (pJ)
-     - 7.61
+     - 7.65
      -
      - tt, vhl_sel 1
      - 3.0 (missed)
      - energy
    * - amplifier, thresholds and detector, a read (pJ)
-     - 1.03
+     - 1.09
      -
      - tt, vhl_sel 1
      -
@@ -155,15 +155,15 @@ fastest point of the range, which the column bench reaches as ff_hot at -40 C.
      - sense
    * - sense supply 3 ns after pd (uA)
      -
-     - 0.82
+     - 0.74
      - ff_hot
      - 0.5 (missed)
      - column
    * - pd's highest level while latched (V)
-     - 0.47
-     - 0.52
-     - ff_hot, vhl_sel 0
-     - 0.18 (missed)
+     - 0.065
+     - 0.081
+     - sf_hot, vhl_sel 0
+     - 0.18
      - column
    * - amplifier offset sigma, 50 seeds (mV)
      - 8.32
@@ -172,18 +172,18 @@ fastest point of the range, which the column bench reaches as ff_hot at -40 C.
      - 12
      - offset
    * - idle supply current after start-up (uA)
-     - 0.40
+     - 0.32
      -
      - tt
      -
      - startup
 
-At vhl_sel 1 a read at tt splits as 0.75 pJ for the array, 1.57 pJ for the control, input
-latches and decoders (0.54 pJ of it on se), 4.44 pJ for the four slices, 0.37 pJ for the
-write drivers with the data-line precharge and 0.47 pJ for the dout latches. On the
+At vhl_sel 1 a read at tt splits as 0.75 pJ for the array, 1.56 pJ for the control, input
+latches and decoders (0.54 pJ of it on se), 4.60 pJ for the four slices, 0.40 pJ for the
+write drivers with the data-line precharge and 0.34 pJ for the dout latches. On the
 schematic slice, with half the tail current and the smaller se driver of the energy work,
-the read cost 3.93 pJ. The held-on baseline of the
-sense bench is an amplifier instance with no drawn wiring, so the ratio of the two, 177%,
+the read cost 3.93 pJ. The held-on baseline of the sense bench is an amplifier instance
+with no drawn wiring, so the ratio of the two, 186% at vhl_sel 0 and 183% at vhl_sel 1,
 overstates what the power-down saves against it.
 
 Offset
@@ -228,9 +228,10 @@ or a larger tail current therefore costs offset at the slow corners first.
      - 0.52
      - 1.15
 
-The sigmas come from the 50-seed runs of the CI run of commit e4b13d9, the shares and gm
-ratios from the offset bench without mismatch on the same circuit (signoff sim, one run a
-corner). The amplifier is the schematic one, because the offset row is a schematic Monte
+The sigmas come from the 50-seed runs of the CI run of commit ab1e100, which gave the same
+figures as that of e4b13d9, and the shares and gm ratios from the offset bench without
+mismatch on the circuit of e4b13d9, whose pair, mirror and tail are unchanged (signoff sim,
+one run a corner). The amplifier is the schematic one, because the offset row is a schematic Monte
 Carlo.
 
 Input timing

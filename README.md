@@ -19,31 +19,31 @@ The input latches close one gate after the clk pin and open only once the far-en
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit e4b13d9 on 2026-12-25, which ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn slice. Every macro bench simulates the sense slice extracted from its layout (capacitance only), inside a schematic array, control and decoders with junction areas and estimated wire loads. The worst corner is the one the row's limit bears hardest on, over every corner and vhl_sel value that the row names. The schematic column gives the same row on the schematic slice, from `signoff sim --schematic` runs of the same commit's circuit (design notes, amplifier sizing).
+The figures below come from `.ci/run` on a clean clone of commit ab1e100 on 2026-12-25, which ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn slice. Every macro bench simulates the sense slice extracted from its layout (capacitance only), inside a schematic array, control and decoders with junction areas and estimated wire loads. The worst corner is the one the row's limit bears hardest on, over every corner and vhl_sel value that the row names. The schematic column gives the same row on the schematic slice of an earlier sizing, from `signoff sim --schematic` runs (design notes, amplifier sizing).
 
 | row | tt | worst | where | limit | status | schematic slice |
 |---|---|---|---|---|---|---|
-| access time, clk to dout (ns) | 3.01 | 4.95 | ss_cold at 105 C | at most 5.0 | met | |
-| access time at typical, stretch (ns) | 3.01 | | tt | at most 3.5 | met | |
+| access time, clk to dout (ns) | 3.03 | 4.91 | ss_cold at 105 C | at most 5.0 | met | |
+| access time at typical, stretch (ns) | 3.03 | | tt | at most 3.5 | met | |
 | bits read wrong, readwrite | 0 | 0 | every corner, both vhl_sel | 0 | met | |
 | bits read wrong, checkerboard and inverse on row 15 | 0 | 0 | every corner | 0 | met | |
-| pd after dout valid (ps) | | 2304 | ff_hot, vhl_sel 1 | at least 200 | met | 636 at ff_hot, vhl_sel 1 |
-| pd after dout valid, 30 seeds (ps) | | 3507 | ss_cold, vhl_sel 1, seed 29 | at least 200 | met | 668 |
+| pd after dout valid (ps) | 2570 | 2151 | ff_hot, vhl_sel 1 | at least 200 | met | 636 at ff_hot, vhl_sel 1 |
+| pd after dout valid, 30 seeds (ps) | | 3358 | ss_cold, vhl_sel 1, seed 24 | at least 200 | met | 668 |
 | bits read wrong, 30 seeds | | 0 | ss_cold | 0 | met | 0 |
 | pd falls other than once a read | 0 | 0 | every corner | 0 | met | 0 |
-| sense supply 3 ns after pd (uA) | | 0.82 | ff_hot | at most 0.5 | missed, listed | 0.29 |
+| sense supply 3 ns after pd (uA) | | 0.74 | ff_hot | at most 0.5 | missed, listed | 0.29 |
 | offset sigma, 50 seeds (mV) | 8.32 | 10.28 | ss_cold | at most 12 | met (schematic amplifier) | |
-| read energy at 50 MHz (pJ) | 7.61 | | tt | at most 3.0 | missed, listed | |
-| sense energy against the held-on baseline, stretch (%) | 177 | | tt | at most 40 | missed, listed | |
+| read energy at 50 MHz (pJ) | 7.65 | | tt | at most 3.0 | missed, listed | |
+| sense energy against the held-on baseline, stretch (%) | 186 | | tt | at most 40 | missed, listed | |
 | errors after the supply ramp | 0 | 0 | every corner | 0 | met | |
 | pd falls and dout changes with no wordline | 0 | 0 | every corner, and 30 seeds at ss_cold | 0 | met (own row) | 0 |
-| pd after dout at ff, 1.98 V, -40 C (ps) | | 1721 | vhl_sel 1 | at least 200 | met (own row) | 388 |
-| latches open after the far wordline is off (ps) | 586 | 419 | ff_hot | at least 0 | met (own row) | 419 |
-| pd's highest level while the keeper holds it (V) | | 0.52 | ff_hot | at most 0.18 | missed, listed (own row) | |
+| pd after dout at ff, 1.98 V, -40 C (ps) | | 1626 | vhl_sel 1 | at least 200 | met (own row) | 388 |
+| latches open after the far wordline is off (ps) | 583 | 418 | ff_hot | at least 0 | met (own row) | 419 |
+| pd's highest level while the keeper holds it (V) | 0.065 | 0.081 | sf_hot, vhl_sel 0 | at most 0.18 | met (own row) | |
 | bits read wrong with every pin from a flop clocked 100 ps ahead | 0 | 0 | every corner | 0 | met (own row) | |
-| slice resolve delay, drawn slice alone (ns) | 0.85 | 1.04 | ss_cold, vhl_sel 0 | at most 1.1 | met (slice configuration) | |
+| slice resolve delay, drawn slice alone (ns) | 0.86 | 1.05 | ss_cold, vhl_sel 0 | at most 1.1 | met (slice configuration) | |
 
-The drawn slice is what sets most of these figures. It is 16 um wide, at the pitch of four columns, and stacks the four threshold cells, the amplifier and the detector, so its amplifier outputs carry about 9.5 fF of wire, the mirrors 10.5 fF, se 22 fF and pd 19 fF, where the schematic first assumed 2 fF. The amplifier outputs fall on the tail current, and the replica thresholds and the detector run on small copy currents, so pd falls about 6.8 ns after clk at tt, 3.8 ns after dout, and the amplifier stays on until then. The access time keeps 50 ps of margin at ss_cold and 105 C, while the read energy, the current 3 ns after pd and pd's level while latched miss on the extracted slice and stand in signoff/pending. The sense-energy ratio compares the extracted slice with a held-on baseline amplifier that is simulated without wiring, so it reads worse than the two circuits differ.
+The drawn slice is what sets most of these figures. It is 16 um wide, at the pitch of four columns, and stacks the four threshold cells, the amplifier and the detector, so its amplifier outputs carry about 9.5 fF of wire, the mirrors 10.5 fF, se 22 fF and pd 19 fF, where the schematic first assumed 2 fF. The amplifier outputs fall on the tail current, and the replica thresholds run on the charge that their outputs can sink, so the detector takes 3.9 ns at tt (slice configuration, vhl_sel 0) and the amplifier stays on until pd falls. The access time keeps 86 ps of margin at ss_cold and 105 C, while the read energy and the current 3 ns after pd miss on the extracted slice and stand in signoff/pending with their attempts in the design notes. The sense-energy ratio compares the extracted slice with a held-on baseline amplifier that is simulated without wiring, so it reads worse than the two circuits differ.
 
 The planted faults are caught: the data gates wired to the swapped amplifier outputs fail pd_after_data, and the first input pair drawn A B A A instead of A B B A fails the slice's LVS. The real-number model and the self-test logic with its flow are not built yet, and their rows stand in signoff/pending as not built.
 
@@ -113,23 +113,24 @@ rutsa needs `signoff`, the sign-off command installed on this kind of machine (`
 
 ## Simulation time
 
-The run above took 242.6 CPU-minutes in all, 234.0 of them in ngspice's own analysis counts, and 50.6 minutes of wall time on eight cores with six runs at once, as .ci/run printed them. For part of it the machine also ran the reference comparison and the readwrite crossings, up to three runs more, which slows every run somewhat. On a two-core machine with two runs at once that is about two hours, which reaches the 120 minutes that CI allows and is over the 180 CPU-minutes budgeted, so the CPU of the sign-off run stays on signoff/pending. The first CI run of the drawn slice (aae0746, before the count benches got their looser tolerance) took 269 CPU-minutes.
+The run above took 161.8 CPU-minutes in all, 148.7 of them in ngspice's own analysis counts, and 81.5 minutes of wall time on eight cores with at most two runs at once, as .ci/run printed them. A two-core machine runs the same two at once, so CI should take about as long there if its cores are as fast, within the 120 minutes that it allows. The run before it, on commit 8badf40 with the column bench at 50 ps, the zerosplit bench at 100 ps and six runs at once, took 185.4 CPU-minutes and 31.6 minutes.
 
 Counts are ngspice's own (rusage), one thread a run.
 
 | bench | analysis time a run (s) | runs in CI | CPU-minutes |
 |---|---|---|---|
-| checkerboard | 1010 to 1077 | 5 | 86.6 |
-| readwrite | 183 to 285 | 21 | 81.4 |
-| column | 17 to 39 | 73 | 30.5 |
-| zerosplit | 10 to 19 | 70 | 14.9 |
-| hold | 79 to 86 | 5 | 6.8 |
-| startup | 65 to 72 | 5 | 5.6 |
-| energy (both vhl_sel values) | 75 to 80 | 1 | 2.6 |
-| sense (both vhl_sel values) | 25 to 50 | 1 | 1.2 |
+| readwrite | 128 to 180 | 21 | 54.8 |
+| checkerboard | 579 to 643 | 5 | 50.4 |
+| column | 12 to 21 | 73 | 16.9 |
+| zerosplit | 7 to 15 | 70 | 10.4 |
+| hold | 59 to 66 | 5 | 5.2 |
+| startup | 50 to 63 | 5 | 4.9 |
+| energy (both vhl_sel values) | 149 | 1 | 2.5 |
+| column runs of the planted fault | 0 to 16 | 11 | 2.3 |
+| sense (both vhl_sel values) | 52 | 1 | 0.9 |
 | offset | DC only, under 0.1 | 250 | 0.0 |
-| slice (drawn slice alone) | 6 to 8 | 6 | 0.7 |
+| slice (drawn slice alone) | 4 to 6 | 6 | 0.5 |
 
-The whole macro takes about 7.5 s of CPU a cycle in the checkerboard, whose 137.5 cycles at five corners are the largest share. Against the first circuit's CI run (338 CPU-minutes) the cut comes from KLU and device bypass, about half the CPU of an iteration, from the shorter readwrite, column, zerosplit and startup sequences, and from the looser tolerance of the count benches.
+The whole macro takes about 4.4 s of CPU a cycle in the checkerboard, whose 137.5 cycles at five corners are the second largest share. signoff runs the readwrite deck at 21 points, and six of them are the same simulation under two names (a corner at its own temperature with vhl_sel 0, once for the access row and once for the function row, and tt twice), about 16 CPU-minutes. The rest, about 13 minutes outside the analyses, goes mostly to the netlist expansion at the start of each of some 450 ngspice runs (about 2 s for a column run), the layout checks and the checkers.
 
-Every whole-macro run holds about 2.4 GB, so `make test` lets signoff run only as many at once as free memory allows.
+Every whole-macro run holds about 2.4 GB, so `make test` also lets signoff run only as many at once as free memory allows.
