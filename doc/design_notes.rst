@@ -654,7 +654,7 @@ on the machine.
 The CI run of 8badf40, with the checkerboard at 200 ps and six runs at once on eight cores,
 took 185.4 CPU-minutes. With the column bench at 70 ps, the zerosplit bench at 200 ps and
 at most two runs at once, the CI run of ab1e100 took 161.8 CPU-minutes, and the same
-readwrite runs took 6% less analysis time on average than with six at once (54.8 against
+readwrite runs took 4% less analysis time than with six at once (54.8 against
 57.0 CPU-minutes for the 21 runs).
 
 Mirror held at its working level, not built
