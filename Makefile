@@ -7,9 +7,8 @@ STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard hol
 CONFIGS := $(wildcard signoff/*.toml)
 
 # a whole-macro ngspice run holds about 2.9 GB once the kit's models are expanded, so the
-# sign-off runs no more at once than the free memory holds at 3.5 GB each. It runs at most
-# two at once, as on the two-core machine that CI must land on: with four or six at once
-# each whole-macro run took a quarter more CPU time on an eight-core machine
+# sign-off runs no more at once than the free memory holds at 3.5 GB each, and at most two,
+# as on the two-core machine that CI must land on
 MEMORY_JOBS = $(shell awk '/MemAvailable/ {n = int($$2 / 3500000); print (n < 1) ? 1 : n}' /proc/meminfo)
 CORES = $(shell nproc)
 MOST_JOBS = $(shell echo $$(( $(CORES) < 2 ? $(CORES) : 2 )))
