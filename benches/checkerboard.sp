@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 
 * a count of read errors is this bench's only row, so it runs at a looser relative tolerance
-* and a longer step; dout is sampled 15 ns after it settles
+* and a longer step; dout is sampled about 15 ns after it settles at the slowest corner
 .option reltol=3e-3
 .param maxstep=200p
 .tran 100p {period*(cycles+0.5)} 0 {maxstep}
