@@ -716,9 +716,9 @@ extracted netlist of the slice bench at tt moved the detector delay by little:
 On the kept evaluation sizing, M9 at L=0.5 together with fire pull-ups of W=0.84 brought
 pd 0.19 to 0.53 ns earlier over the corners (0.53 ns at ss, 1.62 V, 105 C, vhl_sel 0), but
 raised the current 3 ns after pd at ff_hot from 0.74 to 0.96 uA (extracted column runs).
-None of these was kept. Each gains at most 0.35 ns on its own, and each moves the Schmitt trip or the
-replica's share of the output current, which the zero-split and mismatch runs would have to
-clear again.
+None of these was kept. Each gains at most 0.35 ns on its own, and each moves the Schmitt
+trip or the replica's share of the output current, which the zero-split and mismatch runs
+would have to clear again.
 
 The sense supply 3 ns after pd is still 0.77 uA at ff_hot and vhl_sel 1 (0.74 uA at
 vhl_sel 0) on the kept sizing, against 0.82 uA before it (column bench). Nearly all of it
