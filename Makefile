@@ -2,7 +2,7 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
-SEQUENCES := readwrite column zerosplit energy sense startup
+SEQUENCES := readwrite column zerosplit energy sense startup idle
 STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard hold)
 CONFIGS := $(wildcard signoff/*.toml)
 
@@ -14,7 +14,7 @@ CORES = $(shell nproc)
 MOST_JOBS = $(shell echo $$(( $(CORES) < 2 ? $(CORES) : 2 )))
 JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(MOST_JOBS) ? $(MEMORY_JOBS) : $(MOST_JOBS) )))
 
-.PHONY: all build netlists schematics regular stimuli test tcltest signoff pending reference crossings setup-hold clean
+.PHONY: all build netlists schematics regular stimuli test tcltest signoff pending reference crossings setup-hold idle clean
 
 all: build
 	signoff sim signoff/rutsa.toml readwrite --corner tt
@@ -138,3 +138,11 @@ build/lvs/slice.spice: $(patsubst %,build/netlist/%.spice,$(SLICE_LEAVES)) spice
 
 slice_plot: build/layout/slice.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/slice.gds doc/plots/slice_layout.png
+
+# idle supply current at every corner with the clock stopped low, once the macro has settled;
+# outside CI, because the tail is 600 ns of the whole macro
+idle: build
+	rm -rf build/idle
+	set -o pipefail; for corner in $(CORNERS); do \
+	  signoff sim benches/idle.toml idle --corner $$corner --samples 0 --out build/idle/$$corner || exit 1; \
+	done 2>&1 | tee build/idle.log | grep '^idle '

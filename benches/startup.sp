@@ -15,10 +15,6 @@ set num_threads=1
 run
 rusage time trantime tranpoints traniter
 
-* static current late in the last idle cycle's low phase
-meas tran i_idle avg i(vsupply) from=182n to=189n
-let idle_ua = abs(i_idle) * 1e6
-echo "idle_ua = $&idle_ua"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

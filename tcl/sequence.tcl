@@ -4,17 +4,20 @@
 # followed by optional flags (toggle_vhl: vhl_sel inverts at that rising edge;
 # no_wordline: the wordline is held off through that access)
 # and the setting lines:  period NANOSECONDS | steady (the pins change only at the falling
-# edge, with no scramble after the rising edge)
+# edge, with no scramble after the rising edge) | stop NANOSECONDS (the clock stays low
+# after the last access, and the run goes on that long)
 
 namespace eval sequence {
     variable period 20e-9
     variable steady 0
+    variable stop 0
     variable cycles {}
 }
 
 proc sequence::load {path} {
     variable period
     variable steady
+    variable stop
     variable cycles
     if {![file readable $path]} {
         error "sequence file $path is missing"
@@ -24,6 +27,7 @@ proc sequence::load {path} {
     close $chan
     set cycles {}
     set steady 0
+    set stop 0
     set line_number 0
     foreach line [split $text "\n"] {
         incr line_number
@@ -40,6 +44,13 @@ proc sequence::load {path} {
                     error "$path:$line_number: period takes one number of nanoseconds"
                 }
                 set period [expr {$value * 1e-9}]
+            }
+            stop {
+                set value [lindex $words 1]
+                if {[llength $words] != 2 || ![string is double -strict $value] || $value <= 0} {
+                    error "$path:$line_number: stop takes one number of nanoseconds"
+                }
+                set stop [expr {$value * 1e-9}]
             }
             steady {
                 if {[llength $words] != 1} {

@@ -89,9 +89,14 @@ proc main {path} {
         incr k
     }
 
+    # a stopped clock gives exactly one pulse an access
+    set pulses ""
+    if {$sequence::stop > 0} {
+        set pulses " $k"
+    }
     puts "* written by tcl/stimulus.tcl from [file tail $path]; do not edit"
-    puts ".param period=[format %.4g [expr {$period * 1e9}]]n cycles=$k"
-    puts "vclk src_clk 0 pulse(0 {vdd} [format %.4fn [expr {($period / 2.0 - $::edge_time / 2.0) * 1e9}]] 100p 100p [format %.4fn [expr {($period / 2.0 - $::edge_time) * 1e9}]] [format %.4fn [expr {$period * 1e9}]])"
+    puts ".param period=[format %.4g [expr {$period * 1e9}]]n cycles=$k stop=[format %.4g [expr {$sequence::stop * 1e9}]]n"
+    puts "vclk src_clk 0 pulse(0 {vdd} [format %.4fn [expr {($period / 2.0 - $::edge_time / 2.0) * 1e9}]] 100p 100p [format %.4fn [expr {($period / 2.0 - $::edge_time) * 1e9}]] [format %.4fn [expr {$period * 1e9}]]$pulses)"
     puts "xbclk src_clk vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4"
     foreach pin $pins {
         set first [lindex $events($pin) 1]
@@ -176,6 +181,9 @@ proc main_flops {path} {
     set cycles [sequence::load $path]
     set period $sequence::period
     set count [llength $cycles]
+    if {$sequence::stop > 0} {
+        error "the flop mode keeps the clock running"
+    }
     set pins {csb web addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 vhl_sel_in}
     set values [flop_values $cycles $pins]
     set level(0) 0

@@ -81,3 +81,16 @@ test stimulus-steady-argument {steady takes no argument} -body {
 } -returnCodes error -match glob -result {*steady takes no argument*}
 
 finish
+
+test stimulus-stop {a stopped clock gives one pulse an access and the run its tail} -body {
+    set text [plain_stimulus "period 20\nread 5 0\nread 5 0\nstop 50\n"]
+    list [regexp {cycles=2 stop=50n} $text] [regexp {vclk src_clk 0 pulse\([^)]* 20\.0000n 2\)} $text]
+} -result {1 1}
+
+test stimulus-stop-argument {stop takes a positive time} -body {
+    plain_stimulus "period 20\nread 5 0\nstop -5\n"
+} -returnCodes error -match glob -result {*stop takes one number of nanoseconds*}
+
+test stimulus-flops-stop {the flop mode refuses a stopped clock} -body {
+    flop_stimulus "period 20\nread 5 0\nstop 50\n"
+} -returnCodes error -match glob -result {*keeps the clock running*}
