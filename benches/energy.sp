@@ -98,6 +98,13 @@ foreach sel 0 1
   echo "control_se_pj_vhl$sel = $&se_pj"
   echo "control_wdrv_pj_vhl$sel = $&wdrv_pj"
   echo "read_pj_vhl$sel = $&read_pj"
+
+  * two writes that invert every stored bit, every booked supply
+  let i_macro = i(varray) + i(vlatch) + i(vcontrol) + i(vclock) + i(venable) + i(vpre) + i(vwlen)
+  let i_macro = i_macro + i(vse) + i(vwdrv) + i(vrowdec) + i(vcoldec) + i(vslice) + i(vwd) + i(vdout)
+  meas tran q_write integ i_macro from=170n to=210n
+  let write_pj = -q_write * supply * 0.5e12
+  echo "write_pj_vhl$sel = $&write_pj"
   if $sel = 0
     set read_first = "$&read_pj"
   else
