@@ -33,7 +33,8 @@ build/netlist/%.spice: xschem/%.sch
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-# leaf schematics are typed out from their device tables, and committed
+# the leaf cells that still have a device table are typed out from it, and committed; the
+# slice's leaf cells and the dout latch are drawn schematics and have no table
 schematics:
 	for table in xschem/devices/*.txt; do \
 	  tclsh tcl/schematic.tcl $$table > xschem/$$(basename $$table .txt).sch || exit 1; done
