@@ -139,3 +139,45 @@ build/lvs/slice.spice: $(patsubst %,build/netlist/%.spice,$(SLICE_LEAVES)) spice
 
 slice_plot: build/layout/slice.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/slice.gds doc/plots/slice_layout.png
+
+# input-referred noise of the amplifier from .noise, an estimate, at tt and ss_cold; outside CI
+.PHONY: noise sense-sweep plots
+
+noise: build
+	rm -rf build/noise
+	for corner in tt ss_cold; do \
+	  signoff sim benches/noise.toml noise --corner $$corner --samples 0 --out build/noise/$$corner || exit 1; \
+	done
+
+# the sense bench at several clock periods, tt, outside CI. Each variant's window covers its
+# own four reads, from the fourth rising edge to the eighth
+SENSE_PERIODS := 15 20 25 40 60 100
+SWEEP := build/sense_sweep
+
+sense-sweep: build
+	rm -rf $(SWEEP)
+	mkdir -p $(SWEEP)
+	echo 'include = "signoff/rutsa.toml"' > $(SWEEP)/sweep.toml
+	for period in $(SENSE_PERIODS); do \
+	  sed "s/^period 20$$/period $$period/" benches/sense.seq > $(SWEEP)/sense_$$period.seq; \
+	  grep -q "^period $$period$$" $(SWEEP)/sense_$$period.seq || exit 1; \
+	  tclsh tcl/stimulus.tcl $(SWEEP)/sense_$$period.seq > $(SWEEP)/sense_$${period}_stim.spice || exit 1; \
+	  start=$$(awk "BEGIN {print 3.5 * $$period}"); stop=$$(awk "BEGIN {print 7.5 * $$period}"); \
+	  sed -e "s|build/benches/sense_stim.spice|$(SWEEP)/sense_$${period}_stim.spice|" \
+	    -e "s/from=70n to=150n/from=$${start}n to=$${stop}n/" benches/sense.sp > $(SWEEP)/sense_$$period.sp; \
+	  test $$(grep -c "from=$${start}n to=$${stop}n" $(SWEEP)/sense_$$period.sp) -eq 4 || exit 1; \
+	  printf '\n[[bench]]\nname = "sense_%s"\ndeck = "%s/sense_%s.sp"\n' $$period $(SWEEP) $$period >> $(SWEEP)/sweep.toml; \
+	done
+	signoff sim $(SWEEP)/sweep.toml $(patsubst %,sense_%,$(SENSE_PERIODS)) --corner tt --samples 0 \
+	  -j $(JOBS) --out $(SWEEP)/runs
+
+# datasheet plots from a sign-off run folder and the sense sweep; outside CI
+RUNS ?= build/signoff/rutsa
+READ_START_NS ?= 290
+PLOT_PYTHON ?= python3
+
+plots:
+	$(PLOT_PYTHON) doc/plots/read_word63.py $(RUNS)/spec/readwrite/tt/readwrite.dat $(READ_START_NS) doc/plots/read_word63_tt.png
+	$(PLOT_PYTHON) doc/plots/pd_margin.py $(RUNS) doc/plots/pd_margin.png
+	$(PLOT_PYTHON) doc/plots/offset_histogram.py $(RUNS) doc/plots/offset_histogram.png
+	$(PLOT_PYTHON) doc/plots/sense_energy.py $(SWEEP)/runs doc/plots/sense_energy.png

@@ -748,3 +748,41 @@ the current after pd stays listed with 0.74 uA at vhl_sel 0, the row's point.
      - 0.74 and 0.77
    * - PMOS resets on the four y nodes, gated by se (development copy, not built)
      - 0.32 and 0.33, pd too late at ss, 1.62 V, 105 C
+
+Drawn leaf schematics
+---------------------
+
+The amplifier, the two threshold cells, the detector, the column mux and the dout latch are
+drawn xschem schematics and are their own sources, so their device tables are gone. Each
+drawing keeps the table's device names, models, sizes, junction attributes, pin order and
+net names, with the supplies at the top and bottom, the inputs on the left and each
+device's reason as a note beside it. The two cells with two rows of logic (detector and dout
+latch) give each row its own pair of rails, and nets that reach many gates (se, pd_buf, en,
+arm, q and q_b) are joined by labels. The data gates of the dout latch take sa_out and
+sa_outb by label, so the planted data-gate fault swaps those four labels.
+
+Before the tables were deleted, each drawing was netlisted by the build's rule (`make
+build/netlist/NAME.spice`) and compared with the netlist of its typed-out schematic in three
+ways. The two netlists differed only in the sch_path comment line. Their device lines,
+joined across continuation lines and sorted, were identical with every net and parameter.
+`netgen -batch lvs` with the kit's sky130A_setup.tcl reported that the circuits match
+uniquely.
+
+=============  =======  ===============  ==================  ==================
+cell           devices  netlist          sorted device       netgen
+                        (sch_path left   lines
+                        out)
+=============  =======  ===============  ==================  ==================
+colmux         6        identical        identical           match uniquely
+sense_amp      26       identical        identical           match uniquely
+schmitt_upper  14       identical        identical           match uniquely
+schmitt_lower  14       identical        identical           match uniquely
+detector       39       identical        identical           match uniquely
+dout_latch     22       identical        identical           match uniquely
+=============  =======  ===============  ==================  ==================
+
+No file in tcl/, layout/, tests/ or the Makefile read these tables, and `make schematics`
+still types out the other leaf cells from theirs. On the drawn cells `make build` and
+`tclsh tests/all.tcl` (57 passed) pass, and `signoff run -j 1 signoff/slice.toml` passes
+DRC, LVS, pex, the layout fault and the resolve row (1.051 ns at ss_cold, vhl_sel 0, the
+largest of six values from 0.771 ns).

@@ -58,6 +58,7 @@ def main():
     axes.set_xlabel(f"time from {sys.argv[2]} ns (ns)")
     axes.set_ylabel("V")
     axes.set_xlim(0, 10)
+    axes.set_title("Read of word 63, bit 3, readwrite bench", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="center right", fontsize=7, ncol=2)
     figure.tight_layout()
