@@ -756,9 +756,10 @@ The amplifier, the two threshold cells, the detector, the column mux and the dou
 drawn xschem schematics and are their own sources, so their device tables are gone. Each
 drawing keeps the table's device names, models, sizes, junction attributes, pin order and
 net names, with the supplies at the top and bottom, the inputs on the left and each
-device's reason as a note beside it. The two cells with two rows of logic (detector and dout
-latch) give each row its own pair of rails, and nets that reach many gates (se, pd_buf, en,
-arm, q and q_b) are joined by labels. The data gates of the dout latch take sa_out and
+device's reason as a note beside it. The detector and the dout latch give each of their two
+rows its own pair of rails, and the column mux gives its csel inverter its own. A body is
+strapped to its source where the two share a net and labelled otherwise, and nets that reach
+many gates (se, pd_buf, en, arm, q and q_b) are joined by labels. The data gates of the dout latch take sa_out and
 sa_outb by label, so the planted data-gate fault swaps those four labels.
 
 Before the tables were deleted, each drawing was netlisted by the build's rule (`make
