@@ -140,9 +140,9 @@ build/lvs/slice.spice: $(patsubst %,build/netlist/%.spice,$(SLICE_LEAVES)) spice
 slice_plot: build/layout/slice.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/slice.gds doc/plots/slice_layout.png
 
-# input-referred noise of the amplifier from .noise, an estimate, at tt and ss_cold; outside CI
 .PHONY: noise sense-sweep plots
 
+# input-referred noise of the amplifier from .noise, an estimate, at tt and ss_cold; outside CI
 noise: build
 	rm -rf build/noise
 	for corner in tt ss_cold; do \
@@ -174,6 +174,7 @@ sense-sweep: build
 # datasheet plots from a sign-off run folder and the sense sweep; outside CI
 RUNS ?= build/signoff/rutsa
 READ_START_NS ?= 290
+# matplotlib is installed for the plain python3 here, not for $(PYTHON_EXE)
 PLOT_PYTHON ?= python3
 
 plots:
