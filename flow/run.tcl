@@ -6,24 +6,7 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    if {![file readable $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# last match of a pattern in a text, which must be there
-proc last {text pattern what} {
-    set found [regexp -all -inline -line $pattern $text]
-    if {[llength $found] == 0} {
-        fail "no $what"
-    }
-    return [lindex $found end]
-}
+source [file join [file dirname [file normalize [info script]]] reports.tcl]
 
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)]} {
@@ -55,19 +38,18 @@ foreach name {RESULTS_DIR REPORTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES} {
 
 # stock flow
 if {[catch {exec {*}$make > [file join $folder flow.log] 2>@1} message]} {
-    puts [join [lrange [split [slurp [file join $folder flow.log]] \n] end-30 end] \n]
+    catch {puts [join [lrange [split [flowreport::slurp [file join $folder flow.log]] \n] end-30 end] \n]}
     fail "the flow stopped: $message"
 }
 
 # routing and antennas
-set route_log [slurp [file join $value(LOG_DIR) 5_2_route.log]]
-regexp {(\d+)\.$} [last $route_log {Number of violations = \d+\.} "routing violation count"] -> routing
-set drc_report [regexp -all -line {^\s*violation type} [slurp [file join $value(REPORTS_DIR) 5_route_drc.rpt]]]
-if {$drc_report != $routing} {
-    fail "the routing log counts $routing violations and its report $drc_report"
+if {[catch {
+    set route_log [flowreport::slurp [file join $value(LOG_DIR) 5_2_route.log]]
+    set routing [flowreport::routing $route_log [flowreport::slurp [file join $value(REPORTS_DIR) 5_route_drc.rpt]]]
+    lassign [flowreport::antennas $route_log] antenna_nets antenna_pins
+} message]} {
+    fail $message
 }
-regexp {Found (\d+)} [last $route_log {ANT-0002\] Found \d+ net violations} "antenna net count"] -> antenna_nets
-regexp {Found (\d+)} [last $route_log {ANT-0001\] Found \d+ pin violations} "antenna pin count"] -> antenna_pins
 
 # timing, one corner at a time with the derate of the constraints
 foreach corner {slow fast} {
@@ -78,11 +60,11 @@ foreach corner {slow fast} {
     if {[catch {exec openroad -exit -no_init -threads 1 [file join $root flow timing.tcl] > $log 2>@1} message]} {
         fail "timing at $corner did not run: $message"
     }
-    set text [slurp $log]
+    if {[catch {flowreport::timing [flowreport::slurp $log]} figures]} {
+        fail "timing at $corner: $figures"
+    }
     foreach name {setup_slack_ns hold_slack_ns unrouted_nets} {
-        if {![regexp -line "^$name (\\S+)\$" $text -> result($corner,$name)] || ![string is double -strict $result($corner,$name)]} {
-            fail "no $name at $corner in $log"
-        }
+        set result($corner,$name) [dict get $figures $name]
     }
 }
 

@@ -1,6 +1,8 @@
 # self-test logic in Icarus: the bench around the real-number model, then the reset test
 # usage: tclsh tcl/post.tcl [FOLDER], from the project's root; FOLDER defaults to SIGNOFF_DIR
 
+source [file join [file dirname [file normalize [info script]]] icarus.tcl]
+
 # a detector faster than t_out plus t_valid (0.83 ns at the model's tt figures) fails the
 # read, so 0.5 ns makes a threshold pair fail
 set cases {
@@ -20,40 +22,12 @@ proc fail {message} {
     exit 1
 }
 
-# Icarus prints "sorry" for a construct that it does not fully support and goes on, so
-# that is taken as a failed compile
-proc compile {folder name sources} {
-    set image [file join $folder $name.vvp]
-    file delete $image
-    if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} output]} {
-        puts $output
-        fail "$name does not compile"
-    }
-    if {[regexp -line {sorry|error} $output line]} {
-        puts $output
-        fail "$name: $line"
-    }
-    return $image
-}
-
-proc simulate {folder image name args} {
-    set log [file join $folder $name.log]
-    if {[catch {exec vvp -n $image {*}$args > $log 2>@1} message]} {
-        fail "$name did not run: $message"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+proc errors {name text} {
     foreach line [split $text \n] {
         if {[string match "error*" $line]} {
             puts "  $name $line"
         }
     }
-    set results [regexp -all -inline -line {^result .*$} $text]
-    if {[llength $results] != 1} {
-        fail "$name printed [llength $results] result lines, see $log"
-    }
-    return [lindex $results 0]
 }
 
 if {$argc > 0} {
@@ -64,33 +38,39 @@ if {$argc > 0} {
     fail "no folder given and SIGNOFF_DIR is not set"
 }
 file mkdir $folder
-foreach file {rtl/post.sv model/rutsa.sv benches/post_tb.sv benches/post_reset_tb.sv} {
-    if {![file readable $file]} {
-        fail "$file is missing"
-    }
-}
 
 # bench around the model
-set image [compile $folder post_tb {rtl/post.sv model/rutsa.sv benches/post_tb.sv}]
+if {[catch {icarus::compile $folder post_tb {rtl/post.sv model/rutsa.sv benches/post_tb.sv}} image]} {
+    fail $image
+}
 set failures 0
 foreach {name plusargs vhl_sel post_fail} $cases {
-    set result [simulate $folder $image $name {*}$plusargs +expect_vhl_sel=$vhl_sel +expect_fail=$post_fail]
-    if {![regexp {^result checks (\d+) failures (\d+)$} $result -> checks failed] || $checks == 0} {
-        fail "$name: unreadable result line '$result'"
+    if {[catch {
+        set text [icarus::simulate $folder $image $name {*}$plusargs +expect_vhl_sel=$vhl_sel +expect_fail=$post_fail]
+        lassign [icarus::result $text {^result checks (\d+) failures (\d+)$}] checks failed
+    } message]} {
+        fail "case $name: $message"
+    }
+    errors $name $text
+    if {$checks == 0} {
+        fail "case $name made no checks"
     }
     puts "case $name: $failed of $checks checks failed"
     incr failures $failed
 }
 
 # reset test
-set image [compile $folder post_reset_tb {rtl/post.sv benches/post_reset_tb.sv}]
-set result [simulate $folder $image reset]
-if {![regexp {^result samples (\d+) unknown (\d+) done ([01x])$} $result -> samples unknown done] || $samples == 0} {
-    fail "reset: unreadable result line '$result'"
+if {[catch {
+    set image [icarus::compile $folder post_reset_tb {rtl/post.sv benches/post_reset_tb.sv}]
+    set text [icarus::simulate $folder $image reset]
+    lassign [icarus::result $text {^result samples (\d+) unknown (\d+) done ([01xz])$}] samples unknown done
+} message]} {
+    fail "reset test: $message"
 }
+errors reset $text
 puts "reset test: $unknown output bits unknown over $samples samples"
-if {$done ne "1"} {
-    fail "reset: the test never finished after the second reset"
+if {$samples == 0 || $done ne "1"} {
+    fail "the reset test did not reach the hand-over after its second reset"
 }
 
 puts "failures = $failures"
