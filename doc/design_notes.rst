@@ -748,3 +748,112 @@ the current after pd stays listed with 0.74 uA at vhl_sel 0, the row's point.
      - 0.74 and 0.77
    * - PMOS resets on the four y nodes, gated by se (development copy, not built)
      - 0.32 and 0.33, pd too late at ss, 1.62 V, 105 C
+
+Power-on self-test and its flow
+-------------------------------
+
+The self-test (rtl/post.sv) drives the macro's pins from reset until post_done rises.
+rst_n clears it at once and is released through two flip-flops on clk. The test then
+writes the checkerboard to all 64 words and reads it back, and writes and reads the
+inverse, one access a cycle with vhl_sel at 1. A command leaves the self-test's registers
+at one rising edge, the macro captures it at the next, and dout is compared at the edge
+after that, so every read has a whole cycle. On any error the whole test is repeated with
+vhl_sel at 0, and post_fail rises if that test fails too. vhl_sel is then held, and the
+user's csb, web, addr and din reach the macro through a multiplexer. The test takes about
+260 cycles after reset is released, or 518 with the fall-back (10.4 us at 50 MHz).
+
+The model leaves a dout bit unknown until its first good read, so a bit whose reads all
+fail stays unknown. The compare is written so that an unknown result counts as an error.
+On silicon such a bit keeps its power-up level, which the checkerboard contradicts in every
+other word, so the test catches it there too.
+
+The bench (benches/post_tb.sv) runs the self-test around the real-number model in the cases
+below. A detector delay of 0.5 ns is below t_out plus t_valid (0.83 ns at the model's tt
+figures), so each read through that detector fails and leaves its dout bit as it was. The
+bench checks every command of the test against the expected order and drives random values
+on the user's ports while the test runs. Where the test passes, it then writes and reads all
+64 words through the handed-over ports. The reset test (benches/post_reset_tb.sv) samples
+all 15 output bits before the first clock edge, in reset with the clock running, after the
+release with the user's ports and dout unknown, and after a second reset in the middle of
+the test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 18 18
+
+   * - case
+     - detector delays set to 0.5 ns in the model
+     - vhl_sel expected
+     - post_fail expected
+   * - good
+     - none
+     - 1
+     - 0
+   * - upper
+     - upper pair, every bit
+     - 0
+     - 0
+   * - upper_bit0 to upper_bit3
+     - upper pair, one bit each
+     - 0
+     - 0
+   * - lower
+     - lower pair, every bit
+     - 1
+     - 0
+   * - both
+     - both pairs, every bit
+     - 0
+     - 1
+   * - both_split
+     - upper pair on bit 1, lower pair on bit 2
+     - 0
+     - 1
+
+flow/run.tcl runs the kit's stock OpenROAD flow for sky130hd in the run's folder with
+flow/config.mk and flow/post.sdc. Yosys reads post.sv through its slang front end and maps
+it without ABC to 84 cells, 21 of them flip-flops. The flow repairs timing at a slow corner
+(ss_n40C_1v60) and a fast one (ff_100C_1v95) with a hold margin of 0.1 ns, and the routed
+block holds 165 instances, 35 of them repair buffers, on a die of 3498 um2. Each corner is
+then timed alone by flow/timing.tcl on the final database with the flow's SPEF, a
+propagated clock and the constraints' derate of 0.95 early and 1.05 late. The flow extracts
+one SPEF with the platform's single set of extraction rules, so both corners see the same
+wire parasitics. The violations are the router's last count, which must agree with the
+entries of its DRC report, the antenna nets and pins of the last check after routing, and
+the nets of two or more pins that have no wire in the final database.
+
+The two Liberty corners were chosen on the block routed at commit fc4f5bc, whose fast
+corner was then ff_n40C_1v95. There the hold slack was 0.096 ns at ff_100C_1v95 against
+0.104 ns at ff_n40C_1v95, and the setup slack 12.648 ns at ss_n40C_1v60 against 13.000 ns
+at ss_100C_1v60.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - run (commit 4e37ae5)
+     - figures
+     - CPU
+   * - ``signoff sim signoff/rutsa.toml post --corner tt``
+     - 0 failed checks of 4589, 0 output bits unknown over 631 samples
+     - 1.1 s
+   * - ``signoff sim signoff/rutsa.toml flow --corner tt``
+     - 0 violations, setup slack 12.666 ns (slow) and 14.338 ns (fast), hold slack 0.161 ns
+       (slow) and 0.126 ns (fast)
+     - 2.1 min
+   * - the post bench on a copy with tests/faults/post_compare_width.patch applied
+     - 67 failed checks, all in case upper_bit3, where vhl_sel stays at 1
+     - 1.4 s
+
+The good and lower cases of the bench also pass on the routed netlist of that flow run
+(6_final.v with the kit's Verilog cell models, in Icarus, outside CI). The failing cases do
+not finish there, because the cell models carry the model's unknown dout into the error
+flip-flop and the state, so they run on the RTL only.
+
+The reset test first reported all 15 outputs unknown. rst_n was low from time zero, and
+the simulator sees no falling edge there, so the asynchronous clear never ran. The test now
+starts rst_n unknown and drives it low at 1 ns, as a reset source does once the supply is
+up, and the outputs are known from then on. The first post.sv built the checkerboard word
+in a function called from the port multiplexer, for which Icarus printed a "sorry" about
+constant selects in always_comb and went on. The word is now a continuous assignment, and
+tcl/icarus.tcl fails any compile that prints "sorry".
