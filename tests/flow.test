@@ -7,7 +7,7 @@ proc case_text {name} {
 }
 
 test flow-routing {the router's last count is taken, and agrees with its report} -body {
-    flowreport::routing [case_text flow_route.log] [case_text flow_drc.rpt]
+    flowreport::routing [case_text flow_route.txt] [case_text flow_drc.rpt]
 } -result 3
 
 test flow-routing-order {a lower count before a higher one still gives the last} -body {
@@ -16,7 +16,7 @@ test flow-routing-order {a lower count before a higher one still gives the last}
 } -result 2
 
 test flow-routing-disagree {a report with fewer entries than the log's count fails} -body {
-    flowreport::routing [case_text flow_route.log] "violation type: Short\n"
+    flowreport::routing [case_text flow_route.txt] "violation type: Short\n"
 } -returnCodes error -match glob -result "*counts 3 violations and its report 1*"
 
 test flow-routing-missing {a log without a violation count fails} -body {
@@ -24,7 +24,7 @@ test flow-routing-missing {a log without a violation count fails} -body {
 } -returnCodes error -match glob -result "no routing violation count"
 
 test flow-antennas {nets and pins of the last antenna check, in that order} -body {
-    flowreport::antennas [case_text flow_route.log]
+    flowreport::antennas [case_text flow_route.txt]
 } -result {2 5}
 
 test flow-antennas-missing {a log without the pin count fails} -body {
@@ -32,7 +32,7 @@ test flow-antennas-missing {a log without the pin count fails} -body {
 } -returnCodes error -match glob -result "no antenna pin count"
 
 test flow-timing {slacks keep their sign, and unrouted nets are counted} -body {
-    set figures [flowreport::timing [case_text flow_timing.log]]
+    set figures [flowreport::timing [case_text flow_timing.txt]]
     list [dict get $figures setup_slack_ns] [dict get $figures hold_slack_ns] [dict get $figures unrouted_nets]
 } -result {12.6478 -0.0312 1}
 
