@@ -14,7 +14,7 @@ CORES = $(shell nproc)
 MOST_JOBS = $(shell echo $$(( $(CORES) < 2 ? $(CORES) : 2 )))
 JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(MOST_JOBS) ? $(MEMORY_JOBS) : $(MOST_JOBS) )))
 
-.PHONY: all build netlists schematics regular stimuli test tcltest signoff pending reference crossings setup-hold clean
+.PHONY: all build netlists schematics regular stimuli test tcltest signoff pending reference crossings setup-hold model-sweep clean
 
 all: build
 	signoff sim signoff/rutsa.toml readwrite --corner tt
@@ -104,6 +104,22 @@ crossings: build
 	  signoff sim benches/crossings.toml column zerosplit readwrite --corner $$corner --samples 0 \
 	    --at temp=$$temp --at vhl_sel=1 -j $(JOBS) --out build/crossings/$$corner/benches; \
 	done 2>&1 | tee build/crossings/crossings.log
+
+# the model's access time at tt across supply and temperature from its block runs alone,
+# and its plot against the readwrite runs of a sign-off folder; outside CI. The block mode
+# prints no model_agreement figure, so signoff sim ends with an error that is no reason to
+# stop, while tcl/sweep.tcl stops on a missing run or figure. $(PYTHON_EXE) has no
+# matplotlib here, so the plot takes python3
+READWRITE_RUNS ?= build/signoff/rutsa/spec/readwrite
+model-sweep: build
+	rm -rf build/model_sweep
+	sed 's|command = "tclsh tcl/model.tcl"|command = "tclsh tcl/model.tcl -blocks"|' signoff/rutsa.toml \
+	  > build/model_sweep.toml
+	-signoff sim build/model_sweep.toml model --corner tt --samples 0 --at vdd=1.62,1.8,1.98 \
+	  --at temp=-40,27,105 -j $(JOBS) --out build/model_sweep
+	tclsh tcl/sweep.tcl build/model_sweep > build/model_sweep.txt
+	cat build/model_sweep.txt
+	python3 doc/plots/access_time.py build/model_sweep.txt $(READWRITE_RUNS) doc/plots/access_time.png
 
 clean:
 	rm -rf build

@@ -748,3 +748,209 @@ the current after pd stays listed with 0.74 uA at vhl_sel 0, the row's point.
      - 0.74 and 0.77
    * - PMOS resets on the four y nodes, gated by se (development copy, not built)
      - 0.32 and 0.33, pd too late at ss, 1.62 V, 105 C
+
+Real-number model
+-----------------
+
+model/rutsa.sv times every read from block delays taken at the same corner:
+
+    t_acc = t_dec + c_bl * split / i_cell + t_resolve + t_out
+
+pd falls at t_dec + c_bl * split / i_cell + t_resolve + t_det, where t_det is the detector
+delay of the pair that vhl_sel selects, and each bit can be given its own detector delay. A
+bit whose pd falls before its dout is valid (t_det < t_out + t_valid) keeps its previous
+value. The command bench `model` (tcl/model.tcl) measures the parameters in the block runs
+below, simulates the transistor macro, runs the model in Icarus with the measured figures as
+plusargs and prints model.error_pct. The block runs that hold the slice use the extracted
+slice that signoff supplies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - parameter
+     - block run
+     - definition
+   * - t_dec_ns
+     - benches/model/decode.sp
+     - clk pin to wl15 at half the supply, on a read of word 63 after word 0, in the input,
+       control and decoder fixture of the setup and hold search
+   * - i_cell_ua
+     - benches/model/cell.sp
+     - mean current of one cell reading a 0 into a precharged column, from the wordline at
+       half the supply until the bitline is 100 mV down
+   * - c_bl_ff
+     - benches/model/bitline.sp
+     - charge through the reading cell of row 15 while dl falls from vdd - 20 mV to
+       vdd - 120 mV, over 100 mV, with the column mux of the extracted slice, the write driver
+       and the dout latch on the data lines
+   * - split_mv
+     - none
+     - 100 mV, the split at which the slice bench starts its resolve delay
+   * - t_resolve_ns, t_out_ns, t_valid_ns, t_det_lower_ns
+     - benches/model/slice.sp, vhl_sel 0
+     - split of 100 mV to the falling output at half the supply, that output to dout at half
+       the supply into 20 fF, dout from half the supply to within 10% of its final level,
+       and the output to pd at half the supply
+   * - t_det_upper_ns
+     - benches/model/slice.sp, vhl_sel 1
+     - output to pd at half the supply
+
+The slice runs read a 0 and a 1 at vhl_sel 0, and the model takes the read whose resolve and
+output delays add up to more, since the access row is judged on the worst edge. At every
+corner that is the read of a 1, whose dout rises. The vhl_sel 1 run repeats that read. The
+transistor figure comes from the readwrite deck and read checker on benches/model/macro.seq,
+which writes word 63 with 0, 15 and 0 again and reads it after each write, so that every dout
+bit rises and falls once in a read that follows a read of the complement. The short run
+agrees with the full readwrite bench on the same circuit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - corner
+     - short run, tacc_ns (ns)
+     - full readwrite bench, tacc_ns (ns)
+   * - tt, 27 C
+     - 3.0286
+     - 3.0266
+   * - ss_cold, -40 C
+     - 4.3401
+     - 4.3400
+
+The full figures are the readwrite runs tt and ss_cold_temp_-40 of the CI run of commit
+d2092b7, and the short ones the model bench's runs below. The circuit did not change between
+the two commits.
+
+Agreement at each corner, at its own temperature, from `signoff sim signoff/rutsa.toml model
+--corner C --samples 0` on commit 4451778. The bitline column is c_bl * split / i_cell, and
+each transistor stage is read from the macro run's read of 15 after 0 (dout3 rising).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - t_dec, wl15 (ns)
+     - bitline, wl15 to split (ns)
+     - t_resolve, split to output (ns)
+     - t_out, output to dout3 (ns)
+     - tacc, model and transistors (ns)
+     - error (%)
+   * - tt
+     - 0.662, 0.632
+     - 0.081, 0.185
+     - 1.167, 1.224
+     - 0.954, 0.987
+     - 2.864, 3.029
+     - 5.4
+   * - ss_cold
+     - 1.037, 0.963
+     - 0.144, 0.325
+     - 1.458, 1.512
+     - 1.421, 1.540
+     - 4.059, 4.340
+     - 6.5
+   * - ff_hot
+     - 0.519, 0.499
+     - 0.054, 0.114
+     - 1.074, 1.121
+     - 0.691, 0.723
+     - 2.337, 2.457
+     - 4.9
+   * - fs_cold
+     - 0.832, 0.796
+     - 0.103, 0.279
+     - 1.300, 1.359
+     - 1.239, 1.294
+     - 3.472, 3.728
+     - 6.9
+   * - sf_hot
+     - 0.581, 0.560
+     - 0.062, 0.136
+     - 1.136, 1.188
+     - 0.821, 0.844
+     - 2.600, 2.732
+     - 4.8
+
+The model reads 4.8 to 6.9% short at every corner. Most of it is the bitline term. In the
+macro the column select of word 63 reaches half the supply about 60 ps after wl15 at tt and
+takes about 0.35 ns to rise, and the data line starts the read 25 to 40 mV above vdd from the
+coupling of those edges, so the data line reaches the split more than twice as late as the
+cell current alone predicts. The equation has no term for either. The model's pd falls 0.21 ns before the macro's pd3 of the same read at tt
+(6.19 against 6.39 ns at vhl_sel 0).
+
+The bench took 98 to 115 s of CPU a corner (user and system time of signoff sim, two corners
+at once), 75 to 90 s of it in ngspice analyses, of which the macro run took 63 to 73 s.
+
+Slice bench enabled the amplifier too early for the model
+----------------------------------------------------------
+
+The first model bench took the resolve, detector and output delays from the slice bench
+itself. There se rises through a buf_2 together with the wordline and carries one slice. In
+the macro se comes from the control's driver with four slices on it, so at tt it reaches
+half the supply 0.22 ns after wl15 with a rise of about 0.7 ns from 10 to 90%, and the
+amplifier output waits for it. The slice bench gave 0.81 ns of resolve at tt against
+1.22 ns between the split and the falling output in the macro. With the other parameters
+of the tt run below, its figures give a model access time of 2.52 ns against 3.03 ns, 17%
+short.
+
+benches/model/slice.sp now raises the wordline, the column select and se from the control,
+the column decoder and the row driver, driven from the clk pin by a kit clock buffer, and
+carries three more extracted slices on se, the column selects and vhl_sel, with their lines
+at vdd. Trials on development copies of that deck at tt, with a read of a 1: the slice
+bench's sharp se moved 0.22 ns later gave 1.07 ns of resolve, and without the three extra
+slices se reached half the supply 0.2 ns earlier and resolve fell to 0.83 ns. The kept deck
+gives 1.167 ns. Replacing the three slices by 107 fF on se, three times the se charge of one
+slice over the supply, gave 1.23 ns, and the split came 53 ps earlier because the column
+selects lost the other slices' load as well, so the slices were kept.
+
+benches/slice.sp and its resolve row in signoff/slice.toml are unchanged. The column bench
+has the same early se for a reason of its own: it carries the other three slices' se load
+as 15 fF, and its se reaches half the supply 0.55 ns after clk at tt against 0.85 ns in the
+macro (column run tt_vhl_sel_0 of the CI run of d2092b7, and the model bench's macro run at
+tt), so its stage times run ahead of the macro's.
+
+Model sweep and the planted tail fault
+--------------------------------------
+
+`make model-sweep` runs the model bench's block runs alone (tclsh tcl/model.tcl -blocks) at
+tt over 1.62, 1.8 and 1.98 V and -40, 27 and 105 C, writes build/model_sweep.txt, and plots
+doc/plots/access_time.png against the tt readwrite runs of a sign-off run folder
+(READWRITE_RUNS, by default build/signoff/rutsa/spec/readwrite). $PYTHON_EXE has no
+matplotlib on this machine, so the plot runs under python3. The sweep on commit 4451778 gave
+these model access times (ns), plotted against the tt readwrite runs of the CI run of
+d2092b7, where the model reads 6.0% short at -40 C (2.580 against 2.745 ns), 5.4% at 27 C
+and 5.2% at 105 C, all at 1.8 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - supply
+     - -40 C
+     - 27 C
+     - 105 C
+   * - 1.62 V
+     - 3.343
+     - 3.616
+     - 3.847
+   * - 1.8 V
+     - 2.580
+     - 2.864
+     - 3.150
+   * - 1.98 V
+     - 2.112
+     - 2.405
+     - 2.679
+
+The readwrite run at tt with vhl_sel at 1 reads in 2.950 ns against 3.027 ns at vhl_sel 0,
+while the model's access time does not depend on vhl_sel.
+
+The planted fault tests/faults/long_tail.patch enters the first half's tail device M5 of the
+amplifier with L=1.5 instead of L=1 in the device table, the schematic and layout/slice.tcl.
+On the patched copy the slice bench's resolve delay at vhl_sel 0 rose from 0.857 to 1.188 ns
+at tt and to 1.458 ns at ss_cold (1.05 ns in the CI run of ab1e100), and `signoff run signoff/slice.toml` passed with
+both faults caught. The model bench's block mode on the patched copy at tt gave a resolve
+delay of 1.516 ns against 1.167 ns, now from the read of a 0, and a model access time of
+3.091 ns against 2.864 ns.

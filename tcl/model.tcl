@@ -1,9 +1,5 @@
-# command bench of the real-number model at one sign-off corner
-# usage (from the project's root, under signoff): tclsh tcl/model.tcl
-#
-# measures the model's parameters in block runs, simulates the transistor macro on reads of
-# word 63, runs the model in Icarus with the measured parameters, and prints figures as
-# "name = number". any failed simulation or missing measurement exits non-zero
+# command bench of the real-number model at one sign-off corner, from the project's root
+# usage: tclsh tcl/model.tcl ?-blocks?   (-blocks leaves out the transistor macro)
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -58,7 +54,7 @@ proc supplied {netlist} {
 
 # a deck's text with the project's own includes expanded and the supplied cells left out,
 # as signoff treats a deck bench
-proc expand {text names {replace {}}} {
+proc expand {text names} {
     global root
     set out {}
     set skip 0
@@ -74,13 +70,9 @@ proc expand {text names {replace {}}} {
             continue
         }
         if {[regexp -nocase {^\.include\s+(\S+)} $line -> path]} {
-            if {[dict exists $replace $path]} {
-                lappend out ".include [dict get $replace $path]"
-                continue
-            }
             if {[string match {$ROOT/*} $path]} {
                 set file [string map [list {$ROOT} $root] $path]
-                lappend out [expand [file_text $file] $names $replace]
+                lappend out [expand [file_text $file] $names]
                 continue
             }
         }
@@ -126,6 +118,15 @@ proc figure {text name run} {
 proc stimulus {sequence path} {
     global root
     exec tclsh [file join $root tcl stimulus.tcl] [file join $root $sequence] > $path
+}
+
+proc slice_run {selection value} {
+    global slice slices
+    set run slice_${selection}_$value
+    set log [simulate $run [edit $slice ".param vhl_sel=0 value=0" ".param vhl_sel=$selection value=$value"]]
+    foreach name {resolve_ns detector_ns out_ns valid_ns wordline_ns se_ns split_ns} {
+        dict set slices $selection $value $name [figure $log $name $run]
+    }
 }
 
 # transistor macro: the readwrite deck and checker on the short sequence of word 63, with the
@@ -205,14 +206,6 @@ dict set results t_dec_ns [figure $log t_dec_ns decode]
 
 # slice runs: both values at vhl_sel 0, and the slower of the two at vhl_sel 1
 set slice [file_text [file join $root benches model slice.sp]]
-proc slice_run {selection value} {
-    global slice slices
-    set run slice_${selection}_$value
-    set log [simulate $run [edit $::slice ".param vhl_sel=0 value=0" ".param vhl_sel=$selection value=$value"]]
-    foreach name {resolve_ns detector_ns out_ns valid_ns wordline_ns se_ns split_ns} {
-        dict set slices $selection $value $name [figure $log $name $run]
-    }
-}
 slice_run 0 0
 slice_run 0 1
 
