@@ -16,16 +16,16 @@ module rutsa (
         return value;
     endfunction
 
-    // block figures at tt unless given as plusargs
-    real t_dec_ns       = plusarg("t_dec_ns", 0.636);
-    real c_bl_ff        = plusarg("c_bl_ff", 40.0);
-    real i_cell_ua      = plusarg("i_cell_ua", 24.0);
+    // model bench figures at tt unless given as plusargs
+    real t_dec_ns       = plusarg("t_dec_ns", 0.662);
+    real c_bl_ff        = plusarg("c_bl_ff", 56.1);
+    real i_cell_ua      = plusarg("i_cell_ua", 69.3);
     real split_mv       = plusarg("split_mv", 100.0);
-    real t_resolve_ns   = plusarg("t_resolve_ns", 1.35);
-    real t_out_ns       = plusarg("t_out_ns", 0.73);
-    real t_det_upper_ns = plusarg("t_det_upper_ns", 3.3);
-    real t_det_lower_ns = plusarg("t_det_lower_ns", 3.9);
-    real t_valid_ns     = plusarg("t_valid_ns", 0.1);
+    real t_resolve_ns   = plusarg("t_resolve_ns", 1.167);
+    real t_out_ns       = plusarg("t_out_ns", 0.954);
+    real t_det_upper_ns = plusarg("t_det_upper_ns", 3.953);
+    real t_det_lower_ns = plusarg("t_det_lower_ns", 4.279);
+    real t_valid_ns     = plusarg("t_valid_ns", 0.068);
     real t_det_upper_bit_ns [4] = '{plusarg("t_det_upper_ns_bit0", t_det_upper_ns),
                                     plusarg("t_det_upper_ns_bit1", t_det_upper_ns),
                                     plusarg("t_det_upper_ns_bit2", t_det_upper_ns),
