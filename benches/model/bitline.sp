@@ -13,7 +13,7 @@ vsense vdd_sense 0 {vdd}
 vground vss 0 0
 vvhl vhl 0 {vdd*vhl_sel}
 
-* the slice bench's timing: precharge ends at 2 ns, the wordline and se rise 0.2 ns later
+* precharge ends at 2 ns, and the wordline and se rise 0.2 ns later, as in the slice bench
 vpre src_pre_b 0 pwl(0 0 2n 0 2.1n {vdd})
 vwlen src_wlen 0 pwl(0 0 2.2n 0 2.3n {vdd})
 vse src_se 0 pwl(0 0 2.2n 0 2.3n {vdd})

@@ -4,7 +4,7 @@ rutsa cell: read current of one bit cell into a precharged column
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* the precharge lets go of the bitline just before the wordline rises; the minimum
+* the precharge lets go of the bitline just before the wordline rises, because the minimum
 * precharge devices cannot hold the bitline against a cell that is already on
 vpre src_pre_b 0 pwl(0 0 2n 0 2.1n {vdd})
 vwl src_wl 0 pwl(0 0 2.1n 0 2.2n {vdd})

@@ -16,8 +16,8 @@ vsense vdd_sense 0 {vdd}
 vground vss 0 0
 vvhl vhl 0 {vdd*vhl_sel}
 
-* one read of word 63 from the clk pin; the control's se arrives after the wordline with a
-* slow edge, and the amplifier waits for it, so the slice bench's early se reads too fast here
+* one read of word 63 from the clk pin. se comes from the control after the wordline, with
+* the slow edge of its four slices, and the amplifier waits for it as in the macro
 vclk src_clk 0 pwl(0 0 2n 0 2.1n {vdd})
 xbclk src_clk vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 xbcs vss vss vss vdd vdd cs_b sky130_fd_sc_hd__buf_2
