@@ -752,7 +752,7 @@ the current after pd stays listed with 0.74 uA at vhl_sel 0, the row's point.
 Real-number model
 -----------------
 
-model/rutsa.sv times every read from block delays taken at the same corner:
+model/rutsa.sv times every read from block delays taken at the same corner::
 
     t_acc = t_dec + c_bl * split / i_cell + t_resolve + t_out
 
@@ -799,10 +799,10 @@ slice that signoff supplies.
 The slice runs read a 0 and a 1 at vhl_sel 0, and the model takes the read whose resolve and
 output delays add up to more, since the access row is judged on the worst edge. At every
 corner that is the read of a 1, whose dout rises. The vhl_sel 1 run repeats that read. The
-transistor figure comes from the readwrite deck and read checker on benches/model/macro.seq,
-which writes word 63 with 0, 15 and 0 again and reads it after each write, so that every dout
-bit rises and falls once in a read that follows a read of the complement. The short run
-agrees with the full readwrite bench on the same circuit:
+transistor figure comes from the readwrite deck, with se saved as well, and its read checker
+on benches/model/macro.seq, which writes word 63 with 0, 15 and 0 again and reads it after
+each write, so that every dout bit rises and falls once in a read that follows a read of the
+complement. The short run agrees with the full readwrite bench on the same circuit:
 
 .. list-table::
    :header-rows: 1
