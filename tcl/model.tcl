@@ -120,6 +120,15 @@ proc stimulus {sequence path} {
     exec tclsh [file join $root tcl stimulus.tcl] [file join $root $sequence] > $path
 }
 
+# the access time is the worst edge, so the model takes the read whose resolve and output
+# delays add up to more
+proc slower_read {reads} {
+    foreach value {0 1} {
+        set sum($value) [expr {[dict get $reads $value resolve_ns] + [dict get $reads $value out_ns]}]
+    }
+    return [expr {$sum(1) > $sum(0) ? 1 : 0}]
+}
+
 proc slice_run {selection value} {
     global slice slices
     set run slice_${selection}_$value
@@ -182,93 +191,97 @@ proc macro_run {} {
     return [dict create tacc $macro_tacc errors $macro_errors traces $traces]
 }
 
-set dir [file normalize [setting DIR]]
-set header [setting HEADER]
-set netlist [setting NETLIST]
-set vdd [setting VDD]
-set names [supplied $netlist]
-set results {}
-set blocks_only [expr {[lindex $argv 0] eq "-blocks"}]
-
-# cell read current
-set log [simulate cell [file_text [file join $root benches model cell.sp]]]
-dict set results i_cell_ua [figure $log i_cell_ua cell]
-
-# capacitance the cell discharges
-set log [simulate bitline [file_text [file join $root benches model bitline.sp]]]
-dict set results c_bl_ff [figure $log c_bl_ff bitline]
-
-# decode and wordline
-file mkdir [file join $dir decode]
-stimulus benches/model/decode.seq [file join $dir decode decode_stim.spice]
-set log [simulate decode [file_text [file join $root benches model decode.sp]]]
-dict set results t_dec_ns [figure $log t_dec_ns decode]
-
-# slice runs: both values at vhl_sel 0, and the slower of the two at vhl_sel 1
-set slice [file_text [file join $root benches model slice.sp]]
-slice_run 0 0
-slice_run 0 1
-
-# the access time is the worst edge, so the model takes the read whose resolve and output
-# delays add up to more
-foreach value {0 1} {
-    set sum($value) [expr {[dict get $slices 0 $value resolve_ns] + [dict get $slices 0 $value out_ns]}]
-}
-set worst [expr {$sum(1) > $sum(0) ? 1 : 0}]
-slice_run 1 $worst
-dict set results t_resolve_ns [dict get $slices 0 $worst resolve_ns]
-dict set results t_out_ns [dict get $slices 0 $worst out_ns]
-dict set results t_valid_ns [dict get $slices 0 $worst valid_ns]
-dict set results t_det_lower_ns [dict get $slices 0 $worst detector_ns]
-dict set results t_det_upper_ns [dict get $slices 1 $worst detector_ns]
-dict set results split_mv $split_mv
-
-if {!$blocks_only} {
-    set macro [macro_run]
-}
-
-# the model in Icarus with the measured parameters
-set folder [file join $dir icarus]
-file mkdir $folder
-set plusargs {}
-foreach name {t_dec_ns c_bl_ff i_cell_ua split_mv t_resolve_ns t_out_ns t_det_upper_ns t_det_lower_ns t_valid_ns} {
-    lappend plusargs +$name=[dict get $results $name]
-}
-if {[catch {exec iverilog -g2012 -o [file join $folder access.vvp] \
-        [file join $root model access.sv] [file join $root model rutsa.sv] 2>@1} message]} {
-    error "iverilog failed: $message"
-}
-if {[catch {exec vvp -n [file join $folder access.vvp] +vhl_sel=0 {*}$plusargs 2>@1} output]} {
-    error "vvp failed: $output"
-}
-write_text [file join $folder access.log] $output
-set model_errors [figure $output errors icarus]
-if {$model_errors != 0} {
-    error "the model read word 63 wrong $model_errors times:\n$output"
-}
-set model_tacc [figure $output tacc_ns icarus]
-set model_pd [figure $output pd_ns icarus]
-
-if {!$blocks_only} {
-    set macro_tacc [dict get $macro tacc]
-    puts "error_pct = [format %.3f [expr {abs($model_tacc - $macro_tacc) / $macro_tacc * 100.0}]]"
-    puts "tacc_transistor_ns = [format %.4f $macro_tacc]"
-    puts "transistor_errors = [dict get $macro errors]"
-    foreach {name value} [dict get $macro traces] {
-        puts "$name = [format %.4f $value]"
+# the model's own bench in Icarus, reading word 63 at vhl_sel 0
+proc model_run {folder plusargs} {
+    global root
+    file mkdir $folder
+    if {[catch {exec iverilog -g2012 -o [file join $folder access.vvp] \
+            [file join $root model access.sv] [file join $root model rutsa.sv] 2>@1} message]} {
+        error "iverilog failed: $message"
     }
-}
-puts "tacc_model_ns = [format %.4f $model_tacc]"
-puts "pd_model_ns = [format %.4f $model_pd]"
-foreach line [split $output "\n"] {
-    if {[regexp {^(t_|c_|i_|split)\S* = \S+$} $line]} {
-        puts $line
+    if {[catch {exec vvp -n [file join $folder access.vvp] +vhl_sel=0 {*}$plusargs 2>@1} output]} {
+        error "vvp failed: $output"
     }
+    write_text [file join $folder access.log] $output
+    return $output
 }
-dict for {selection reads} $slices {
-    dict for {value figures} $reads {
-        dict for {name number} $figures {
-            puts "slice_${selection}_${value}_$name = [format %.4f $number]"
+
+# the tests source this file for its procedures
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set dir [file normalize [setting DIR]]
+    set header [setting HEADER]
+    set netlist [setting NETLIST]
+    set vdd [setting VDD]
+    set names [supplied $netlist]
+    set results {}
+    set blocks_only [expr {[lindex $argv 0] eq "-blocks"}]
+
+    # cell read current
+    set log [simulate cell [file_text [file join $root benches model cell.sp]]]
+    dict set results i_cell_ua [figure $log i_cell_ua cell]
+
+    # capacitance the cell discharges
+    set log [simulate bitline [file_text [file join $root benches model bitline.sp]]]
+    dict set results c_bl_ff [figure $log c_bl_ff bitline]
+
+    # decode and wordline
+    file mkdir [file join $dir decode]
+    stimulus benches/model/decode.seq [file join $dir decode decode_stim.spice]
+    set log [simulate decode [file_text [file join $root benches model decode.sp]]]
+    dict set results t_dec_ns [figure $log t_dec_ns decode]
+
+    # slice runs: both values at vhl_sel 0, and the slower of the two at vhl_sel 1
+    set slice [file_text [file join $root benches model slice.sp]]
+    slice_run 0 0
+    slice_run 0 1
+
+    set worst [slower_read [dict get $slices 0]]
+    slice_run 1 $worst
+    dict set results t_resolve_ns [dict get $slices 0 $worst resolve_ns]
+    dict set results t_out_ns [dict get $slices 0 $worst out_ns]
+    dict set results t_valid_ns [dict get $slices 0 $worst valid_ns]
+    dict set results t_det_lower_ns [dict get $slices 0 $worst detector_ns]
+    dict set results t_det_upper_ns [dict get $slices 1 $worst detector_ns]
+    dict set results split_mv $split_mv
+
+    if {!$blocks_only} {
+        set macro [macro_run]
+    }
+
+    # the model in Icarus with the measured parameters
+    set plusargs {}
+    foreach name {t_dec_ns c_bl_ff i_cell_ua split_mv t_resolve_ns t_out_ns t_det_upper_ns t_det_lower_ns t_valid_ns} {
+        lappend plusargs +$name=[dict get $results $name]
+    }
+    set output [model_run [file join $dir icarus] $plusargs]
+    set model_errors [figure $output errors icarus]
+    if {$model_errors != 0} {
+        error "the model read word 63 wrong $model_errors times:\n$output"
+    }
+    set model_tacc [figure $output tacc_ns icarus]
+    set model_pd [figure $output pd_ns icarus]
+
+    if {!$blocks_only} {
+        set macro_tacc [dict get $macro tacc]
+        puts "error_pct = [format %.3f [expr {abs($model_tacc - $macro_tacc) / $macro_tacc * 100.0}]]"
+        puts "tacc_transistor_ns = [format %.4f $macro_tacc]"
+        puts "transistor_errors = [dict get $macro errors]"
+        foreach {name value} [dict get $macro traces] {
+            puts "$name = [format %.4f $value]"
+        }
+    }
+    puts "tacc_model_ns = [format %.4f $model_tacc]"
+    puts "pd_model_ns = [format %.4f $model_pd]"
+    foreach line [split $output "\n"] {
+        if {[regexp {^(t_|c_|i_|split)\S* = \S+$} $line]} {
+            puts $line
+        }
+    }
+    dict for {selection reads} $slices {
+        dict for {value figures} $reads {
+            dict for {name number} $figures {
+                puts "slice_${selection}_${value}_$name = [format %.4f $number]"
+            }
         }
     }
 }
