@@ -34,14 +34,17 @@ xwd vdd vss pre_b wdrv d3 dl dlb write_driver
 xdout vdd vss arm sa_out sa_outb mirror mirrorb dout3 dout_latch
 cload dout3 vss 20f
 
-* what the other twelve columns and three slices hang on the shared nets, and the wires
+* what the other twelve columns and three slices hang on the shared nets, and the wires.
+* The drawn slice takes 35.7 fF on se, 4.9 fF on each csel and 7.1 fF on vhl (charge of a
+* full swing into the extracted slice at tt), and the macro adds 10 fF of wire to each
 cpre_rest pre_b vss 40f
-cse_rest se vss 15f
+cse_rest se vss 117f
 cwdrv_rest wdrv vss 15f
-ccsel0_rest csel0 vss 15f
-ccsel1_rest csel1 vss 15f
-ccsel2_rest csel2 vss 15f
-ccsel3_rest csel3 vss 15f
+ccsel0_rest csel0 vss 25f
+ccsel1_rest csel1 vss 25f
+ccsel2_rest csel2 vss 25f
+ccsel3_rest csel3 vss 25f
+cvhl_rest vhl vss 31f
 clat_rest lat_en vss 20f
 clatb_rest lat_enb vss 20f
 
