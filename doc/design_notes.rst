@@ -1054,10 +1054,7 @@ slice over the supply, gave 1.23 ns, and the split came 53 ps earlier because th
 selects lost the other slices' load as well, so the slices were kept.
 
 benches/slice.sp and its resolve row in signoff/slice.toml are unchanged. The column bench
-has the same early se for a reason of its own: it carries the other three slices' se load
-as 15 fF, and its se reaches half the supply 0.55 ns after clk at tt against 0.85 ns in the
-macro (column run tt_vhl_sel_0 of the CI run of d2092b7, and the model bench's macro run at
-tt), so its stage times run ahead of the macro's.
+had the same early se for a reason of its own, which the next section corrects.
 
 Model sweep and the planted tail fault
 --------------------------------------
@@ -1096,9 +1093,54 @@ The readwrite run at tt with vhl_sel at 1 reads in 2.950 ns against 3.027 ns at 
 while the model's access time does not depend on vhl_sel.
 
 The planted fault tests/faults/long_tail.patch enters the first half's tail device M5 of the
-amplifier with L=1.5 instead of L=1 in the device table, the schematic and layout/slice.tcl.
+amplifier with L=1.5 instead of L=1 in its schematic and in layout/slice.tcl. It was first
+written against the typed-out schematic and its device table, and was made again on the drawn
+schematic, where `signoff run -j 2 signoff/slice.toml` on commit e794462 also passed with both
+faults caught.
 On the patched copy the slice bench's resolve delay at vhl_sel 0 rose from 0.857 to 1.188 ns
 at tt and to 1.458 ns at ss_cold (1.05 ns in the CI run of ab1e100), and `signoff run signoff/slice.toml` passed with
 both faults caught. The model bench's block mode on the patched copy at tt gave a resolve
 delay of 1.516 ns against 1.167 ns, now from the read of a 0, and a model access time of
 3.091 ns against 2.864 ns.
+
+Column fixture loads from the drawn slice
+-----------------------------------------
+
+The column bench hung 15 fF on se and on each column select for the other three slices and
+the wire, an estimate from before the slice was drawn. Its se reached half the supply
+0.55 ns after clk at tt against 0.85 ns in the macro (column run tt_vhl_sel_0 of the CI run of
+d2092b7, and the model bench's macro run at tt). A deck that swings se, csel0 and vhl_sel of
+one extracted slice from a source at tt draws 64.3 fC, 8.9 fC and 12.8 fC, which is 35.7 fF,
+4.9 fF and 7.1 fF over 1.8 V. The fixture now carries three slices' worth of each and the
+macro's 10 fF wire estimate, 117 fF on se, 25 fF on each column select and 31 fF on vhl.
+se now reaches half the supply 0.75 ns after clk at tt, against 0.57 ns before and 0.85 ns in
+the macro, because a capacitor takes the slices' gate charge at once while the real tails
+draw it as they turn on. The rows judged on the column bench hardly moved (signoff sim on commit b8d69f2 against the
+CI run of ab1e100):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - 15 fF
+     - from the drawn slice
+   * - pd after dout, ff_hot, vhl_sel 1 (ps)
+     - 2151
+     - 2156
+   * - pd after dout, ff, 1.98 V, -40 C, vhl_sel 1 (ps)
+     - 1626
+     - 1619
+   * - pd after dout, tt, vhl_sel 1 (ps)
+     - 2570
+     - 2575
+   * - sense supply 3 ns after pd, ff_hot, vhl_sel 0 and 1 (uA)
+     - 0.74 and 0.77
+     - 0.71 and 0.75
+   * - latches open after the far wordline is off, ff_hot, vhl_sel 0 (ps)
+     - 418
+     - 418
+
+se starts the amplifier's tail, and pd and dout both follow the falling output, so the later
+se moves the two together and leaves the margin between them.
+
