@@ -1114,8 +1114,7 @@ one extracted slice from a source at tt draws 64.3 fC, 8.9 fC and 12.8 fC, which
 4.9 fF and 7.1 fF over 1.8 V. The fixture now carries three slices' worth of each and the
 macro's 10 fF wire estimate, 117 fF on se, 25 fF on each column select and 31 fF on vhl.
 se now reaches half the supply 0.75 ns after clk at tt, against 0.57 ns before and 0.85 ns in
-the macro, because a capacitor takes the slices' gate charge at once while the real tails
-draw it as they turn on. The rows judged on the column bench hardly moved (signoff sim on commit b8d69f2 against the
+the macro (the rest of that difference was not traced). The rows judged on the column bench hardly moved (signoff sim on commit b8d69f2 against the
 CI run of ab1e100):
 
 .. list-table::
