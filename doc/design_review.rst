@@ -12,7 +12,8 @@ enable from the clk pin, the dummy row, the smaller drivers, the tail resets and
 on the evaluation foot) were then read by a fresh reviewer with simulation, after they were
 built; rows F1 and F2 are that review's. Rows D1 and D2 come from the drawn slice. Rows Y1
 to Y3 come from a fresh reviewer's reading, with simulation, of a proposed reset on the y
-nodes of the threshold cells, which was not built. Each row names
+nodes of the threshold cells, which was not built. Rows M1 to M5 come from building the
+real-number model, the self-test and the drawn leaf schematics. Each row names
 the bench or row that now covers the case; where that bench has not run at every corner
 yet, the row says so.
 
@@ -316,3 +317,46 @@ yet, the row says so.
      - low
      - None. Separating the two in the route table would reduce it.
      - reviewer's column run at ff_hot with probes
+   * - M1
+     - The slice bench raises se with the wordline through a buf_2 with one slice on it,
+       while in the macro se comes from the control with four slices on it and reaches half
+       the supply 0.22 ns after wl15 at tt. Taken from the slice bench, the resolve delay was
+       0.81 ns against 1.22 ns in the macro, and the model read 17% short.
+     - high
+     - The model's slice run raises the wordline, column select and se from the control,
+       column decoder and row driver, with three more extracted slices on se. The model
+       reads 4.8 to 6.9% short at every corner.
+     - model_agreement row at every corner
+   * - M2
+     - The column bench hung 15 fF on se and on each column select for the other three
+       slices, an estimate from before the slice was drawn, whose se alone takes 35.7 fF.
+       Its se reached half the supply 0.57 ns after clk at tt against 0.85 ns in the macro,
+       so every row judged there saw an earlier amplifier than the macro's.
+     - medium
+     - Three extracted slices' charge on se, the column selects and vhl, and the macro's
+       wire. se now comes 0.75 ns after clk, and the rows moved by at most 7 ps and 0.03 uA.
+     - every column and zerosplit row at every corner
+   * - M3
+     - The model's bitline term, C_bl times the split over the cell current, is about half
+       of the macro's time from wl15 to the split, because the column select rises after
+       the wordline and the data line starts the read 25 to 40 mV above vdd. The model
+       also ignores vhl_sel, whose value moves the transistor access time by up to 80 ps.
+     - low
+     - None. The model holds within 10% with the equation as specified.
+     - model_agreement row at every corner
+   * - M4
+     - The startup bench took its idle current from a window that began 2 ns after the
+       clock fell, which at ss_cold still held the precharge, and printed 23 uA where the
+       macro settles at 0.012 uA.
+     - low
+     - The idle bench stops the clock low after a read and reads the current over the last
+       20 ns of a 600 ns tail, with the 20 ns before it within 1%. The startup bench keeps
+       only its error count.
+     - make idle at every corner (datasheet)
+   * - M5
+     - A self-test whose reset is low from time zero gets no falling edge in simulation, so
+       the asynchronous clear never runs and every output stays unknown.
+     - low
+     - The reset test starts rst_n unknown and asserts it at 1 ns, as a reset source does
+       once the supply is up, and fails on any unknown output bit.
+     - post_reset row
