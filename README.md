@@ -15,7 +15,7 @@ rutsa is a 64-word by 4-bit single-port SRAM hard macro for register files on SK
             +---------------------------------------------------- dout latch --> dout[b]      (x4)
 ```
 
-The input latches close one gate after the clk pin and open only once the far-end dummy wordline is off, and each pin passes an inverter ahead of its latch, so pins may come from flops on the same clock. The amplifier has two halves in opposite sense, each an nfet_01v8 pair over a pfet_01v8_lvt mirror with its own tail gated by se and pd. Every threshold after it, the two data gates of the dout latch and the four Schmitt buffers of the detector, is a replica of the pair device: an nfet_01v8 whose source is the output it watches, whose gate is the opposite output, and whose drain is loaded by a copy of its own half's mirror current. Its trip therefore follows the amplifier's zero-split floor at every corner, and its size sets how far below that floor it trips. vhl_sel selects the upper Schmitt pair (earlier pd, less energy) or the lower one (later pd, more margin). One sense slice (four column-mux cells, the amplifier, the four threshold cells and the detector) is drawn by layout/slice.tcl, and every bench simulates that slice extracted inside the schematic array. doc/datasheet.rst gives the ports and timing, doc/design_review.rst the review table, and doc/design_notes.rst every design failure met so far.
+The input latches close one gate after the clk pin and open only once the far-end dummy wordline is off, and each pin passes an inverter ahead of its latch, so pins may come from flops on the same clock. The amplifier has two halves in opposite sense, each an nfet_01v8 pair over a pfet_01v8_lvt mirror with its own tail gated by se and pd. Every threshold after it, the two data gates of the dout latch and the four Schmitt buffers of the detector, is a replica of the pair device: an nfet_01v8 whose source is the output it watches, whose gate is the opposite output, and whose drain is loaded by a copy of its own half's mirror current. Its trip therefore follows the amplifier's zero-split floor at every corner, and its size sets how far below that floor it trips. vhl_sel selects the upper Schmitt pair (earlier pd, less energy) or the lower one (later pd, more margin). One sense slice (four column-mux cells, the amplifier, the four threshold cells and the detector) is drawn by layout/slice.tcl, and every bench simulates that slice extracted inside the schematic array. A power-on self-test (rtl/post.sv) writes and reads a checkerboard and its inverse after reset with the upper pair, falls back to the lower pair on any error, and then hands the pins to the system, and a real-number SystemVerilog model (model/rutsa.sv) builds the access time from block runs at each corner. doc/datasheet.rst is the reference manual, doc/design_review.rst the review table, and doc/design_notes.rst every design failure met so far.
 
 ## Results
 
@@ -89,24 +89,41 @@ Every crossing reads without error, with pd falling once a read and never with t
 
 ## Sign-off
 
-rutsa needs `signoff`, the sign-off command installed on this kind of machine (`signoff help`). It judges every row of the specification from the project's benches, at the locked corners and with mismatch where the rows ask for it, and judges the drawn slice (DRC in the kit's KLayout deck and in Magic's full rules, netgen LVS, its resolve row) in signoff/slice.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints, and no release is cut while a row of the specification stands there.
+rutsa needs `signoff`, the sign-off command installed on this kind of machine (`signoff help`). It judges every row of the specification from the project's benches, at the locked corners and with mismatch where the rows ask for it, and judges the drawn slice (DRC in the kit's KLayout deck and in Magic's full rules, netgen LVS, its resolve row) in signoff/slice.toml. The model, the self-test's bench and reset test, and its OpenROAD flow are command benches of the macro's configuration. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints, and no release is cut while a row of the specification stands there. The self-test needs Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts (FLOW_HOME), which .ci/run checks for.
 
 ## Set-up and tests
 
-    bash .ci/run      # installs what is missing (make, tcl8.6, rsync), then runs make test and prints its CPU time
+    bash .ci/run      # installs what is missing (make, tcl8.6, rsync), checks the machine's tools, runs make test and prints its CPU time
     make test         # tclsh tests, signoff run on every configuration in signoff/, the pending list
 
-`make` builds the netlists, the slice layout and the stimuli and runs the readwrite bench at tt, printing the access time and the error count. `make schematics` and `make regular` retype the leaf schematics from xschem/devices/ and the regular hierarchy netlists; both outputs are committed. Outside CI, `make reference` compares the integration settings with a fine-step reference, `make crossings` runs the crossings, `make setup-hold` searches the setup and hold times of the pins at every corner for the datasheet, and `make slice_plot` draws doc/plots/slice_layout.png.
+`make` builds the netlists, the slice layout and the stimuli and runs the readwrite bench at tt, printing the access time and the error count. The slice's leaf cells (amplifier, threshold cells, detector, column mux) and the dout latch are drawn xschem schematics and are their own sources. `make schematics` types out the other leaf schematics from their device tables in xschem/devices/, and `make regular` the regular hierarchy netlists; both outputs are committed.
+
+Outside CI:
+
+| target | what it runs |
+|---|---|
+| `make reference` | the integration settings against a fine-step reference |
+| `make crossings` | each block's shortest bench at the crossings of the specified ranges |
+| `make setup-hold` | the setup and hold search of the pins at every corner |
+| `make idle` | the idle current at every corner, with the clock stopped once the macro has settled |
+| `make noise` | the amplifier's input-referred noise estimate from .noise at tt and ss_cold |
+| `make sense-sweep` | the sense bench at six clock periods at tt |
+| `make model-sweep` | the model's block runs over supply and temperature at tt, and its plot |
+| `make plots RUNS=FOLDER` | the datasheet's plots from a sign-off run folder and the sense sweep (python3 with matplotlib) |
+| `make slice_plot` | the slice layout plot |
 
 ## Tree
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics, typed out by tcl/schematic.tcl from the device tables in xschem/devices/, which carry the reason for each size |
+| xschem/ | leaf cells as xschem schematics: the slice's cells and the dout latch drawn, the others typed out by tcl/schematic.tcl from the device tables in xschem/devices/, which carry the reason for each size |
 | spice/ | the levels above: column, array and row decoder (typed out by tcl/netlists.tcl), sense slice and macro top (hand-written) |
 | layout/ | the Magic script that places and wires the sense slice, and its plot script |
-| benches/ | plain ngspice decks, their sequences (.seq), the macro, column and timing fixtures, and the crossings configuration |
-| tcl/ | measurement helpers (wave, sequence, readcheck, columncheck, reference), stimulus and pattern generators, the setup-hold search |
+| model/ | the real-number SystemVerilog model of the macro and its access testbench |
+| rtl/ | the power-on self-test |
+| flow/ | the self-test's OpenROAD configuration, constraints and flow script |
+| benches/ | plain ngspice decks, their sequences (.seq), the macro, column and timing fixtures, the model's block decks, the self-test's testbenches, and the configurations of the targets outside CI |
+| tcl/ | measurement helpers (wave, sequence, readcheck, columncheck, reference), stimulus and pattern generators, the setup-hold search, the model and self-test benches |
 | tests/ | tclsh tests of the helpers, their cases, and the planted faults |
 | signoff/ | the macro's and the slice's configurations, the locked limits copied from the lock, and the pending list |
 | doc/ | datasheet, design review, design notes, plots and their scripts |
