@@ -4,7 +4,16 @@ rutsa datasheet
 rutsa is a 64-word by 4-bit synchronous SRAM macro on SKY130 for register files. It runs
 from one supply of 1.62 to 1.98 V over -40 to 105 C and is clocked at up to 50 MHz. A read
 is started by the rising clock edge and is ended by its own sense amplifiers, which cut
-their current once their outputs have swung.
+their current once their outputs have swung. A power-on self-test block, delivered as
+synthesisable SystemVerilog beside the macro, chooses the detector threshold pair at reset.
+
+Every figure below names the run that made it and whether it comes from transistors with
+the sense slice extracted from its layout (extracted), from transistors with every cell
+schematic (schematic), or from the real-number model (model). The extracted runs simulate
+one drawn sense slice, extracted with capacitance only, in each bit position, inside a
+schematic array, control and decoders with junction areas and estimated wire loads. The
+main figures come from the CI run of commit b8d69f2 (make test on a clean clone), called
+the CI run below.
 
 Ports
 -----
@@ -67,127 +76,255 @@ latch, which ends wlen, the wordline, the column select and se. A clock high pha
 exactly one access. A write drives one data line of each bit low through the column mux
 for the high phase and ends at the clock fall.
 
-Figures
--------
+Timing
+------
 
-The figures come from the CI run of commit ab1e100 (make test on a clean clone), in which
-every bench simulates the sense slice extracted from its layout inside a schematic array,
-control and decoders with junction areas and estimated wire loads. The offset is that of
-the schematic amplifier alone. The stage times are those of the first timed read of word
-63 in the readwrite bench at vhl_sel 0, and the worst corner of pd after dout is the
-fastest point of the range, which the column bench reaches as ff_hot at -40 C.
+The access time runs from clk at 50% to dout at 50% into 20 fF, over the worst bit and
+edge of the reads of word 63, the farthest word, in the readwrite bench (extracted, CI
+run). Every read of word 63 follows a read of the complement word, so each dout bit rises
+and falls once.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 10 10 22 10 14
+   :widths: 24 19 19 19 19
+
+   * - corner
+     - -40 C (ns)
+     - 105 C (ns)
+     - own temperature, vhl_sel 0 (ns)
+     - own temperature, vhl_sel 1 (ns)
+   * - tt, 1.8 V (27 C)
+     - 2.745
+     - 3.323
+     - 3.027
+     - 2.950
+   * - ss_cold, 1.62 V (-40 C)
+     - 4.340
+     - 4.914
+     - 4.340
+     - 4.261
+   * - ff_hot, 1.98 V (105 C)
+     - 1.981
+     - 2.469
+     - 2.469
+     - 2.396
+   * - fs_cold, 1.62 V (-40 C)
+     - 3.720
+     - 4.253
+     - 3.720
+     - 3.599
+   * - sf_hot, 1.98 V (105 C)
+     - 2.215
+     - 2.732
+     - 2.732
+     - 2.700
+
+The limit is 5.0 ns at every corner and 3.5 ns at tt. The temperature columns are taken
+with vhl_sel at 0.
+
+.. image:: plots/access_time.png
+
+Access time against supply and temperature at the tt process, from the model (lines, its
+block runs at each point by ``make model-sweep`` on commit 1c40511) with the transistor
+points of the tt readwrite runs of the CI run. The model reads 5 to 6% short (Real-number
+model, below).
+
+The macro is specified and simulated at a 20 ns cycle with a 50% duty cycle. The clock
+high phase must hold a read until every pd has fallen and the done latch has ended the
+wordline and se, and the low phase precharges the bitlines and data lines and lets the
+decode settle. The latest pd of a read falls about 70 ps before the clock at ss, 1.62 V,
+105 C with vhl_sel at 0 (``make crossings``, README), so the high phase must not be
+shortened below 10 ns, and no shorter cycle has been simulated.
+
+Input timing
+~~~~~~~~~~~~
+
+Setup and hold are found by ``make setup-hold``, which drives every pin from a
+sky130_fd_sc_hd__dfxtp_1 and bisects the lead of the flops' clock over clk to 10 ps, in a
+fixture of the 13 input latches, the control and both decoders (benches/timing.spice). A
+run passes when every cycle latches its access's pins and raises exactly its wordline and
+column select. The times are those of the data pins' 50% crossings against clk's in the
+last passing run, and the lead is that of the flops' clock pin over clk. Figures are from
+``make setup-hold`` on commit bae1e6f (schematic, 41 minutes of one-thread runs over the
+five corners). The setup times are short because wlen rises about 0.3 ns after clk at tt,
+and the decode may settle in that time. They judge the decode only: a pin that arrives at
+the setup limit can delay the wordline, and with it the access.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - corner
+     - setup (ps)
+     - hold (ps)
+     - flops' clock lead at the hold limit, at the pins (ps)
+   * - tt
+     - 73
+     - -56
+     - 222
+   * - ss_cold
+     - 169
+     - -113
+     - 434
+   * - ff_hot
+     - 43
+     - -11
+     - 145
+   * - fs_cold
+     - 98
+     - -51
+     - 292
+   * - sf_hot
+     - 58
+     - -39
+     - 187
+
+With every pin from such a flop whose clock pin leads clk's by 102 to 114 ps, a short
+write and read sequence in which the pins change just after every edge reads no bit wrong
+and raises no wrong wordline at every corner (hold bench, extracted, CI run).
+
+Power-down margin
+~~~~~~~~~~~~~~~~~
+
+pd must fall at least 200 ps after dout is valid (within 10% of vdd of its final level), so
+that the amplifier is never cut before the latch holds its bit. The column bench reads the
+critical column, bit 3's four columns of 16 cells with its extracted slice, write driver,
+dout latch, control and loaded row 15, and prints the worst read's margin (extracted, CI
+run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - corner
+     - vhl_sel 0 (ps)
+     - vhl_sel 1 (ps)
+   * - tt
+     - 3059
+     - 2575
+   * - ss_cold
+     - 3997
+     - 3449
+   * - ff_hot
+     - 2578
+     - 2156
+   * - fs_cold
+     - 3324
+     - 2858
+   * - sf_hot
+     - 3042
+     - 2532
+   * - ff, 1.98 V, -40 C
+     - 1891
+     - 1619
+   * - ss_cold, 30 seeds, least
+     - 3807
+     - 3352
+
+.. image:: plots/pd_margin.png
+
+pd margin of every column run of the CI run, at each corner and vhl_sel value and over the
+30 fixed-seed mismatch samples at ss_cold. The upper pair (vhl_sel 1) fires earlier and has
+the smaller margin everywhere. The least margin is at the fast end of the range, where the
+detector is quickest against the output latch.
+
+Power
+-----
+
+Read and write energy
+~~~~~~~~~~~~~~~~~~~~~
+
+The energy bench runs the whole macro at tt, 1.8 V, 27 C and 50 MHz, with each block on a
+supply of its own (extracted, CI run). A read's energy is the charge of four reads of word
+63 and word 62 that each invert every dout bit, with the low phase that follows each. A
+write's is that of two writes that each invert every stored bit of their word.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
 
    * - figure
-     - tt
-     - worst
-     - where
+     - vhl_sel 0
+     - vhl_sel 1
      - limit
-     - bench
-   * - access time, clk 50% to dout 50%, 20 fF (ns)
-     - 3.03
-     - 4.91
-     - ss_cold at 105 C
-     - 5.0
-     - readwrite
-   * - clk to wlen (ns)
-     - 0.47
-     - 0.68
-     - ss_cold at 105 C
-     -
-     - readwrite
-   * - clk to far-end wordline 50% (ns)
-     - 0.64
-     - 0.93
-     - ss_cold at 105 C
-     -
-     - readwrite
-   * - clk to 100 mV on the data lines (ns)
-     - 0.80
-     - 1.22
-     - ss_cold at 105 C
-     -
-     - readwrite
-   * - clk to the falling output at 0.4 vdd (ns)
-     - 2.16
-     - 3.49
-     - ss_cold at 105 C
-     -
-     - readwrite
-   * - pd after dout valid (ps)
-     - 2570
-     - 1626
-     - ff, 1.98 V, -40 C, vhl_sel 1
-     - at least 200
-     - column
-   * - pd after dout valid, 30 seeds (ps)
-     -
-     - 3358
-     - ss_cold, vhl_sel 1, seed 24
-     - at least 200
-     - column
-   * - latches open after the far wordline is off (ps)
-     - 583
-     - 418
-     - ff_hot, vhl_sel 0
-     - at least 0
-     - column
-   * - read energy at 50 MHz (pJ)
+   * - read energy (pJ)
+     - 7.61
      - 7.65
-     -
-     - tt, vhl_sel 1
      - 3.0 (missed)
-     - energy
-   * - amplifier, thresholds and detector, a read (pJ)
-     - 1.09
+   * - write energy (pJ)
+     - 2.87
+     - 2.86
      -
-     - tt, vhl_sel 1
-     -
-     - sense
-   * - held-on baseline amplifier, no wiring, a read (pJ)
-     - 0.60
-     -
-     - tt, vhl_sel 1
-     -
-     - sense
-   * - sense supply 3 ns after pd (uA)
-     -
-     - 0.74
-     - ff_hot
-     - 0.5 (missed)
-     - column
-   * - pd's highest level while latched (V)
-     - 0.065
-     - 0.081
-     - sf_hot, vhl_sel 0
-     - 0.18
-     - column
-   * - amplifier offset sigma, 50 seeds (mV)
-     - 8.32
-     - 10.28
-     - ss_cold
-     - 12
-     - offset
-   * - idle supply current after start-up (uA)
-     - 0.32
-     -
-     - tt
-     -
-     - startup
 
-At vhl_sel 1 a read at tt splits as 0.75 pJ for the array, 1.56 pJ for the control, input
+At vhl_sel 1 a read splits as 0.75 pJ for the array, 1.56 pJ for the control, input
 latches and decoders (0.54 pJ of it on se), 4.60 pJ for the four slices, 0.40 pJ for the
-write drivers with the data-line precharge and 0.34 pJ for the dout latches. On the
-schematic slice, with half the tail current and the smaller se driver of the energy work,
-the read cost 3.93 pJ. The held-on baseline of the sense bench is an amplifier instance
-with no drawn wiring, so the ratio of the two, 186% at vhl_sel 0 and 183% at vhl_sel 1,
-overstates what the power-down saves against it.
+write drivers with the data-line precharge and 0.34 pJ for the dout latches. The slices'
+share is large because the amplifier stays on until pd, which on the drawn wiring falls
+about 4 ns after its output (design notes). The read energy misses its limit and stands on
+signoff/pending.
+
+Sense energy
+~~~~~~~~~~~~
+
+.. image:: plots/sense_energy.png
+
+Energy of one slice's amplifier, threshold cells and detector per read against the clock
+frequency, beside a held-on baseline: the same amplifier with its pd gate tied to vdd and
+se held through the clock-high half (``make sense-sweep`` on commit 97be2e6, tt,
+extracted power-down slice, schematic baseline amplifier without wiring). The power-down
+amplifier draws 1.08 pJ a read at every frequency, because it is off once pd falls, while
+the baseline's energy grows with the high phase. At 50 MHz, where the stretch row is
+judged, the power-down amplifier draws 186% of the baseline at vhl_sel 0 and 183% at vhl_sel 1
+(limit 40%, missed). The baseline has no drawn wiring, so the ratio overstates what the power-down
+saves against a drawn baseline. The two cross near 26 MHz, and the ratio falls below 40%
+only at 10 MHz (38%).
+
+Idle current
+~~~~~~~~~~~~
+
+The idle bench ramps the supply, writes and reads word 63, then stops the clock low with
+the macro deselected and reads the supply current over the last 20 ns of a 600 ns tail.
+The 20 ns before read within 1% of it at every corner, so the macro has settled (``make
+idle`` on commit 97be2e6, extracted, maximum step 100 ps). Runs of the same bench at tt with
+a maximum step of 300 ps and 1 ns read 1.6% and 2.2% lower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - corner
+     - idle current (uA)
+     - the 20 ns before, above the last 20 ns (%)
+   * - tt
+     - 0.040
+     - 0.66
+   * - ss_cold
+     - 0.012
+     - 0.55
+   * - ff_hot
+     - 10.46
+     - 0.00
+   * - fs_cold
+     - 0.014
+     - 0.85
+   * - sf_hot
+     - 0.441
+     - 0.07
+
+Current after power-down
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each amplifier draws 0.71 uA (vhl_sel 0) and 0.75 uA (vhl_sel 1) from its sense supply
+3 ns after its pd falls at ff_hot (column bench, extracted, CI run), against a limit of
+0.5 uA. After se falls, the threshold cells' y nodes recover slowly through their
+replicas, and that recovery sets the current (design notes). The row stands on
+signoff/pending.
+
+Sense amplifier
+---------------
 
 Offset
-------
+~~~~~~
 
 The input offset is set by the lvt mirror more than by the pair. The offset bench refers
 each device's threshold spread to the input through the measured gm ratio of mirror to
@@ -228,71 +365,286 @@ or a larger tail current therefore costs offset at the slow corners first.
      - 0.52
      - 1.15
 
-The sigmas come from the 50-seed runs of the CI run of commit ab1e100, which gave the same
-figures as that of e4b13d9, and the shares and gm ratios from the offset bench without
+The sigmas come from the 50-seed runs of the CI run (schematic, because the offset row is a
+schematic Monte Carlo), and the shares and gm ratios from the offset bench without
 mismatch on the circuit of e4b13d9, whose pair, mirror and tail are unchanged (signoff sim,
-one run a corner). The amplifier is the schematic one, because the offset row is a schematic Monte
-Carlo.
+one run a corner). The limit is 12 mV at every corner.
 
-Input timing
-------------
+.. image:: plots/offset_histogram.png
 
-Setup and hold are found by ``make setup-hold``, which drives every pin from a
-sky130_fd_sc_hd__dfxtp_1 and bisects the lead of the flops' clock over clk to 10 ps, in a
-fixture of the 13 input latches, the control and both decoders (benches/timing.spice). A
-run passes when every cycle latches its access's pins and raises exactly its wordline and
-column select. The times are those of the data pins' 50% crossings against clk's in the
-last passing run, and the lead is that of the flops' clock pin over clk. Figures are from
-``make setup-hold`` on commit bae1e6f, simulated on transistors from the schematic
-netlists, in 41 minutes of one-thread runs over the five corners. The setup times are
-short because wlen rises about 0.3 ns after clk at tt, and the decode may settle in that
-time. They judge the decode only: a pin that arrives at the setup limit can delay the
-wordline, and with it the access.
+The offsets of the 50 fixed-seed samples at each corner (CI run, schematic).
+
+Noise
+~~~~~
+
+An estimate of the amplifier's input-referred noise, from a linearised .noise analysis of
+the schematic amplifier biased as at the start of a read (se and pd high, both data lines
+at vdd, the outputs at their balance point), integrated from 1 Hz to 206.7 MHz. The upper
+end is 1/(2 pi tau) of the shortest resolve delay of the drawn slice (0.77 ns at ff_hot),
+so the band is the widest of any corner. ngspice has no periodic noise analysis and its
+devices are silent in transient, so this is not a simulation of the clocked circuit, and
+no row judges it (``make noise`` on commit 97be2e6, schematic).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 20 25 30 25
 
    * - corner
-     - setup (ps)
-     - hold (ps)
-     - flops' clock lead at the hold limit, at the pins (ps)
+     - input noise (mV rms)
+     - white density at 206.7 MHz (nV/rtHz)
+     - offset sigma (mV)
    * - tt
-     - 73
-     - -56
-     - 222
+     - 0.334
+     - 21.3
+     - 8.32
    * - ss_cold
-     - 169
-     - -113
-     - 434
-   * - ff_hot
-     - 43
-     - -11
-     - 145
-   * - fs_cold
-     - 98
-     - -51
-     - 292
-   * - sf_hot
-     - 58
-     - -39
-     - 187
+     - 0.467
+     - 30.9
+     - 10.28
 
-With every pin from such a flop whose clock pin leads clk's by 102 to 114 ps, a short
-write and read sequence in which the pins change just after every edge reads no bit wrong
-and raises no wrong wordline at every corner (hold bench on commit 85f4f92).
+The noise is about 4% of the offset sigma, so the offset sets the split that the amplifier
+needs.
+
+Power-on self-test
+------------------
+
+rtl/post.sv sits between the system and the macro's pins. After reset it writes a
+checkerboard to all 64 words and reads it back, then writes and reads its inverse, one
+access a cycle with vhl_sel at 1. On any read error it repeats the whole test with vhl_sel
+at 0. It then holds vhl_sel, raises post_done, and passes the user's pins to the macro.
+post_fail rises with post_done when the test also failed at vhl_sel 0. The checkerboard
+word is 0000 or 1111 from addr[2] xor addr[0], which alternates the cells of every row and
+column of the array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 60
+
+   * - port
+     - direction
+     - width
+     - function
+   * - clk
+     - input
+     - 1
+     - The macro's clock.
+   * - rst_n
+     - input
+     - 1
+     - Active low. Asserting it clears the block at once, and its release passes two
+       flip-flops on clk.
+   * - user_csb, user_web
+     - input
+     - 1 each
+     - The system's chip select and write enable, ignored until post_done.
+   * - user_addr
+     - input
+     - 6
+     - The system's address, ignored until post_done.
+   * - user_din
+     - input
+     - 4
+     - The system's write data, ignored until post_done.
+   * - macro_csb, macro_web, macro_addr, macro_din
+     - output
+     - 1, 1, 6, 4
+     - To the macro: the test's accesses until post_done, then the user's pins through a
+       multiplexer.
+   * - macro_vhl_sel
+     - output
+     - 1
+     - To the macro's vhl_sel, registered. 1 from reset, 0 after a failed first test,
+       held once post_done is high.
+   * - macro_dout
+     - input
+     - 4
+     - From the macro's dout, compared during the test. The system reads dout from the
+       macro directly.
+   * - post_done
+     - output
+     - 1
+     - High from the end of the test until reset.
+   * - post_fail
+     - output
+     - 1
+     - High with post_done when the test failed at both vhl_sel values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - state
+     - macro pins
+     - next
+   * - IDLE
+     - csb high
+     - WRITE, one cycle after reset is released
+   * - WRITE
+     - csb and web low, the checkerboard word or its inverse
+     - READ after word 63
+   * - READ
+     - csb low, web high. dout is compared at the second rising edge after the command.
+     - WRITE for the inverse after the first pass, SETTLE after the second
+   * - SETTLE
+     - csb high, while the last read is compared
+     - DECIDE
+   * - DECIDE
+     - csb high
+     - On an error with vhl_sel at 1: vhl_sel 0 and WRITE. Otherwise post_fail takes the
+       error and post_done rises: DONE.
+   * - DONE
+     - the user's pins
+     - DONE
+
+A test takes 258 cycles, and post_done rises 261 cycles after rst_n is released (5.2 us at
+50 MHz), or 519 cycles (10.4 us) with the fall-back. A read command leaves the block at one
+rising edge, the macro captures it at the next, and dout is compared at the edge after
+that, so a read has a whole cycle. An unknown dout bit counts as an error.
+
+The block's bench (benches/post_tb.sv, Icarus, around the real-number model) runs nine
+cases: no failing detector; the upper pair failing on every bit and on each bit alone; the
+lower pair failing; both failing; and the upper pair failing on one bit with the lower pair
+on another. A failing detector is one whose delay is set in the model below the output
+delay, so its reads keep their old bit. The bench checks every command of the test, the
+final vhl_sel, post_done and post_fail, and after the hand-over writes and reads all 64
+words through the user's pins. It found no failed check in 4589, and the reset test found no
+unknown output bit in 631 samples of 15 (``signoff sim signoff/rutsa.toml post`` on the CI
+run, model).
+
+The block goes through the kit's stock OpenROAD flow on sky130hd by flow/run.tcl, repaired
+at ss_n40C_1v60 and ff_100C_1v95 with a hold margin of 0.1 ns, and is then timed one corner
+at a time on the routed database with its extracted parasitics, a propagated clock, a
+derate of 0.95 early and 1.05 late, and a 20 ns clock. The constraints give the macro's
+pins 0.2 ns of setup and dout 5.0 ns after clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure (flow bench, CI run)
+     - slow corner
+     - fast corner
+   * - worst setup slack (ns)
+     - 12.666
+     - 14.338
+   * - worst hold slack (ns)
+     - 0.161
+     - 0.126
+   * - routing, DRC and antenna violations and unrouted nets
+     - 0
+     -
+
+Yosys maps the block without ABC to 84 cells, 21 of them flip-flops, and the routed block
+holds 165 instances, 35 of them repair buffers, on a die of 3498 um2.
+
+Real-number model
+-----------------
+
+model/rutsa.sv is a real-number SystemVerilog model of the macro with its ports. Reads
+return the stored word and writes store it. The access time and the fall of pd are
+
+.. code-block:: text
+
+    t_acc = t_dec + c_bl * split / i_cell + t_resolve + t_out
+    t_pd  = t_dec + c_bl * split / i_cell + t_resolve + t_det(vhl_sel)
+
+A read whose pd falls before its dout is valid (t_det < t_out + t_valid) leaves that dout
+bit at its previous value, and each bit may be given a detector delay of its own. The
+parameters are read as plusargs. The model bench measures them in block runs at each corner,
+at the corner's own temperature: t_dec from clk to the far wordline in the input, control
+and decoder fixture; i_cell from one cell reading into a precharged column; c_bl as the charge
+through the reading cell over the 100 mV split of the data line, with the extracted column
+mux, write driver and dout latch on it; t_resolve, t_out, t_valid and both detector delays
+from the extracted slice with its se, wordline and column select driven by the control and
+decoders. The bench then simulates the transistor macro on six accesses of word 63 with the
+readwrite bench's deck and checker, runs the model in Icarus, and prints the error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 11
+
+   * - corner
+     - t_dec (ns)
+     - c_bl (fF)
+     - i_cell (uA)
+     - t_resolve (ns)
+     - t_out (ns)
+     - model (ns)
+     - transistors (ns)
+     - error (%)
+   * - tt
+     - 0.662
+     - 56.1
+     - 69.3
+     - 1.167
+     - 0.954
+     - 2.864
+     - 3.029
+     - 5.4
+   * - ss_cold
+     - 1.037
+     - 57.3
+     - 39.8
+     - 1.458
+     - 1.421
+     - 4.059
+     - 4.340
+     - 6.5
+   * - ff_hot
+     - 0.519
+     - 52.9
+     - 98.6
+     - 1.074
+     - 0.691
+     - 2.337
+     - 2.457
+     - 4.9
+   * - fs_cold
+     - 0.832
+     - 53.9
+     - 52.5
+     - 1.300
+     - 1.239
+     - 3.472
+     - 3.728
+     - 6.9
+   * - sf_hot
+     - 0.581
+     - 57.1
+     - 91.4
+     - 1.136
+     - 0.821
+     - 2.600
+     - 2.732
+     - 4.8
+
+Figures from the model bench of the CI run (parameters from extracted and schematic block
+runs, transistor access extracted). The limit on the error is 10% at every corner. The model
+reads short at every corner, mostly in the bitline term: in the macro the column select
+rises after the wordline and the data line starts the read slightly above vdd, so the split
+arrives about twice as late as the cell current alone predicts. The model's access time
+does not depend on vhl_sel, while the transistors read up to 120 ps faster at vhl_sel 1.
+
+Layout
+------
+
+.. image:: plots/slice_layout.png
+
+The sense slice as drawn by layout/slice.tcl: four column-mux cells, the amplifier with its
+common-centroid input pair, the four threshold cells and the detector, 16.00 by 106.98 um
+at the pitch of four columns. It passes Magic's full DRC, the kit's KLayout DRC and netgen
+LVS against the schematic (signoff/slice.toml in the CI run).
 
 Read of word 63
 ---------------
 
 .. image:: plots/read_word63_tt.png
 
-A read of word 63 at tt, the second read of word 63 in the readwrite bench of the CI run of
-commit e4b13d9 (clock edge at 290 ns, dout3 rising), drawn by doc/plots/read_word63.py from
-the bench's waveform file, with the sense slice extracted. The far-end wordline rises
-0.64 ns after clk, dlb3 falls, sa_outb3 falls to its tail node and on towards vss, and
-dout3 rises 3.01 ns after clk. sa_outb3 then drifts down on the tail current through its
-drawn wiring until the lower threshold of the selected pair is reached, so pd3 falls only
-about 6.8 ns after clk, after which the outputs are reset and the NOR of the four pd ends
-the wordline and se. The amplifier stays on for that whole time, which is where the read
+A read of word 63 at tt, the second read of word 63 in the readwrite bench of the CI run
+(clock edge at 290 ns, dout3 rising, extracted). The far-end wordline rises 0.65 ns after
+clk, dlb3 falls, sa_outb3 falls to its tail node and on towards vss, and dout3 rises
+3.00 ns after clk. sa_outb3 then drifts down on the tail current through its drawn
+wiring until the lower threshold of the selected pair is reached, so pd3 falls only about
+6.2 ns after clk, after which the outputs are reset and the NOR of the four pd ends the
+wordline and se. The amplifier stays on for that whole time, which is where the read
 energy goes (design notes).

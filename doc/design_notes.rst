@@ -966,7 +966,7 @@ complement. The short run agrees with the full readwrite bench on the same circu
      - 4.3401
      - 4.3400
 
-The full figures are the readwrite runs tt and ss_cold_temp_-40 of the CI run of commit
+The full figures are the readwrite runs ``tt`` and ``ss_cold_temp_-40`` of the CI run of commit
 d2092b7, and the short ones the model bench's runs below. The circuit did not change between
 the two commits.
 

@@ -19,7 +19,7 @@ The input latches close one gate after the clk pin and open only once the far-en
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit ab1e100 on 2026-12-25, which ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn slice. Every macro bench simulates the sense slice extracted from its layout (capacitance only), inside a schematic array, control and decoders with junction areas and estimated wire loads. The worst corner is the one the row's limit bears hardest on, over every corner and vhl_sel value that the row names. The schematic column gives the same row on the schematic slice of an earlier sizing, from `signoff sim --schematic` runs (design notes, amplifier sizing).
+The figures below come from `.ci/run` on a clean clone of commit b8d69f2 on 2026-12-26, which ended in CIVERDICT. Every macro bench simulates the sense slice extracted from its layout (capacitance only), inside a schematic array, control and decoders with junction areas and estimated wire loads; signoff labels those rows "on the schematic" because the cells around the slice are schematics. The worst corner is the one the row's limit bears hardest on, over every corner and vhl_sel value that the row names. The schematic column gives the same row on the schematic slice of an earlier sizing, from `signoff sim --schematic` runs (design notes, amplifier sizing).
 
 | row | tt | worst | where | limit | status | schematic slice |
 |---|---|---|---|---|---|---|
@@ -27,25 +27,35 @@ The figures below come from `.ci/run` on a clean clone of commit ab1e100 on 2026
 | access time at typical, stretch (ns) | 3.03 | | tt | at most 3.5 | met | |
 | bits read wrong, readwrite | 0 | 0 | every corner, both vhl_sel | 0 | met | |
 | bits read wrong, checkerboard and inverse on row 15 | 0 | 0 | every corner | 0 | met | |
-| pd after dout valid (ps) | 2570 | 2151 | ff_hot, vhl_sel 1 | at least 200 | met | 636 at ff_hot, vhl_sel 1 |
-| pd after dout valid, 30 seeds (ps) | | 3358 | ss_cold, vhl_sel 1, seed 24 | at least 200 | met | 668 |
+| pd after dout valid (ps) | 2575 | 2156 | ff_hot, vhl_sel 1 | at least 200 | met | 636 at ff_hot, vhl_sel 1 |
+| pd after dout valid, 30 seeds (ps) | | 3352 | ss_cold, vhl_sel 1, seed 20 | at least 200 | met | 668 |
 | bits read wrong, 30 seeds | | 0 | ss_cold | 0 | met | 0 |
 | pd falls other than once a read | 0 | 0 | every corner | 0 | met | 0 |
-| sense supply 3 ns after pd (uA) | | 0.74 | ff_hot | at most 0.5 | missed, listed | 0.29 |
+| sense supply 3 ns after pd (uA) | | 0.71 | ff_hot | at most 0.5 | missed, listed | 0.29 |
 | offset sigma, 50 seeds (mV) | 8.32 | 10.28 | ss_cold | at most 12 | met (schematic amplifier) | |
-| read energy at 50 MHz (pJ) | 7.65 | | tt | at most 3.0 | missed, listed | |
+| read energy at 50 MHz (pJ) | 7.65 | | tt, vhl_sel 1 | at most 3.0 | missed, listed | |
 | sense energy against the held-on baseline, stretch (%) | 186 | | tt | at most 40 | missed, listed | |
 | errors after the supply ramp | 0 | 0 | every corner | 0 | met | |
+| model's access time against the transistors (%) | 5.4 | 6.9 | fs_cold | at most 10 | met (model) | |
+| failed checks of the self-test bench | 0 | | | 0 | met (model) | |
+| self-test outputs unknown after reset | 0 | | | 0 | met | |
+| self-test flow: violations | 0 | | | 0 | met | |
+| self-test flow: setup slack, slow and fast (ns) | | 12.666, 14.338 | | at least 0 | met | |
+| self-test flow: hold slack, slow and fast (ns) | | 0.161, 0.126 | | at least 0 | met | |
 | pd falls and dout changes with no wordline | 0 | 0 | every corner, and 30 seeds at ss_cold | 0 | met (own row) | 0 |
-| pd after dout at ff, 1.98 V, -40 C (ps) | | 1626 | vhl_sel 1 | at least 200 | met (own row) | 388 |
+| pd after dout at ff, 1.98 V, -40 C (ps) | | 1619 | vhl_sel 1 | at least 200 | met (own row) | 388 |
 | latches open after the far wordline is off (ps) | 583 | 418 | ff_hot | at least 0 | met (own row) | 419 |
-| pd's highest level while the keeper holds it (V) | 0.065 | 0.081 | sf_hot, vhl_sel 0 | at most 0.18 | met (own row) | |
+| pd's highest level while the keeper holds it (V) | 0.064 | 0.081 | sf_hot, vhl_sel 0 | at most 0.18 | met (own row) | |
 | bits read wrong with every pin from a flop clocked 100 ps ahead | 0 | 0 | every corner | 0 | met (own row) | |
 | slice resolve delay, drawn slice alone (ns) | 0.86 | 1.05 | ss_cold, vhl_sel 0 | at most 1.1 | met (slice configuration) | |
 
 The drawn slice is what sets most of these figures. It is 16 um wide, at the pitch of four columns, and stacks the four threshold cells, the amplifier and the detector, so its amplifier outputs carry about 9.5 fF of wire, the mirrors 10.5 fF, se 22 fF and pd 19 fF, where the schematic first assumed 2 fF. The amplifier outputs fall on the tail current, and the replica thresholds run on the charge that their outputs can sink, so the detector takes 3.9 ns at tt (slice configuration, vhl_sel 0) and the amplifier stays on until pd falls. The access time keeps 86 ps of margin at ss_cold and 105 C, while the read energy and the current 3 ns after pd miss on the extracted slice and stand in signoff/pending with their attempts in the design notes. The sense-energy ratio compares the extracted slice with a held-on baseline amplifier that is simulated without wiring, so it reads worse than the two circuits differ.
 
-The planted faults are caught: the data gates wired to the swapped amplifier outputs fail pd_after_data, and the first input pair drawn A B A A instead of A B B A fails the slice's LVS. The real-number model and the self-test logic with its flow are not built yet, and their rows stand in signoff/pending as not built.
+The real-number model reads 4.8 to 6.9% short of the transistors at every corner, mostly in its bitline term (datasheet, Real-number model). The self-test passes its bench around the model in every case, including a single failing bit, and its routed block has no violation and positive slack at both corners.
+
+Four planted faults are caught: the data gates wired to the swapped amplifier outputs fail pd_after_data, the self-test's compare that ignores dout[3] fails post_bench, the first input pair drawn A B A A instead of A B B A fails the slice's LVS, and the amplifier's tail device entered at L=1.5 instead of 1 in the schematic and the layout fails the slice's resolve row (1.46 ns at ss_cold) and moves the model's resolve delay.
+
+`signoff run --release` on the same commit ended in RELVERDICT.
 
 ## Integration accuracy
 
