@@ -61,7 +61,7 @@ is precharged high as soon as pd falls, and PMOS resets also pull the mirror and
 up. The slice's supply current 4 ns after pd fell to 0.13 uA at tt.
 
 The high data line sags while the other half collapses
------------------------------------------------------
+------------------------------------------------------
 
 In a read the data line that should stay high sags by about 0.3 V (readwrite bench at tt,
 read of word 63). It is the gate of the output-side pair device in the half whose output
