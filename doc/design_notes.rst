@@ -1143,3 +1143,18 @@ CI run of ab1e100):
 se starts the amplifier's tail, and pd and dout both follow the falling output, so the later
 se moves the two together and leaves the margin between them.
 
+
+Idle current read during the precharge
+--------------------------------------
+
+The startup bench printed an idle current averaged from 2 ns to 9 ns after the last clock
+fall, 0.32 uA at tt, 23 uA at ss_cold and 10.9 uA at ff_hot in the CI run of ab1e100. At
+ss_cold that window still held the precharge and the inputs' change of the idle cycle, up
+to 350 uA until 2.5 ns into it, and at tt the current was still falling, from 0.29 uA at
+5 ns to 0.21 uA at 9.5 ns. The idle bench (benches/idle.sp, `make idle`) now stops the clock
+low after a write and a read of word 63, with the macro deselected, and reads the current
+over the last 20 ns of a 600 ns tail. A tail of 100 ns was not enough: its last 20 ns read
+0.076 uA at tt and the 20 ns before 11% more. With 600 ns the two windows agree within 1% at
+every corner, and tt reads 0.040 uA. The startup bench keeps its error count and no longer
+prints a current. The sequence setting `stop` gives the clock one pulse an access and then
+holds it low for the time it names.
