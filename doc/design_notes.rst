@@ -1153,8 +1153,8 @@ ss_cold that window still held the precharge and the inputs' change of the idle 
 to 350 uA until 2.5 ns into it, and at tt the current was still falling, from 0.29 uA at
 5 ns to 0.21 uA at 9.5 ns. The idle bench (benches/idle.sp, `make idle`) now stops the clock
 low after a write and a read of word 63, with the macro deselected, and reads the current
-over the last 20 ns of a 600 ns tail. A tail of 100 ns was not enough: its last 20 ns read
-0.076 uA at tt and the 20 ns before 11% more. With 600 ns the two windows agree within 1% at
+over the last 20 ns of a 600 ns tail. A tail of 100 ns after the startup bench's sequence was
+not enough: its last 20 ns read 0.076 uA at tt and the 20 ns before 11% more. With 600 ns the two windows agree within 1% at
 every corner, and tt reads 0.040 uA. The startup bench keeps its error count and no longer
 prints a current. The sequence setting `stop` gives the clock one pulse an access and then
 holds it low for the time it names.
