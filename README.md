@@ -55,7 +55,7 @@ The real-number model reads 4.8 to 6.9% short of the transistors at every corner
 
 Four planted faults are caught: the data gates wired to the swapped amplifier outputs fail pd_after_data, the self-test's compare that ignores dout[3] fails post_bench, the first input pair drawn A B A A instead of A B B A fails the slice's LVS, and the amplifier's tail device entered at L=1.5 instead of 1 in the schematic and the layout fails the slice's resolve row (1.46 ns at ss_cold) and moves the model's resolve delay.
 
-`signoff run --release` on the same commit ended in RELVERDICT.
+`signoff run --release`, tried once on a clean clone of the same commit, ended in SIGNOFF FAIL for the macro, because the read energy and the current 3 ns after pd miss and carry no record of attempts in the lock, and in SIGNOFF PASS for the drawn slice. No release is cut.
 
 ## Integration accuracy
 
