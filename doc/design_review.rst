@@ -334,7 +334,8 @@ yet, the row says so.
        so every row judged there saw an earlier amplifier than the macro's.
      - medium
      - Three extracted slices' charge on se, the column selects and vhl, and the macro's
-       wire. se now comes 0.75 ns after clk, and the rows moved by at most 7 ps and 0.03 uA.
+       wire. se now comes 0.75 ns after clk, and the rows' worst figures moved by at most 7 ps
+       and 0.03 uA (CI runs of ab1e100 and b8d69f2).
      - every column and zerosplit row at every corner
    * - M3
      - The model's bitline term, C_bl times the split over the cell current, is about half
