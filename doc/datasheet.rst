@@ -535,7 +535,7 @@ pins 0.2 ns of setup and dout 5.0 ns after clk.
      -
 
 Yosys maps the block without ABC to 84 cells, 21 of them flip-flops, and the routed block
-holds 165 instances, 35 of them repair buffers, on a die of 3498 um2.
+reports 1449 um2 of cells at 47% utilisation (flow bench, CI run).
 
 Real-number model
 -----------------
