@@ -12,7 +12,7 @@ the sense slice extracted from its layout (extracted), from transistors with eve
 schematic (schematic), or from the real-number model (model). The extracted runs simulate
 one drawn sense slice, extracted with capacitance only, in each bit position, inside a
 schematic array, control and decoders with junction areas and estimated wire loads. The
-main figures come from the CI run of commit b8d69f2 (make test on a clean clone), called
+main figures come from the CI run of commit 48d140a (make test on a clean clone), called
 the CI run below.
 
 Ports

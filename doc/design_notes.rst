@@ -657,6 +657,20 @@ at most two runs at once, the CI run of ab1e100 took 161.8 CPU-minutes, and the 
 readwrite runs took 4% less analysis time than with six at once (54.8 against
 57.0 CPU-minutes for the 21 runs).
 
+The CI run of 48d140a, with the model bench, the self-test's flow and benches, the energy
+bench's two writes and the heavier column fixture, took 182.2 CPU-minutes with nothing else
+on the machine, over the 180 that CI may take. The model bench took 69 to 79 s of analysis
+a corner, and the column and zerosplit benches 2.7 CPU-minutes more than in the run of
+ab1e100. The CI run of b8d69f2, with a release run of three at once and the idle, noise and
+sweep runs beside it, took 182.5. Two cuts were tried at tt, 27 C and vhl_sel 0 against the
+reference runs of `make reference` (gear, 20 ps, no bypass) and not taken: a relative
+tolerance of 3e-3 took 13% off a readwrite run but moved tacc_ns to 3.0498 ns against
+3.0344 ns in the reference and 3.0266 ns at the sign-off settings, and took 20% off a column
+run but moved pd_margin_ps to 3032 ps against 3056 ps in a reference run of the same fixture.
+A reference run of readwrite at ss_cold and 105 C stopped with a time step too small, so the
+access row at its slowest point has no fine-step comparison. The overrun stands on
+signoff/pending.
+
 Mirror held at its working level, not built
 -------------------------------------------
 

@@ -19,7 +19,7 @@ The input latches close one gate after the clk pin and open only once the far-en
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit b8d69f2 on 2026-12-26, which ended in CIVERDICT. Every macro bench simulates the sense slice extracted from its layout (capacitance only), inside a schematic array, control and decoders with junction areas and estimated wire loads; signoff labels those rows "on the schematic" because the cells around the slice are schematics. The worst corner is the one the row's limit bears hardest on, over every corner and vhl_sel value that the row names. The schematic column gives the same row on the schematic slice of an earlier sizing, from `signoff sim --schematic` runs (design notes, amplifier sizing).
+The figures below come from `.ci/run` on a clean clone of commit 48d140a on 2026-12-26, which ended in SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn slice. The CI run of b8d69f2, whose circuits, benches and configurations are the same, gave identical figures. Every macro bench simulates the sense slice extracted from its layout (capacitance only), inside a schematic array, control and decoders with junction areas and estimated wire loads; signoff labels those rows "on the schematic" because the cells around the slice are schematics. The worst corner is the one the row's limit bears hardest on, over every corner and vhl_sel value that the row names. The schematic column gives the same row on the schematic slice of an earlier sizing, from `signoff sim --schematic` runs (design notes, amplifier sizing).
 
 | row | tt | worst | where | limit | status | schematic slice |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The real-number model reads 4.8 to 6.9% short of the transistors at every corner
 
 Four planted faults are caught: the data gates wired to the swapped amplifier outputs fail pd_after_data, the self-test's compare that ignores dout[3] fails post_bench, the first input pair drawn A B A A instead of A B B A fails the slice's LVS, and the amplifier's tail device entered at L=1.5 instead of 1 in the schematic and the layout fails the slice's resolve row (1.46 ns at ss_cold) and moves the model's resolve delay.
 
-`signoff run --release`, tried once on a clean clone of the same commit, ended in SIGNOFF FAIL for the macro, because the read energy and the current 3 ns after pd miss and carry no record of attempts in the lock, and in SIGNOFF PASS for the drawn slice. No release is cut.
+`signoff run --release`, tried once on a clean clone of b8d69f2, ended in SIGNOFF FAIL for the macro, because the read energy and the current 3 ns after pd miss and carry no record of attempts in the lock, and in SIGNOFF PASS for the drawn slice. No release is cut.
 
 ## Integration accuracy
 
@@ -140,24 +140,25 @@ Outside CI:
 
 ## Simulation time
 
-The run above took 161.8 CPU-minutes in all, 148.7 of them in ngspice's own analysis counts, and 81.5 minutes of wall time on eight cores with at most two runs at once, as .ci/run printed them. A two-core machine runs the same two at once, so CI should take about as long there if its cores are as fast, within the 120 minutes that it allows. The run before it, on commit 8badf40 with the column bench at 50 ps, the zerosplit bench at 100 ps and six runs at once, took 185.4 CPU-minutes and 31.6 minutes.
+The run above took 182.2 CPU-minutes in all, 157.6 of them in ngspice's own analysis counts, and 93.4 minutes of wall time on eight cores with at most two runs at once and nothing else on the machine, as .ci/run printed them. That is over the 180 CPU-minutes within which CI lands on a two-core machine, and the overrun stands on signoff/pending. The model bench, the self-test's flow and the energy bench's two writes added about 12 CPU-minutes to the 161.8 of the CI run of ab1e100, and the column fixture's heavier se load about 3. The CI run of b8d69f2 took 182.5 CPU-minutes with a release run and other runs beside it.
 
 Counts are ngspice's own (rusage), one thread a run.
 
 | bench | analysis time a run (s) | runs in CI | CPU-minutes |
 |---|---|---|---|
-| readwrite | 128 to 180 | 21 | 54.8 |
-| checkerboard | 579 to 643 | 5 | 50.4 |
-| column | 12 to 21 | 73 | 16.9 |
-| zerosplit | 7 to 15 | 70 | 10.4 |
-| hold | 59 to 66 | 5 | 5.2 |
-| startup | 50 to 63 | 5 | 4.9 |
-| energy (both vhl_sel values) | 149 | 1 | 2.5 |
-| column runs of the planted fault | 0 to 16 | 11 | 2.3 |
-| sense (both vhl_sel values) | 52 | 1 | 0.9 |
+| readwrite | 136 to 187 | 21 | 55.3 |
+| checkerboard | 609 to 673 | 5 | 52.9 |
+| column | 11 to 22 | 73 | 18.6 |
+| zerosplit | 7 to 18 | 70 | 11.4 |
+| model (block runs and the macro's six accesses) | 69 to 79 | 5 | 6.3 |
+| hold | 67 to 79 | 5 | 6.0 |
+| startup | 61 to 69 | 5 | 5.3 |
+| energy (both vhl_sel values) | 209 | 1 | 3.5 |
+| column runs of the planted fault | 0 to 22 | 11 | 2.4 |
+| sense (both vhl_sel values) | 69 | 1 | 1.2 |
+| slice configuration and its fault | | 12 | 1.0 |
 | offset | DC only, under 0.1 | 250 | 0.0 |
-| slice (drawn slice alone) | 4 to 6 | 6 | 0.5 |
 
-The whole macro takes about 4.4 s of CPU a cycle in the checkerboard, whose 137.5 cycles at five corners are the second largest share. signoff runs the readwrite deck at 21 points, and six of them are the same simulation under two names (a corner at its own temperature with vhl_sel 0, once for the access row and once for the function row, and tt twice), about 16 CPU-minutes. The rest, about 13 minutes outside the analyses, goes mostly to the netlist expansion at the start of each of some 450 ngspice runs (about 2 s for a column run), the layout checks and the checkers.
+The self-test's flow took about 2 CPU-minutes of OpenROAD and Yosys, and its Icarus benches seconds. The whole macro takes about 4.5 s of CPU a cycle in the checkerboard, whose 137.5 cycles at five corners are the second largest share. signoff runs the readwrite deck at 21 points, and five of them are the same simulation under two names (a corner at its own temperature with vhl_sel 0, once for the access row and once for the function row), about 13 CPU-minutes. The rest, about 25 minutes outside the analyses, goes mostly to the netlist expansion at the start of each of some 450 ngspice runs, the layout checks, the flow and the checkers.
 
 Every whole-macro run holds about 2.4 GB, so `make test` also lets signoff run only as many at once as free memory allows.
