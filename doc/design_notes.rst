@@ -664,9 +664,11 @@ a corner, and the column and zerosplit benches 2.7 CPU-minutes more than in the 
 ab1e100. The CI run of b8d69f2, with a release run of three at once and the idle, noise and
 sweep runs beside it, took 182.5. Two cuts were tried at tt, 27 C and vhl_sel 0 against the
 reference runs of `make reference` (gear, 20 ps, no bypass) and not taken: a relative
-tolerance of 3e-3 took 13% off a readwrite run but moved tacc_ns to 3.0498 ns against
-3.0344 ns in the reference and 3.0266 ns at the sign-off settings, and took 20% off a column
-run but moved pd_margin_ps to 3032 ps against 3056 ps in a reference run of the same fixture.
+tolerance of 3e-3 ran a readwrite run in 136 s of analysis, against 150 and 171 s for the
+same point in the two CI runs, but moved tacc_ns to 3.0498 ns against 3.0344 ns in the
+reference and 3.0266 ns at the sign-off settings. It ran a column run in 12.0 s against
+15.0 s, but moved pd_margin_ps to 3032 ps against 3056 ps in a reference run of the same
+fixture. The trial runs shared the machine with other runs.
 A reference run of readwrite at ss_cold and 105 C stopped with a time step too small, so the
 access row at its slowest point has no fine-step comparison. The overrun stands on
 signoff/pending.
