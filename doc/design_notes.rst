@@ -670,8 +670,10 @@ reference and 3.0266 ns at the sign-off settings. It ran a column run in 12.0 s 
 15.0 s, but moved pd_margin_ps to 3032 ps against 3056 ps in a reference run of the same
 fixture. The trial runs shared the machine with other runs.
 A reference run of readwrite at ss_cold and 105 C stopped with a time step too small, so the
-access row at its slowest point has no fine-step comparison. The overrun stands on
-signoff/pending.
+access row at its slowest point has no fine-step comparison. The checkerboard at a 300 ps
+step read no bit wrong at every corner on commit c61e34f but took 682 to 710 s of analysis a
+run, five runs at once, against 609 to 673 s at 200 ps in the CI run, so its step is not
+what sets its CPU. The overrun stands on signoff/pending.
 
 Mirror held at its working level, not built
 -------------------------------------------
