@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here wave.tcl]
 source [file join $here sequence.tcl]
+source [file join $here files.tcl]
 
 # data-line split at which resolve starts, as the slice bench and the bitline run define it
 set split_mv 100
@@ -15,16 +16,6 @@ proc setting {name} {
         error "SIGNOFF_$name is not set"
     }
     return $env(SIGNOFF_$name)
-}
-
-proc file_text {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
 }
 
 proc write_text {path text} {

@@ -11,6 +11,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here wave.tcl]
 source [file join $here sequence.tcl]
+source [file join $here files.tcl]
 
 set sequence_path [file join $root benches hold.seq]
 set pins {csb web addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 vhl_sel}
@@ -80,13 +81,6 @@ proc kit_cells {names} {
     }
     close $chan
     return [join $out \n]
-}
-
-proc file_text {path} {
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
 }
 
 proc write_deck {folder settings lead} {

@@ -3,15 +3,7 @@
 
 set columns {tacc_model_ns t_dec_ns c_bl_ff i_cell_ua t_resolve_ns t_out_ns}
 
-proc file_text {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 proc point {folder} {
     global columns
