@@ -7,20 +7,19 @@ STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard hol
 CONFIGS := $(wildcard signoff/*.toml)
 
 # a whole-macro ngspice run holds about 2.9 GB once the kit's models are expanded, so the
-# sign-off runs no more at once than the free memory holds at 3.5 GB each, and at most two,
-# as on the two-core machine that CI must land on
+# sign-off runs as many at once as there are cores and as the free memory holds at 3.5 GB
+# each. JOBS=2 gives the two-core figure of CPU time
 MEMORY_JOBS = $(shell awk '/MemAvailable/ {n = int($$2 / 3500000); print (n < 1) ? 1 : n}' /proc/meminfo)
 CORES = $(shell nproc)
-MOST_JOBS = $(shell echo $$(( $(CORES) < 2 ? $(CORES) : 2 )))
-JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(MOST_JOBS) ? $(MEMORY_JOBS) : $(MOST_JOBS) )))
+JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
 
 .PHONY: all build netlists schematics regular stimuli test tcltest signoff pending reference crossings setup-hold idle model-sweep clean
 
 all: build
 	signoff sim signoff/rutsa.toml readwrite --corner tt
 
-# the benches simulate the slice as extracted from its layout
-build: netlists stimuli layout lvs_schematic
+# the benches simulate the schematic slice until it is redrawn
+build: netlists stimuli lvs_schematic
 
 netlists: $(NETLISTS)
 
