@@ -144,7 +144,7 @@ build/layout/slice.gds: layout/slice.tcl
 	@grep '^slice:' build/layout/slice.log || { grep -i error build/layout/slice.log; rm -f $@; exit 1; }
 
 # LVS reference of the slice
-SLICE_LEAVES := colmux sense_amp schmitt_upper schmitt_lower detector
+SLICE_LEAVES := colmux sense_amp schmitt_buffer detector
 
 lvs_schematic: build/lvs/slice.spice
 

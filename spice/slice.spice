@@ -11,11 +11,19 @@ xmux3 vdd vss csel3 bl3 blb3 dl dlb colmux
 * amplifier
 xamp vdd_sense vss dl dlb se pd sa_out sa_outb mirror mirrorb sense_amp
 
-* threshold pairs, each gate referred to the opposite output and fed by its own half's mirror
-xup vdd_sense vss up_en sa_out sa_outb mirror up_out schmitt_upper
-xupb vdd_sense vss up_en sa_outb sa_out mirrorb up_outb schmitt_upper
-xlo vdd_sense vss lo_en sa_out sa_outb mirror lo_out schmitt_lower
-xlob vdd_sense vss lo_en sa_outb sa_out mirrorb lo_outb schmitt_lower
+* one Schmitt buffer on each output
+xtrip vdd_sense vss sa_out vhl_sel trip schmitt_buffer
+xtripb vdd_sense vss sa_outb vhl_sel trip_b schmitt_buffer
 
-xdet vdd_sense vss se vhl_sel up_out up_outb lo_out lo_outb up_en lo_en arm pd detector
+xdet vdd_sense vss se trip trip_b arm pd detector
+
+* estimated wire of the slice until it is redrawn, about half of the drawn slice's
+cwire_estimate_sa_out sa_out vss 5f
+cwire_estimate_sa_outb sa_outb vss 5f
+cwire_estimate_mirror mirror vss 5f
+cwire_estimate_mirrorb mirrorb vss 5f
+cwire_estimate_se se vss 11f
+cwire_estimate_pd pd vss 10f
+cwire_estimate_dl dl vss 11f
+cwire_estimate_dlb dlb vss 11f
 .ends
