@@ -1,8 +1,8 @@
-sense amplifier offset, zero-split floor and pair margin
+sense amplifier offset, zero-split floor and the Schmitt buffers' falling trips
 
 vsupply vdd 0 {vdd}
 vss vss 0 0
-vse se 0 {vdd}
+vse se 0 dc {vdd} pwl(0 0 1n 0 1.1n {vdd})
 vpd pd 0 {vdd}
 
 * dlb sits at vdd and dl is stepped around it, so the split is v(dl) - v(dlb)
@@ -11,12 +11,33 @@ vsplit dl dlb 0
 
 x1 vdd vss dl dlb se pd sa_out sa_outb mirror mirrorb sense_amp
 
+* the slice's loads on the outputs: its wire estimates and a buffer on each
+cwire_estimate_sa_out sa_out vss 5f
+cwire_estimate_sa_outb sa_outb vss 5f
+cwire_estimate_mirror mirror vss 5f
+cwire_estimate_mirrorb mirrorb vss 5f
+xload vdd vss sa_out vsel load_out schmitt_buffer
+xloadb vdd vss sa_outb vsel load_outb schmitt_buffer
+
+* the buffers whose trips are measured, one for each output, on ramps of their own
+vsel vsel 0 {vdd}
+vtrip tin 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 200n 0)
+xtrip vdd vss tin vsel trip schmitt_buffer
+xtripb vdd vss tin vsel trip_b schmitt_buffer
+
 .control
 set num_threads=1
 
 * balance point
 op
-let floor_v = v(x1.tail_a)
+let vd = v(vdd)
+let vhalf = vd / 2
+set supply = "$&vd"
+set half = "$&vhalf"
+let floor_a = v(sa_out)
+let floor_b = v(sa_outb)
+set floor_a = "$&floor_a"
+set floor_b = "$&floor_b"
 let vds_margin_v = @m.x1.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_n = @m.x1.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gm_p = @m.x1.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]
@@ -33,7 +54,6 @@ let sigma_mirror_mv = sqrt(share_m3_mv^2 + share_m4_mv^2)
 let sigma_estimate_mv = sqrt(sigma_pair_mv^2 + sigma_mirror_mv^2)
 let gm_ratio = gm_p / gm_n
 
-echo "floor_v = $&floor_v"
 echo "vds_margin_v = $&vds_margin_v"
 echo "gm_ratio = $&gm_ratio"
 echo "share_m1_mv = $&share_m1_mv"
@@ -54,5 +74,70 @@ let vmid_v = vmid
 
 echo "vos_mv = $&vos_mv"
 echo "vmid_v = $&vmid_v"
+
+* dip of the outputs below their settled level when se rises with no split
+tran 5p 8n
+meas tran floor_min_a min v(sa_out) from=1n to=8n
+meas tran floor_min_b min v(sa_outb) from=1n to=8n
+set floor_min_a = "$&floor_min_a"
+set floor_min_b = "$&floor_min_b"
+
+* falling trips along a slow ramp, upper pair first; a dc sweep down the ramp gives no
+* hysteresis here, so the trips are taken from a transient
+save v(tin) v(xtrip.x) v(xtripb.x) @m.xtrip.xm1.msky130_fd_pr__pfet_01v8[gm] @m.xtrip.xm5.msky130_fd_pr__pfet_01v8[gm]
+tran 0.5n 200n
+meas tran vhl_upper_a find v(tin) when v(xtrip.x)=$half rise=1
+meas tran vhl_upper_b find v(tin) when v(xtripb.x)=$half rise=1
+meas tran t_upper when v(xtrip.x)=$half rise=1
+
+* trip sigma, an estimate: each ratioed device's pelgrom sigma (5.86 mv um pfet) times its share,
+* d(trip) = (gm1 dvt1 + gmf (dvt2 - dvtf)) / (gm1 + gmf), the gm read 2 ns (about 20 mV) above the trip
+let t_probe = t_upper - 2e-9
+meas tran gm_1 find @m.xtrip.xm1.msky130_fd_pr__pfet_01v8[gm] at=$&t_probe
+meas tran gm_f find @m.xtrip.xm5.msky130_fd_pr__pfet_01v8[gm] at=$&t_probe
+let share_1 = gm_1 / (gm_1 + gm_f)
+let share_f = gm_f / (gm_1 + gm_f)
+let sigma_1_mv = 5.86 / sqrt(1 * 0.35)
+let sigma_2_mv = 5.86 / sqrt(1 * 0.35)
+let sigma_f_mv = 5.86 / sqrt(0.6 * 0.5)
+let trip_sigma_estimate_mv = sqrt((share_1 * sigma_1_mv)^2 + (share_f * sigma_2_mv)^2 + (share_f * sigma_f_mv)^2)
+set vhl_upper_a = "$&vhl_upper_a"
+set vhl_upper_b = "$&vhl_upper_b"
+set share_1 = "$&share_1"
+set share_f = "$&share_f"
+set trip_sigma = "$&trip_sigma_estimate_mv"
+
+alter vsel dc=0
+tran 0.5n 200n
+meas tran vhl_lower_a find v(tin) when v(xtrip.x)=$half rise=1
+meas tran vhl_lower_b find v(tin) when v(xtripb.x)=$half rise=1
+set vhl_lower_a = "$&vhl_lower_a"
+set vhl_lower_b = "$&vhl_lower_b"
+
+let floor_v = min($floor_a, $floor_b)
+let vhl_upper_v = max($vhl_upper_a, $vhl_upper_b)
+let vhl_lower_v = max($vhl_lower_a, $vhl_lower_b)
+let gap_upper_mv = min($floor_a - $vhl_upper_a, $floor_b - $vhl_upper_b) * 1000
+let gap_lower_mv = min($floor_a - $vhl_lower_a, $floor_b - $vhl_lower_b) * 1000
+let floor_min_v = min($floor_min_a, $floor_min_b)
+let gap_upper_min_mv = min($floor_min_a - $vhl_upper_a, $floor_min_b - $vhl_upper_b) * 1000
+let trip_sigma_estimate_mv = $trip_sigma
+let gap_upper_sigmas = gap_upper_mv / trip_sigma_estimate_mv
+let gap_upper_min_sigmas = gap_upper_min_mv / trip_sigma_estimate_mv
+
+echo "note: floor_v and the gap_* figures are DC, at balance with no split; floor_min_v and gap_upper_min_* are the transient dip after se rises"
+echo "floor_v = $&floor_v"
+echo "vhl_upper_v = $&vhl_upper_v"
+echo "vhl_lower_v = $&vhl_lower_v"
+echo "gap_upper_mv = $&gap_upper_mv"
+echo "gap_lower_mv = $&gap_lower_mv"
+echo "trip_share_m1 = $share_1"
+echo "trip_share_m5 = $share_f"
+echo "trip_sigma_estimate_mv = $&trip_sigma_estimate_mv"
+echo "gap_upper_sigmas = $&gap_upper_sigmas"
+echo "floor_min_v = $&floor_min_v"
+echo "gap_upper_min_mv = $&gap_upper_min_mv"
+echo "gap_upper_min_sigmas = $&gap_upper_min_sigmas"
+rusage time
 .endc
 .end

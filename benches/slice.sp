@@ -1,4 +1,4 @@
-rutsa slice: resolve and detector delay of the drawn slice on one read of column 0
+rutsa slice: resolve and detector delay of the schematic slice on one read of column 0
 .param vhl_sel=0
 .include $ROOT/spice/column.spice
 .include $ROOT/build/netlist/bitcell.spice

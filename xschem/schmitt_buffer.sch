@@ -33,7 +33,7 @@ C {lab_pin.sym} 920 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=in}
 T {weak stack, the falling trip is the pull-up's} 940 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.5 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.5 W=0.7 nf=1 mult=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=p_mid}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vdd}
@@ -45,13 +45,13 @@ C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=n_mid}
 C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=x}
 T {Nf, min, raises the rising trip} 1540 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=p_mid}
 C {lab_pin.sym} 20 230 0 1 {name=l26 lab=p_sel}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=vhl_sel}
-T {min switch, on at vhl_sel 0} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {switch, wide enough not to limit Pf2} 40 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 L=0.35 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l29 lab=p_sel}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vdd}
