@@ -2,7 +2,7 @@ sense amplifier offset, zero-split floor and the Schmitt buffers' falling trips
 
 vsupply vdd 0 {vdd}
 vss vss 0 0
-vse se 0 dc {vdd} pwl(0 0 1n 0 1.1n {vdd})
+vse se 0 {vdd}
 vpd pd 0 {vdd}
 
 * dlb sits at vdd and dl is stepped around it, so the split is v(dl) - v(dlb)
@@ -10,14 +10,6 @@ vdlb dlb vdd 0
 vsplit dl dlb 0
 
 x1 vdd vss dl dlb se pd sa_out sa_outb mirror mirrorb sense_amp
-
-* the slice's loads on the outputs: its wire estimates and a buffer on each
-cwire_estimate_sa_out sa_out vss 5f
-cwire_estimate_sa_outb sa_outb vss 5f
-cwire_estimate_mirror mirror vss 5f
-cwire_estimate_mirrorb mirrorb vss 5f
-xload vdd vss sa_out vsel load_out schmitt_buffer
-xloadb vdd vss sa_outb vsel load_outb schmitt_buffer
 
 * the buffers whose trips are measured, one for each output, on ramps of their own
 vsel vsel 0 {vdd}
@@ -43,6 +35,12 @@ let gm_n = @m.x1.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gm_p = @m.x1.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]
 let area_n = @m.x1.xm1.msky130_fd_pr__nfet_01v8[w] * @m.x1.xm1.msky130_fd_pr__nfet_01v8[l] * 1e12
 let area_p = @m.x1.xm3.msky130_fd_pr__pfet_01v8_lvt[w] * @m.x1.xm3.msky130_fd_pr__pfet_01v8_lvt[l] * 1e12
+let area_t1 = @m.xtrip.xm1.msky130_fd_pr__pfet_01v8[w] * @m.xtrip.xm1.msky130_fd_pr__pfet_01v8[l] * 1e12
+let area_t2 = @m.xtrip.xm2.msky130_fd_pr__pfet_01v8[w] * @m.xtrip.xm2.msky130_fd_pr__pfet_01v8[l] * 1e12
+let area_tf = @m.xtrip.xm5.msky130_fd_pr__pfet_01v8[w] * @m.xtrip.xm5.msky130_fd_pr__pfet_01v8[l] * 1e12
+set area_t1 = "$&area_t1"
+set area_t2 = "$&area_t2"
+set area_tf = "$&area_tf"
 
 * sigma shares, an estimate from pelgrom coefficients (3.36 mv um nfet, 13.9 mv um lvt pfet) and the measured gm ratio
 let share_m1_mv = 3.36 / sqrt(2 * area_n)
@@ -75,15 +73,8 @@ let vmid_v = vmid
 echo "vos_mv = $&vos_mv"
 echo "vmid_v = $&vmid_v"
 
-* dip of the outputs below their settled level when se rises with no split
-tran 5p 8n
-meas tran floor_min_a min v(sa_out) from=1n to=8n
-meas tran floor_min_b min v(sa_outb) from=1n to=8n
-set floor_min_a = "$&floor_min_a"
-set floor_min_b = "$&floor_min_b"
-
-* falling trips along a slow ramp, upper pair first; a dc sweep down the ramp gives no
-* hysteresis here, so the trips are taken from a transient
+* falling trips along a slow ramp, upper pair first. A measure on a falling dc sweep gave
+* crossings that were not on the curve, so the trips come from a transient
 save v(tin) v(xtrip.x) v(xtripb.x) @m.xtrip.xm1.msky130_fd_pr__pfet_01v8[gm] @m.xtrip.xm5.msky130_fd_pr__pfet_01v8[gm]
 tran 0.5n 200n
 meas tran vhl_upper_a find v(tin) when v(xtrip.x)=$half rise=1
@@ -97,9 +88,9 @@ meas tran gm_1 find @m.xtrip.xm1.msky130_fd_pr__pfet_01v8[gm] at=$&t_probe
 meas tran gm_f find @m.xtrip.xm5.msky130_fd_pr__pfet_01v8[gm] at=$&t_probe
 let share_1 = gm_1 / (gm_1 + gm_f)
 let share_f = gm_f / (gm_1 + gm_f)
-let sigma_1_mv = 5.86 / sqrt(1 * 0.35)
-let sigma_2_mv = 5.86 / sqrt(1 * 0.35)
-let sigma_f_mv = 5.86 / sqrt(0.6 * 0.5)
+let sigma_1_mv = 5.86 / sqrt($area_t1)
+let sigma_2_mv = 5.86 / sqrt($area_t2)
+let sigma_f_mv = 5.86 / sqrt($area_tf)
 let trip_sigma_estimate_mv = sqrt((share_1 * sigma_1_mv)^2 + (share_f * sigma_2_mv)^2 + (share_f * sigma_f_mv)^2)
 set vhl_upper_a = "$&vhl_upper_a"
 set vhl_upper_b = "$&vhl_upper_b"
@@ -119,13 +110,10 @@ let vhl_upper_v = max($vhl_upper_a, $vhl_upper_b)
 let vhl_lower_v = max($vhl_lower_a, $vhl_lower_b)
 let gap_upper_mv = min($floor_a - $vhl_upper_a, $floor_b - $vhl_upper_b) * 1000
 let gap_lower_mv = min($floor_a - $vhl_lower_a, $floor_b - $vhl_lower_b) * 1000
-let floor_min_v = min($floor_min_a, $floor_min_b)
-let gap_upper_min_mv = min($floor_min_a - $vhl_upper_a, $floor_min_b - $vhl_upper_b) * 1000
 let trip_sigma_estimate_mv = $trip_sigma
 let gap_upper_sigmas = gap_upper_mv / trip_sigma_estimate_mv
-let gap_upper_min_sigmas = gap_upper_min_mv / trip_sigma_estimate_mv
 
-echo "note: floor_v and the gap_* figures are DC, at balance with no split; floor_min_v and gap_upper_min_* are the transient dip after se rises"
+echo "note: floor_v, the trips and the gaps are DC, the floor at balance with no split; the dip after se rises is the zerosplit bench's sa_min_v"
 echo "floor_v = $&floor_v"
 echo "vhl_upper_v = $&vhl_upper_v"
 echo "vhl_lower_v = $&vhl_lower_v"
@@ -135,9 +123,5 @@ echo "trip_share_m1 = $share_1"
 echo "trip_share_m5 = $share_f"
 echo "trip_sigma_estimate_mv = $&trip_sigma_estimate_mv"
 echo "gap_upper_sigmas = $&gap_upper_sigmas"
-echo "floor_min_v = $&floor_min_v"
-echo "gap_upper_min_mv = $&gap_upper_min_mv"
-echo "gap_upper_min_sigmas = $&gap_upper_min_sigmas"
-rusage time
 .endc
 .end
