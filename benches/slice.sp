@@ -1,4 +1,4 @@
-rutsa slice: resolve and detector delay of the schematic slice on one read of column 0
+rutsa slice: resolve and detector delay of the schematic slice on a read of a 0 and, in a copy, of a 1
 .param vhl_sel=0
 .include $ROOT/spice/column.spice
 .include $ROOT/build/netlist/bitcell.spice
@@ -39,7 +39,30 @@ xwd vdd vss pre_b vss vss dl dlb write_driver
 xdout vdd vss arm sa_out sa_outb mirror mirrorb dout dout_latch
 cload dout vss 20f
 
-.save v(vdd) v(dl) v(dlb) v(sa_out) v(sa_outb) v(pd) v(se) v(wl15)
+* a copy of the fixture, with its own drivers, whose cells hold a 1, so that the other half
+* of the amplifier resolves
+xbpre_one src_pre_b vss vss vdd vdd pre_b_one sky130_fd_sc_hd__buf_4
+xbwlen_one src_wlen vss vss vdd vdd wlen_one sky130_fd_sc_hd__buf_2
+xbse_one src_se vss vss vdd vdd se_one sky130_fd_sc_hd__buf_2
+xbcsel_one vdd vss vss vdd vdd csel0_one sky130_fd_sc_hd__buf_2
+
+* row 15 of the copy, its cells reading a 1
+xrow15_one vdd vss vss vss wlen_one wl15_one row_driver
+xrowload_one vdd vss wl15_one dummy_row
+xcolumn0_one vdd vss pre_b_one vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_one bl0_one blb0_one column
+xcolumn1_one vdd vss pre_b_one vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_one bl1_one blb1_one column
+xcolumn2_one vdd vss pre_b_one vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_one bl2_one blb2_one column
+xcolumn3_one vdd vss pre_b_one vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_one bl3_one blb3_one column
+.ic v(xcolumn0_one.xcell15.q)={vdd} v(xcolumn0_one.xcell15.qb)=0 v(xcolumn1_one.xcell15.q)={vdd} v(xcolumn1_one.xcell15.qb)=0
+.ic v(xcolumn2_one.xcell15.q)={vdd} v(xcolumn2_one.xcell15.qb)=0 v(xcolumn3_one.xcell15.q)={vdd} v(xcolumn3_one.xcell15.qb)=0
+
+xslice_one vdd vdd_sense vss csel0_one vss vss vss bl0_one blb0_one bl1_one blb1_one bl2_one blb2_one bl3_one blb3_one dl_one dlb_one se_one vhl pd_one arm_one
++ sa_out_one sa_outb_one mirror_one mirrorb_one slice
+xwd_one vdd vss pre_b_one vss vss dl_one dlb_one write_driver
+xdout_one vdd vss arm_one sa_out_one sa_outb_one mirror_one mirrorb_one dout_one dout_latch
+cload_one dout_one vss 20f
+
+.save v(vdd) v(dl) v(dlb) v(sa_out) v(sa_outb) v(pd) v(se) v(wl15) v(dl_one) v(dlb_one) v(sa_outb_one)
 .tran 10p 20n 0 20p
 
 .control
@@ -53,9 +76,16 @@ let split = v(dlb) - v(dl)
 meas tran t_split when split=0.1 rise=1
 meas tran t_out when v(sa_out)=$&vhalf fall=1
 meas tran t_pd when v(pd)=$&vhalf fall=1
+let split_one = v(dl_one) - v(dlb_one)
+meas tran t_split_one when split_one=0.1 rise=1
+meas tran t_out_one when v(sa_outb_one)=$&vhalf fall=1
 let resolve_ns = (t_out - t_split) * 1e9
+let resolve_one_ns = (t_out_one - t_split_one) * 1e9
+let resolve_skew_ps = abs(resolve_ns - resolve_one_ns) * 1000
 let detector_ns = (t_pd - t_out) * 1e9
 echo "resolve_ns = $&resolve_ns"
+echo "resolve_one_ns = $&resolve_one_ns"
+echo "resolve_skew_ps = $&resolve_skew_ps"
 echo "detector_ns = $&detector_ns"
 .endc
 .end
