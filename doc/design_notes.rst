@@ -1176,3 +1176,173 @@ not enough: its last 20 ns read 0.076 uA at tt and the 20 ns before 11% more. Wi
 every corner, and tt reads 0.040 uA. The startup bench keeps its error count and no longer
 prints a current. The sequence setting `stop` gives the clock one pulse an access and then
 holds it low for the time it names.
+
+
+Schmitt buffers on the amplifier outputs
+----------------------------------------
+
+The replica threshold cells (schmitt_upper, schmitt_lower) are gone. A Schmitt buffer
+(xschem/schmitt_buffer.sch) sits directly on each amplifier output: a six-transistor Schmitt
+inverter whose falling trip is set by its input pfet M1 against the feedback pfet M5 from the
+pull-up midpoint to vss, a second feedback pfet M8 behind the switch M7 that vhl_sel turns on
+at 0 for the lower trip, and an output inverter. The detector joins the two buffers in a
+high-skew nand, whose output fires a dynamic inverter precharged by se and kept low once it
+falls, and arm is still se and not pd. The amplifier keeps its pair and mirror; each tail is a
+long always-on nfet over a short se switch and a pd foot, so pd cuts the tails directly, and
+every reset is gated by se alone. The slice (spice/slice.spice) carries its wire as named
+estimates, about half of the drawn slice's: 5 fF on each output and mirror node, 11 fF on se,
+10 fF on pd and 11 fF on each data line.
+
+The falling trips and the zero-split floor, DC, from `signoff sim signoff/rutsa.toml offset
+--corner C --samples 0` on commit 26340af (the trip sigma is an estimate from the buffer's
+device areas and their shares of the trip, about 8.6 mV at every corner):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - corner
+     - floor (V)
+     - upper trip (V)
+     - lower trip (V)
+     - gap, upper (mV)
+     - zerosplit minimum (V)
+   * - tt
+     - 0.946
+     - 0.533
+     - 0.452
+     - 412
+     - 0.691
+   * - ss_cold
+     - 0.659
+     - 0.369
+     - 0.361
+     - 290
+     - 0.510
+   * - ff_hot
+     - 1.241
+     - 0.691
+     - 0.574
+     - 550
+     - 0.874
+   * - fs_cold
+     - 0.846
+     - 0.421
+     - 0.400
+     - 425
+     - 0.529
+   * - sf_hot
+     - 1.075
+     - 0.640
+     - 0.534
+     - 434
+     - 0.861
+
+At fs, 1.98 V, -40 C the floor is 1.098 V and the upper trip 0.606 V, a gap of 492 mV. The
+zerosplit minimum is the lowest amplifier output of the zerosplit bench's reads with the
+wordline held off (`signoff sim signoff/rutsa.toml zerosplit --samples 0 --at vhl_sel=0,1`,
+the lower of the two values), the dip when se rises being far below the DC floor. Against
+that dip the upper trip still keeps 108 mV at fs_cold and 141 mV at ss_cold, about 12 and
+16 times its estimated sigma.
+
+The critical column (`signoff sim signoff/rutsa.toml column --corner C --samples 0 --at
+vhl_sel=0,1` on commit 26340af) reads without error and with pd falling once at every
+corner, with these margins of pd after dout (ps) and currents 3 ns after pd (uA):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - corner
+     - margin, vhl_sel 0
+     - margin, vhl_sel 1
+     - current, vhl_sel 0
+     - current, vhl_sel 1
+   * - tt
+     - 486
+     - 424
+     - 0.154
+     - 0.108
+   * - ss_cold
+     - 664
+     - 615
+     - 0.598
+     - 0.489
+   * - ff_hot
+     - 406
+     - 321
+     - 0.423
+     - 0.403
+   * - ff, 1.98 V, -40 C
+     - 267
+     - 233
+     - 0.093
+     - 0.065
+   * - fs_cold
+     - 521
+     - 475
+     - 0.138
+     - 0.097
+   * - sf_hot
+     - 479
+     - 390
+     - 0.193
+     - 0.138
+
+pd's highest level while it is kept low is 34 mV at most (sf_hot). At ss_cold se falls about
+1 ns after pd, so the window 3 ns after pd holds the tail of the outputs' reset, not
+leakage. The slice bench (`signoff sim signoff/rutsa.toml slice --corner C --samples 0
+--at vhl_sel=0,1`) resolves a 100 mV split in 0.466 ns at tt, 0.525 ns at ss_cold and
+0.452 ns at ff_hot, and the detector takes 1.20 and 1.14 ns (vhl_sel 0 and 1) at tt. The
+whole macro reads in 2.041 ns at tt and 3.365 ns at ss_cold and 105 C (readwrite, vhl_sel 0).
+
+Over 50 seeds (`signoff sim signoff/rutsa.toml offset --corner C --samples 50`, the deck of
+commit 9390336) the offset sigma is 9.84 mV at ss_cold, the worst corner, and the least gap
+of the upper trip below the floor is 269 mV (ss_cold), and 314 mV at fs_cold, where the
+floor's own spread is widest (81 mV). The spread of the higher of a slice's two upper trips is
+4.2 to 5.1 mV, inside the estimate of 8.3 to 8.4 mV. Over 30 seeds at fs_cold with vhl_sel at
+1, the column reads without error with a least pd margin of 399 ps, and with the wordline held
+off pd never falls and dout never changes, the lowest output reaching 0.512 V.
+
+
+Trips from a falling dc sweep
+-----------------------------
+
+The first trip figures came from a dc sweep of the buffer's input from vdd down to 0 and a
+measure of where x crosses half the supply. ngspice's measure on that falling sweep gave
+crossings that lay nowhere on the curve (1.077 V at tt against 0.42 V read from the sweep's
+own points), and the sweep itself showed no hysteresis. The offset bench takes the trips from
+a 200 ns transient ramp instead, and the trip sigma's gm from the same ramp 2 ns before the
+crossing.
+
+
+Buffer slower than its DC trip
+------------------------------
+
+With the feedback pfet M5 at W=0.6 and the second feedback pfet M8 at W=1 behind a
+minimum switch, the DC trips at tt were 0.544 and 0.478 V, but in the slice bench x crossed
+half the supply only when the output had fallen to 0.21 to 0.23 V, 0.63 ns after it passed
+0.55 V. Near its trip the buffer's pull-up carries little more than the feedback device
+takes, into the gates of both feedback devices on x, so the detector's delay is mostly the
+buffer's own, and the two trips set pd only 27 to 44 ps apart. The column bench gave margins
+of 432 and 395 ps at tt and 238 and 211 ps at ff, 1.98 V, -40 C (vhl_sel 0 and 1, commit
+67bbada). M5 is now W=0.7, M8 W=1.5 and the switch W=0.84, which lowers both trips and
+parts them; the margins rose to 486 and 424 ps at tt and 267 and 233 ps at ff, 1.98 V,
+-40 C.
+
+
+Long tail fault inside the resolve limit
+----------------------------------------
+
+tests/faults/long_tail.patch enters the long always-on tail device M5 of the amplifier's
+first half with L=1.5 instead of L=1. On the patched copy the slice bench's resolve delay rose
+from 0.466 to 0.675 ns at tt, from 0.525 to 0.763 ns at ss_cold and from 0.452 to 0.649 ns
+at ff_hot, still well inside the row's 1.1 ns, because the slice with estimated wire resolves
+in half the time of the drawn one (`signoff sim signoff/rutsa.toml slice --corner
+tt,ss_cold,ff_hot --samples 0 --at vhl_sel=0,1` on a patched copy of commit 9390336). The
+slice bench now also reads a 1 in a copy of its fixture with its own drivers, so that the
+second half resolves, and prints the difference of the two resolve delays. It is 0.04 ps or
+less at tt, ss_cold and ff_hot with both vhl_sel values, and 207, 234 and 195 ps on the
+patched copy, where the row slice_resolve_skew (at most 100 ps) catches the fault. The
+planted fault of the dout latch's swapped data gates is caught as before: the column bench
+at tt reads four bits wrong and gives a pd margin of -17274 ps.
