@@ -1304,6 +1304,13 @@ floor's own spread is widest (81 mV). The spread of the higher of a slice's two 
 1, the column reads without error with a least pd margin of 399 ps, and with the wordline held
 off pd never falls and dout never changes, the lowest output reaching 0.512 V.
 
+Over 30 seeds at ss_cold with both vhl_sel values the column reads without error with a least
+pd margin of 526 ps, and with the wordline held off pd never falls and dout never changes,
+the lowest output reaching 0.497 V. The sense bench at tt (`signoff sim signoff/rutsa.toml
+sense --corner tt --samples 0`, commit 8a6ad12) books 0.337 and
+0.330 pJ a read on the slice's sense supply (vhl_sel 0 and 1) against 0.594 pJ for the held-on
+amplifier, 57 and 56%.
+
 
 Trips from a falling dc sweep
 -----------------------------
