@@ -1309,7 +1309,9 @@ pd margin of 526 ps, and with the wordline held off pd never falls and dout neve
 the lowest output reaching 0.497 V. The sense bench at tt (`signoff sim signoff/rutsa.toml
 sense --corner tt --samples 0`, commit 8a6ad12) books 0.337 and
 0.330 pJ a read on the slice's sense supply (vhl_sel 0 and 1) against 0.594 pJ for the held-on
-amplifier, 57 and 56%.
+amplifier, 57 and 56%. On today's array and control the energy bench at tt (`signoff sim
+signoff/rutsa.toml energy --corner tt --samples 0`, commit 8a6ad12) reads 4.03 pJ a read, of
+which the four slices take 1.45 and 1.42 pJ (vhl_sel 0 and 1).
 
 
 Trips from a falling dc sweep
