@@ -1,5 +1,5 @@
 * critical column fixture: bit 3's four columns of row 15 with the slice, write driver,
-* output latch, control and decoders, as placed in the macro
+* output latch, control, column decoder and row 15's local wordline drivers, as placed in the macro
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/slice.spice
 
@@ -16,18 +16,114 @@ xlvs vdd vss lat_en lat_enb vhl_sel vhl input_latch
 
 * control, with the other three bits' pd tied low
 xctl vdd vss vdd vdd vdd vdd vdd vdd clk cs_b we_b dwl pre_b vss vss vss pd3 pre_b lat_en lat_enb wlen se wdrv control
-xcol vdd vss a0 a1 wlen csel0 csel1 csel2 csel3 col_decoder
+xcol vdd vdd vss a0 a1 wlen pre_b csel0_b csel1_b csel2_b csel3_b dsel_b
++ csel0 csel1 csel2 csel3 pre0_b pre1_b pre2_b pre3_b col_decoder
 
-* row 15 carries the whole row's load, the four columns here and a dummy row for the rest
-xrowload vdd vss wl15 dummy_row
-xdummy vdd vss vss vss wlen dwl row_driver
+* row 15, always selected, with a local wordline driver for each position. Each local
+* wordline carries its column here and one local wordline's load for the other three
+* bits, two access gates more than they have
+xselect15 vdd vss vss vss row15_b row_select
+crow15_b row15_b vss 2f
+xwordline15_0 vdd vss row15_b csel0_b wl15_0 wordline_driver
+xwordline15_1 vdd vss row15_b csel1_b wl15_1 wordline_driver
+xwordline15_2 vdd vss row15_b csel2_b wl15_2 wordline_driver
+xwordline15_3 vdd vss row15_b csel3_b wl15_3 wordline_driver
+xrowload0 vdd vss wl15_0 dummy_row
+xrowload1 vdd vss wl15_1 dummy_row
+xrowload2 vdd vss wl15_2 dummy_row
+xrowload3 vdd vss wl15_3 dummy_row
+
+* the drivers of rows 0 to 14 on each select line, deselected, and the line's wire
+xline0_0 vdd vss vdd csel0_b idle0_0 wordline_driver
+xline0_1 vdd vss vdd csel0_b idle0_1 wordline_driver
+xline0_2 vdd vss vdd csel0_b idle0_2 wordline_driver
+xline0_3 vdd vss vdd csel0_b idle0_3 wordline_driver
+xline0_4 vdd vss vdd csel0_b idle0_4 wordline_driver
+xline0_5 vdd vss vdd csel0_b idle0_5 wordline_driver
+xline0_6 vdd vss vdd csel0_b idle0_6 wordline_driver
+xline0_7 vdd vss vdd csel0_b idle0_7 wordline_driver
+xline0_8 vdd vss vdd csel0_b idle0_8 wordline_driver
+xline0_9 vdd vss vdd csel0_b idle0_9 wordline_driver
+xline0_10 vdd vss vdd csel0_b idle0_10 wordline_driver
+xline0_11 vdd vss vdd csel0_b idle0_11 wordline_driver
+xline0_12 vdd vss vdd csel0_b idle0_12 wordline_driver
+xline0_13 vdd vss vdd csel0_b idle0_13 wordline_driver
+xline0_14 vdd vss vdd csel0_b idle0_14 wordline_driver
+xline1_0 vdd vss vdd csel1_b idle1_0 wordline_driver
+xline1_1 vdd vss vdd csel1_b idle1_1 wordline_driver
+xline1_2 vdd vss vdd csel1_b idle1_2 wordline_driver
+xline1_3 vdd vss vdd csel1_b idle1_3 wordline_driver
+xline1_4 vdd vss vdd csel1_b idle1_4 wordline_driver
+xline1_5 vdd vss vdd csel1_b idle1_5 wordline_driver
+xline1_6 vdd vss vdd csel1_b idle1_6 wordline_driver
+xline1_7 vdd vss vdd csel1_b idle1_7 wordline_driver
+xline1_8 vdd vss vdd csel1_b idle1_8 wordline_driver
+xline1_9 vdd vss vdd csel1_b idle1_9 wordline_driver
+xline1_10 vdd vss vdd csel1_b idle1_10 wordline_driver
+xline1_11 vdd vss vdd csel1_b idle1_11 wordline_driver
+xline1_12 vdd vss vdd csel1_b idle1_12 wordline_driver
+xline1_13 vdd vss vdd csel1_b idle1_13 wordline_driver
+xline1_14 vdd vss vdd csel1_b idle1_14 wordline_driver
+xline2_0 vdd vss vdd csel2_b idle2_0 wordline_driver
+xline2_1 vdd vss vdd csel2_b idle2_1 wordline_driver
+xline2_2 vdd vss vdd csel2_b idle2_2 wordline_driver
+xline2_3 vdd vss vdd csel2_b idle2_3 wordline_driver
+xline2_4 vdd vss vdd csel2_b idle2_4 wordline_driver
+xline2_5 vdd vss vdd csel2_b idle2_5 wordline_driver
+xline2_6 vdd vss vdd csel2_b idle2_6 wordline_driver
+xline2_7 vdd vss vdd csel2_b idle2_7 wordline_driver
+xline2_8 vdd vss vdd csel2_b idle2_8 wordline_driver
+xline2_9 vdd vss vdd csel2_b idle2_9 wordline_driver
+xline2_10 vdd vss vdd csel2_b idle2_10 wordline_driver
+xline2_11 vdd vss vdd csel2_b idle2_11 wordline_driver
+xline2_12 vdd vss vdd csel2_b idle2_12 wordline_driver
+xline2_13 vdd vss vdd csel2_b idle2_13 wordline_driver
+xline2_14 vdd vss vdd csel2_b idle2_14 wordline_driver
+xline3_0 vdd vss vdd csel3_b idle3_0 wordline_driver
+xline3_1 vdd vss vdd csel3_b idle3_1 wordline_driver
+xline3_2 vdd vss vdd csel3_b idle3_2 wordline_driver
+xline3_3 vdd vss vdd csel3_b idle3_3 wordline_driver
+xline3_4 vdd vss vdd csel3_b idle3_4 wordline_driver
+xline3_5 vdd vss vdd csel3_b idle3_5 wordline_driver
+xline3_6 vdd vss vdd csel3_b idle3_6 wordline_driver
+xline3_7 vdd vss vdd csel3_b idle3_7 wordline_driver
+xline3_8 vdd vss vdd csel3_b idle3_8 wordline_driver
+xline3_9 vdd vss vdd csel3_b idle3_9 wordline_driver
+xline3_10 vdd vss vdd csel3_b idle3_10 wordline_driver
+xline3_11 vdd vss vdd csel3_b idle3_11 wordline_driver
+xline3_12 vdd vss vdd csel3_b idle3_12 wordline_driver
+xline3_13 vdd vss vdd csel3_b idle3_13 wordline_driver
+xline3_14 vdd vss vdd csel3_b idle3_14 wordline_driver
+ccsel0_b csel0_b vss 10f
+ccsel1_b csel1_b vss 10f
+ccsel2_b csel2_b vss 10f
+ccsel3_b csel3_b vss 10f
+
+* dummy wordline, as in the row decoder
+xdummy vdd vss vss dsel_b dwl wordline_driver
 xdummyload vdd vss dwl dummy_row
+xdummy_line1 vdd vss vdd dsel_b dummy_off1 wordline_driver
+xdummy_line2 vdd vss vdd dsel_b dummy_off2 wordline_driver
+xdummy_line3 vdd vss vdd dsel_b dummy_off3 wordline_driver
+xdummy_line4 vdd vss vdd dsel_b dummy_off4 wordline_driver
+xdummy_line5 vdd vss vdd dsel_b dummy_off5 wordline_driver
+xdummy_line6 vdd vss vdd dsel_b dummy_off6 wordline_driver
+xdummy_line7 vdd vss vdd dsel_b dummy_off7 wordline_driver
+xdummy_line8 vdd vss vdd dsel_b dummy_off8 wordline_driver
+xdummy_line9 vdd vss vdd dsel_b dummy_off9 wordline_driver
+xdummy_line10 vdd vss vdd dsel_b dummy_off10 wordline_driver
+xdummy_line11 vdd vss vdd dsel_b dummy_off11 wordline_driver
+xdummy_line12 vdd vss vdd dsel_b dummy_off12 wordline_driver
+xdummy_line13 vdd vss vdd dsel_b dummy_off13 wordline_driver
+xdummy_line14 vdd vss vdd dsel_b dummy_off14 wordline_driver
+xdummy_line15 vdd vss vdd dsel_b dummy_off15 wordline_driver
+cdsel_b dsel_b vss 10f
 
-* columns 12 to 15, rows 0 to 14 off
-xcolumn12 vdd vss pre_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 bl0 blb0 column
-xcolumn13 vdd vss pre_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 bl1 blb1 column
-xcolumn14 vdd vss pre_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 bl2 blb2 column
-xcolumn15 vdd vss pre_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 bl3 blb3 column
+* columns 12 to 15 at positions 0 to 3, rows 0 to 14 off
+xcolumn12 vdd vss pre0_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_0 bl0 blb0 column
+xcolumn13 vdd vss pre1_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_1 bl1 blb1 column
+xcolumn14 vdd vss pre2_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_2 bl2 blb2 column
+xcolumn15 vdd vss pre3_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_3 bl3 blb3 column
 
 xslice vdd vdd_sense vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 dl dlb se vhl pd3 arm sa_out sa_outb mirror mirrorb slice
 xwd vdd vss pre_b wdrv d3 dl dlb write_driver
@@ -36,8 +132,14 @@ cload dout3 vss 20f
 
 * what the other twelve columns and three slices hang on the shared nets, and the wires.
 * The drawn slice takes 35.7 fF on se, 4.9 fF on each csel and 7.1 fF on vhl (charge of a
-* full swing into the extracted slice at tt), and the macro adds 10 fF of wire to each
-cpre_rest pre_b vss 40f
+* full swing into the extracted slice at tt), and the macro adds 10 fF of wire to each.
+* Each precharge select carries three more columns and 64 um of wire, pre_b three write
+* drivers and its wire
+cpre_rest pre_b vss 14f
+cpre0_rest pre0_b vss 14f
+cpre1_rest pre1_b vss 14f
+cpre2_rest pre2_b vss 14f
+cpre3_rest pre3_b vss 14f
 cse_rest se vss 117f
 cwdrv_rest wdrv vss 15f
 ccsel0_rest csel0 vss 25f
@@ -48,4 +150,4 @@ cvhl_rest vhl vss 31f
 clat_rest lat_en vss 20f
 clatb_rest lat_enb vss 20f
 
-.save v(clk) v(dout3) v(pd3) v(se) v(wl15) v(wdrv) v(lat_en) v(wlen) v(sa_out) v(sa_outb) v(dl) v(dlb) i(vsense)
+.save v(clk) v(dout3) v(pd3) v(se) v(wl15_3) v(wl15_2) v(dwl) v(pre3_b) v(wdrv) v(lat_en) v(wlen) v(sa_out) v(sa_outb) v(dl) v(dlb) i(vsense)

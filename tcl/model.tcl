@@ -166,7 +166,7 @@ proc macro_run {} {
             set output [expr {$data & 8 ? "sa_outb3" : "sa_out3"}]
             set line [expr {$data & 8 ? "dlb3" : "dl3"}]
             set edge [expr {$data & 8 ? "rise" : "fall"}]
-            set stages [list wl15 [wave::cross wl15 $half rise $clock] se [wave::cross se $half rise $clock] \
+            set stages [list wl15_3 [wave::cross wl15_3 $half rise $clock] se [wave::cross se $half rise $clock] \
                 split [wave::cross $line [expr {$vdd - $split_mv / 1000.0}] fall $clock] \
                 sa [wave::cross $output $half fall $clock] dout3 [wave::cross dout3 $half $edge $clock] \
                 pd3 [wave::cross pd3 $half fall $clock]]

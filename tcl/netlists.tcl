@@ -1,10 +1,10 @@
 # types out the regular netlists above the leaf cells: column, array and row decoder
 # usage: tclsh tcl/netlists.tcl column|array|row_decoder > spice/NAME.spice
 
-proc sequence {prefix count} {
+proc sequence {prefix count {suffix ""}} {
     set names {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend names $prefix$i
+        lappend names $prefix$i$suffix
     }
     return $names
 }
@@ -24,24 +24,60 @@ proc column {} {
     return [join $out \n]
 }
 
+# local wordlines of a row, or of every row, as wl{row}_{position}
+proc local_wordlines {rows} {
+    set names {}
+    foreach row $rows {
+        for {set position 0} {$position < 4} {incr position} {
+            lappend names wl${row}_$position
+        }
+    }
+    return $names
+}
+
+proc rows {} {
+    set rows {}
+    for {set row 0} {$row < 16} {incr row} {
+        lappend rows $row
+    }
+    return $rows
+}
+
+# continuation lines of eight names each
+proc continued {names} {
+    set out {}
+    for {set i 0} {$i < [llength $names]} {incr i 8} {
+        lappend out "+ [lrange $names $i [expr {$i + 7}]]"
+    }
+    return $out
+}
+
 proc array_netlist {} {
-    set wordlines [sequence wl 16]
     set bitlines {}
     for {set i 0} {$i < 16} {incr i} {
         lappend bitlines bl$i blb$i
     }
     lappend out "* typed out by tcl/netlists.tcl"
-    lappend out ".subckt array vdd vss pre_b"
-    lappend out "+ $wordlines"
+    lappend out ".subckt array vdd vss [sequence pre 4 _b]"
+    lappend out {*}[continued [local_wordlines [rows]]]
     lappend out "+ [lrange $bitlines 0 15]"
     lappend out "+ [lrange $bitlines 16 end]"
-    lappend out "" "* columns, bl0 next to the row drivers"
+    lappend out "" "* columns, bl0 next to the row drivers; column j sits at position j mod 4"
     for {set i 0} {$i < 16} {incr i} {
-        lappend out "xcolumn$i vdd vss pre_b $wordlines bl$i blb$i column"
+        set position [expr {$i % 4}]
+        set wordlines {}
+        foreach row [rows] {
+            lappend wordlines wl${row}_$position
+        }
+        lappend out "xcolumn$i vdd vss pre${position}_b $wordlines bl$i blb$i column"
     }
-    lappend out "" "* wordline wire, 16 cells of 4.0 um, 64 um at 0.1 fF/um"
-    for {set i 0} {$i < 16} {incr i} {
-        lappend out "cwire_wl$i wl$i vss 6.4f"
+    lappend out "" "* local wordline wire, four cells spread over the 64 um row at 0.1 fF/um"
+    foreach name [local_wordlines [rows]] {
+        lappend out "cwire_$name $name vss 6.4f"
+    }
+    lappend out "" "* precharge select wire along the row of precharge devices, 64 um"
+    for {set position 0} {$position < 4} {incr position} {
+        lappend out "cwire_pre${position}_b pre${position}_b vss 6.4f"
     }
     lappend out "" ".ends array"
     return [join $out \n]
@@ -49,25 +85,34 @@ proc array_netlist {} {
 
 proc row_decoder {} {
     lappend out "* typed out by tcl/netlists.tcl"
-    lappend out ".subckt row_decoder vdd vss a2 a3 a4 a5 wlen [sequence wl 16] dwl"
+    lappend out ".subckt row_decoder vdd_predecode vdd_wordline vss a2 a3 a4 a5 [sequence csel 4 _b] dsel_b"
+    lappend out {*}[continued [concat [local_wordlines [rows]] dwl]]
     lappend out "" "* predecode"
-    lappend out "xlow vdd vss a2 a3 [sequence low_b 4] predecoder"
-    lappend out "xhigh vdd vss a4 a5 [sequence high_b 4] predecoder"
-    lappend out "" "* predecode lines run the height of the array, about 48 um each"
-    foreach group {low_b high_b} {
+    lappend out "xlow vdd_predecode vss a2 a3 [sequence low_b 4] predecoder"
+    lappend out "xhigh vdd_predecode vss a4 a5 [sequence high_b 4] predecoder"
+    lappend out "" "* predecode and column select lines run the height of the array, about 48 um each"
+    foreach group {low_b high_b csel} {
         for {set i 0} {$i < 4} {incr i} {
-            lappend out "c$group$i $group$i vss 10f"
+            set net [expr {$group eq "csel" ? "csel${i}_b" : "$group$i"}]
+            lappend out "c$net $net vss 10f"
         }
     }
-    lappend out "" "* wlen along the decoder column to the dummy row, about 55 um"
-    lappend out "cwlen wlen vss 11f"
-    lappend out "" "* rows"
-    for {set row 0} {$row < 16} {incr row} {
-        lappend out "xrow$row vdd vss low_b[expr {$row % 4}] high_b[expr {$row / 4}] wlen wl$row row_driver"
+    lappend out "cdsel_b dsel_b vss 10f"
+    lappend out "" "* rows: a row select, and a local wordline driver for each column position"
+    foreach row [rows] {
+        lappend out "xselect$row vdd_wordline vss low_b[expr {$row % 4}] high_b[expr {$row / 4}] row${row}_b row_select"
+        lappend out "crow${row}_b row${row}_b vss 2f"
+        for {set position 0} {$position < 4} {incr position} {
+            lappend out "xwordline${row}_$position vdd_wordline vss row${row}_b csel${position}_b wl${row}_$position wordline_driver"
+        }
     }
-    lappend out "" "* dummy row beyond row 15, always selected"
-    lappend out "xdummy_driver vdd vss vss vss wlen dwl row_driver"
-    lappend out "xdummy_load vdd vss dwl dummy_row"
+    lappend out "" "* dummy row beyond row 15, always selected. Its select line carries 16 drivers as a"
+    lappend out "* real one does; the 15 of deselected rows hold their outputs low and drive nothing"
+    lappend out "xdummy_driver vdd_wordline vss vss dsel_b dwl wordline_driver"
+    lappend out "xdummy_load vdd_wordline vss dwl dummy_row"
+    for {set i 1} {$i < 16} {incr i} {
+        lappend out "xdummy_line$i vdd_wordline vss vdd_wordline dsel_b dummy_off$i wordline_driver"
+    }
     lappend out ".ends"
     return [join $out \n]
 }

@@ -2,9 +2,10 @@
 # usage: tclsh tcl/readcheck.tcl SEQUENCE WAVEFORM [VD_FRACTION]
 # with SIGNOFF_VDD set, and the waveform taken from SIGNOFF_DIR where that is set
 #
-# prints errors (read bits wrong, accesses whose wordline or column select set is not
-# exactly the addressed one, and idle cycles after the first access that raise a wordline), tacc_ns over the reads of word 63, and, with the data gate
-# threshold as a fraction of vdd, each stage's crossing time from clk on the first timed read
+# prints errors (read bits wrong, accesses whose set of local wordlines or column selects is
+# not exactly the addressed one, and idle cycles after the first access that raise a local
+# wordline), tacc_ns over the reads of word 63, and, with the data gate threshold as a
+# fraction of vdd, each stage's crossing time from clk on the first timed read
 
 set here [file dirname [info script]]
 source [file join $here wave.tcl]
@@ -14,12 +15,25 @@ proc bit {word i} {
     return [expr {($word >> $i) & 1}]
 }
 
-# wordlines and column selects that rise above half supply during the access
+# column selects that rise above half supply during the access
 proc raised {prefix count start stop level} {
     set found {}
     for {set i 0} {$i < $count} {incr i} {
         if {[wave::max "$prefix$i" $start $stop] > $level} {
             lappend found $i
+        }
+    }
+    return $found
+}
+
+# local wordlines wl{row}_{position} that rise above half supply, as row_position
+proc raised_wordlines {start stop level} {
+    set found {}
+    for {set row 0} {$row < 16} {incr row} {
+        for {set position 0} {$position < 4} {incr position} {
+            if {[wave::max wl${row}_$position $start $stop] > $level} {
+                lappend found ${row}_$position
+            }
         }
     }
     return $found
@@ -51,21 +65,22 @@ proc check {sequence_path wave_path vdd {vd ""}} {
         if {$op eq "idle"} {
             # the leading idle cycles may still be settling from the supply ramp
             if {$accessed} {
-                set rows [raised wl 16 $rise [expr {$rise + $period / 2.0}] $half]
-                if {[llength $rows]} {
+                set wordlines [raised_wordlines $rise [expr {$rise + $period / 2.0}] $half]
+                if {[llength $wordlines]} {
                     incr decode_errors
-                    puts "note: idle cycle $k raised wordlines {$rows}"
+                    puts "note: idle cycle $k raised local wordlines {$wordlines}"
                 }
             }
             continue
         }
         set accessed 1
 
-        set rows [raised wl 16 $rise [expr {$rise + $period / 2.0}] $half]
+        set wordlines [raised_wordlines $rise [expr {$rise + $period / 2.0}] $half]
         set columns [raised csel 4 $rise [expr {$rise + $period / 2.0}] $half]
-        if {$rows ne [list [sequence::row $address]] || $columns ne [list [sequence::column $address]]} {
+        set position [sequence::column $address]
+        if {$wordlines ne [list [sequence::row $address]_$position] || $columns ne [list $position]} {
             incr decode_errors
-            puts "note: access $k to word $address raised wordlines {$rows} and column selects {$columns}"
+            puts "note: access $k to word $address raised local wordlines {$wordlines} and column selects {$columns}"
         }
         if {$op ne "read"} {
             continue
@@ -122,7 +137,7 @@ proc check {sequence_path wave_path vdd {vd ""}} {
         set stop [expr {$rise + $period / 2.0}]
         set stages [list \
             t_wlen_ns [wave::cross wlen $half rise $clock] \
-            t_wl15_ns [wave::cross wl15 $half rise $clock]]
+            t_wl15_3_ns [wave::cross wl15_3 $half rise $clock]]
         set split {}
         foreach line {dl3 dlb3} {
             set t [wave::cross $line [expr {$vdd - 0.1}] fall $clock]

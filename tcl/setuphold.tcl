@@ -89,11 +89,13 @@ proc write_deck {folder settings lead} {
     foreach net [concat $pins {cs_b we_b a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 vhl csel0 csel1 csel2 csel3}] {
         lappend saves v($net)
     }
-    for {set i 0} {$i < 16} {incr i} {
-        lappend saves v(wl$i)
+    for {set row 0} {$row < 16} {incr row} {
+        for {set position 0} {$position < 4} {incr position} {
+            lappend saves v(wl${row}_$position)
+        }
     }
     set cells {}
-    foreach cell {input_latch control row_driver predecoder col_decoder dummy_row} {
+    foreach cell {input_latch control row_select wordline_driver predecoder col_decoder dummy_row} {
         lappend cells [file_text [file join $root build netlist $cell.spice]]
     }
     set out [list "rutsa setup and hold fixture" [header $settings] \
@@ -115,7 +117,7 @@ proc write_deck {folder settings lead} {
     close $chan
 }
 
-# every cycle latches its access's pins and raises exactly its wordline and column select
+# every cycle latches its access's pins and raises exactly its local wordline and column select
 proc passes {vdd} {
     set cycles [sequence::load $::sequence_path]
     set period $sequence::period
@@ -143,11 +145,13 @@ proc passes {vdd} {
                 return 0
             }
         }
-        set rows {}
+        set wordlines {}
         set columns {}
-        for {set i 0} {$i < 16} {incr i} {
-            if {[wave::max wl$i $edge [expr {$edge + $period / 2.0 - 0.2e-9}]] > $half} {
-                lappend rows $i
+        for {set row 0} {$row < 16} {incr row} {
+            for {set position 0} {$position < 4} {incr position} {
+                if {[wave::max wl${row}_$position $edge [expr {$edge + $period / 2.0 - 0.2e-9}]] > $half} {
+                    lappend wordlines ${row}_$position
+                }
             }
         }
         for {set i 0} {$i < 4} {incr i} {
@@ -156,10 +160,11 @@ proc passes {vdd} {
             }
         }
         if {$op eq "idle"} {
-            if {[llength $rows] || [llength $columns]} {
+            if {[llength $wordlines] || [llength $columns]} {
                 return 0
             }
-        } elseif {$rows ne [list [sequence::row $address]] || $columns ne [list [sequence::column $address]]} {
+        } elseif {$wordlines ne [list [sequence::row $address]_[sequence::column $address]]
+                || $columns ne [list [sequence::column $address]]} {
             return 0
         }
         incr k

@@ -25,12 +25,17 @@ test readcheck-stuck {a bit that never switches is an error and a full-cycle acc
     list [dict get $figures read_errors] [dict get $figures tacc_ns]
 } -result {1 20.0000}
 
-test readcheck-alias {a second wordline in one access is an error} -body {
+test readcheck-alias {a second local wordline in one access is an error} -body {
     set figures [read_figures read_alias]
     list [dict get $figures decode_errors] [dict get $figures errors]
 } -result {1 1}
 
-test readcheck-idle {a wordline raised in an idle cycle after the first access is an error} -body {
+test readcheck-position {the right row's local wordline of another position is an error} -body {
+    set figures [read_figures read_wrong_position]
+    list [dict get $figures decode_errors] [dict get $figures errors]
+} -result {1 1}
+
+test readcheck-idle {a local wordline raised in an idle cycle after the first access is an error} -body {
     global cases
     set figures [run_checker readcheck.tcl [file join $cases read_idle.seq] [pwl_to_wave read_idle]]
     list [dict get $figures decode_errors] [dict get $figures read_errors] [dict get $figures errors]
@@ -44,7 +49,7 @@ test readcheck-garbled {a garbled waveform file fails} -body {
     run_checker readcheck.tcl [file join $cases read.seq] [file join $cases garbled_value.dat]
 } -returnCodes error -match glob -result "*is not a number*"
 
-test readcheck-unsaved {a waveform without the wordlines fails} -body {
+test readcheck-unsaved {a waveform without the local wordlines fails} -body {
     run_checker readcheck.tcl [file join $cases read.seq] [file join $cases edges_forward.dat]
 } -returnCodes error -match glob -result "*no vector*"
 

@@ -30,148 +30,28 @@ C {lab_pin.sym} 920 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 880 0 0 0 {name=l16 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 1220 30 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=wl}
+T {access device of the side that holds 1: both ends at vdd as on a precharged bitline} 1240 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vss}
-C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 20 230 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 20 230 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=wl}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 320 230 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 320 170 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 320 230 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 620 230 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 580 200 0 0 {name=l36 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 170 0 1 {name=l37 lab=vss}
-C {lab_pin.sym} 920 230 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 880 200 0 0 {name=l40 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=vss}
-C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1480 200 0 0 {name=l48 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 20 430 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} -20 400 0 0 {name=l52 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 320 430 0 1 {name=l54 lab=vss}
-C {lab_pin.sym} 320 400 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 280 400 0 0 {name=l56 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 620 430 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 620 400 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 580 400 0 0 {name=l60 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 370 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 920 430 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 920 400 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 880 400 0 0 {name=l64 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=vdd}
-C {lab_pin.sym} 1220 400 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=wl}
-T {access device of the side that holds 1: both ends at vdd as on a precharged bitline} 1240 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=vdd}
-C {lab_pin.sym} 1520 400 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1480 400 0 0 {name=l72 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 20 630 0 1 {name=l74 lab=vdd}
-C {lab_pin.sym} 20 600 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=l76 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 570 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 320 630 0 1 {name=l78 lab=vdd}
-C {lab_pin.sym} 320 600 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 280 600 0 0 {name=l80 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 620 630 0 1 {name=l82 lab=vdd}
-C {lab_pin.sym} 620 600 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 580 600 0 0 {name=l84 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 570 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 920 630 0 1 {name=l86 lab=vdd}
-C {lab_pin.sym} 920 600 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 880 600 0 0 {name=l88 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l89 lab=vdd}
-C {lab_pin.sym} 1220 630 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} 1220 600 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 1520 630 0 1 {name=l94 lab=vdd}
-C {lab_pin.sym} 1520 600 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 1480 600 0 0 {name=l96 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 20 830 0 1 {name=l98 lab=vdd}
-C {lab_pin.sym} 20 800 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} -20 800 0 0 {name=l100 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M26 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 770 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 320 830 0 1 {name=l102 lab=vdd}
-C {lab_pin.sym} 320 800 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 280 800 0 0 {name=l104 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 770 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 620 830 0 1 {name=l106 lab=vdd}
-C {lab_pin.sym} 620 800 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 580 800 0 0 {name=l108 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 770 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 920 830 0 1 {name=l110 lab=vdd}
-C {lab_pin.sym} 920 800 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 880 800 0 0 {name=l112 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 1220 830 0 1 {name=l114 lab=vdd}
-C {lab_pin.sym} 1220 800 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 1180 800 0 0 {name=l116 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 770 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 1520 830 0 1 {name=l118 lab=vdd}
-C {lab_pin.sym} 1520 800 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 1480 800 0 0 {name=l120 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} 20 1030 0 1 {name=l122 lab=vdd}
-C {lab_pin.sym} 20 1000 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} -20 1000 0 0 {name=l124 lab=wl}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} 320 1030 0 1 {name=l126 lab=vdd}
-C {lab_pin.sym} 320 1000 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 280 1000 0 0 {name=l128 lab=wl}
-C {capa.sym} 600 1000 0 0 {name=C1 m=1 value=6.4f}
-C {lab_pin.sym} 600 970 0 0 {name=l129 lab=wl}
-C {lab_pin.sym} 600 1030 0 0 {name=l130 lab=vss}
-T {64 um of wordline, as a real row} 630 990 0 0 0.2 0.2 {}
-T {half the devices have their channel formed when wl rises, as the access devices on the 0 side of a real row do, so dwl carries a real row's load and falls with it.} 0 1250 0 0 0.2 0.2 {}
+C {capa.sym} 600 200 0 0 {name=C1 m=1 value=6.4f}
+C {lab_pin.sym} 600 170 0 0 {name=l33 lab=wl}
+C {lab_pin.sym} 600 230 0 0 {name=l34 lab=vss}
+T {64 um of local wordline, as a real one} 630 190 0 0 0.2 0.2 {}
+T {the load of one local wordline, four cells. Half the devices have their channel formed when wl rises, as the access devices on the 0 side of a real row do, so dwl falls with the slowest real local wordline.} 0 450 0 0 0.2 0.2 {}

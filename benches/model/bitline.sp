@@ -3,7 +3,7 @@ rutsa bitline: capacitance that a cell of row 15 discharges through the drawn sl
 .include $ROOT/spice/column.spice
 .include $ROOT/build/netlist/bitcell.spice
 .include $ROOT/build/netlist/precharge.spice
-.include $ROOT/build/netlist/row_driver.spice
+.include $ROOT/build/netlist/wordline_driver.spice
 .include $ROOT/build/netlist/dummy_row.spice
 .include $ROOT/build/netlist/write_driver.spice
 .include $ROOT/build/netlist/dout_latch.spice
@@ -15,24 +15,25 @@ vvhl vhl 0 {vdd*vhl_sel}
 
 * precharge ends at 2 ns, and the wordline and se rise 0.2 ns later, as in the slice bench
 vpre src_pre_b 0 pwl(0 0 2n 0 2.1n {vdd})
-vwlen src_wlen 0 pwl(0 0 2.2n 0 2.3n {vdd})
+vsel src_csel_b 0 pwl(0 {vdd} 2.2n {vdd} 2.3n 0)
 vse src_se 0 pwl(0 0 2.2n 0 2.3n {vdd})
 xbpre src_pre_b vss vss vdd vdd pre_b sky130_fd_sc_hd__buf_4
-xbwlen src_wlen vss vss vdd vdd wlen sky130_fd_sc_hd__buf_2
+xbsel src_csel_b vss vss vdd vdd csel_b sky130_fd_sc_hd__buf_2
 xbse src_se vss vss vdd vdd se sky130_fd_sc_hd__buf_2
 xbcsel vdd vss vss vdd vdd csel0 sky130_fd_sc_hd__buf_2
 
 * column 0 keeps its 16 cells off and takes the reading cell through an ammeter, so its
-* bitline carries one access device more than in the array
-xrow15 vdd vss vss vss wlen wl15 row_driver
-xrowload vdd vss wl15 dummy_row
-xcell vdd vss wl15 cell_bl cell_blb bitcell
+* bitline carries one access device more than in the array. The other three positions
+* keep their wordlines off and their precharge on, as in the macro
+xwordline15_0 vdd vss vss csel_b wl15_0 wordline_driver
+xrowload vdd vss wl15_0 dummy_row
+xcell vdd vss wl15_0 cell_bl cell_blb bitcell
 vmeter bl0 cell_bl 0
 vmeterb blb0 cell_blb 0
 xcolumn0 vdd vss pre_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss bl0 blb0 column
-xcolumn1 vdd vss pre_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 bl1 blb1 column
-xcolumn2 vdd vss pre_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 bl2 blb2 column
-xcolumn3 vdd vss pre_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 bl3 blb3 column
+xcolumn1 vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss bl1 blb1 column
+xcolumn2 vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss bl2 blb2 column
+xcolumn3 vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss bl3 blb3 column
 .ic v(xcell.q)=0 v(xcell.qb)={vdd}
 
 xslice vdd vdd_sense vss csel0 vss vss vss bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 dl dlb se vhl pd arm
@@ -41,7 +42,7 @@ xwd vdd vss pre_b vss vss dl dlb write_driver
 xdout vdd vss arm sa_out sa_outb mirror mirrorb dout dout_latch
 cload dout vss 20f
 
-.save v(vdd) v(dl) v(dlb) v(bl0) v(wl15) i(vmeter)
+.save v(vdd) v(dl) v(dlb) v(bl0) v(wl15_0) i(vmeter)
 .tran 10p 4n 0 20p
 
 .control

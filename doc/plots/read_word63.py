@@ -42,7 +42,7 @@ def main():
 
     traces = [
         ("clk", "clk", "black"),
-        ("xdut.xcore.wl15", "wl15 (far end)", "tab:blue"),
+        ("xdut.xcore.wl15_3", "wl15_3 (far local wordline)", "tab:blue"),
         ("xdut.xcore.dl3", "dl3", "tab:olive"),
         ("xdut.xcore.dlb3", "dlb3", "tab:green"),
         ("xdut.xcore.sa_out3", "sa_out3", "tab:orange"),
