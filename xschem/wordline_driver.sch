@@ -58,4 +58,4 @@ C {lab_pin.sym} 320 230 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=wl_b}
 T {half the pull-up, the fall is followed by the dummy} 340 150 0 0 0.2 0.2 {}
-T {four stages from wlen to the local wordline: the column select nand3, this nor and two inverters. The select line's branching to 16 rows sets the effort, so the nor is kept small and the gain is taken in the last inverter.} 0 450 0 0 0.2 0.2 {}
+T {four stages from wlen to the local wordline: the column select nand2, this nor and two inverters, the count that a path effort of about 200 wants. The select line branches to 16 rows, so the nor is kept small and the gain is taken in the last inverter.} 0 450 0 0 0.2 0.2 {}
