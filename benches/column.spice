@@ -150,4 +150,4 @@ cvhl_rest vhl vss 31f
 clat_rest lat_en vss 20f
 clatb_rest lat_enb vss 20f
 
-.save v(clk) v(dout3) v(pd3) v(se) v(wl15_3) v(wl15_2) v(dwl) v(pre3_b) v(wdrv) v(lat_en) v(wlen) v(sa_out) v(sa_outb) v(dl) v(dlb) i(vsense)
+.save v(clk) v(dout3) v(pd3) v(se) v(wl15_0) v(wl15_1) v(wl15_2) v(wl15_3) v(dwl) v(pre0_b) v(pre1_b) v(pre2_b) v(pre3_b) v(wdrv) v(lat_en) v(wlen) v(sa_out) v(sa_outb) v(dl) v(dlb) i(vsense)

@@ -65,14 +65,18 @@ changing address or din never reaches a row that is still on. The row and column
 settle while the latches are open and before wlen rises, so the setup time includes the
 decode.
 
-In a read, pre_b rises, wlen rises from the far end of the pre_b wire, and the addressed
-wordline and column select rise with se. The selected cells discharge one bitline of
-each column, the split reaches the data lines through the column mux, and one output of
-each amplifier falls. Its data gate sets the dout latch, and later the selected Schmitt
+Each row has four local wordlines, one for each column position c, and local wordline c
+opens the cells of columns c, c+4, c+8 and c+12, one in each bit. In a read, pre_b rises
+and turns off the bitline precharge of the addressed position only; the other three
+positions stay precharged through the access. wlen rises from the far end of the pre_b
+wire, the addressed position's column select rises, and with it that position's local
+wordline in the addressed row and se. The four opened cells discharge one bitline each,
+the split reaches the data lines through the column mux, and one output of each amplifier
+falls. Its data gate sets the dout latch, and later the selected Schmitt
 buffer trips and the detector pulls pd low. pd cuts the amplifier's tails, closes its
 threshold gates and resets its outputs, mirror nodes and tail nodes to vdd, where the
 tails stay until the next read. When all four pd are low, fb sets the done
-latch, which ends wlen, the wordline, the column select and se. A clock high phase gives
+latch, which ends wlen, the local wordline, the column select and se. A clock high phase gives
 exactly one access. A write drives one data line of each bit low through the column mux
 for the high phase and ends at the clock fall.
 
@@ -551,8 +555,8 @@ return the stored word and writes store it. The access time and the fall of pd a
 A read whose pd falls before its dout is valid (t_det < t_out + t_valid) leaves that dout
 bit at its previous value, and each bit may be given a detector delay of its own. The
 parameters are read as plusargs. The model bench measures them in block runs at each corner,
-at the corner's own temperature: t_dec from clk to the far wordline in the input, control
-and decoder fixture; i_cell from one cell reading into a precharged column; c_bl as the charge
+at the corner's own temperature: t_dec from clk to the far local wordline, wl15_3 of word 63,
+in the input, control and decoder fixture; i_cell from one cell reading into a precharged column; c_bl as the charge
 through the reading cell over the 100 mV split of the data line, with the extracted column
 mux, write driver and dout latch on it; t_resolve, t_out, t_valid and both detector delays
 from the extracted slice with its se, wordline and column select driven by the control and

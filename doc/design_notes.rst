@@ -1176,3 +1176,52 @@ not enough: its last 20 ns read 0.076 uA at tt and the 20 ns before 11% more. Wi
 every corner, and tt reads 0.040 uA. The startup bench keeps its error count and no longer
 prints a current. The sequence setting `stop` gives the clock one pulse an access and then
 holds it low for the time it names.
+
+Local wordlines and precharge by column position
+------------------------------------------------
+
+Each row's wordline is split into four local wordlines, one for each column position, so
+that a read opens four cells instead of sixteen. A row select (a NOR2 of its two predecode
+lines, inverted) feeds four local wordline drivers, each a NOR2 of the row select and the
+position's active-low column select followed by two inverters. The column select is a
+two-input gate of wlen and a static decode of a1 and a0: a three-input gate would pull its
+line, which carries the 16 drivers of its position and about 48 um of wire, through three
+devices in series. The static decode also gives the four precharge selects, each
+AND(pre_b, dec), so only the addressed position's bitlines float in an access.
+
+On the readwrite bench at ss_cold and 105 C with vhl_sel at 0 (`signoff sim
+signoff/rutsa.toml readwrite --corner ss_cold --samples 0 --at temp=105` on the circuit of
+commit cb9f999), the far local wordline wl15_3 reaches half the supply 0.881 ns after clk
+against 0.932 ns for wl15 in the single-wordline decode of commit d71734b, and the access
+time is 3.256 ns against 3.406 ns, both with the schematic slice. wlen itself rises
+0.131 ns earlier (0.547 ns), because it no longer drives 17 row gates and pre_b no longer
+drives 48 precharge gates, which pays for the two stages the local decode adds after wlen. The
+readwrite run took 338 to 375 s of analysis against 272 s for commit d71734b on a shared
+machine: the decode adds about 800 devices to the macro.
+
+A dummy wordline that leads the real ones
+-----------------------------------------
+
+The dummy wordline is driven from wlen through a copy of the column select with its decode
+input tied true. A copy that drives only the dummy's own driver rises ahead of the real
+select lines after a write, so the dummy falls and pre_b turns the precharge on while the
+far local wordline is still up, against a cell just written. The copy's line therefore
+carries 16 local wordline drivers, 15 of them in deselected rows, the mux select inverter
+and the same 10 fF of wire as a real line. In the column bench the dummy then falls to 10%
+of the supply 15 to 22 ps after wl15_3 at tt, ff_hot and ss_cold with both vhl_sel values
+(the column runs of the next section).
+
+Write guard taken on the wrong local wordline
+---------------------------------------------
+
+The column checker takes each write's guard from the fall of wl15, the one wordline of row
+15. With local wordlines the write of word 62 raises wl15_2 only, and a checker that reads
+wl15_3 for every write finds its fall in the next access: the guard read -12605 ps at tt with
+vhl_sel at 0. Read on the local wordline of the written word (position = address mod 4), the
+guard is 541 ps at tt, 384 ps at ff_hot and 921 ps at ss_cold, the least of both vhl_sel
+values at each corner (`signoff sim ... column --corner C --samples 0 --at vhl_sel=0,1` on the
+circuit of commit cb9f999, through a copy of the checker that reads that wordline and of the
+column deck without its wl15 driver). On the single wordline the guard was 418 ps at ff_hot
+with the drawn slice (CI run of 48d140a).
+The column, zerosplit and sense decks still add a row driver on a net wl15 of their own,
+which no cell of the fixture now uses.
