@@ -2,7 +2,7 @@
 # the lead of the flops' clock over clk is bisected in the input, control and decode fixture
 # usage: tclsh tcl/setuphold.tcl CORNER OUTDIR
 #
-# a run passes when every cycle's latched pins, wordline and column select are those of its
+# a run passes when every cycle's latched pins, local wordline and column select are those of its
 # access. the hold time is the earliest change of a data pin after a clk edge in the last
 # passing run as the flops' clock moves earlier; the setup time is the latest arrival before
 # an edge in the last passing run as it moves later
