@@ -1197,7 +1197,8 @@ time is 3.256 ns against 3.406 ns, both with the schematic slice. wlen itself ri
 0.131 ns earlier (0.547 ns), because it no longer drives 17 row gates and pre_b no longer
 drives 48 precharge gates, which pays for the two stages the local decode adds after wlen. The
 readwrite run took 338 to 375 s of analysis against 272 s for commit d71734b on a shared
-machine: the decode adds about 800 devices to the macro.
+machine, and the checkerboard at sf_hot 1769 s: the decode adds about 800 devices to the
+macro.
 
 A dummy wordline that leads the real ones
 -----------------------------------------
@@ -1221,7 +1222,7 @@ vhl_sel at 0. Read on the local wordline of the written word (position = address
 guard is 541 ps at tt, 384 ps at ff_hot and 921 ps at ss_cold, the least of both vhl_sel
 values at each corner (`signoff sim ... column --corner C --samples 0 --at vhl_sel=0,1` on the
 circuit of commit cb9f999, through a copy of the checker that reads that wordline and of the
-column deck without its wl15 driver). On the single wordline the guard was 418 ps at ff_hot
-with the drawn slice (CI run of 48d140a).
+column deck without its wl15 driver). The single-wordline decode of commit d71734b gives
+418 ps at ff_hot with vhl_sel at 0 on the same bench, so the local decode costs 34 ps of it.
 The column, zerosplit and sense decks still add a row driver on a net wl15 of their own,
 which no cell of the fixture now uses.
