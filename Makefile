@@ -2,8 +2,8 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
-SEQUENCES := readwrite column zerosplit energy sense startup idle
-STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard hold)
+SEQUENCES := readwrite column zerosplit sense startup idle
+STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard hold energy)
 CONFIGS := $(wildcard signoff/*.toml)
 
 # a whole-macro ngspice run holds about 2.9 GB once the kit's models are expanded, so the
@@ -49,6 +49,16 @@ build/benches/checkerboard.seq: tcl/patterns.tcl
 
 build/benches/%_stim.spice: benches/%.seq tcl/stimulus.tcl tcl/sequence.tcl
 	@mkdir -p build/benches
+	tclsh tcl/stimulus.tcl $< > $@
+
+# the energy sequence ends with a seeded random run of writes and reads
+ENERGY_SEED := 1226
+ENERGY_WORDS := 3
+build/benches/energy.seq: benches/energy.seq tcl/random_reads.tcl
+	@mkdir -p build/benches
+	{ cat benches/energy.seq; tclsh tcl/random_reads.tcl $(ENERGY_SEED) $(ENERGY_WORDS); } > $@
+
+build/benches/energy_stim.spice: build/benches/energy.seq tcl/stimulus.tcl tcl/sequence.tcl
 	tclsh tcl/stimulus.tcl $< > $@
 
 build/benches/checkerboard_stim.spice: build/benches/checkerboard.seq tcl/stimulus.tcl tcl/sequence.tcl

@@ -1,4 +1,4 @@
-rutsa energy: read energy at 50 MHz, block by block, at both vhl_sel values
+rutsa energy: read energy at 50 MHz by block and by booked net, at both vhl_sel values
 .param vhl_sel=0
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/array.spice
@@ -7,7 +7,7 @@ rutsa energy: read energy at 50 MHz, block by block, at both vhl_sel values
 .include $ROOT/spice/rutsa.spice
 .include $ROOT/build/benches/energy_stim.spice
 
-* the drivers run from the testbench supply, each block of the macro from its own booked one
+* the drivers run from the testbench supply, each booked net of the macro from its own source
 vsupply vdd 0 {vdd}
 vground vss 0 0
 varray vdd_array 0 {vdd}
@@ -36,79 +36,59 @@ cload3 dout3 vss 20f
 
 .save v(clk) v(vdd) v(dout0) v(dout3) i(varray) i(vlatch) i(vcontrol) i(vclock) i(venable) i(vpre)
 .save i(vwlen) i(vse) i(vwdrv) i(vrowdec) i(vcoldec) i(vslice) i(vwd) i(vdout)
-.param maxstep=50p
-.tran 100p {period*(cycles+0.5)} 0 {maxstep}
+.param maxstep=100p
+.tran 100p {period*(cycles+0.5)+1n} 0 {maxstep}
 
 .control
 set num_threads=1
+
 foreach sel 0 1
   alterparam vhl_sel = $sel
   reset
   run
   rusage time trantime tranpoints traniter
 
-  * four read cycles, from the first read's rising edge to the fifth edge
-  meas tran supply avg v(vdd) from=70n to=150n
-  meas tran q_array integ i(varray) from=70n to=150n
-  meas tran q_latch integ i(vlatch) from=70n to=150n
-  meas tran q_control integ i(vcontrol) from=70n to=150n
-  meas tran q_clock integ i(vclock) from=70n to=150n
-  meas tran q_enable integ i(venable) from=70n to=150n
-  meas tran q_pre integ i(vpre) from=70n to=150n
-  meas tran q_wlen integ i(vwlen) from=70n to=150n
-  meas tran q_se integ i(vse) from=70n to=150n
-  meas tran q_wdrv integ i(vwdrv) from=70n to=150n
-  meas tran q_rowdec integ i(vrowdec) from=70n to=150n
-  meas tran q_coldec integ i(vcoldec) from=70n to=150n
-  meas tran q_slice integ i(vslice) from=70n to=150n
-  meas tran q_wd integ i(vwd) from=70n to=150n
-  meas tran q_dout integ i(vdout) from=70n to=150n
-  let array_pj = -q_array * supply * 0.25e12
-  let latch_pj = -q_latch * supply * 0.25e12
-  let control_pj = -q_control * supply * 0.25e12
-  let clock_pj = -q_clock * supply * 0.25e12
-  let enable_pj = -q_enable * supply * 0.25e12
-  let pre_pj = -q_pre * supply * 0.25e12
-  let wlen_pj = -q_wlen * supply * 0.25e12
-  let se_pj = -q_se * supply * 0.25e12
-  let wdrv_pj = -q_wdrv * supply * 0.25e12
-  let rowdec_pj = -q_rowdec * supply * 0.25e12
-  let coldec_pj = -q_coldec * supply * 0.25e12
-  let slice_pj = -q_slice * supply * 0.25e12
-  let wd_pj = -q_wd * supply * 0.25e12
-  let dout_pj = -q_dout * supply * 0.25e12
-  let control_rest_pj = control_pj
-  let control_pj = control_rest_pj + clock_pj + enable_pj + pre_pj + wlen_pj + se_pj + wdrv_pj
-  let domain_pj = control_pj + latch_pj + rowdec_pj + coldec_pj
-  let read_pj = domain_pj + array_pj + slice_pj + wd_pj + dout_pj
-  echo "array_pj_vhl$sel = $&array_pj"
-  echo "latch_pj_vhl$sel = $&latch_pj"
-  echo "control_pj_vhl$sel = $&control_pj"
-  echo "rowdec_pj_vhl$sel = $&rowdec_pj"
-  echo "coldec_pj_vhl$sel = $&coldec_pj"
-  echo "slice_pj_vhl$sel = $&slice_pj"
-  echo "wd_pj_vhl$sel = $&wd_pj"
-  echo "dout_pj_vhl$sel = $&dout_pj"
-  echo "domain_pj_vhl$sel = $&domain_pj"
-  echo "control_rest_pj_vhl$sel = $&control_rest_pj"
-  echo "control_clock_pj_vhl$sel = $&clock_pj"
-  echo "control_enable_pj_vhl$sel = $&enable_pj"
-  echo "control_pre_pj_vhl$sel = $&pre_pj"
-  echo "control_wlen_pj_vhl$sel = $&wlen_pj"
-  echo "control_se_pj_vhl$sel = $&se_pj"
-  echo "control_wdrv_pj_vhl$sel = $&wdrv_pj"
-  echo "read_pj_vhl$sel = $&read_pj"
+  * windows from rising edge to rising edge: the booked reads of words 63 and 0, the two
+  * writes that invert them, and the three random reads at the end
+  let read_from = 90n
+  let read_to = 130n
+  let write_from = 130n
+  let write_to = 170n
+  let random_from = 230n
+  let random_to = 290n
+  meas tran supply avg v(vdd) from=$&read_from to=$&random_to
 
-  * two writes that invert every stored bit, every booked supply
-  let i_macro = i(varray) + i(vlatch) + i(vcontrol) + i(vclock) + i(venable) + i(vpre) + i(vwlen)
-  let i_macro = i_macro + i(vse) + i(vwdrv) + i(vrowdec) + i(vcoldec) + i(vslice) + i(vwd) + i(vdout)
-  meas tran q_write integ i_macro from=170n to=210n
-  let write_pj = -q_write * supply * 0.5e12
-  echo "write_pj_vhl$sel = $&write_pj"
+  * each booked net over the reads, and the block sums
+  let read_pj = 0
+  let random_pj = 0
+  let write_pj = 0
+  let control_pj = 0
+  foreach net array latch control clock enable pre wlen se wdrv rowdec coldec slice wd dout
+    meas tran q_read integ i(v$net) from=$&read_from to=$&read_to
+    meas tran q_random integ i(v$net) from=$&random_from to=$&random_to
+    meas tran q_write integ i(v$net) from=$&write_from to=$&write_to
+    let net_pj = -q_read * supply * 0.5e12
+    let read_pj = read_pj + net_pj
+    let random_pj = random_pj - q_random * supply * 1e12 / 3
+    let write_pj = write_pj - q_write * supply * 0.5e12
+    echo {$net}_pj_vhl$sel = $&net_pj
+  end
+  foreach net control clock enable pre wlen se wdrv
+    meas tran q_read integ i(v$net) from=$&read_from to=$&read_to
+    let control_pj = control_pj - q_read * supply * 0.5e12
+  end
+  echo control_block_pj_vhl$sel = $&control_pj
+  echo read_pj_vhl$sel = $&read_pj
+  echo random_pj_vhl$sel = $&random_pj
+  echo write_pj_vhl$sel = $&write_pj
+
+  * figures cross between runs as shell variables, because each run makes a plot of its own
   if $sel = 0
     set read_first = "$&read_pj"
+    set random_first = "$&random_pj"
   else
     set read_second = "$&read_pj"
+    set random_second = "$&random_pj"
   end
 end
 
@@ -119,6 +99,13 @@ let read_max = read_vhl0
 if read_vhl1 > read_max
   let read_max = read_vhl1
 end
+let random_vhl0 = $random_first
+let random_vhl1 = $random_second
+let random_max = random_vhl0
+if random_vhl1 > random_max
+  let random_max = random_vhl1
+end
 echo "read_pj = $&read_max"
+echo "random_pj = $&random_max"
 .endc
 .end
