@@ -51,10 +51,11 @@ build/benches/%_stim.spice: benches/%.seq tcl/stimulus.tcl tcl/sequence.tcl
 	@mkdir -p build/benches
 	tclsh tcl/stimulus.tcl $< > $@
 
-# the energy sequence ends with a seeded random run of writes and reads
+# the energy sequence ends with a seeded random run of writes and reads. The deck's windows
+# are set for this word count
 ENERGY_SEED := 1226
 ENERGY_WORDS := 3
-build/benches/energy.seq: benches/energy.seq tcl/random_reads.tcl
+build/benches/energy.seq: benches/energy.seq tcl/random_reads.tcl Makefile
 	@mkdir -p build/benches
 	{ cat benches/energy.seq; tclsh tcl/random_reads.tcl $(ENERGY_SEED) $(ENERGY_WORDS); } > $@
 
