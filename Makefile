@@ -54,7 +54,7 @@ build/benches/%_stim.spice: benches/%.seq tcl/stimulus.tcl tcl/sequence.tcl
 # the energy sequence ends with a seeded random run of writes and reads. The deck's windows
 # are set for this word count
 ENERGY_SEED := 1226
-ENERGY_WORDS := 3
+ENERGY_WORDS := 2
 build/benches/energy.seq: benches/energy.seq tcl/random_reads.tcl Makefile
 	@mkdir -p build/benches
 	{ cat benches/energy.seq; tclsh tcl/random_reads.tcl $(ENERGY_SEED) $(ENERGY_WORDS); } > $@

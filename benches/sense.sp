@@ -4,7 +4,6 @@ rutsa sense: sense energy of the power-down amplifier against the same amplifier
 .include $ROOT/build/benches/sense_stim.spice
 vsupply vdd 0 {vdd}
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
-xrow15 vdd vss vss vss wlen wl15 row_driver
 
 * baseline on the same data lines: pd tied high, se held through the clock-high half of a read
 vbase vdd_base 0 {vdd}
