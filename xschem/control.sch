@@ -64,37 +64,37 @@ C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=clk_buf}
 T {min width, resets the done latch} 1540 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd_pre}
 C {lab_pin.sym} 20 230 0 1 {name=l26 lab=pre_mid}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd_pre}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=clk_buf}
 T {series pair, pre_b fall is not timed} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l29 lab=pre_mid}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=pre_n}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vdd_pre}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=dwl}
 T {series pair, pre_b fall is not timed} 340 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l33 lab=pre_n}
 C {lab_pin.sym} 620 230 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l36 lab=clk_buf}
-T {drives the pre_b driver gate at fanout 6} 640 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {min width, drives the pre_b driver gate at fanout 4} 640 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M10 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l37 lab=pre_n}
 C {lab_pin.sym} 920 230 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 880 200 0 0 {name=l40 lab=dwl}
-T {wide, so dwl must fall low before pre_b falls} 940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide against the series pair, so dwl must fall low before pre_b falls} 940 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vdd_pre}
 C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=pre_b}
 C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vdd_pre}
 C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=pre_n}
-T {40 precharge gates and 100 um of wire, sized down for energy} 1240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four precharge selects, four write drivers and 100 um of wire} 1240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=pre_b}
 C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
