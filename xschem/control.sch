@@ -316,37 +316,37 @@ C {lab_pin.sym} 1520 1430 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 1520 1400 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 1480 1400 0 0 {name=l192 lab=wlen_b}
 T {half the pull-up, wlen fall is not critical} 1540 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M49 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l193 lab=vdd_se}
 C {lab_pin.sym} 20 1630 0 1 {name=l194 lab=se_b}
 C {lab_pin.sym} 20 1600 0 1 {name=l195 lab=vdd_se}
 C {lab_pin.sym} -20 1600 0 0 {name=l196 lab=wlen}
-T {small wlen load} 40 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=M50 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {min width, light wlen load} 40 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1570 0 1 {name=l197 lab=vdd_se}
 C {lab_pin.sym} 320 1630 0 1 {name=l198 lab=se_b}
 C {lab_pin.sym} 320 1600 0 1 {name=l199 lab=vdd_se}
 C {lab_pin.sym} 280 1600 0 0 {name=l200 lab=we_b}
-T {static in the access} 340 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {min width, static in the access} 340 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l201 lab=se_b}
 C {lab_pin.sym} 620 1630 0 1 {name=l202 lab=se_s}
 C {lab_pin.sym} 620 1600 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 580 1600 0 0 {name=l204 lab=wlen}
 T {wlen next to the output, it arrives last} 640 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=M52 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=M52 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 1 {name=l205 lab=se_s}
 C {lab_pin.sym} 920 1630 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 920 1600 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 880 1600 0 0 {name=l208 lab=we_b}
-T {two in series, doubled} 940 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M53 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two in series, a fanout of four into the se driver} 940 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M53 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l209 lab=vdd_se}
 C {lab_pin.sym} 1220 1630 0 1 {name=l210 lab=se}
 C {lab_pin.sym} 1220 1600 0 1 {name=l211 lab=vdd_se}
 C {lab_pin.sym} 1180 1600 0 0 {name=l212 lab=se_b}
-T {four drawn slices of about 23 fF each and 100 um of wire} 1240 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=M54 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four slices of small switches and 11 fF of wire each, and 100 um of wire} 1240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=M54 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 1 {name=l213 lab=se}
 C {lab_pin.sym} 1520 1630 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 1520 1600 0 1 {name=l215 lab=vss}
