@@ -100,13 +100,13 @@ C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1480 200 0 0 {name=l48 lab=pre_n}
 T {half the pull-up, fall waits on dwl anyway} 1540 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M13 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vdd_enable}
 C {lab_pin.sym} 20 430 0 1 {name=l50 lab=lat_p}
 C {lab_pin.sym} 20 400 0 1 {name=l51 lab=vdd_enable}
 C {lab_pin.sym} -20 400 0 0 {name=l52 lab=pre_b}
 T {series pair, the opening edge is not timed} 40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M14 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l53 lab=lat_p}
 C {lab_pin.sym} 320 430 0 1 {name=l54 lab=lat_en}
 C {lab_pin.sym} 320 400 0 1 {name=l55 lab=vdd_enable}
@@ -130,12 +130,12 @@ C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=lat_enb}
 C {lab_pin.sym} 1220 400 0 1 {name=l67 lab=vdd_enable}
 C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=lat_en}
 T {closes the pfet side of 13 latches} 1240 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M18 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l69 lab=lat_enb}
 C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1520 400 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1480 400 0 0 {name=l72 lab=lat_en}
-T {opening edge, not timed} 1540 350 0 0 0.2 0.2 {}
+T {min width, the opening edge is not timed} 1540 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 20 630 0 1 {name=l74 lab=cs}
@@ -256,61 +256,61 @@ C {lab_pin.sym} 320 1230 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} 320 1200 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 280 1200 0 0 {name=l152 lab=done}
 T {min width latch device} 340 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M39 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l153 lab=vdd_wlen}
 C {lab_pin.sym} 620 1230 0 1 {name=l154 lab=wlen_b}
 C {lab_pin.sym} 620 1200 0 1 {name=l155 lab=vdd_wlen}
 C {lab_pin.sym} 580 1200 0 0 {name=l156 lab=pre_b_far}
-T {small, keeps the pre_b tap light} 640 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=M40 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {min width, keeps the pre_b tap light} 640 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 1 {name=l157 lab=vdd_wlen}
 C {lab_pin.sym} 920 1230 0 1 {name=l158 lab=wlen_b}
 C {lab_pin.sym} 920 1200 0 1 {name=l159 lab=vdd_wlen}
 C {lab_pin.sym} 880 1200 0 0 {name=l160 lab=clk_buf}
-T {ends writes at the clk fall} 940 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M41 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {min width, ends writes at the clk fall} 940 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l161 lab=vdd_wlen}
 C {lab_pin.sym} 1220 1230 0 1 {name=l162 lab=wlen_b}
 C {lab_pin.sym} 1220 1200 0 1 {name=l163 lab=vdd_wlen}
 C {lab_pin.sym} 1180 1200 0 0 {name=l164 lab=cs}
-T {static in the access} 1240 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M42 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {min width, static in the access} 1240 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 1 {name=l165 lab=vdd_wlen}
 C {lab_pin.sym} 1520 1230 0 1 {name=l166 lab=wlen_b}
 C {lab_pin.sym} 1520 1200 0 1 {name=l167 lab=vdd_wlen}
 C {lab_pin.sym} 1480 1200 0 0 {name=l168 lab=not_done}
-T {ends reads on the done set} 1540 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M43 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {min width, ends reads on the done set after the data lines have swung} 1540 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M43 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l169 lab=wlen_b}
 C {lab_pin.sym} 20 1430 0 1 {name=l170 lab=wlen_s1}
 C {lab_pin.sym} 20 1400 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} -20 1400 0 0 {name=l172 lab=pre_b_far}
 T {pre_b_far next to the output, it arrives last} 40 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=M44 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=M44 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 1 {name=l173 lab=wlen_s1}
 C {lab_pin.sym} 320 1430 0 1 {name=l174 lab=wlen_s2}
 C {lab_pin.sym} 320 1400 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 280 1400 0 0 {name=l176 lab=clk_buf}
-T {four in series, doubled} 340 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, half again the width} 340 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=M45 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l177 lab=wlen_s2}
 C {lab_pin.sym} 620 1430 0 1 {name=l178 lab=wlen_s3}
 C {lab_pin.sym} 620 1400 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 580 1400 0 0 {name=l180 lab=cs}
-T {four in series, doubled} 640 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=M46 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, half again the width} 640 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=M46 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l181 lab=wlen_s3}
 C {lab_pin.sym} 920 1430 0 1 {name=l182 lab=vss}
 C {lab_pin.sym} 920 1400 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 880 1400 0 0 {name=l184 lab=not_done}
-T {four in series, doubled} 940 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, half again the width} 940 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l185 lab=vdd_wlen}
 C {lab_pin.sym} 1220 1430 0 1 {name=l186 lab=wlen}
 C {lab_pin.sym} 1220 1400 0 1 {name=l187 lab=vdd_wlen}
 C {lab_pin.sym} 1180 1400 0 0 {name=l188 lab=wlen_b}
-T {17 row nands, 4 column nand3 and their wire, sized down for energy} 1240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {five select nands, the se and wdrv nands and 50 um of wire} 1240 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l189 lab=wlen}
 C {lab_pin.sym} 1520 1430 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 1520 1400 0 1 {name=l191 lab=vss}
