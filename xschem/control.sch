@@ -160,30 +160,30 @@ C {lab_pin.sym} 920 630 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 920 600 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 880 600 0 0 {name=l88 lab=we_b}
 T {min width, static in the access} 940 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M23 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1220 630 0 1 {name=l90 lab=fb_p1}
 C {lab_pin.sym} 1220 600 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=pd0}
-T {four in series into one nor input} 1240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M24 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series into two min gates, light load on each pd} 1240 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l93 lab=fb_p1}
 C {lab_pin.sym} 1520 630 0 1 {name=l94 lab=fb_p2}
 C {lab_pin.sym} 1520 600 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1480 600 0 0 {name=l96 lab=pd1}
-T {four in series into one nor input} 1540 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M25 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series into two min gates, light load on each pd} 1540 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l97 lab=fb_p2}
 C {lab_pin.sym} 20 830 0 1 {name=l98 lab=fb_p3}
 C {lab_pin.sym} 20 800 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l100 lab=pd2}
-T {four in series into one nor input} 40 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M26 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series into two min gates, light load on each pd} 40 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l101 lab=fb_p3}
 C {lab_pin.sym} 320 830 0 1 {name=l102 lab=fb}
 C {lab_pin.sym} 320 800 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 280 800 0 0 {name=l104 lab=pd3}
-T {four in series into one nor input} 340 750 0 0 0.2 0.2 {}
+T {four in series into two min gates, light load on each pd} 340 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 1 {name=l105 lab=fb}
 C {lab_pin.sym} 620 830 0 1 {name=l106 lab=vss}
