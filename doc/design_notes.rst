@@ -1176,3 +1176,143 @@ not enough: its last 20 ns read 0.076 uA at tt and the 20 ns before 11% more. Wi
 every corner, and tt reads 0.040 uA. The startup bench keeps its error count and no longer
 prints a current. The sequence setting `stop` gives the clock one pulse an access and then
 holds it low for the time it names.
+
+Energy bench read only one address bit
+--------------------------------------
+
+The energy bench read words 63 and 62 in turn, so only addr0 changed, 12 of the 13 input
+latches and the row decode never switched, and the figure missed the cost that an address
+change carries. The booked reads now alternate between word 63 holding 0xf and word 0
+holding 0x0, so every address bit and every dout bit changes on each read. A read of word 0
+first sets dout to 0x0, the next two reads are booked, and two writes then invert both words
+and are booked as the write energy. A seeded random part follows: tcl/random_reads.tcl writes
+distinct words with random data and reads them back in a random order (seed 1226, two words,
+set in the Makefile, and typed out at build time like the other stimuli). The deck prints
+every booked net and the block sums at both vhl_sel values, read_pj as the costlier of the
+two, and random_pj beside it.
+
+On the circuit of d71734b, before the local wordlines and the Schmitt detector, the old
+sequence gave 3.93 pJ a read at vhl_sel 0 and the all-toggle reads 4.21 pJ at a 50 ps
+maximum step. The input latches rose from 0.04 to 0.16 pJ and the row decoder from 0.24 to
+0.36 pJ. These figures come from development variants of the deck with four booked reads
+(`signoff sim signoff/rutsa.toml energy --corner tt --samples 0`, with --at maxstep for the
+step).
+
+Each whole-macro run of that variant took 326 s of CPU at each vhl_sel value. The step and the
+length were therefore traded against the figure, at tt and vhl_sel 0:
+
+==========================================  ===========  =========  ===========
+variant                                     read (pJ)    random     CPU (s)
+                                                         (pJ)
+==========================================  ===========  =========  ===========
+four booked reads, four random words, 50 ps  4.209        3.880      326
+same, 200 ps                                4.120        3.814      200
+four booked reads, three words, 100 ps       4.168        3.798      206
+two booked reads, three words, 100 ps        4.177        3.798      200
+==========================================  ===========  =========  ===========
+
+The slices and dout latches carry most of the step's effect (1.74 against 1.67 pJ and 0.35
+against 0.34 pJ from 50 to 200 ps). At 100 ps the first and second pair of the four booked
+reads gave 4.163 and 4.173 pJ, so two booked reads stand for the pattern. The bench keeps
+100 ps, two booked reads and two random words, with no idle cycle ahead of the first write.
+
+Read energy by booked net
+-------------------------
+
+The core now books every share of a read on a supply of its own, and the energy bench
+prints each one. The table gives the figures of commit 7708a03, the local wordlines and the
+Schmitt detector merged with the new bench (`signoff sim signoff/rutsa.toml energy --corner
+tt --samples 0`), in pJ a read, against the budget of each group.
+
+=====================================  =========  =========  ========
+net                                    vhl_sel 0  vhl_sel 1  budget
+=====================================  =========  =========  ========
+bitline restore (vdd_array)            0.157      0.157      0.20
+data-line restore (vdd_wd)             0.273      0.273      0.22
+se                                     0.287      0.288      0.25
+pre_b                                  0.116      0.116
+latch enable                           0.168      0.168
+wlen                                   0.120      0.119
+clock buffer                           0.044      0.044
+rest of the control                    0.057      0.057
+wdrv                                   -0.001     -0.001
+control other than se                  0.504      0.503      0.40
+input latches                          0.161      0.161
+predecode                              0.159      0.158
+row selects and local wordlines        0.178      0.180
+column selects                         0.333      0.333
+precharge selects                      0.060      0.060
+latches and decoders                   0.891      0.892      0.35
+each slice                             0.352      0.348
+four slices                            1.406      1.392      1.20
+dout latches into 20 fF                0.462      0.459      0.30
+read                                   3.980      3.963      2.92
+random reads                           3.671      3.648
+write                                  2.199      2.200
+=====================================  =========  =========  ========
+
+The bench took 161.6 and 160.1 s of CPU for the two vhl_sel values. Every address bit
+changes on the booked reads, and the latches and decoders take two and a half times their
+budget there. The two random reads cost 0.31 pJ less than the booked ones. se is mostly
+load, because each slice hangs 5.9 um of switch gates and its 11 fF wire estimate on it
+and the macro adds 10 fF of wire.
+
+Control drivers for the lighter nets
+------------------------------------
+
+With the bitline precharge on the four position selects, pre_b drives four select nands,
+the four write drivers' data-line precharge and three control gates, about half its load
+before. wlen drives the five select nands of the column decoder in place of 17 row nands,
+and se drives the slices' small switches. The drivers were cut one step at a time. Each
+step was measured with a development copy of the energy deck that runs vhl_sel 0 alone and
+stops after the booked reads (`signoff sim` of a copy of signoff/rutsa.toml naming that
+deck, at tt, not committed), in pJ a read.
+
+=================================================  =======  =======  =====  =========  ======
+step (commit)                                      pre_b    se       wlen   latch en.  read
+=================================================  =======  =======  =====  =========  ======
+merged circuit (7708a03)                           0.116    0.287    0.120  0.168      3.980
+pre_b driver and its nor at half width (124a212)   0.101    0.287    0.120  0.167      3.959
+se driver 2.52 to 1.68 um, its nand narrower        0.101    0.279    0.117  0.167      3.947
+(211daef)
+wlen driver 1.68 to 1.26 um, its nand4 narrower,    0.098    0.278    0.107  0.164      3.919
+latch-enable opening devices at minimum (ed49a66)
+fb nor pfets 1.68 to 0.84 um (fb1a242)              0.098    0.278    0.107  0.164      3.909
+=================================================  =======  =======  =====  =========  ======
+
+The last step lightens each pd by 0.84 um of gate, which the slices supply, so it saved
+2.8 fJ in each slice and 3 fJ in the rest of the control. The whole bench on fb1a242 gives
+3.909 and 3.882 pJ a read at vhl_sel 0 and 1, 3.597 and 3.567 pJ on the random reads and
+2.156 and 2.145 pJ a write, for 169 and 178 s of CPU. The control block takes 0.739 pJ
+(0.278 of it on se) against 0.791 pJ before, and the read energy row stays missed by
+0.91 pJ.
+
+The cuts cost access time at ss_cold and 105 C, where the readwrite bench reads in 3.486
+and 3.502 ns at vhl_sel 0 and 1 (`signoff sim signoff/rutsa.toml readwrite --corner
+ss_cold --samples 0 --at temp=105 --at vhl_sel=0,1` on fb1a242) against 3.221 ns at
+vhl_sel 0 on 7708a03. wlen rises 118 ps later and the amplifier output 268 ps later, the
+rest of the difference being the later se. The hold bench reads with no error at ss_cold
+and ff_hot. The latches open later after a write, because the smaller pre_b driver lets
+pre_b fall later: at ff_hot the column bench gives 486 and 488 ps from the local wordline's
+fall to the latch enable's rise at vhl_sel 0 and 1, against 382 and 383 ps on 7708a03. Its
+checker still looks for wl15, which the fixture no longer has, so these two figures come
+from a copy of tcl/columncheck.tcl that reads the written word's local wordline wl15_c
+(not committed).
+
+What is left in the control is load that other cells set. se carries about 86 fF of slice
+switches and wire (0.278 pJ over vdd squared), the latch enables the 13 latches' clocked gates and 12 fF of wire each,
+and wlen the five select nands with their 2 um pull-downs. Outside the control, the column
+selects (0.34 pJ), the dout latches (0.47 pJ) and the latches and decoders as a group
+(0.89 pJ against 0.35 pJ) are the largest overruns.
+
+Sense baseline with the slice's wire
+------------------------------------
+
+The sense bench's baseline amplifier had no wire, while the power-down slice carries its
+estimates, so the ratio compared a wired slice with a bare one. The baseline now carries
+the same estimates as the slice (5 fF on each output and mirror node, 11 fF on its se),
+and the two share the data lines. On the circuit of d71734b the ratio was 65.7 and 62.6% at
+vhl_sel 0 and 1, with 0.602 and 0.604 pJ for the baseline. With the Schmitt detector and
+the control above (fb1a242) the power-down slice's sense supply takes 0.327 and 0.322 pJ a
+read against 0.602 pJ, a ratio of 54.4 and 53.5% against the stretch limit of 40%
+(`signoff sim signoff/rutsa.toml sense --corner tt --samples 0`).
