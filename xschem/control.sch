@@ -40,13 +40,13 @@ C {lab_pin.sym} 320 30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=clk}
 T {min width, small clock pin load} 340 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd_clock}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=clk_buf}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd_clock}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=clk_b}
 T {twice n for a balanced edge} 640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=clk_buf}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
