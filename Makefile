@@ -2,8 +2,8 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
-SEQUENCES := readwrite column zerosplit energy sense startup idle
-STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard hold)
+SEQUENCES := readwrite column zerosplit sense startup idle
+STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard hold energy)
 CONFIGS := $(wildcard signoff/*.toml)
 
 # a whole-macro ngspice run holds about 2.9 GB once the kit's models are expanded, so the
@@ -49,6 +49,17 @@ build/benches/checkerboard.seq: tcl/patterns.tcl
 
 build/benches/%_stim.spice: benches/%.seq tcl/stimulus.tcl tcl/sequence.tcl
 	@mkdir -p build/benches
+	tclsh tcl/stimulus.tcl $< > $@
+
+# the energy sequence ends with a seeded random run of writes and reads. The deck's windows
+# are set for this word count
+ENERGY_SEED := 1226
+ENERGY_WORDS := 2
+build/benches/energy.seq: benches/energy.seq tcl/random_reads.tcl Makefile
+	@mkdir -p build/benches
+	{ cat benches/energy.seq; tclsh tcl/random_reads.tcl $(ENERGY_SEED) $(ENERGY_WORDS); } > $@
+
+build/benches/energy_stim.spice: build/benches/energy.seq tcl/stimulus.tcl tcl/sequence.tcl
 	tclsh tcl/stimulus.tcl $< > $@
 
 build/benches/checkerboard_stim.spice: build/benches/checkerboard.seq tcl/stimulus.tcl tcl/sequence.tcl
@@ -144,7 +155,7 @@ build/layout/slice.gds: layout/slice.tcl
 	@grep '^slice:' build/layout/slice.log || { grep -i error build/layout/slice.log; rm -f $@; exit 1; }
 
 # LVS reference of the slice
-SLICE_LEAVES := colmux sense_amp schmitt_upper schmitt_lower detector
+SLICE_LEAVES := colmux sense_amp schmitt_buffer detector
 
 lvs_schematic: build/lvs/slice.spice
 

@@ -4,7 +4,6 @@ rutsa sense: sense energy of the power-down amplifier against the same amplifier
 .include $ROOT/build/benches/sense_stim.spice
 vsupply vdd 0 {vdd}
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
-xrow15 vdd vss vss vss wlen wl15 row_driver
 
 * baseline on the same data lines: pd tied high, se held through the clock-high half of a read
 vbase vdd_base 0 {vdd}
@@ -12,6 +11,13 @@ xbase_se clk we_b vss vss vdd vdd se_base sky130_fd_sc_hd__and2_1
 xbase vdd_base vss dl dlb se_base vdd base_out base_outb base_mirror base_mirrorb sense_amp
 xbase_load vdd vss se_base base_out base_outb base_mirror base_mirrorb base_dout dout_latch
 cbase_load base_dout vss 20f
+
+* estimated wire of the baseline slice, as in the power-down slice; the data lines are shared
+cbase_out_wire base_out vss 5f
+cbase_outb_wire base_outb vss 5f
+cbase_mirror_wire base_mirror vss 5f
+cbase_mirrorb_wire base_mirrorb vss 5f
+cbase_se_wire se_base vss 11f
 
 .save v(clk) v(vdd) v(vhl_sel) v(dout3) v(pd3) v(se_base) i(vsense) i(vbase)
 .param maxstep=50p

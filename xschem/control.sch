@@ -40,13 +40,13 @@ C {lab_pin.sym} 320 30 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=clk}
 T {min width, small clock pin load} 340 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd_clock}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=clk_buf}
 C {lab_pin.sym} 620 0 0 1 {name=l11 lab=vdd_clock}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=clk_b}
 T {twice n for a balanced edge} 640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=clk_buf}
 C {lab_pin.sym} 920 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l15 lab=vss}
@@ -64,49 +64,49 @@ C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l24 lab=clk_buf}
 T {min width, resets the done latch} 1540 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=vdd_pre}
 C {lab_pin.sym} 20 230 0 1 {name=l26 lab=pre_mid}
 C {lab_pin.sym} 20 200 0 1 {name=l27 lab=vdd_pre}
 C {lab_pin.sym} -20 200 0 0 {name=l28 lab=clk_buf}
 T {series pair, pre_b fall is not timed} 40 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l29 lab=pre_mid}
 C {lab_pin.sym} 320 230 0 1 {name=l30 lab=pre_n}
 C {lab_pin.sym} 320 200 0 1 {name=l31 lab=vdd_pre}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=dwl}
 T {series pair, pre_b fall is not timed} 340 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l33 lab=pre_n}
 C {lab_pin.sym} 620 230 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l36 lab=clk_buf}
-T {drives the pre_b driver gate at fanout 6} 640 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {min width, drives the pre_b driver gate at fanout 4} 640 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M10 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l37 lab=pre_n}
 C {lab_pin.sym} 920 230 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 880 200 0 0 {name=l40 lab=dwl}
-T {wide, so dwl must fall low before pre_b falls} 940 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {wide against the series pair, so dwl must fall low before pre_b falls} 940 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M11 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l41 lab=vdd_pre}
 C {lab_pin.sym} 1220 230 0 1 {name=l42 lab=pre_b}
 C {lab_pin.sym} 1220 200 0 1 {name=l43 lab=vdd_pre}
 C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=pre_n}
-T {40 precharge gates and 100 um of wire, sized down for energy} 1240 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four precharge selects, four write drivers and 100 um of wire} 1240 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M12 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l45 lab=pre_b}
 C {lab_pin.sym} 1520 230 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1520 200 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1480 200 0 0 {name=l48 lab=pre_n}
 T {half the pull-up, fall waits on dwl anyway} 1540 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M13 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=vdd_enable}
 C {lab_pin.sym} 20 430 0 1 {name=l50 lab=lat_p}
 C {lab_pin.sym} 20 400 0 1 {name=l51 lab=vdd_enable}
 C {lab_pin.sym} -20 400 0 0 {name=l52 lab=pre_b}
 T {series pair, the opening edge is not timed} 40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M14 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l53 lab=lat_p}
 C {lab_pin.sym} 320 430 0 1 {name=l54 lab=lat_en}
 C {lab_pin.sym} 320 400 0 1 {name=l55 lab=vdd_enable}
@@ -130,12 +130,12 @@ C {lab_pin.sym} 1220 430 0 1 {name=l66 lab=lat_enb}
 C {lab_pin.sym} 1220 400 0 1 {name=l67 lab=vdd_enable}
 C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=lat_en}
 T {closes the pfet side of 13 latches} 1240 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M18 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=l69 lab=lat_enb}
 C {lab_pin.sym} 1520 430 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1520 400 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1480 400 0 0 {name=l72 lab=lat_en}
-T {opening edge, not timed} 1540 350 0 0 0.2 0.2 {}
+T {min width, the opening edge is not timed} 1540 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 20 630 0 1 {name=l74 lab=cs}
@@ -160,30 +160,30 @@ C {lab_pin.sym} 920 630 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 920 600 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 880 600 0 0 {name=l88 lab=we_b}
 T {min width, static in the access} 940 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M23 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M23 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1220 630 0 1 {name=l90 lab=fb_p1}
 C {lab_pin.sym} 1220 600 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=pd0}
-T {four in series into one nor input} 1240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M24 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series into two min gates, light load on each pd} 1240 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l93 lab=fb_p1}
 C {lab_pin.sym} 1520 630 0 1 {name=l94 lab=fb_p2}
 C {lab_pin.sym} 1520 600 0 1 {name=l95 lab=vdd}
 C {lab_pin.sym} 1480 600 0 0 {name=l96 lab=pd1}
-T {four in series into one nor input} 1540 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M25 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series into two min gates, light load on each pd} 1540 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l97 lab=fb_p2}
 C {lab_pin.sym} 20 830 0 1 {name=l98 lab=fb_p3}
 C {lab_pin.sym} 20 800 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l100 lab=pd2}
-T {four in series into one nor input} 40 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M26 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series into two min gates, light load on each pd} 40 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 770 0 1 {name=l101 lab=fb_p3}
 C {lab_pin.sym} 320 830 0 1 {name=l102 lab=fb}
 C {lab_pin.sym} 320 800 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 280 800 0 0 {name=l104 lab=pd3}
-T {four in series into one nor input} 340 750 0 0 0.2 0.2 {}
+T {four in series into two min gates, light load on each pd} 340 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 1 {name=l105 lab=fb}
 C {lab_pin.sym} 620 830 0 1 {name=l106 lab=vss}
@@ -256,97 +256,97 @@ C {lab_pin.sym} 320 1230 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} 320 1200 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 280 1200 0 0 {name=l152 lab=done}
 T {min width latch device} 340 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M39 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M39 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l153 lab=vdd_wlen}
 C {lab_pin.sym} 620 1230 0 1 {name=l154 lab=wlen_b}
 C {lab_pin.sym} 620 1200 0 1 {name=l155 lab=vdd_wlen}
 C {lab_pin.sym} 580 1200 0 0 {name=l156 lab=pre_b_far}
-T {small, keeps the pre_b tap light} 640 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=M40 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {min width, keeps the pre_b tap light} 640 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1170 0 1 {name=l157 lab=vdd_wlen}
 C {lab_pin.sym} 920 1230 0 1 {name=l158 lab=wlen_b}
 C {lab_pin.sym} 920 1200 0 1 {name=l159 lab=vdd_wlen}
 C {lab_pin.sym} 880 1200 0 0 {name=l160 lab=clk_buf}
-T {ends writes at the clk fall} 940 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M41 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {min width, ends writes at the clk fall} 940 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l161 lab=vdd_wlen}
 C {lab_pin.sym} 1220 1230 0 1 {name=l162 lab=wlen_b}
 C {lab_pin.sym} 1220 1200 0 1 {name=l163 lab=vdd_wlen}
 C {lab_pin.sym} 1180 1200 0 0 {name=l164 lab=cs}
-T {static in the access} 1240 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M42 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {min width, static in the access} 1240 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1200 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 1 {name=l165 lab=vdd_wlen}
 C {lab_pin.sym} 1520 1230 0 1 {name=l166 lab=wlen_b}
 C {lab_pin.sym} 1520 1200 0 1 {name=l167 lab=vdd_wlen}
 C {lab_pin.sym} 1480 1200 0 0 {name=l168 lab=not_done}
-T {ends reads on the done set} 1540 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M43 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {min width, ends reads on the done set after the data lines have swung} 1540 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=M43 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l169 lab=wlen_b}
 C {lab_pin.sym} 20 1430 0 1 {name=l170 lab=wlen_s1}
 C {lab_pin.sym} 20 1400 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} -20 1400 0 0 {name=l172 lab=pre_b_far}
 T {pre_b_far next to the output, it arrives last} 40 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=M44 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=M44 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 1 {name=l173 lab=wlen_s1}
 C {lab_pin.sym} 320 1430 0 1 {name=l174 lab=wlen_s2}
 C {lab_pin.sym} 320 1400 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 280 1400 0 0 {name=l176 lab=clk_buf}
-T {four in series, doubled} 340 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=M45 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, half again the width} 340 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=M45 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l177 lab=wlen_s2}
 C {lab_pin.sym} 620 1430 0 1 {name=l178 lab=wlen_s3}
 C {lab_pin.sym} 620 1400 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 580 1400 0 0 {name=l180 lab=cs}
-T {four in series, doubled} 640 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=M46 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four in series, half again the width} 640 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=M46 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l181 lab=wlen_s3}
 C {lab_pin.sym} 920 1430 0 1 {name=l182 lab=vss}
 C {lab_pin.sym} 920 1400 0 1 {name=l183 lab=vss}
 C {lab_pin.sym} 880 1400 0 0 {name=l184 lab=not_done}
-T {four in series, doubled} 940 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four in series, half again the width} 940 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l185 lab=vdd_wlen}
 C {lab_pin.sym} 1220 1430 0 1 {name=l186 lab=wlen}
 C {lab_pin.sym} 1220 1400 0 1 {name=l187 lab=vdd_wlen}
 C {lab_pin.sym} 1180 1400 0 0 {name=l188 lab=wlen_b}
-T {17 row nands, 4 column nand3 and their wire, sized down for energy} 1240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {five select nands, the se and wdrv nands and 50 um of wire} 1240 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l189 lab=wlen}
 C {lab_pin.sym} 1520 1430 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 1520 1400 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 1480 1400 0 0 {name=l192 lab=wlen_b}
 T {half the pull-up, wlen fall is not critical} 1540 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M49 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l193 lab=vdd_se}
 C {lab_pin.sym} 20 1630 0 1 {name=l194 lab=se_b}
 C {lab_pin.sym} 20 1600 0 1 {name=l195 lab=vdd_se}
 C {lab_pin.sym} -20 1600 0 0 {name=l196 lab=wlen}
-T {small wlen load} 40 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=M50 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {min width, light wlen load} 40 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1570 0 1 {name=l197 lab=vdd_se}
 C {lab_pin.sym} 320 1630 0 1 {name=l198 lab=se_b}
 C {lab_pin.sym} 320 1600 0 1 {name=l199 lab=vdd_se}
 C {lab_pin.sym} 280 1600 0 0 {name=l200 lab=we_b}
-T {static in the access} 340 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {min width, static in the access} 340 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l201 lab=se_b}
 C {lab_pin.sym} 620 1630 0 1 {name=l202 lab=se_s}
 C {lab_pin.sym} 620 1600 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 580 1600 0 0 {name=l204 lab=wlen}
 T {wlen next to the output, it arrives last} 640 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=M52 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=M52 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 1 {name=l205 lab=se_s}
 C {lab_pin.sym} 920 1630 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 920 1600 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 880 1600 0 0 {name=l208 lab=we_b}
-T {two in series, doubled} 940 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M53 L=0.15 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {two in series, a fanout of four into the se driver} 940 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M53 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l209 lab=vdd_se}
 C {lab_pin.sym} 1220 1630 0 1 {name=l210 lab=se}
 C {lab_pin.sym} 1220 1600 0 1 {name=l211 lab=vdd_se}
 C {lab_pin.sym} 1180 1600 0 0 {name=l212 lab=se_b}
-T {four drawn slices of about 23 fF each and 100 um of wire} 1240 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=M54 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {four slices of small switches and 11 fF of wire each, and 100 um of wire} 1240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=M54 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1570 0 1 {name=l213 lab=se}
 C {lab_pin.sym} 1520 1630 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 1520 1600 0 1 {name=l215 lab=vss}
