@@ -99,25 +99,10 @@ ccsel1_b csel1_b vss 10f
 ccsel2_b csel2_b vss 10f
 ccsel3_b csel3_b vss 10f
 
-* dummy wordline, as in the row decoder
+* dummy wordline, as in the row decoder, on a select line of half a real one's load
 xdummy vdd vss vss dsel_b dwl wordline_driver
 xdummyload vdd vss dwl dummy_row
-xdummy_line1 vdd vss vdd dsel_b dummy_off1 wordline_driver
-xdummy_line2 vdd vss vdd dsel_b dummy_off2 wordline_driver
-xdummy_line3 vdd vss vdd dsel_b dummy_off3 wordline_driver
-xdummy_line4 vdd vss vdd dsel_b dummy_off4 wordline_driver
-xdummy_line5 vdd vss vdd dsel_b dummy_off5 wordline_driver
-xdummy_line6 vdd vss vdd dsel_b dummy_off6 wordline_driver
-xdummy_line7 vdd vss vdd dsel_b dummy_off7 wordline_driver
-xdummy_line8 vdd vss vdd dsel_b dummy_off8 wordline_driver
-xdummy_line9 vdd vss vdd dsel_b dummy_off9 wordline_driver
-xdummy_line10 vdd vss vdd dsel_b dummy_off10 wordline_driver
-xdummy_line11 vdd vss vdd dsel_b dummy_off11 wordline_driver
-xdummy_line12 vdd vss vdd dsel_b dummy_off12 wordline_driver
-xdummy_line13 vdd vss vdd dsel_b dummy_off13 wordline_driver
-xdummy_line14 vdd vss vdd dsel_b dummy_off14 wordline_driver
-xdummy_line15 vdd vss vdd dsel_b dummy_off15 wordline_driver
-cdsel_b dsel_b vss 10f
+cdsel_b dsel_b vss 5f
 
 * columns 12 to 15 at positions 0 to 3, rows 0 to 14 off
 xcolumn12 vdd vss pre0_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_0 bl0 blb0 column

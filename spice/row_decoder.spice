@@ -27,7 +27,9 @@ ccsel0_b csel0_b vss 10f
 ccsel1_b csel1_b vss 10f
 ccsel2_b csel2_b vss 10f
 ccsel3_b csel3_b vss 10f
-cdsel_b dsel_b vss 10f
+
+* the dummy's select line, half a real line's wire as its load is half
+cdsel_b dsel_b vss 5f
 
 * rows: a row select, and a local wordline driver for each column position
 xselect0 vdd_wordline vss low_b0 high_b0 row0_b row_select
@@ -127,23 +129,7 @@ xwordline15_1 vdd_wordline vss row15_b csel1_b wl15_1 wordline_driver
 xwordline15_2 vdd_wordline vss row15_b csel2_b wl15_2 wordline_driver
 xwordline15_3 vdd_wordline vss row15_b csel3_b wl15_3 wordline_driver
 
-* dummy row beyond row 15, always selected. Its select line carries 16 drivers as a
-* real one does; the 15 of deselected rows hold their outputs low and drive nothing
+* dummy row beyond row 15, always selected, on a select line of half a real one's load
 xdummy_driver vdd_wordline vss vss dsel_b dwl wordline_driver
 xdummy_load vdd_wordline vss dwl dummy_row
-xdummy_line1 vdd_wordline vss vdd_wordline dsel_b dummy_off1 wordline_driver
-xdummy_line2 vdd_wordline vss vdd_wordline dsel_b dummy_off2 wordline_driver
-xdummy_line3 vdd_wordline vss vdd_wordline dsel_b dummy_off3 wordline_driver
-xdummy_line4 vdd_wordline vss vdd_wordline dsel_b dummy_off4 wordline_driver
-xdummy_line5 vdd_wordline vss vdd_wordline dsel_b dummy_off5 wordline_driver
-xdummy_line6 vdd_wordline vss vdd_wordline dsel_b dummy_off6 wordline_driver
-xdummy_line7 vdd_wordline vss vdd_wordline dsel_b dummy_off7 wordline_driver
-xdummy_line8 vdd_wordline vss vdd_wordline dsel_b dummy_off8 wordline_driver
-xdummy_line9 vdd_wordline vss vdd_wordline dsel_b dummy_off9 wordline_driver
-xdummy_line10 vdd_wordline vss vdd_wordline dsel_b dummy_off10 wordline_driver
-xdummy_line11 vdd_wordline vss vdd_wordline dsel_b dummy_off11 wordline_driver
-xdummy_line12 vdd_wordline vss vdd_wordline dsel_b dummy_off12 wordline_driver
-xdummy_line13 vdd_wordline vss vdd_wordline dsel_b dummy_off13 wordline_driver
-xdummy_line14 vdd_wordline vss vdd_wordline dsel_b dummy_off14 wordline_driver
-xdummy_line15 vdd_wordline vss vdd_wordline dsel_b dummy_off15 wordline_driver
 .ends

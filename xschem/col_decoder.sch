@@ -289,186 +289,198 @@ C {lab_pin.sym} 320 1430 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 320 1400 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 280 1400 0 0 {name=l176 lab=csel3_b}
 T {half the pull-up, fall is not critical} 340 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=M45 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=M45 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 620 1430 0 1 {name=l178 lab=dsel_b}
 C {lab_pin.sym} 620 1400 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 580 1400 0 0 {name=l180 lab=wlen}
-T {copy of a column select, so dwl follows the real select lines} 640 1350 0 0 0.2 0.2 {}
+T {half a column select, for half a select line's load} 640 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 920 1430 0 1 {name=l182 lab=dsel_b}
 C {lab_pin.sym} 920 1400 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 880 1400 0 0 {name=l184 lab=vdd}
-T {decode input tied true, off} 940 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {decode input tied true, off; min width} 940 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l185 lab=dsel_b}
 C {lab_pin.sym} 1220 1430 0 1 {name=l186 lab=dummy_stack}
 C {lab_pin.sym} 1220 1400 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 1180 1400 0 0 {name=l188 lab=wlen}
-T {copy of a column select} 1240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {half a column select} 1240 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l189 lab=dummy_stack}
 C {lab_pin.sym} 1520 1430 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 1520 1400 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 1480 1400 0 0 {name=l192 lab=vdd}
 T {decode input tied true, on} 1540 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M49 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=M49 L=0.15 W=0.63 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l193 lab=vdd}
 C {lab_pin.sym} 20 1630 0 1 {name=l194 lab=dummy_csel}
 C {lab_pin.sym} 20 1600 0 1 {name=l195 lab=vdd}
 C {lab_pin.sym} -20 1600 0 0 {name=l196 lab=dsel_b}
-T {copy of the mux select inverter, its load on the line} 40 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=M50 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {half the mux select inverter, its load on the line} 40 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1600 0 0 {name=M50 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1570 0 1 {name=l197 lab=dummy_csel}
 C {lab_pin.sym} 320 1630 0 1 {name=l198 lab=vss}
 C {lab_pin.sym} 320 1600 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 280 1600 0 0 {name=l200 lab=dsel_b}
-T {copy of the mux select inverter, its load on the line} 340 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 1 {name=l201 lab=vdd_colpre}
-C {lab_pin.sym} 620 1630 0 1 {name=l202 lab=pre0_n}
-C {lab_pin.sym} 620 1600 0 1 {name=l203 lab=vdd_colpre}
-C {lab_pin.sym} 580 1600 0 0 {name=l204 lab=pre_b}
-T {min width, light pre_b load} 640 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1570 0 1 {name=l205 lab=vdd_colpre}
-C {lab_pin.sym} 920 1630 0 1 {name=l206 lab=pre0_n}
-C {lab_pin.sym} 920 1600 0 1 {name=l207 lab=vdd_colpre}
-C {lab_pin.sym} 880 1600 0 0 {name=l208 lab=dec0}
-T {min width, the decode is static in the access} 940 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 1 {name=l209 lab=pre0_n}
-C {lab_pin.sym} 1220 1630 0 1 {name=l210 lab=pre0_stack}
-C {lab_pin.sym} 1220 1600 0 1 {name=l211 lab=vss}
+T {min width, a little over half the mux select inverter} 340 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=5.88 nf=1 mult=1 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1570 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 620 1630 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 620 1600 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 580 1600 0 0 {name=l204 lab=dsel_b}
+T {gates of seven deselected nor inputs, 0.84 each} 640 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=M52 L=0.15 W=2.94 nf=1 mult=1 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1570 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 920 1630 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 920 1600 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 880 1600 0 0 {name=l208 lab=dsel_b}
+T {gates of seven deselected nor inputs, 0.42 each} 940 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M53 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 1 {name=l209 lab=vdd_colpre}
+C {lab_pin.sym} 1220 1630 0 1 {name=l210 lab=pre0_n}
+C {lab_pin.sym} 1220 1600 0 1 {name=l211 lab=vdd_colpre}
 C {lab_pin.sym} 1180 1600 0 0 {name=l212 lab=pre_b}
-T {pre_b next to the output, it arrives last} 1240 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1600 0 0 {name=M54 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1570 0 1 {name=l213 lab=pre0_stack}
-C {lab_pin.sym} 1520 1630 0 1 {name=l214 lab=vss}
-C {lab_pin.sym} 1520 1600 0 1 {name=l215 lab=vss}
+T {min width, light pre_b load} 1240 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1600 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1570 0 1 {name=l213 lab=vdd_colpre}
+C {lab_pin.sym} 1520 1630 0 1 {name=l214 lab=pre0_n}
+C {lab_pin.sym} 1520 1600 0 1 {name=l215 lab=vdd_colpre}
 C {lab_pin.sym} 1480 1600 0 0 {name=l216 lab=dec0}
-T {two in series, doubled} 1540 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M55 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l217 lab=vdd_colpre}
-C {lab_pin.sym} 20 1830 0 1 {name=l218 lab=pre0_b}
-C {lab_pin.sym} 20 1800 0 1 {name=l219 lab=vdd_colpre}
-C {lab_pin.sym} -20 1800 0 0 {name=l220 lab=pre0_n}
-T {12 precharge gates and 64 um of wire, off before the wordline rises} 40 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=M56 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1770 0 1 {name=l221 lab=pre0_b}
+T {min width, the decode is static in the access} 1540 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M55 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l217 lab=pre0_n}
+C {lab_pin.sym} 20 1830 0 1 {name=l218 lab=pre0_stack}
+C {lab_pin.sym} 20 1800 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} -20 1800 0 0 {name=l220 lab=pre_b}
+T {pre_b next to the output, it arrives last} 40 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1800 0 0 {name=M56 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 1 {name=l221 lab=pre0_stack}
 C {lab_pin.sym} 320 1830 0 1 {name=l222 lab=vss}
 C {lab_pin.sym} 320 1800 0 1 {name=l223 lab=vss}
-C {lab_pin.sym} 280 1800 0 0 {name=l224 lab=pre0_n}
-T {half the pull-up, the bitlines are restored in the low phase} 340 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=M57 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1800 0 0 {name=l224 lab=dec0}
+T {two in series, doubled} 340 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=M57 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 1 {name=l225 lab=vdd_colpre}
-C {lab_pin.sym} 620 1830 0 1 {name=l226 lab=pre1_n}
+C {lab_pin.sym} 620 1830 0 1 {name=l226 lab=pre0_b}
 C {lab_pin.sym} 620 1800 0 1 {name=l227 lab=vdd_colpre}
-C {lab_pin.sym} 580 1800 0 0 {name=l228 lab=pre_b}
-T {min width, light pre_b load} 640 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1800 0 0 {name=M58 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1770 0 1 {name=l229 lab=vdd_colpre}
-C {lab_pin.sym} 920 1830 0 1 {name=l230 lab=pre1_n}
-C {lab_pin.sym} 920 1800 0 1 {name=l231 lab=vdd_colpre}
-C {lab_pin.sym} 880 1800 0 0 {name=l232 lab=dec1}
-T {min width, the decode is static in the access} 940 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M59 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=l233 lab=pre1_n}
-C {lab_pin.sym} 1220 1830 0 1 {name=l234 lab=pre1_stack}
-C {lab_pin.sym} 1220 1800 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 580 1800 0 0 {name=l228 lab=pre0_n}
+T {12 precharge gates and 64 um of wire, off before the wordline rises} 640 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1800 0 0 {name=M58 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 1 {name=l229 lab=pre0_b}
+C {lab_pin.sym} 920 1830 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 920 1800 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 880 1800 0 0 {name=l232 lab=pre0_n}
+T {half the pull-up, the bitlines are restored in the low phase} 940 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M59 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l233 lab=vdd_colpre}
+C {lab_pin.sym} 1220 1830 0 1 {name=l234 lab=pre1_n}
+C {lab_pin.sym} 1220 1800 0 1 {name=l235 lab=vdd_colpre}
 C {lab_pin.sym} 1180 1800 0 0 {name=l236 lab=pre_b}
-T {pre_b next to the output, it arrives last} 1240 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1800 0 0 {name=M60 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1770 0 1 {name=l237 lab=pre1_stack}
-C {lab_pin.sym} 1520 1830 0 1 {name=l238 lab=vss}
-C {lab_pin.sym} 1520 1800 0 1 {name=l239 lab=vss}
+T {min width, light pre_b load} 1240 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1800 0 0 {name=M60 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1770 0 1 {name=l237 lab=vdd_colpre}
+C {lab_pin.sym} 1520 1830 0 1 {name=l238 lab=pre1_n}
+C {lab_pin.sym} 1520 1800 0 1 {name=l239 lab=vdd_colpre}
 C {lab_pin.sym} 1480 1800 0 0 {name=l240 lab=dec1}
-T {two in series, doubled} 1540 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M61 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 1 {name=l241 lab=vdd_colpre}
-C {lab_pin.sym} 20 2030 0 1 {name=l242 lab=pre1_b}
-C {lab_pin.sym} 20 2000 0 1 {name=l243 lab=vdd_colpre}
-C {lab_pin.sym} -20 2000 0 0 {name=l244 lab=pre1_n}
-T {12 precharge gates and 64 um of wire, off before the wordline rises} 40 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=M62 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1970 0 1 {name=l245 lab=pre1_b}
+T {min width, the decode is static in the access} 1540 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=M61 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l241 lab=pre1_n}
+C {lab_pin.sym} 20 2030 0 1 {name=l242 lab=pre1_stack}
+C {lab_pin.sym} 20 2000 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} -20 2000 0 0 {name=l244 lab=pre_b}
+T {pre_b next to the output, it arrives last} 40 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=M62 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1970 0 1 {name=l245 lab=pre1_stack}
 C {lab_pin.sym} 320 2030 0 1 {name=l246 lab=vss}
 C {lab_pin.sym} 320 2000 0 1 {name=l247 lab=vss}
-C {lab_pin.sym} 280 2000 0 0 {name=l248 lab=pre1_n}
-T {half the pull-up, the bitlines are restored in the low phase} 340 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2000 0 0 {name=M63 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2000 0 0 {name=l248 lab=dec1}
+T {two in series, doubled} 340 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2000 0 0 {name=M63 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1970 0 1 {name=l249 lab=vdd_colpre}
-C {lab_pin.sym} 620 2030 0 1 {name=l250 lab=pre2_n}
+C {lab_pin.sym} 620 2030 0 1 {name=l250 lab=pre1_b}
 C {lab_pin.sym} 620 2000 0 1 {name=l251 lab=vdd_colpre}
-C {lab_pin.sym} 580 2000 0 0 {name=l252 lab=pre_b}
-T {min width, light pre_b load} 640 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2000 0 0 {name=M64 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1970 0 1 {name=l253 lab=vdd_colpre}
-C {lab_pin.sym} 920 2030 0 1 {name=l254 lab=pre2_n}
-C {lab_pin.sym} 920 2000 0 1 {name=l255 lab=vdd_colpre}
-C {lab_pin.sym} 880 2000 0 0 {name=l256 lab=dec2}
-T {min width, the decode is static in the access} 940 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=M65 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1970 0 1 {name=l257 lab=pre2_n}
-C {lab_pin.sym} 1220 2030 0 1 {name=l258 lab=pre2_stack}
-C {lab_pin.sym} 1220 2000 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 580 2000 0 0 {name=l252 lab=pre1_n}
+T {12 precharge gates and 64 um of wire, off before the wordline rises} 640 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2000 0 0 {name=M64 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1970 0 1 {name=l253 lab=pre1_b}
+C {lab_pin.sym} 920 2030 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 920 2000 0 1 {name=l255 lab=vss}
+C {lab_pin.sym} 880 2000 0 0 {name=l256 lab=pre1_n}
+T {half the pull-up, the bitlines are restored in the low phase} 940 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=M65 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 1 {name=l257 lab=vdd_colpre}
+C {lab_pin.sym} 1220 2030 0 1 {name=l258 lab=pre2_n}
+C {lab_pin.sym} 1220 2000 0 1 {name=l259 lab=vdd_colpre}
 C {lab_pin.sym} 1180 2000 0 0 {name=l260 lab=pre_b}
-T {pre_b next to the output, it arrives last} 1240 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=M66 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1970 0 1 {name=l261 lab=pre2_stack}
-C {lab_pin.sym} 1520 2030 0 1 {name=l262 lab=vss}
-C {lab_pin.sym} 1520 2000 0 1 {name=l263 lab=vss}
+T {min width, light pre_b load} 1240 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2000 0 0 {name=M66 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 1970 0 1 {name=l261 lab=vdd_colpre}
+C {lab_pin.sym} 1520 2030 0 1 {name=l262 lab=pre2_n}
+C {lab_pin.sym} 1520 2000 0 1 {name=l263 lab=vdd_colpre}
 C {lab_pin.sym} 1480 2000 0 0 {name=l264 lab=dec2}
-T {two in series, doubled} 1540 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M67 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l265 lab=vdd_colpre}
-C {lab_pin.sym} 20 2230 0 1 {name=l266 lab=pre2_b}
-C {lab_pin.sym} 20 2200 0 1 {name=l267 lab=vdd_colpre}
-C {lab_pin.sym} -20 2200 0 0 {name=l268 lab=pre2_n}
-T {12 precharge gates and 64 um of wire, off before the wordline rises} 40 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2200 0 0 {name=M68 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2170 0 1 {name=l269 lab=pre2_b}
+T {min width, the decode is static in the access} 1540 1950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M67 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l265 lab=pre2_n}
+C {lab_pin.sym} 20 2230 0 1 {name=l266 lab=pre2_stack}
+C {lab_pin.sym} 20 2200 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} -20 2200 0 0 {name=l268 lab=pre_b}
+T {pre_b next to the output, it arrives last} 40 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2200 0 0 {name=M68 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2170 0 1 {name=l269 lab=pre2_stack}
 C {lab_pin.sym} 320 2230 0 1 {name=l270 lab=vss}
 C {lab_pin.sym} 320 2200 0 1 {name=l271 lab=vss}
-C {lab_pin.sym} 280 2200 0 0 {name=l272 lab=pre2_n}
-T {half the pull-up, the bitlines are restored in the low phase} 340 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2200 0 0 {name=M69 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2200 0 0 {name=l272 lab=dec2}
+T {two in series, doubled} 340 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2200 0 0 {name=M69 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2170 0 1 {name=l273 lab=vdd_colpre}
-C {lab_pin.sym} 620 2230 0 1 {name=l274 lab=pre3_n}
+C {lab_pin.sym} 620 2230 0 1 {name=l274 lab=pre2_b}
 C {lab_pin.sym} 620 2200 0 1 {name=l275 lab=vdd_colpre}
-C {lab_pin.sym} 580 2200 0 0 {name=l276 lab=pre_b}
-T {min width, light pre_b load} 640 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2200 0 0 {name=M70 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 2170 0 1 {name=l277 lab=vdd_colpre}
-C {lab_pin.sym} 920 2230 0 1 {name=l278 lab=pre3_n}
-C {lab_pin.sym} 920 2200 0 1 {name=l279 lab=vdd_colpre}
-C {lab_pin.sym} 880 2200 0 0 {name=l280 lab=dec3}
-T {min width, the decode is static in the access} 940 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=M71 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2170 0 1 {name=l281 lab=pre3_n}
-C {lab_pin.sym} 1220 2230 0 1 {name=l282 lab=pre3_stack}
-C {lab_pin.sym} 1220 2200 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 580 2200 0 0 {name=l276 lab=pre2_n}
+T {12 precharge gates and 64 um of wire, off before the wordline rises} 640 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=M70 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2170 0 1 {name=l277 lab=pre2_b}
+C {lab_pin.sym} 920 2230 0 1 {name=l278 lab=vss}
+C {lab_pin.sym} 920 2200 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 880 2200 0 0 {name=l280 lab=pre2_n}
+T {half the pull-up, the bitlines are restored in the low phase} 940 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2200 0 0 {name=M71 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2170 0 1 {name=l281 lab=vdd_colpre}
+C {lab_pin.sym} 1220 2230 0 1 {name=l282 lab=pre3_n}
+C {lab_pin.sym} 1220 2200 0 1 {name=l283 lab=vdd_colpre}
 C {lab_pin.sym} 1180 2200 0 0 {name=l284 lab=pre_b}
-T {pre_b next to the output, it arrives last} 1240 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2200 0 0 {name=M72 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 2170 0 1 {name=l285 lab=pre3_stack}
-C {lab_pin.sym} 1520 2230 0 1 {name=l286 lab=vss}
-C {lab_pin.sym} 1520 2200 0 1 {name=l287 lab=vss}
+T {min width, light pre_b load} 1240 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2200 0 0 {name=M72 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2170 0 1 {name=l285 lab=vdd_colpre}
+C {lab_pin.sym} 1520 2230 0 1 {name=l286 lab=pre3_n}
+C {lab_pin.sym} 1520 2200 0 1 {name=l287 lab=vdd_colpre}
 C {lab_pin.sym} 1480 2200 0 0 {name=l288 lab=dec3}
-T {two in series, doubled} 1540 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M73 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 1 {name=l289 lab=vdd_colpre}
-C {lab_pin.sym} 20 2430 0 1 {name=l290 lab=pre3_b}
-C {lab_pin.sym} 20 2400 0 1 {name=l291 lab=vdd_colpre}
-C {lab_pin.sym} -20 2400 0 0 {name=l292 lab=pre3_n}
-T {12 precharge gates and 64 um of wire, off before the wordline rises} 40 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=M74 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2370 0 1 {name=l293 lab=pre3_b}
+T {min width, the decode is static in the access} 1540 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=M73 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l289 lab=pre3_n}
+C {lab_pin.sym} 20 2430 0 1 {name=l290 lab=pre3_stack}
+C {lab_pin.sym} 20 2400 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} -20 2400 0 0 {name=l292 lab=pre_b}
+T {pre_b next to the output, it arrives last} 40 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=M74 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2370 0 1 {name=l293 lab=pre3_stack}
 C {lab_pin.sym} 320 2430 0 1 {name=l294 lab=vss}
 C {lab_pin.sym} 320 2400 0 1 {name=l295 lab=vss}
-C {lab_pin.sym} 280 2400 0 0 {name=l296 lab=pre3_n}
-T {half the pull-up, the bitlines are restored in the low phase} 340 2350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 2400 0 0 {name=l296 lab=dec3}
+T {two in series, doubled} 340 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2400 0 0 {name=M75 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 1 {name=l297 lab=vdd_colpre}
+C {lab_pin.sym} 620 2430 0 1 {name=l298 lab=pre3_b}
+C {lab_pin.sym} 620 2400 0 1 {name=l299 lab=vdd_colpre}
+C {lab_pin.sym} 580 2400 0 0 {name=l300 lab=pre3_n}
+T {12 precharge gates and 64 um of wire, off before the wordline rises} 640 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2400 0 0 {name=M76 L=0.15 W=0.64 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2370 0 1 {name=l301 lab=pre3_b}
+C {lab_pin.sym} 920 2430 0 1 {name=l302 lab=vss}
+C {lab_pin.sym} 920 2400 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 880 2400 0 0 {name=l304 lab=pre3_n}
+T {half the pull-up, the bitlines are restored in the low phase} 940 2350 0 0 0.2 0.2 {}
 T {dec0 to dec3 decode a1 and a0 statically, so the select gates are two-input and csel_b needs only two devices in series to pull a line that runs to 16 local wordline nors, about 45 fF; the nor inputs stay small for the same reason.} 0 2650 0 0 0.2 0.2 {}
-T {dsel_b is a column select with its decode input tied true. Its line carries 16 local wordline drivers and the mux select inverter, as a real select line does, and the last driver drives dwl, so the dummy falls with the slowest real local wordline.} 0 2690 0 0 0.2 0.2 {}
+T {dsel_b is a column select at half width with its decode input tied true, and its line carries half a real line's load: the dummy's own local wordline driver, the gates of seven deselected nor inputs, half the mux select inverter and half the wire. A deselected driver presents only its nor input gates to a real line, so the seven are gates alone, and the dummy falls with the slowest real local wordline.} 0 2690 0 0 0.2 0.2 {}
 T {pre0_b to pre3_b follow pre_b for the addressed position only: the other three positions keep their bitlines precharged through the access, so no bitline floats while leakage through its cells could droop it. The address changes only while pre_b is low, so the selects cannot glitch off.} 0 2730 0 0 0.2 0.2 {}
