@@ -29,25 +29,10 @@ xctl vdd vss vdd vdd vdd vdd vdd vdd clk cs_b we_b dwl pre_b vss vss vss pd pre_
 xcol vdd vdd vss a0 a1 wlen pre_b csel0_b csel1_b csel2_b csel3_b dsel_b
 + csel0 csel1 csel2 csel3 pre0_b pre1_b pre2_b pre3_b col_decoder
 
-* dummy wordline, as in the row decoder
+* dummy wordline, as in the row decoder, on a select line of half a real one's load
 xdummy vdd vss vss dsel_b dwl wordline_driver
 xdummyload vdd vss dwl dummy_row
-xdummy_line1 vdd vss vdd dsel_b dummy_off1 wordline_driver
-xdummy_line2 vdd vss vdd dsel_b dummy_off2 wordline_driver
-xdummy_line3 vdd vss vdd dsel_b dummy_off3 wordline_driver
-xdummy_line4 vdd vss vdd dsel_b dummy_off4 wordline_driver
-xdummy_line5 vdd vss vdd dsel_b dummy_off5 wordline_driver
-xdummy_line6 vdd vss vdd dsel_b dummy_off6 wordline_driver
-xdummy_line7 vdd vss vdd dsel_b dummy_off7 wordline_driver
-xdummy_line8 vdd vss vdd dsel_b dummy_off8 wordline_driver
-xdummy_line9 vdd vss vdd dsel_b dummy_off9 wordline_driver
-xdummy_line10 vdd vss vdd dsel_b dummy_off10 wordline_driver
-xdummy_line11 vdd vss vdd dsel_b dummy_off11 wordline_driver
-xdummy_line12 vdd vss vdd dsel_b dummy_off12 wordline_driver
-xdummy_line13 vdd vss vdd dsel_b dummy_off13 wordline_driver
-xdummy_line14 vdd vss vdd dsel_b dummy_off14 wordline_driver
-xdummy_line15 vdd vss vdd dsel_b dummy_off15 wordline_driver
-cdsel_b dsel_b vss 10f
+cdsel_b dsel_b vss 5f
 
 * row 15 with each local wordline's whole load and the deselected drivers of rows 0 to 14 on
 * each select line; column 3 reads the value, the others hold its complement with their
