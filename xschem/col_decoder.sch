@@ -145,7 +145,7 @@ C {lab_pin.sym} 320 630 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 320 600 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 280 600 0 0 {name=l80 lab=a0_b}
 T {min width, static in the access} 340 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M21 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 620 630 0 1 {name=l82 lab=csel0_b}
 C {lab_pin.sym} 620 600 0 1 {name=l83 lab=vdd}
@@ -157,13 +157,13 @@ C {lab_pin.sym} 920 630 0 1 {name=l86 lab=csel0_b}
 C {lab_pin.sym} 920 600 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 880 600 0 0 {name=l88 lab=dec0}
 T {min width, the decode is static in the access} 940 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M23 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M23 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l89 lab=csel0_b}
 C {lab_pin.sym} 1220 630 0 1 {name=l90 lab=csel0_stack}
 C {lab_pin.sym} 1220 600 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=wlen}
 T {wlen next to the output, it arrives last} 1240 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M24 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=M24 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l93 lab=csel0_stack}
 C {lab_pin.sym} 1520 630 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1520 600 0 1 {name=l95 lab=vss}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 320 830 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 320 800 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 280 800 0 0 {name=l104 lab=csel0_b}
 T {half the pull-up, fall is not critical} 340 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M27 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M27 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 620 830 0 1 {name=l106 lab=csel1_b}
 C {lab_pin.sym} 620 800 0 1 {name=l107 lab=vdd}
@@ -193,13 +193,13 @@ C {lab_pin.sym} 920 830 0 1 {name=l110 lab=csel1_b}
 C {lab_pin.sym} 920 800 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 880 800 0 0 {name=l112 lab=dec1}
 T {min width, the decode is static in the access} 940 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M29 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M29 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l113 lab=csel1_b}
 C {lab_pin.sym} 1220 830 0 1 {name=l114 lab=csel1_stack}
 C {lab_pin.sym} 1220 800 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1180 800 0 0 {name=l116 lab=wlen}
 T {wlen next to the output, it arrives last} 1240 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M30 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M30 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 1 {name=l117 lab=csel1_stack}
 C {lab_pin.sym} 1520 830 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 1520 800 0 1 {name=l119 lab=vss}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 320 1030 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 320 1000 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 280 1000 0 0 {name=l128 lab=csel1_b}
 T {half the pull-up, fall is not critical} 340 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=M33 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 620 1030 0 1 {name=l130 lab=csel2_b}
 C {lab_pin.sym} 620 1000 0 1 {name=l131 lab=vdd}
@@ -229,13 +229,13 @@ C {lab_pin.sym} 920 1030 0 1 {name=l134 lab=csel2_b}
 C {lab_pin.sym} 920 1000 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 880 1000 0 0 {name=l136 lab=dec2}
 T {min width, the decode is static in the access} 940 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M35 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M35 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l137 lab=csel2_b}
 C {lab_pin.sym} 1220 1030 0 1 {name=l138 lab=csel2_stack}
 C {lab_pin.sym} 1220 1000 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1180 1000 0 0 {name=l140 lab=wlen}
 T {wlen next to the output, it arrives last} 1240 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M36 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M36 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 1 {name=l141 lab=csel2_stack}
 C {lab_pin.sym} 1520 1030 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 1520 1000 0 1 {name=l143 lab=vss}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 320 1230 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} 320 1200 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 280 1200 0 0 {name=l152 lab=csel2_b}
 T {half the pull-up, fall is not critical} 340 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M39 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=M39 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 620 1230 0 1 {name=l154 lab=csel3_b}
 C {lab_pin.sym} 620 1200 0 1 {name=l155 lab=vdd}
@@ -265,13 +265,13 @@ C {lab_pin.sym} 920 1230 0 1 {name=l158 lab=csel3_b}
 C {lab_pin.sym} 920 1200 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} 880 1200 0 0 {name=l160 lab=dec3}
 T {min width, the decode is static in the access} 940 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M41 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M41 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l161 lab=csel3_b}
 C {lab_pin.sym} 1220 1230 0 1 {name=l162 lab=csel3_stack}
 C {lab_pin.sym} 1220 1200 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 1180 1200 0 0 {name=l164 lab=wlen}
 T {wlen next to the output, it arrives last} 1240 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=M42 L=0.15 W=2.0 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=M42 L=0.15 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 1 {name=l165 lab=csel3_stack}
 C {lab_pin.sym} 1520 1230 0 1 {name=l166 lab=vss}
 C {lab_pin.sym} 1520 1200 0 1 {name=l167 lab=vss}
@@ -289,7 +289,7 @@ C {lab_pin.sym} 320 1430 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 320 1400 0 1 {name=l175 lab=vss}
 C {lab_pin.sym} 280 1400 0 0 {name=l176 lab=csel3_b}
 T {half the pull-up, fall is not critical} 340 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=M45 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 620 1430 0 1 {name=l178 lab=dsel_b}
 C {lab_pin.sym} 620 1400 0 1 {name=l179 lab=vdd}
@@ -301,13 +301,13 @@ C {lab_pin.sym} 920 1430 0 1 {name=l182 lab=dsel_b}
 C {lab_pin.sym} 920 1400 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 880 1400 0 0 {name=l184 lab=vdd}
 T {decode input tied true, off; min width} 940 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M47 L=0.15 W=0.8 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l185 lab=dsel_b}
 C {lab_pin.sym} 1220 1430 0 1 {name=l186 lab=dummy_stack}
 C {lab_pin.sym} 1220 1400 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 1180 1400 0 0 {name=l188 lab=wlen}
 T {half a column select} 1240 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=M48 L=0.15 W=0.8 nf=1 mult=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1370 0 1 {name=l189 lab=dummy_stack}
 C {lab_pin.sym} 1520 1430 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 1520 1400 0 1 {name=l191 lab=vss}
@@ -325,12 +325,12 @@ C {lab_pin.sym} 320 1630 0 1 {name=l198 lab=vss}
 C {lab_pin.sym} 320 1600 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 280 1600 0 0 {name=l200 lab=dsel_b}
 T {min width, a little over half the mux select inverter} 340 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=5.88 nf=1 mult=1 ad=1.7052 as=1.7052 pd=12.34 ps=12.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=2.94 nf=1 mult=1 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 620 1630 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} 620 1600 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 580 1600 0 0 {name=l204 lab=dsel_b}
-T {gates of seven deselected nor inputs, 0.84 each} 640 1550 0 0 0.2 0.2 {}
+T {gates of seven deselected nor inputs, 0.42 each} 640 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=M52 L=0.15 W=2.94 nf=1 mult=1 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 920 1630 0 1 {name=l206 lab=vss}

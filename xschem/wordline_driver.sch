@@ -10,18 +10,18 @@ C {iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -360 0 0 {name=p3 lab=row_b}
 C {ipin.sym} -400 -340 0 0 {name=p4 lab=csel_b}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=wl}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=nor_p}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=row_b}
-T {series pair, row_b is static in the access} 40 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {min width, row_b is static in the access} 40 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=nor_p}
 C {lab_pin.sym} 320 30 0 1 {name=l6 lab=wl_on}
 C {lab_pin.sym} 320 0 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=csel_b}
-T {csel_b next to the output, it arrives last} 340 -50 0 0 0.2 0.2 {}
+T {min width, 16 drivers load each select line; csel_b next to the output, it arrives last} 340 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=wl_on}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=vss}
