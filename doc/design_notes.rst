@@ -1161,7 +1161,6 @@ CI run of ab1e100):
 se starts the amplifier's tail, and pd and dout both follow the falling output, so the later
 se moves the two together and leaves the margin between them.
 
-
 Idle current read during the precharge
 --------------------------------------
 
@@ -1176,7 +1175,6 @@ not enough: its last 20 ns read 0.076 uA at tt and the 20 ns before 11% more. Wi
 every corner, and tt reads 0.040 uA. The startup bench keeps its error count and no longer
 prints a current. The sequence setting `stop` gives the clock one pulse an access and then
 holds it low for the time it names.
-
 
 Schmitt buffers on the amplifier outputs
 ----------------------------------------
@@ -1313,7 +1311,6 @@ amplifier, 57 and 56%. On today's array and control the energy bench at tt (`sig
 signoff/rutsa.toml energy --corner tt --samples 0`, commit 8a6ad12) reads 4.03 pJ a read, of
 which the four slices take 1.45 and 1.42 pJ (vhl_sel 0 and 1).
 
-
 Trips from a falling dc sweep
 -----------------------------
 
@@ -1323,7 +1320,6 @@ crossings that lay nowhere on the curve (1.077 V at tt against 0.42 V read from 
 own points), and the sweep itself showed no hysteresis. The offset bench takes the trips from
 a 200 ns transient ramp instead, and the trip sigma's gm from the same ramp 2 ns before the
 crossing.
-
 
 Buffer slower than its DC trip
 ------------------------------
@@ -1338,7 +1334,6 @@ of 432 and 395 ps at tt and 238 and 211 ps at ff, 1.98 V, -40 C (vhl_sel 0 and 1
 67bbada). M5 is now W=0.7, M8 W=1.5 and the switch W=0.84, which lowers both trips and
 parts them; the margins rose to 486 and 424 ps at tt and 267 and 233 ps at ff, 1.98 V,
 -40 C.
-
 
 Long tail fault inside the resolve limit
 ----------------------------------------
@@ -1355,3 +1350,193 @@ less at tt, ss_cold and ff_hot with both vhl_sel values, and 207, 234 and 195 ps
 patched copy, where the row slice_resolve_skew (at most 100 ps) catches the fault. The
 planted fault of the dout latch's swapped data gates is caught as before: the column bench
 at tt reads four bits wrong and gives a pd margin of -17274 ps.
+
+Local wordlines and precharge by column position
+------------------------------------------------
+
+Each row's wordline is split into four local wordlines, one for each column position, so
+that a read opens four cells instead of sixteen. A row select (a NOR2 of its two predecode
+lines, inverted) feeds four local wordline drivers, each a NOR2 of the row select and the
+position's active-low column select followed by two inverters. The column select is a
+two-input gate of wlen and a static decode of a1 and a0: a three-input gate would pull its
+line, which carries the 16 drivers of its position and about 48 um of wire, through three
+devices in series. The static decode also gives the four precharge selects, each
+AND(pre_b, dec), so only the addressed position's bitlines float in an access.
+
+On the readwrite bench at ss_cold and 105 C with vhl_sel at 0 (`signoff sim
+signoff/rutsa.toml readwrite --corner ss_cold --samples 0 --at temp=105` on the circuit of
+commit cb9f999), the far local wordline wl15_3 reaches half the supply 0.881 ns after clk
+against 0.932 ns for wl15 in the single-wordline decode of commit d71734b, and the access
+time is 3.256 ns against 3.406 ns, both with the schematic slice. wlen itself rises
+0.131 ns earlier (0.547 ns), because it no longer drives 17 row gates and pre_b no longer
+drives 48 precharge gates, which pays for the two stages the local decode adds after wlen. The
+readwrite run took 338 to 375 s of analysis against 272 s for commit d71734b on a shared
+machine, and the checkerboard at sf_hot 1769 s: the decode adds about 800 devices to the
+macro.
+
+A dummy wordline that leads the real ones
+-----------------------------------------
+
+The dummy wordline is driven from wlen through a copy of the column select with its decode
+input tied true. A copy that drives only the dummy's own driver rises ahead of the real
+select lines after a write, so the dummy falls and pre_b turns the precharge on while the
+far local wordline is still up, against a cell just written. The copy's line therefore
+carries 16 local wordline drivers, 15 of them in deselected rows, the mux select inverter
+and the same 10 fF of wire as a real line. In the column bench the dummy then falls to 10%
+of the supply 15 to 22 ps after wl15_3 at tt, ff_hot and ss_cold with both vhl_sel values
+(the column runs of the next section).
+
+Write guard taken on the wrong local wordline
+---------------------------------------------
+
+The column checker takes each write's guard from the fall of wl15, the one wordline of row
+15. With local wordlines the write of word 62 raises wl15_2 only, and a checker that reads
+wl15_3 for every write finds its fall in the next access: the guard read -12605 ps at tt with
+vhl_sel at 0. Read on the local wordline of the written word (position = address mod 4), the
+guard is 541 ps at tt, 384 ps at ff_hot and 921 ps at ss_cold, the least of both vhl_sel
+values at each corner (`signoff sim ... column --corner C --samples 0 --at vhl_sel=0,1` on the
+circuit of commit cb9f999, through a copy of the checker that reads that wordline and of the
+column deck without its wl15 driver). The single-wordline decode of commit d71734b gives
+418 ps at ff_hot with vhl_sel at 0 on the same bench, so the local decode costs 34 ps of it.
+The column, zerosplit and sense decks still add a row driver on a net wl15 of their own,
+which no cell of the fixture now uses.
+
+Energy bench read only one address bit
+--------------------------------------
+
+The energy bench read words 63 and 62 in turn, so only addr0 changed, 12 of the 13 input
+latches and the row decode never switched, and the figure missed the cost that an address
+change carries. The booked reads now alternate between word 63 holding 0xf and word 0
+holding 0x0, so every address bit and every dout bit changes on each read. A read of word 0
+first sets dout to 0x0, the next two reads are booked, and two writes then invert both words
+and are booked as the write energy. A seeded random part follows: tcl/random_reads.tcl writes
+distinct words with random data and reads them back in a random order (seed 1226, two words,
+set in the Makefile, and typed out at build time like the other stimuli). The deck prints
+every booked net and the block sums at both vhl_sel values, read_pj as the costlier of the
+two, and random_pj beside it.
+
+On the circuit of d71734b, before the local wordlines and the Schmitt detector, the old
+sequence gave 3.93 pJ a read at vhl_sel 0 and the all-toggle reads 4.21 pJ at a 50 ps
+maximum step. The input latches rose from 0.04 to 0.16 pJ and the row decoder from 0.24 to
+0.36 pJ. These figures come from development variants of the deck with four booked reads
+(`signoff sim signoff/rutsa.toml energy --corner tt --samples 0`, with --at maxstep for the
+step).
+
+Each whole-macro run of that variant took 326 s of CPU at each vhl_sel value. The step and the
+length were therefore traded against the figure, at tt and vhl_sel 0:
+
+==========================================  ===========  =========  ===========
+variant                                     read (pJ)    random     CPU (s)
+                                                         (pJ)
+==========================================  ===========  =========  ===========
+four booked reads, four random words, 50 ps  4.209        3.880      326
+same, 200 ps                                4.120        3.814      200
+four booked reads, three words, 100 ps       4.168        3.798      206
+two booked reads, three words, 100 ps        4.177        3.798      200
+==========================================  ===========  =========  ===========
+
+The slices and dout latches carry most of the step's effect (1.74 against 1.67 pJ and 0.35
+against 0.34 pJ from 50 to 200 ps). At 100 ps the first and second pair of the four booked
+reads gave 4.163 and 4.173 pJ, so two booked reads stand for the pattern. The bench keeps
+100 ps, two booked reads and two random words, with no idle cycle ahead of the first write.
+
+Read energy by booked net
+-------------------------
+
+The core now books every share of a read on a supply of its own, and the energy bench
+prints each one. The table gives the figures of commit 7708a03, the local wordlines and the
+Schmitt detector merged with the new bench (`signoff sim signoff/rutsa.toml energy --corner
+tt --samples 0`), in pJ a read, against the budget of each group.
+
+=====================================  =========  =========  ========
+net                                    vhl_sel 0  vhl_sel 1  budget
+=====================================  =========  =========  ========
+bitline restore (vdd_array)            0.157      0.157      0.20
+data-line restore (vdd_wd)             0.273      0.273      0.22
+se                                     0.287      0.288      0.25
+pre_b                                  0.116      0.116
+latch enable                           0.168      0.168
+wlen                                   0.120      0.119
+clock buffer                           0.044      0.044
+rest of the control                    0.057      0.057
+wdrv                                   -0.001     -0.001
+control other than se                  0.504      0.503      0.40
+input latches                          0.161      0.161
+predecode                              0.159      0.158
+row selects and local wordlines        0.178      0.180
+column selects                         0.333      0.333
+precharge selects                      0.060      0.060
+latches and decoders                   0.891      0.892      0.35
+each slice                             0.352      0.348
+four slices                            1.406      1.392      1.20
+dout latches into 20 fF                0.462      0.459      0.30
+read                                   3.980      3.963      2.92
+random reads                           3.671      3.648
+write                                  2.199      2.200
+=====================================  =========  =========  ========
+
+The bench took 161.6 and 160.1 s of CPU for the two vhl_sel values. Every address bit
+changes on the booked reads, and the latches and decoders take two and a half times their
+budget there. The two random reads cost 0.31 pJ less than the booked ones. se is mostly
+load, because each slice hangs 5.9 um of switch gates and its 11 fF wire estimate on it
+and the macro adds 10 fF of wire.
+
+Control drivers for the lighter nets
+------------------------------------
+
+With the bitline precharge on the four position selects, pre_b drives four select nands,
+the four write drivers' data-line precharge and three control gates, about half its load
+before. wlen drives the five select nands of the column decoder in place of 17 row nands,
+and se drives the slices' small switches. The drivers were cut one step at a time. Each
+step was measured with a development copy of the energy deck that runs vhl_sel 0 alone and
+stops after the booked reads (`signoff sim` of a copy of signoff/rutsa.toml naming that
+deck, at tt, not committed), in pJ a read.
+
+=================================================  =======  =======  =====  =========  ======
+step (commit)                                      pre_b    se       wlen   latch en.  read
+=================================================  =======  =======  =====  =========  ======
+merged circuit (7708a03)                           0.116    0.287    0.120  0.168      3.980
+pre_b driver and its nor at half width (124a212)   0.101    0.287    0.120  0.167      3.959
+se driver 2.52 to 1.68 um, its nand narrower        0.101    0.279    0.117  0.167      3.947
+(211daef)
+wlen driver 1.68 to 1.26 um, its nand4 narrower,    0.098    0.278    0.107  0.164      3.919
+latch-enable opening devices at minimum (ed49a66)
+fb nor pfets 1.68 to 0.84 um (fb1a242)              0.098    0.278    0.107  0.164      3.909
+=================================================  =======  =======  =====  =========  ======
+
+The last step lightens each pd by 0.84 um of gate, which the slices supply, so it saved
+2.8 fJ in each slice and 3 fJ in the rest of the control. The whole bench on fb1a242 gives
+3.909 and 3.882 pJ a read at vhl_sel 0 and 1, 3.597 and 3.567 pJ on the random reads and
+2.156 and 2.145 pJ a write, for 169 and 178 s of CPU. The control block takes 0.739 pJ
+(0.278 of it on se) against 0.791 pJ before, and the read energy row stays missed by
+0.91 pJ.
+
+The cuts cost access time at ss_cold and 105 C, where the readwrite bench reads in 3.486
+and 3.502 ns at vhl_sel 0 and 1 (`signoff sim signoff/rutsa.toml readwrite --corner
+ss_cold --samples 0 --at temp=105 --at vhl_sel=0,1` on fb1a242) against 3.221 ns at
+vhl_sel 0 on 7708a03. wlen rises 118 ps later and the amplifier output 268 ps later, the
+rest of the difference being the later se. The hold bench reads with no error at ss_cold
+and ff_hot. The latches open later after a write, because the smaller pre_b driver lets
+pre_b fall later: at ff_hot the column bench gives 486 and 488 ps from the local wordline's
+fall to the latch enable's rise at vhl_sel 0 and 1, against 382 and 383 ps on 7708a03. Its
+checker still looks for wl15, which the fixture no longer has, so these two figures come
+from a copy of tcl/columncheck.tcl that reads the written word's local wordline wl15_c
+(not committed).
+
+What is left in the control is load that other cells set. se carries about 86 fF of slice
+switches and wire (0.278 pJ over vdd squared), the latch enables the 13 latches' clocked gates and 12 fF of wire each,
+and wlen the five select nands with their 2 um pull-downs. Outside the control, the column
+selects (0.34 pJ), the dout latches (0.47 pJ) and the latches and decoders as a group
+(0.89 pJ against 0.35 pJ) are the largest overruns.
+
+Sense baseline with the slice's wire
+------------------------------------
+
+The sense bench's baseline amplifier had no wire, while the power-down slice carries its
+estimates, so the ratio compared a wired slice with a bare one. The baseline now carries
+the same estimates as the slice (5 fF on each output and mirror node, 11 fF on its se),
+and the two share the data lines. On the circuit of d71734b the ratio was 65.7 and 62.6% at
+vhl_sel 0 and 1, with 0.602 and 0.604 pJ for the baseline. With the Schmitt detector and
+the control above (fb1a242) the power-down slice's sense supply takes 0.327 and 0.322 pJ a
+read against 0.602 pJ, a ratio of 54.4 and 53.5% against the stretch limit of 40%
+(`signoff sim signoff/rutsa.toml sense --corner tt --samples 0`).
