@@ -4,7 +4,7 @@ rutsa column: reads and writes of the critical column
 .include $ROOT/build/benches/column_stim.spice
 vsupply vdd 0 {vdd}
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
-xrow15 vdd vss vss vss wlen wl15 row_driver
+xselect_tie vdd vss vss vdd vdd row15_low_b sky130_fd_sc_hd__inv_1
 
 .param maxstep=70p
 .tran 100p {period*(cycles+0.5)} 0 {maxstep}

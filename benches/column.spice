@@ -19,10 +19,10 @@ xctl vdd vss vdd vdd vdd vdd vdd vdd clk cs_b we_b dwl pre_b vss vss vss pd3 pre
 xcol vdd vdd vss a0 a1 wlen pre_b csel0_b csel1_b csel2_b csel3_b dsel_b
 + csel0 csel1 csel2 csel3 pre0_b pre1_b pre2_b pre3_b col_decoder
 
-* row 15, always selected, with a local wordline driver for each position. Each local
-* wordline carries its column here and one local wordline's load for the other three
-* bits, two access gates more than they have
-xselect15 vdd vss vss vss row15_b row_select
+* row 15, selected while the deck holds row15_low_b low, with a local wordline driver for
+* each position. Each local wordline carries its column here and one local wordline's load
+* for the other three bits, two access gates more than they have
+xselect15 vdd vss row15_low_b vss row15_b row_select
 crow15_b row15_b vss 2f
 xwordline15_0 vdd vss row15_b csel0_b wl15_0 wordline_driver
 xwordline15_1 vdd vss row15_b csel1_b wl15_1 wordline_driver
@@ -116,8 +116,8 @@ xdout vdd vss arm sa_out sa_outb mirror mirrorb dout3 dout_latch
 cload dout3 vss 20f
 
 * what the other twelve columns and three slices hang on the shared nets, and the wires.
-* The drawn slice takes 35.7 fF on se, 4.9 fF on each csel and 7.1 fF on vhl (charge of a
-* full swing into the extracted slice at tt), and the macro adds 10 fF of wire to each.
+* Each schematic slice takes about 19 fF on se (its switch gates and the 11 fF wire
+* estimate), 4.9 fF on each csel and 3.2 fF on vhl, and the macro adds 10 fF of wire to each.
 * Each precharge select carries three more columns and 64 um of wire, pre_b three write
 * drivers and its wire
 cpre_rest pre_b vss 14f
@@ -125,13 +125,13 @@ cpre0_rest pre0_b vss 14f
 cpre1_rest pre1_b vss 14f
 cpre2_rest pre2_b vss 14f
 cpre3_rest pre3_b vss 14f
-cse_rest se vss 117f
+cse_rest se vss 67f
 cwdrv_rest wdrv vss 15f
 ccsel0_rest csel0 vss 25f
 ccsel1_rest csel1 vss 25f
 ccsel2_rest csel2 vss 25f
 ccsel3_rest csel3 vss 25f
-cvhl_rest vhl vss 31f
+cvhl_rest vhl vss 20f
 clat_rest lat_en vss 20f
 clatb_rest lat_enb vss 20f
 

@@ -4,6 +4,7 @@ rutsa sense: sense energy of the power-down amplifier against the same amplifier
 .include $ROOT/build/benches/sense_stim.spice
 vsupply vdd 0 {vdd}
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
+xselect_tie vdd vss vss vdd vdd row15_low_b sky130_fd_sc_hd__inv_1
 
 * baseline on the same data lines: pd tied high, se held through the clock-high half of a read
 vbase vdd_base 0 {vdd}

@@ -6,8 +6,7 @@ vsupply vdd 0 {vdd}
 vvhl src_vhl_sel_base 0 {vdd*vhl_sel}
 
 * the row is deselected, so the control runs the read unchanged with no cell on the bitlines
-xdeselect wl_allow vss vss vdd vdd row15_b sky130_fd_sc_hd__inv_1
-xrow15 vdd vss row15_b vss wlen wl15 row_driver
+xdeselect wl_allow vss vss vdd vdd row15_low_b sky130_fd_sc_hd__inv_1
 
 * its rows count pd falls and dout changes
 .param maxstep=200p

@@ -41,7 +41,9 @@ proc check {sequence_path wave_path vdd} {
         incr k
 
         if {$op eq "write"} {
-            set off [wave::cross wl15 [expr {0.1 * $vdd}] fall $fall]
+            set address [dict get $cycle address]
+            set wordline "wl[sequence::row $address]_[sequence::column $address]"
+            set off [wave::cross $wordline [expr {0.1 * $vdd}] fall $fall]
             set open [wave::cross lat_en $half rise $fall]
             if {$off eq "" || $open eq "" || $open > $next} {
                 error "write $k: the wordline or the latch enable never switched after the clock fell"
