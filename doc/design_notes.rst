@@ -1330,29 +1330,38 @@ fb nor pfets 1.68 to 0.84 um (fb1a242)              0.098    0.278    0.107  0.1
 =================================================  =======  =======  =====  =========  ======
 
 The last step lightens each pd by 0.84 um of gate, which the slices supply, so it saved
-2.8 fJ in each slice and 3 fJ in the rest of the control. The whole bench on fb1a242 gives
-3.909 and 3.882 pJ a read at vhl_sel 0 and 1, 3.597 and 3.567 pJ on the random reads and
-2.156 and 2.145 pJ a write, for 169 and 178 s of CPU. The control block takes 0.739 pJ
-(0.278 of it on se) against 0.791 pJ before, and the read energy row stays missed by
-0.91 pJ.
+2.8 fJ in each slice and 3 fJ in the rest of the control.
+
+The Schmitt buffers' switches then grew (merged in 3fb354f), which moved the read to
+3.942 pJ at vhl_sel 0 on the whole bench. Two further steps were measured on that circuit
+in the same way. The se driver at 1.26 um with a minimum nand gave 3.940 pJ and was not
+kept, because its slower edge cost each slice 1.1 fJ of the 2.6 fJ it saved on se. The
+clock buffer at 1.26 and 0.64 um for its lighter fanout gave 3.939 pJ (64c6a0f) and was
+kept.
+
+The whole bench on 64c6a0f gives 3.939 and 3.898 pJ a read at vhl_sel 0 and 1, 3.619 and
+3.586 pJ on the random reads and 2.145 and 2.146 pJ a write, for 140 and 137 s of CPU. The
+control block takes 0.736 pJ (0.278 of it on se) against 0.791 pJ on 7708a03, and the read
+energy row stays missed by 0.94 pJ.
 
 The cuts cost access time at ss_cold and 105 C, where the readwrite bench reads in 3.486
-and 3.502 ns at vhl_sel 0 and 1 (`signoff sim signoff/rutsa.toml readwrite --corner
-ss_cold --samples 0 --at temp=105 --at vhl_sel=0,1` on fb1a242) against 3.221 ns at
-vhl_sel 0 on 7708a03. wlen rises 118 ps later and the amplifier output 268 ps later, the
-rest of the difference being the later se. The hold bench reads with no error at ss_cold
-and ff_hot. The latches open later after a write, because the smaller pre_b driver lets
-pre_b fall later: at ff_hot the column bench gives 486 and 488 ps from the local wordline's
-fall to the latch enable's rise at vhl_sel 0 and 1, against 382 and 383 ps on 7708a03. Its
-checker still looks for wl15, which the fixture no longer has, so these two figures come
-from a copy of tcl/columncheck.tcl that reads the written word's local wordline wl15_c
-(not committed).
+and 3.487 ns at vhl_sel 0 and 1 on 64c6a0f (`signoff sim signoff/rutsa.toml readwrite
+--corner ss_cold --samples 0 --at temp=105 --at vhl_sel=0,1`) against 3.221 ns at vhl_sel 0
+on 7708a03. wlen rises 117 ps later, the far local wordline 136 ps later and the amplifier
+output 268 ps later, the last 132 ps most likely from the later se, which was not measured
+apart. At tt the read takes 2.115 ns, and the hold bench reads with
+no error at ss_cold and ff_hot. The latches open later after a write, because the smaller
+pre_b driver lets pre_b fall later: at ff_hot the column bench gives 485 and 488 ps from
+the local wordline's fall to the latch enable's rise at vhl_sel 0 and 1, against 382 and
+383 ps on 7708a03. Its checker still looks for wl15, which the fixture no longer has, so
+these figures come from a copy of tcl/columncheck.tcl that reads the written word's local
+wordline (not committed).
 
 What is left in the control is load that other cells set. se carries about 86 fF of slice
-switches and wire (0.278 pJ over vdd squared), the latch enables the 13 latches' clocked gates and 12 fF of wire each,
-and wlen the five select nands with their 2 um pull-downs. Outside the control, the column
-selects (0.34 pJ), the dout latches (0.47 pJ) and the latches and decoders as a group
-(0.89 pJ against 0.35 pJ) are the largest overruns.
+switches and wire (0.278 pJ over vdd squared), the latch enables the 13 latches' clocked
+gates and 12 fF of wire each, and wlen the five select nands with their 2 um pull-downs.
+Outside the control, the column selects (0.34 pJ), the dout latches (0.47 pJ) and the
+latches and decoders as a group (0.89 pJ against 0.35 pJ) are the largest overruns.
 
 Sense baseline with the slice's wire
 ------------------------------------
