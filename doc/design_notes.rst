@@ -1251,15 +1251,15 @@ step).
 Each whole-macro run of that variant took 326 s of CPU at each vhl_sel value. The step and the
 length were therefore traded against the figure, at tt and vhl_sel 0:
 
-==========================================  ===========  =========  ===========
-variant                                     read (pJ)    random     CPU (s)
-                                                         (pJ)
-==========================================  ===========  =========  ===========
-four booked reads, four random words, 50 ps  4.209        3.880      326
-same, 200 ps                                4.120        3.814      200
-four booked reads, three words, 100 ps       4.168        3.798      206
-two booked reads, three words, 100 ps        4.177        3.798      200
-==========================================  ===========  =========  ===========
+=============================================  =========  =========  =======
+variant                                        read       random     CPU
+                                               (pJ)       (pJ)       (s)
+=============================================  =========  =========  =======
+four booked reads, four random words, 50 ps    4.209      3.880      326
+four booked reads, four random words, 200 ps   4.120      3.814      200
+four booked reads, three words, 100 ps         4.168      3.798      206
+two booked reads, three words, 100 ps          4.177      3.798      200
+=============================================  =========  =========  =======
 
 The slices and dout latches carry most of the step's effect (1.74 against 1.67 pJ and 0.35
 against 0.34 pJ from 50 to 200 ps). At 100 ps the first and second pair of the four booked
@@ -1318,19 +1318,18 @@ step was measured with a development copy of the energy deck that runs vhl_sel 0
 stops after the booked reads (`signoff sim` of a copy of signoff/rutsa.toml naming that
 deck, at tt, not committed), in pJ a read.
 
-=================================================  =======  =======  =====  =========  ======
-step (commit)                                      pre_b    se       wlen   latch en.  read
-=================================================  =======  =======  =====  =========  ======
-merged circuit (7708a03)                           0.116    0.287    0.120  0.168      3.980
-pre_b driver and its nor at half width (124a212)   0.101    0.287    0.120  0.167      3.959
-se driver 2.52 to 1.68 um, its nand narrower        0.101    0.279    0.117  0.167      3.947
-(211daef)
-wlen driver 1.68 to 1.26 um, its nand4 narrower,    0.098    0.278    0.107  0.164      3.919
-latch-enable opening devices at minimum (ed49a66)
-fb nor pfets 1.68 to 0.84 um (fb1a242)              0.098    0.278    0.107  0.164      3.909
-=================================================  =======  =======  =====  =========  ======
+=====================================================  =======  =====  =====  =========  =====
+step (commit)                                          pre_b    se     wlen   latch en.  read
+=====================================================  =======  =====  =====  =========  =====
+merged circuit (7708a03)                               0.116    0.287  0.120  0.168      3.980
+pre_b driver and its nor at half width (124a212)       0.101    0.287  0.120  0.167      3.959
+se driver 2.52 to 1.68 um, nand narrower (211daef)     0.101    0.279  0.117  0.167      3.947
+wlen driver, its nand4, latch enable (ed49a66)         0.098    0.278  0.107  0.164      3.919
+fb nor pfets 1.68 to 0.84 um (fb1a242)                 0.098    0.278  0.107  0.164      3.909
+=====================================================  =======  =====  =====  =========  =====
 
-The last step lightens each pd by 0.84 um of gate, which the slices supply, so it saved
+The wlen step takes the driver from 1.68 to 1.26 um and its nand4 from 0.84 to 0.64 um, and
+the latch enable's opening devices to minimum width. The last step lightens each pd by 0.84 um of gate, which the slices supply, so it saved
 2.8 fJ in each slice and 3 fJ in the rest of the control.
 
 The Schmitt buffers' switches then grew (merged in 3fb354f), which moved the read to
@@ -1350,19 +1349,27 @@ and 3.487 ns at vhl_sel 0 and 1 on 64c6a0f (`signoff sim signoff/rutsa.toml read
 --corner ss_cold --samples 0 --at temp=105 --at vhl_sel=0,1`) against 3.221 ns at vhl_sel 0
 on 7708a03. wlen rises 117 ps later, the far local wordline 136 ps later and the amplifier
 output 268 ps later, the last 132 ps most likely from the later se, which was not measured
-apart. At tt the read takes 2.115 ns, and the hold bench reads with
-no error at ss_cold and ff_hot. The latches open later after a write, because the smaller
+apart. At tt the read takes 2.115 ns, and the hold bench reads with no error at ss_cold and
+ff_hot. The latches open later after a write, because the smaller
 pre_b driver lets pre_b fall later: at ff_hot the column bench gives 485 and 488 ps from
 the local wordline's fall to the latch enable's rise at vhl_sel 0 and 1, against 382 and
 383 ps on 7708a03. Its checker still looks for wl15, which the fixture no longer has, so
 these figures come from a copy of tcl/columncheck.tcl that reads the written word's local
 wordline (not committed).
 
+With the half-scale dummy select line merged (98de772), the whole bench gives 3.880 and
+3.839 pJ a read at vhl_sel 0 and 1, 3.559 and 3.525 pJ on the random reads and 2.069 and
+2.063 pJ a write, for 138 and 155 s of CPU. wlen falls to 0.100 pJ and the column selects
+to 0.283 pJ, the control block takes 0.730 pJ, and the column bench at ff_hot gives 464 and
+466 ps of write guard through the same copy of the checker. The readwrite bench at ss_cold
+and 105 C reads in 3.490 and 3.495 ns at vhl_sel 0 and 1 with no error.
+
 What is left in the control is load that other cells set. se carries about 86 fF of slice
 switches and wire (0.278 pJ over vdd squared), the latch enables the 13 latches' clocked
 gates and 12 fF of wire each, and wlen the five select nands with their 2 um pull-downs.
-Outside the control, the column selects (0.34 pJ), the dout latches (0.47 pJ) and the
-latches and decoders as a group (0.89 pJ against 0.35 pJ) are the largest overruns.
+Outside the control, the dout latches (0.47 pJ against 0.30 pJ) and the latches and
+decoders as a group (0.84 pJ against 0.35 pJ, 0.28 of it on the column selects) are the
+largest overruns on 98de772.
 
 Sense baseline with the slice's wire
 ------------------------------------
@@ -1374,4 +1381,6 @@ and the two share the data lines. On the circuit of d71734b the ratio was 65.7 a
 vhl_sel 0 and 1, with 0.602 and 0.604 pJ for the baseline. With the Schmitt detector and
 the control above (fb1a242) the power-down slice's sense supply takes 0.327 and 0.322 pJ a
 read against 0.602 pJ, a ratio of 54.4 and 53.5% against the stretch limit of 40%
-(`signoff sim signoff/rutsa.toml sense --corner tt --samples 0`).
+(`signoff sim signoff/rutsa.toml sense --corner tt --samples 0`). With the wider switches of
+the Schmitt buffers and the half-scale dummy select (98de772) it takes 0.334 and 0.327 pJ
+against 0.601 and 0.602 pJ, 55.5 and 54.4%.
