@@ -1362,7 +1362,8 @@ With the half-scale dummy select line merged (98de772), the whole bench gives 3.
 2.063 pJ a write, for 138 and 155 s of CPU. wlen falls to 0.100 pJ and the column selects
 to 0.283 pJ, the control block takes 0.730 pJ, and the column bench at ff_hot gives 464 and
 466 ps of write guard through the same copy of the checker. The readwrite bench at ss_cold
-and 105 C reads in 3.490 and 3.495 ns at vhl_sel 0 and 1 with no error.
+and 105 C reads in 3.490 and 3.495 ns at vhl_sel 0 and 1 with no error, at tt in 2.112 ns,
+and the hold bench reads with no error at ss_cold and ff_hot.
 
 What is left in the control is load that other cells set. se carries about 86 fF of slice
 switches and wire (0.278 pJ over vdd squared), the latch enables the 13 latches' clocked
