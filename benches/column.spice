@@ -99,10 +99,10 @@ ccsel1_b csel1_b vss 10f
 ccsel2_b csel2_b vss 10f
 ccsel3_b csel3_b vss 10f
 
-* dummy wordline, as in the row decoder, on a select line of half a real one's load
+* dummy wordline, as in the row decoder, on a select line of a little over half a real one's load
 xdummy vdd vss vss dsel_b dwl wordline_driver
 xdummyload vdd vss dwl dummy_row
-cdsel_b dsel_b vss 5f
+cdsel_b dsel_b vss 6f
 
 * columns 12 to 15 at positions 0 to 3, rows 0 to 14 off
 xcolumn12 vdd vss pre0_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_0 bl0 blb0 column

@@ -28,8 +28,8 @@ ccsel1_b csel1_b vss 10f
 ccsel2_b csel2_b vss 10f
 ccsel3_b csel3_b vss 10f
 
-* the dummy's select line, half a real line's wire as its load is half
-cdsel_b dsel_b vss 5f
+* the dummy's select line, a little over half a real line's wire as is its load
+cdsel_b dsel_b vss 6f
 
 * rows: a row select, and a local wordline driver for each column position
 xselect0 vdd_wordline vss low_b0 high_b0 row0_b row_select
@@ -129,7 +129,7 @@ xwordline15_1 vdd_wordline vss row15_b csel1_b wl15_1 wordline_driver
 xwordline15_2 vdd_wordline vss row15_b csel2_b wl15_2 wordline_driver
 xwordline15_3 vdd_wordline vss row15_b csel3_b wl15_3 wordline_driver
 
-* dummy row beyond row 15, always selected, on a select line of half a real one's load
+* dummy row beyond row 15, always selected, on a select line of a little over half a real one's load
 xdummy_driver vdd_wordline vss vss dsel_b dwl wordline_driver
 xdummy_load vdd_wordline vss dwl dummy_row
 .ends

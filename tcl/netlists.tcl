@@ -97,8 +97,8 @@ proc row_decoder {} {
             lappend out "c$net $net vss 10f"
         }
     }
-    lappend out "" "* the dummy's select line, half a real line's wire as its load is half"
-    lappend out "cdsel_b dsel_b vss 5f"
+    lappend out "" "* the dummy's select line, a little over half a real line's wire as is its load"
+    lappend out "cdsel_b dsel_b vss 6f"
     lappend out "" "* rows: a row select, and a local wordline driver for each column position"
     foreach row [rows] {
         lappend out "xselect$row vdd_wordline vss low_b[expr {$row % 4}] high_b[expr {$row / 4}] row${row}_b row_select"
@@ -107,7 +107,7 @@ proc row_decoder {} {
             lappend out "xwordline${row}_$position vdd_wordline vss row${row}_b csel${position}_b wl${row}_$position wordline_driver"
         }
     }
-    lappend out "" "* dummy row beyond row 15, always selected, on a select line of half a real one's load"
+    lappend out "" "* dummy row beyond row 15, always selected, on a select line of a little over half a real one's load"
     lappend out "xdummy_driver vdd_wordline vss vss dsel_b dwl wordline_driver"
     lappend out "xdummy_load vdd_wordline vss dwl dummy_row"
     lappend out ".ends"

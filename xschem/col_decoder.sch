@@ -325,18 +325,18 @@ C {lab_pin.sym} 320 1630 0 1 {name=l198 lab=vss}
 C {lab_pin.sym} 320 1600 0 1 {name=l199 lab=vss}
 C {lab_pin.sym} 280 1600 0 0 {name=l200 lab=dsel_b}
 T {min width, a little over half the mux select inverter} 340 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=2.94 nf=1 mult=1 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1600 0 0 {name=M51 L=0.15 W=3.78 nf=1 mult=1 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 620 1630 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} 620 1600 0 1 {name=l203 lab=vdd}
 C {lab_pin.sym} 580 1600 0 0 {name=l204 lab=dsel_b}
-T {gates of seven deselected nor inputs, 0.42 each} 640 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=M52 L=0.15 W=2.94 nf=1 mult=1 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gates of nine deselected nor inputs, 0.42 each} 640 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1600 0 0 {name=M52 L=0.15 W=3.78 nf=1 mult=1 ad=1.0962 as=1.0962 pd=8.14 ps=8.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 920 1630 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 920 1600 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 880 1600 0 0 {name=l208 lab=dsel_b}
-T {gates of seven deselected nor inputs, 0.42 each} 940 1550 0 0 0.2 0.2 {}
+T {gates of nine deselected nor inputs, 0.42 each} 940 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M53 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l209 lab=vdd_colpre}
 C {lab_pin.sym} 1220 1630 0 1 {name=l210 lab=pre0_n}
@@ -482,5 +482,5 @@ C {lab_pin.sym} 920 2400 0 1 {name=l303 lab=vss}
 C {lab_pin.sym} 880 2400 0 0 {name=l304 lab=pre3_n}
 T {half the pull-up, the bitlines are restored in the low phase} 940 2350 0 0 0.2 0.2 {}
 T {dec0 to dec3 decode a1 and a0 statically, so the select gates are two-input and csel_b needs only two devices in series to pull a line that runs to 16 local wordline nors, about 45 fF; the nor inputs stay small for the same reason.} 0 2650 0 0 0.2 0.2 {}
-T {dsel_b is a column select at half width with its decode input tied true, and its line carries half a real line's load: the dummy's own local wordline driver, the gates of seven deselected nor inputs, half the mux select inverter and half the wire. A deselected driver presents only its nor input gates to a real line, so the seven are gates alone, and the dummy falls with the slowest real local wordline.} 0 2690 0 0 0.2 0.2 {}
+T {dsel_b is a column select at half width with its decode input tied true. Its line carries a little over half a real line's load: the dummy's own local wordline driver, the gates of nine deselected nor inputs, half the mux select inverter and 6 fF of wire. A deselected driver presents only its nor input gates to a real line, so the nine are gates alone. At exactly half the load the dummy fell with the far real local wordline at ff_hot, so the extra two gates and 1 fF make it fall about 20 ps later there.} 0 2690 0 0 0.2 0.2 {}
 T {pre0_b to pre3_b follow pre_b for the addressed position only: the other three positions keep their bitlines precharged through the access, so no bitline floats while leakage through its cells could droop it. The address changes only while pre_b is low, so the selects cannot glitch off.} 0 2730 0 0 0.2 0.2 {}

@@ -29,10 +29,10 @@ xctl vdd vss vdd vdd vdd vdd vdd vdd clk cs_b we_b dwl pre_b vss vss vss pd pre_
 xcol vdd vdd vss a0 a1 wlen pre_b csel0_b csel1_b csel2_b csel3_b dsel_b
 + csel0 csel1 csel2 csel3 pre0_b pre1_b pre2_b pre3_b col_decoder
 
-* dummy wordline, as in the row decoder, on a select line of half a real one's load
+* dummy wordline, as in the row decoder, on a select line of a little over half a real one's load
 xdummy vdd vss vss dsel_b dwl wordline_driver
 xdummyload vdd vss dwl dummy_row
-cdsel_b dsel_b vss 5f
+cdsel_b dsel_b vss 6f
 
 * row 15 with each local wordline's whole load and the deselected drivers of rows 0 to 14 on
 * each select line; column 3 reads the value, the others hold its complement with their
