@@ -1224,8 +1224,8 @@ values at each corner (`signoff sim ... column --corner C --samples 0 --at vhl_s
 circuit of commit cb9f999, through a copy of the checker that reads that wordline and of the
 column deck without its wl15 driver). The single-wordline decode of commit d71734b gives
 418 ps at ff_hot with vhl_sel at 0 on the same bench, so the local decode costs 34 ps of it.
-The column, zerosplit and sense decks still add a row driver on a net wl15 of their own,
-which no cell of the fixture now uses.
+The column, zerosplit and slice decks still add a row driver on a net wl15 of their own,
+which no cell of the fixture now uses, so the row driver stays in the library.
 
 Energy bench read only one address bit
 --------------------------------------
@@ -1366,3 +1366,91 @@ vhl_sel 0 and 1, with 0.602 and 0.604 pJ for the baseline. With the Schmitt dete
 the control above (fb1a242) the power-down slice's sense supply takes 0.327 and 0.322 pJ a
 read against 0.602 pJ, a ratio of 54.4 and 53.5% against the stretch limit of 40%
 (`signoff sim signoff/rutsa.toml sense --corner tt --samples 0`).
+
+A select line of half a real one's load for the dummy
+------------------------------------------------------
+
+The dummy's select copy carried the whole load of a real select line and switched in every
+access. The copy is now a column select at half width, 0.42 um of pfet and two 0.8 um nfets
+in series against 0.84 um and 1.6 um in a real one, and its line carries a little over half
+a real line's load: the dummy's own local wordline driver, one pfet and one nfet of 3.78 um
+that stand for the nor input gates of nine deselected drivers, the mux select inverter at
+half width and 6 fF of wire. A deselected driver holds its output low, so a real line sees
+only its two nor input gates, and the replica carries those gates and nothing behind them.
+The 120 devices of the 15 deselected copies go, and the core falls from 3152 to 3034 devices.
+
+At exactly half the load (seven gates and 5 fF, commit 37e1706, with the driver sizes of
+the next section) the dummy fell to 10% of the supply 26.9 ps after wl15_3 at tt and 68.6 ps
+after it at ss_cold, but only 0.2 ps after it at ff_hot and 1.5 ps before it at ff, 1.98 V,
+-40 C, the hazard the copy exists to prevent. Seven separate pairs of 0.42 um gates in place
+of the two wide devices gave 1.4 ps before it at ff_hot, so the width of the stand-in
+devices is not the cause. With nine gates and 6 fF (commit f02907b) the dummy falls after
+wl15_3 after every write of the column bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - corner
+     - dwl after wl15_3 (ps)
+     - write_guard (ps)
+   * - tt
+     - 60.6
+     - 777.1
+   * - ff_hot
+     - 22.8
+     - 496.8
+   * - ff, 1.98 V, -40 C
+     - 21.5
+     - 532.1
+   * - ss_cold
+     - 121.4
+     - 1441.0
+   * - sf, 1.62 V, -40 C
+     - 157.0
+     - 1433.8
+
+Both are read with vhl_sel at 0 (`signoff sim ... column --corner C --samples 0 --at
+vhl_sel=0`, adding `--at vdd=1.62 --at temp=-40` for sf) through the copy of the column
+checker and deck of the section above, which reads the written word's local wordline; the
+lead is the gap between the 10% crossings of dwl and of the written local wordline after each
+write of the column sequence, the least of the three. On commit 37e1706 vhl_sel moved the
+lead by less than 0.1 ps and the guard by at most 9 ps.
+
+On the energy bench (`signoff sim signoff/rutsa.toml energy --corner tt --samples 0 --at
+vhl_sel=0`) the half copy at commit 48334e0 took the column selects from 0.335 pJ to 0.283 pJ
+and wlen from 0.107 pJ to 0.101 pJ, and the read from 3.939 pJ to 3.880 pJ, against commit
+e6fec3b, the local decode with the control and detector changes merged.
+
+Decode sized to its loads
+-------------------------
+
+The local wordline driver's nor pfets are at the minimum width, which takes 16 x 0.42 um of
+gate off each select line, and the column selects are scaled with the line to 0.84 um of
+pfet and two 1.6 um nfets, as is the dummy's half copy. The row select is at the minimum
+width throughout: row_b is static through the access, and the predecode lines carry four row
+nors each. On the energy bench at tt and vhl_sel 0 (commit 37e1706 against 48334e0) the
+column selects fall from 0.283 pJ to 0.255 pJ, the row selects and local wordlines from
+0.175 pJ to 0.157 pJ, the predecode from 0.164 pJ to 0.154 pJ and wlen from 0.101 pJ to
+0.092 pJ, and the read from 3.880 pJ to 3.821 pJ. With the dummy's heavier line of the
+section above (commit f02907b) the read is FINAL_READ pJ, the column selects FINAL_COLSEL pJ.
+
+The weaker nor pull-up costs time in the decode and none in the access. On the readwrite
+bench at tt, 27 C and vhl_sel 0 (`signoff sim signoff/rutsa.toml readwrite --corner tt
+--samples 0 --at temp=27 --at vhl_sel=0`) wl15_3 reaches half the supply 0.289 ns after wlen on
+commit f02907b against 0.244 ns on commit e6fec3b, but wlen rises 18 ps earlier (0.434 ns
+against 0.452 ns) for its lighter load, and the access time is 2.099 ns against 2.115 ns. At
+ss_cold and 105 C (the same command with `--corner ss_cold --at temp=105`) commit 37e1706
+reads 3.458 ns, with wl15_3 0.434 ns after wlen, and commit f02907b FINAL_TACC ns.
+
+Run time of the lighter decode
+------------------------------
+
+The readwrite run at tt, 27 C and vhl_sel 0 (`signoff sim signoff/rutsa.toml readwrite
+--corner tt --samples 0 --at temp=27 --at vhl_sel=0`) took 346.1 s of analysis on commit
+e6fec3b and 391.9 s on commit f02907b, run one after the other on the shared machine at a
+load average of 5 to 6. The second run took 21439 Newton iterations against 21013 and 6596
+timepoints against 6542, and 18.3 ms an iteration against 16.5 ms, so the machine's load
+moved the time more than the 118 devices the core lost (3.7% of its 3152). The decode's
+share of the run time is therefore not settled by these two runs; the 512 devices of the 64
+local wordline drivers are still the bulk of what the local decode added.
