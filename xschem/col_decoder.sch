@@ -294,7 +294,7 @@ C {lab_pin.sym} 620 1370 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 620 1430 0 1 {name=l178 lab=dsel_b}
 C {lab_pin.sym} 620 1400 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 580 1400 0 0 {name=l180 lab=wlen}
-T {half a column select, for half a select line's load} 640 1350 0 0 0.2 0.2 {}
+T {half a column select, for a little over half a select line's load} 640 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1400 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 920 1430 0 1 {name=l182 lab=dsel_b}
