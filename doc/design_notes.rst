@@ -1433,7 +1433,7 @@ nors each. On the energy bench at tt and vhl_sel 0 (commit 37e1706 against 48334
 column selects fall from 0.283 pJ to 0.255 pJ, the row selects and local wordlines from
 0.175 pJ to 0.157 pJ, the predecode from 0.164 pJ to 0.154 pJ and wlen from 0.101 pJ to
 0.092 pJ, and the read from 3.880 pJ to 3.821 pJ. With the dummy's heavier line of the
-section above (commit f02907b) the read is FINAL_READ pJ, the column selects FINAL_COLSEL pJ.
+section above (commit f02907b) the read is 3.833 pJ and the column selects 0.264 pJ.
 
 The weaker nor pull-up costs time in the decode and none in the access. On the readwrite
 bench at tt, 27 C and vhl_sel 0 (`signoff sim signoff/rutsa.toml readwrite --corner tt
@@ -1441,7 +1441,7 @@ bench at tt, 27 C and vhl_sel 0 (`signoff sim signoff/rutsa.toml readwrite --cor
 commit f02907b against 0.244 ns on commit e6fec3b, but wlen rises 18 ps earlier (0.434 ns
 against 0.452 ns) for its lighter load, and the access time is 2.099 ns against 2.115 ns. At
 ss_cold and 105 C (the same command with `--corner ss_cold --at temp=105`) commit 37e1706
-reads 3.458 ns, with wl15_3 0.434 ns after wlen, and commit f02907b FINAL_TACC ns.
+reads 3.458 ns, with wl15_3 0.434 ns after wlen, and commit f02907b 3.467 ns, with wl15_3 0.433 ns after wlen.
 
 Run time of the lighter decode
 ------------------------------
@@ -1453,4 +1453,7 @@ load average of 5 to 6. The second run took 21439 Newton iterations against 2101
 timepoints against 6542, and 18.3 ms an iteration against 16.5 ms, so the machine's load
 moved the time more than the 118 devices the core lost (3.7% of its 3152). The decode's
 share of the run time is therefore not settled by these two runs; the 512 devices of the 64
-local wordline drivers are still the bulk of what the local decode added.
+local wordline drivers are still the bulk of what the local decode added. The checkerboard
+at sf_hot (`signoff sim signoff/rutsa.toml checkerboard --corner sf_hot --samples 0`) reads
+no errors on commit f02907b and took 1506 s of analysis, against the 1769 s of commit cb9f999
+on an earlier state of the machine.
