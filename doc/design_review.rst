@@ -13,7 +13,12 @@ on the evaluation foot) were then read by a fresh reviewer with simulation, afte
 built; rows F1 and F2 are that review's. Rows D1 and D2 come from the drawn slice. Rows Y1
 to Y3 come from a fresh reviewer's reading, with simulation, of a proposed reset on the y
 nodes of the threshold cells, which was not built. Rows M1 to M5 come from building the
-real-number model, the self-test and the drawn leaf schematics. Each row names
+real-number model, the self-test and the drawn leaf schematics. Rows W1 to W6 come from a
+review of the drawn slice, which measured its energy device by device and tried other detector
+forms in a development copy of the column fixture, and rows X1 to X4 from a reading of the
+resulting plan without simulation. Rows Z1 and Z2 come from a fresh reviewer who worked the
+proposed detector, local wordlines and precharge by column position through small ngspice
+decks of its own before they were built. Each row names
 the bench or row that now covers the case; where that bench has not run at every corner
 yet, the row says so.
 
@@ -361,3 +366,111 @@ yet, the row says so.
      - The reset test starts rst_n unknown and asserts it at 1 ns, as a reset source does
        once the supply is up, and fails on any unknown output bit.
      - post_reset row
+   * - W1
+     - On the drawn slice a read took 7.65 pJ at tt, 4.55 pJ of it in the four slices. The
+       replica thresholds tripped only after about a threshold voltage of output swing, so
+       pd fell 3.86 ns after the falling output crossed half the supply, and a slice's sense
+       supply drew 1.10 pJ a read against 0.60 pJ for the held-on amplifier, three quarters
+       of it in charging wire and gates.
+     - high
+     - A Schmitt buffer directly on each amplifier output, a high-skew nand and a dynamic
+       inverter with keeper; pd on the tail feet, every reset on se alone. The detector
+       takes 1.20 and 1.14 ns at tt (vhl_sel 0 and 1), and a slice's sense supply 0.334 and
+       0.327 pJ a read, on the schematic slice with estimated wire. The read energy row
+       still misses (design notes, read energy by booked net).
+     - energy, sense and slice benches; zerosplit and column rows at every corner and over
+       30 seeds at ss_cold and fs_cold
+   * - W2
+     - Everything but the slices took 2.9 to 3.1 pJ, 1.0 pJ of it bitlines and data lines
+       swung fully, because a cell empties its bitline within 0.55 ns and all 16 columns of
+       a row were on.
+     - high
+     - Local wordlines by column position, so that a read opens four cells, and the bitline
+       precharge switched for the addressed position only. Bitline restore is 0.155 pJ and
+       data-line restore 0.266 pJ, the control 0.730 pJ with se at 0.279 pJ.
+     - energy bench, split by booked net
+   * - W3
+     - The access time at ss_cold and 105 C was 4.91 ns, 86 ps inside its limit, while
+       signoff's capacitance corner switches the kit's capacitor parameters only and leaves
+       every estimated and extracted wire capacitor nominal.
+     - high
+     - The access time aims at 4.5 ns at the worst corner and reads 3.49 ns at ss_cold and
+       105 C on the schematic slice. The capacitance corner stands on the pending list as a
+       tool item, and the crossings with every wire capacitor scaled by 1.15 and 0.85 wait
+       for the redrawn slice.
+     - access_time row; make crossings (not yet run with scaled wire)
+   * - W4
+     - The energy bench read words 63 and 62 in turn, so only addr0 toggled and 12 of 13
+       latches and the row decoder never switched.
+     - medium
+     - The judged reads alternate word 63 holding 0xf and word 0 holding 0x0, so every address
+       and dout bit toggles, at the costlier vhl_sel value; the mean over a seeded random
+       sequence is printed beside it (3.559 against 3.880 pJ at vhl_sel 0).
+     - energy bench
+   * - W5
+     - The documents put the 186% sense-energy ratio down to a baseline simulated without
+       wiring, while the drawn power-down slice itself had risen from 0.40 to 1.08 pJ.
+     - medium
+     - The baseline carries the slice's estimated wire. The power-down slice takes 0.334 pJ
+       against 0.601 pJ for the baseline at vhl_sel 0 (55.5%) and 0.327 against 0.602 pJ at
+       vhl_sel 1 (54.4%); the stretch row stays missed.
+     - sense bench
+   * - W6
+     - The ports table said that vhl_sel 1 gives less energy, while the energy bench read
+       more at 1 than at 0.
+     - low
+     - The documents give the measured figures: 3.839 pJ at vhl_sel 1 against 3.880 pJ at 0,
+       the slices 0.345 against 0.354 pJ each.
+     - energy bench at both values
+   * - X1
+     - The plan took 23 mV as four sigma of a Schmitt threshold, where it is about one
+       sigma of a minimum pfet, and the upper trip lay only 30 mV below the zero-split floor
+       at fs_cold in the measured development form.
+     - high
+     - The buffer's devices are sized by area (input pair 1 by 0.35 um, feedback 0.7 by
+       0.5 um), for an estimated trip sigma of 8.5 mV. The least nominal gap is 290 mV (DC,
+       ss_cold), 492 mV at fs, 1.98 V, and the upper trip stays 108 mV below the zero-split
+       bench's lowest output at fs_cold. Over 30 seeds at fs_cold with vhl_sel 1 pd never
+       falls with the wordline held off.
+     - rows trip_gap_samples, trip_gap_sigmas, trip_gap_sigmas_fs_high and the fs_cold
+       zerosplit mismatch rows
+   * - X2
+     - The upper pair's pd margin was 228 ps at fs_cold and 273 ps at ff and -40 C with the
+       drawn wire, and each sigma of trip spread moves pd by 65 to 100 ps.
+     - high
+     - Aim at 400 ps nominal for both pairs. The margin is 470 ps at fs_cold and 399 ps
+       least over 30 seeds there, but 310 ps at ff_hot and 223 ps at ff, 1.98 V, -40 C with
+       vhl_sel 1, so the aim stands on the pending list while every row holds.
+     - pd_after_data, pd_after_data_fast_cold and the ss_cold and fs_cold mismatch rows
+   * - X3
+     - Net by net the new detector, local wordlines and half wire still left about 3.5 pJ.
+     - high
+     - A budget by booked net with the control cuts named and measured one at a time. The
+       read takes 3.880 pJ, listed with its attempts.
+     - energy bench, split by booked net
+   * - X4
+     - Judging the energy on random reads would have eased the lock's stimulus by about
+       0.1 pJ.
+     - medium
+     - Judged on the all-toggle reads at the costlier vhl_sel value, with the random mean
+       printed beside it.
+     - energy bench
+   * - Z1
+     - The dummy's copy of the column-select gate drove one local wordline driver while a
+       real select line drives 16 and the mux inverter, so at ss_cold after a write the
+       dummy fell 0.8 ns before the far local wordline, and pre_b turned the precharge on
+       against a just-written cell that was still open.
+     - high
+     - The dummy's select line is a half-scale replica of a real one: half the select gate,
+       the dummy's driver with seven deselected nor input gates, half the mux inverter and
+       half the wire, so that its delay tracks a real line's.
+     - write_guard at every corner, read on the written word's local wordline
+   * - Z2
+     - With a three-input column select and a driver of the row driver's sizes the local
+       wordline rose 0.87 ns after wlen at ss_cold, against 0.19 ns for the single
+       wordline.
+     - medium
+     - A two-input column select of wlen and a static decode, and a four-stage local decode
+       sized for a path effort of about 200: 0.36 ns from wlen to the local wordline at
+       ss_cold.
+     - access_time row
