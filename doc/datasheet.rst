@@ -5,7 +5,7 @@ rutsa is a 64-word by 4-bit synchronous SRAM macro on SKY130 for register files.
 from one supply of 1.62 to 1.98 V over -40 to 105 C and is clocked at up to 50 MHz. A read
 is started by the rising clock edge and is ended by its own sense amplifiers, which cut
 their current once their outputs have swung. A power-on self-test block, delivered as
-synthesisable SystemVerilog beside the macro, chooses the detector threshold pair at reset.
+synthesisable SystemVerilog beside the macro, chooses the detector threshold at reset.
 
 Every figure below names the run that made it and whether it comes from transistors with
 the sense slice extracted from its layout (extracted), from transistors with every cell
@@ -14,6 +14,13 @@ one drawn sense slice, extracted with capacitance only, in each bit position, in
 schematic array, control and decoders with junction areas and estimated wire loads. The
 main figures come from the CI run of commit 48d140a (make test on a clean clone), called
 the CI run below.
+
+The detector has since been changed to a Schmitt buffer directly on each amplifier output,
+the wordlines split into local wordlines by column position, and the drawn slice set aside
+until it is redrawn. Operation, ports and power below describe that circuit, with figures
+from the schematic slice with estimated wire. The timing, offset, noise, model and layout
+sections still give the figures of the previous circuit (replica thresholds, extracted
+slice), each under the run that made it, until they are rerun on the redrawn slice.
 
 Ports
 -----
@@ -43,8 +50,8 @@ Ports
      - Write data.
    * - vhl_sel
      - input, static
-     - 1 selects the upper threshold pair of the detectors (earlier power-down, less
-       energy), 0 the lower pair (later power-down, more margin).
+     - 1 selects the upper trip of the detectors' Schmitt buffers (earlier power-down),
+       0 adds feedback for the lower trip (later power-down, more margin). Static.
    * - dout[3:0]
      - output
      - Read data, held from the end of one read until the next read changes it.
@@ -72,10 +79,9 @@ positions stay precharged through the access. wlen rises from the far end of the
 wire, the addressed position's column select rises, and with it that position's local
 wordline in the addressed row and se. The four opened cells discharge one bitline each,
 the split reaches the data lines through the column mux, and one output of each amplifier
-falls. Its data gate sets the dout latch, and later the selected Schmitt
-buffer trips and the detector pulls pd low. pd cuts the amplifier's tails, closes its
-threshold gates and resets its outputs, mirror nodes and tail nodes to vdd, where the
-tails stay until the next read. When all four pd are low, fb sets the done
+falls. Its data gate sets the dout latch, and later the Schmitt buffer on that output
+trips and the detector pulls pd low. pd cuts the amplifier's tails, and the outputs, mirror
+nodes and tail nodes are reset to vdd when se falls. When all four pd are low, fb sets the done
 latch, which ends wlen, the local wordline, the column select and se. A clock high phase gives
 exactly one access. A write drives one data line of each bit low through the column mux
 for the high phase and ends at the clock fall.
@@ -238,10 +244,13 @@ Power
 Read and write energy
 ~~~~~~~~~~~~~~~~~~~~~
 
-The energy bench runs the whole macro at tt, 1.8 V, 27 C and 50 MHz, with each block on a
-supply of its own (extracted, CI run). A read's energy is the charge of four reads of word
-63 and word 62 that each invert every dout bit, with the low phase that follows each. A
-write's is that of two writes that each invert every stored bit of their word.
+The energy bench runs the whole macro at tt, 1.8 V, 27 C and 50 MHz, with every named net of
+the core on a supply of its own (schematic slice with estimated wire, CI run of f8d0310). A
+read's energy is the charge of two reads that alternate between word 63 holding 0xf and word
+0 holding 0x0, so that every address bit and every dout bit changes, with the low phase that
+follows each. The random figure is the mean over reads of a seeded random sequence of
+addresses and stored data. A write's energy is that of two writes that each invert every
+stored bit of their word.
 
 .. list-table::
    :header-rows: 1
@@ -252,45 +261,95 @@ write's is that of two writes that each invert every stored bit of their word.
      - vhl_sel 1
      - limit
    * - read energy (pJ)
-     - 7.61
-     - 7.65
+     - 3.83
+     - 3.79
      - 3.0 (missed)
+   * - random reads (pJ)
+     - 3.53
+     - 3.49
+     -
    * - write energy (pJ)
-     - 2.87
-     - 2.86
+     - 1.98
+     - 1.97
      -
 
-At vhl_sel 1 a read splits as 0.75 pJ for the array, 1.56 pJ for the control, input
-latches and decoders (0.54 pJ of it on se), 4.60 pJ for the four slices, 0.40 pJ for the
-write drivers with the data-line precharge and 0.34 pJ for the dout latches. The slices'
-share is large because the amplifier stays on until pd, which on the drawn wiring falls
-about 4 ns after its output (design notes). The read energy misses its limit and stands on
-signoff/pending.
+A read at vhl_sel 0 splits by net as follows (pJ).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - net
+     - energy
+   * - bitline restore
+     - 0.156
+   * - data-line restore
+     - 0.266
+   * - se
+     - 0.279
+   * - pre_b
+     - 0.098
+   * - latch enable
+     - 0.164
+   * - wlen
+     - 0.092
+   * - clock buffer
+     - 0.037
+   * - wdrv
+     - -0.001
+   * - rest of the control
+     - 0.053
+   * - input latches
+     - 0.158
+   * - predecode
+     - 0.154
+   * - row selects and local wordlines
+     - 0.156
+   * - column selects
+     - 0.264
+   * - precharge selects
+     - 0.061
+   * - slice 0
+     - 0.354
+   * - slice 1
+     - 0.354
+   * - slice 2
+     - 0.354
+   * - slice 3
+     - 0.354
+   * - dout latches into 20 fF
+     - 0.480
+   * - read
+     - 3.833
+
+The read energy misses its limit and stands on signoff/pending with the attempts of the
+design notes. The lower trip (vhl_sel 0) keeps each amplifier on a little longer, so a read
+costs 0.041 pJ more there than at vhl_sel 1.
 
 Sense energy
 ~~~~~~~~~~~~
 
-.. image:: plots/sense_energy.png
+The sense bench books one slice's amplifier and detector on the sense supply and sets beside
+it a held-on baseline: the same amplifier with its pd gate tied to vdd and se held through
+the clock-high half, carrying the same estimated wire (5 fF on each output and mirror node,
+11 fF on se) and sharing the data lines. At 50 MHz the power-down slice takes 0.332 pJ a
+read against 0.601 pJ at vhl_sel 0 (55.2%), and 0.325 against 0.601 pJ at vhl_sel 1 (54.1%),
+against the stretch limit of 40% (sense bench, CI run of f8d0310). The plot below is the
+sweep over clock frequency of the previous circuit (``make sense-sweep`` on commit 97be2e6,
+extracted slice of the replica-threshold detector against a baseline without wiring), which
+has not been rerun.
 
-Energy of one slice's amplifier, threshold cells and detector per read against the clock
-frequency, beside a held-on baseline: the same amplifier with its pd gate tied to vdd and
-se held through the clock-high half (``make sense-sweep`` on commit 97be2e6, tt,
-extracted power-down slice, schematic baseline amplifier without wiring). The power-down
-amplifier draws 1.08 pJ a read at every frequency, because it is off once pd falls, while
-the baseline's energy grows with the high phase. At 50 MHz, where the stretch row is
-judged, the power-down amplifier draws 186% of the baseline at vhl_sel 0 and 183% at vhl_sel 1
-(limit 40%, missed). The baseline has no drawn wiring, so the ratio overstates what the power-down
-saves against a drawn baseline. The two cross near 26 MHz, and the ratio falls below 40%
-only at 10 MHz (38%).
+.. image:: plots/sense_energy.png
 
 Idle current
 ~~~~~~~~~~~~
 
-The idle bench ramps the supply, writes and reads word 63, then stops the clock low with
-the macro deselected and reads the supply current over the last 20 ns of a 600 ns tail.
-The 20 ns before read within 1% of it at every corner, so the macro has settled (``make
-idle`` on commit 97be2e6, extracted, maximum step 100 ps). Runs of the same bench at tt with
-a maximum step of 300 ps and 1 ns read 1.6% and 2.2% lower.
+These figures are those of the previous circuit (replica thresholds, extracted slice). The
+idle bench ramps the supply, writes and reads word 63, then stops the clock low with the
+macro deselected and reads the supply current over the last 20 ns of a 600 ns tail. The 20
+ns before read within 1% of it at every corner, so the macro has settled (``make idle`` on
+commit 97be2e6, extracted, maximum step 100 ps). Runs of the same bench at tt with a maximum
+step of 300 ps and 1 ns read 1.6% and 2.2% lower.
 
 .. list-table::
    :header-rows: 1
@@ -318,11 +377,10 @@ a maximum step of 300 ps and 1 ns read 1.6% and 2.2% lower.
 Current after power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each amplifier draws 0.71 uA (vhl_sel 0) and 0.75 uA (vhl_sel 1) from its sense supply
-3 ns after its pd falls at ff_hot (column bench, extracted, CI run), against a limit of
-0.5 uA. After se falls, the threshold cells' y nodes recover slowly through their
-replicas, and that recovery sets the current (design notes). The row stands on
-signoff/pending.
+Each amplifier draws 0.40 uA (vhl_sel 0) and 0.37 uA (vhl_sel 1) from its sense supply 3 ns
+after its pd falls at ff_hot (column bench, CI run of f8d0310), against a limit of 0.5 uA.
+At the slow crossings se falls about 1 ns after pd, so that window holds the outputs' reset
+(README, Crossings).
 
 Sense amplifier
 ---------------

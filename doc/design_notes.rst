@@ -1650,3 +1650,23 @@ local wordline drivers are still the bulk of what the local decode added. The ch
 at sf_hot (`signoff sim signoff/rutsa.toml checkerboard --corner sf_hot --samples 0`) reads
 no errors on commit f02907b and took 1506 s of analysis, against the 1769 s of commit cb9f999
 on an earlier state of the machine.
+
+Column fixture on the schematic slice and the local wordlines
+-------------------------------------------------------------
+
+The column fixture still hung 117 fF on se for the other three slices, the charge of three
+drawn slices and the macro's wire, and 31 fF on vhl. A schematic slice takes about 19 fF on
+se (its switch gates and the 11 fF wire estimate) and 3.2 fF on vhl_sel, so the fixture now
+carries 67 fF and 20 fF. The column, zerosplit and sense decks kept a row driver of the single
+wordline, which nothing in the fixture used after the split, and zerosplit held the row off
+through it, so its reads flagged no_wordline would have opened the cell. Row 15's row select
+now takes its first predecode input from the deck: tied low in the column and sense decks,
+and driven from wl_allow in zerosplit. The column checker reads each write's guard on the
+local wordline of the written word (wl15_2 for word 62, wl15_3 for word 63).
+
+On commit 95a918a (`signoff sim signoff/rutsa.toml column zerosplit --corner C --samples 0
+--at vhl_sel=0,1`) the column reads without error and pd falls once at tt, ss_cold, ff_hot,
+fs_cold and sf_hot, with the least pd margin 309.6 ps at ff_hot and 222.8 ps at ff, 1.98 V,
+-40 C (vhl_sel 1), 0.398 and 0.374 uA 3 ns after pd at ff_hot, and a write guard of at
+least 475 ps (ff_hot). With the wordline held off pd never falls and dout never changes, and
+the lowest output is 0.510 V at ss_cold.
