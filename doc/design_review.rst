@@ -18,7 +18,8 @@ review of the drawn slice, which measured its energy device by device and tried 
 forms in a development copy of the column fixture, and rows X1 to X4 from a reading of the
 resulting plan without simulation. Rows Z1 and Z2 come from a fresh reviewer who worked the
 proposed detector, local wordlines and precharge by column position through small ngspice
-decks of its own before they were built. Each row names
+decks of its own before they were built. The figures that rows W1 to Z2 give for the fixed
+circuit come from the CI run of commit f8d0310 and the runs that the design notes name. Each row names
 the bench or row that now covers the case; where that bench has not run at every corner
 yet, the row says so.
 
@@ -375,8 +376,8 @@ yet, the row says so.
      - high
      - A Schmitt buffer directly on each amplifier output, a high-skew nand and a dynamic
        inverter with keeper; pd on the tail feet, every reset on se alone. The detector
-       takes 1.20 and 1.14 ns at tt (vhl_sel 0 and 1), and a slice's sense supply 0.334 and
-       0.327 pJ a read, on the schematic slice with estimated wire. The read energy row
+       takes 1.20 and 1.14 ns at tt (vhl_sel 0 and 1), and a slice's sense supply 0.332 and
+       0.325 pJ a read, on the schematic slice with estimated wire. The read energy row
        still misses (design notes, read energy by booked net).
      - energy, sense and slice benches; zerosplit and column rows at every corner and over
        30 seeds at ss_cold and fs_cold
@@ -386,15 +387,15 @@ yet, the row says so.
        a row were on.
      - high
      - Local wordlines by column position, so that a read opens four cells, and the bitline
-       precharge switched for the addressed position only. Bitline restore is 0.155 pJ and
-       data-line restore 0.266 pJ, the control 0.730 pJ with se at 0.279 pJ.
+       precharge switched for the addressed position only. Bitline restore is 0.156 pJ and
+       data-line restore 0.266 pJ, the control 0.723 pJ with se at 0.279 pJ.
      - energy bench, split by booked net
    * - W3
      - The access time at ss_cold and 105 C was 4.91 ns, 86 ps inside its limit, while
        signoff's capacitance corner switches the kit's capacitor parameters only and leaves
        every estimated and extracted wire capacitor nominal.
      - high
-     - The access time aims at 4.5 ns at the worst corner and reads 3.49 ns at ss_cold and
+     - The access time aims at 4.5 ns at the worst corner and reads 3.47 ns at ss_cold and
        105 C on the schematic slice. The capacitance corner stands on the pending list as a
        tool item, and the crossings with every wire capacitor scaled by 1.15 and 0.85 wait
        for the redrawn slice.
@@ -405,22 +406,21 @@ yet, the row says so.
      - medium
      - The judged reads alternate word 63 holding 0xf and word 0 holding 0x0, so every address
        and dout bit toggles, at the costlier vhl_sel value; the mean over a seeded random
-       sequence is printed beside it (3.559 against 3.880 pJ at vhl_sel 0).
+       sequence is printed beside it (3.534 against 3.833 pJ at vhl_sel 0).
      - energy bench
    * - W5
      - The documents put the 186% sense-energy ratio down to a baseline simulated without
        wiring, while the drawn power-down slice itself had risen from 0.40 to 1.08 pJ.
      - medium
-     - The baseline carries the slice's estimated wire. The power-down slice takes 0.334 pJ
-       against 0.601 pJ for the baseline at vhl_sel 0 (55.5%) and 0.327 against 0.602 pJ at
-       vhl_sel 1 (54.4%); the stretch row stays missed.
+     - The baseline carries the slice's estimated wire. The power-down slice takes 0.332 pJ
+       against 0.601 pJ for the baseline at vhl_sel 0 (55.2%) and 0.325 against 0.601 pJ at
+       vhl_sel 1 (54.1%); the stretch row stays missed.
      - sense bench
    * - W6
      - The ports table said that vhl_sel 1 gives less energy, while the energy bench read
        more at 1 than at 0.
      - low
-     - The documents give the measured figures: 3.839 pJ at vhl_sel 1 against 3.880 pJ at 0,
-       the slices 0.345 against 0.354 pJ each.
+     - The documents give the measured figures: 3.792 pJ at vhl_sel 1 against 3.833 pJ at 0.
      - energy bench at both values
    * - X1
      - The plan took 23 mV as four sigma of a Schmitt threshold, where it is about one
@@ -438,15 +438,15 @@ yet, the row says so.
      - The upper pair's pd margin was 228 ps at fs_cold and 273 ps at ff and -40 C with the
        drawn wire, and each sigma of trip spread moves pd by 65 to 100 ps.
      - high
-     - Aim at 400 ps nominal for both pairs. The margin is 470 ps at fs_cold and 399 ps
-       least over 30 seeds there, but 310 ps at ff_hot and 223 ps at ff, 1.98 V, -40 C with
+     - Aim at 400 ps nominal for both pairs. The margin is 473 ps at fs_cold and 402 ps
+       least over 30 seeds there, but 315 ps at ff_hot and 224 ps at ff, 1.98 V, -40 C with
        vhl_sel 1, so the aim stands on the pending list while every row holds.
      - pd_after_data, pd_after_data_fast_cold and the ss_cold and fs_cold mismatch rows
    * - X3
      - Net by net the new detector, local wordlines and half wire still left about 3.5 pJ.
      - high
      - A budget by booked net with the control cuts named and measured one at a time. The
-       read takes 3.880 pJ, listed with its attempts.
+       read takes 3.833 pJ, listed with its attempts.
      - energy bench, split by booked net
    * - X4
      - Judging the energy on random reads would have eased the lock's stimulus by about

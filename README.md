@@ -65,7 +65,7 @@ The figures below come from `.ci/run` on a clean clone of commit f8d0310 on 2026
 
 The Schmitt detector fires pd 1.20 ns (vhl_sel 0) and 1.14 ns (vhl_sel 1) after the falling output crosses half the supply at tt (slice bench), where the replica thresholds of the drawn slice took 3.86 ns. The access time at ss_cold and 105 C is 3.47 ns, inside the aim of 4.5 ns that allows for wire capacitance which signoff's capacitance corner leaves nominal. The read energy fell from 7.65 pJ on the drawn slice to 3.83 pJ on the schematic slice with estimated wire, and still misses 3.0 pJ. Its split by net is in the datasheet (Power), and it stands on signoff/pending with its attempts in the design notes. Against the held-on baseline carrying the same wire, a slice's sense supply takes 0.332 pJ against 0.601 pJ a read at vhl_sel 0 (55.2%) and 0.325 against 0.601 pJ at vhl_sel 1 (54.1%), so the stretch row misses 40%. The lower trip costs a little more than the upper one: 3.83 pJ a read at vhl_sel 0 against 3.79 pJ at 1.
 
-The upper trip sits at least 290 mV below the zero-split floor in DC at every corner and 492 mV at fs, 1.98 V, about 34 times the buffer's estimated trip sigma of 8.5 mV, and 108 mV below the lowest output that the zerosplit bench sees when se rises at fs_cold. The pd margin aims at 400 ps for both vhl_sel values and reaches it at tt, ss_cold, fs_cold and over the 30 seeds at ss_cold and fs_cold, but reads 310 ps at ff_hot and 223 ps at ff, 1.98 V, -40 C with vhl_sel at 1, which stands on signoff/pending while every row's 200 ps holds.
+The upper trip sits at least 290 mV below the zero-split floor in DC at every corner and 492 mV at fs, 1.98 V, about 34 times the buffer's estimated trip sigma of 8.5 mV, and 108 mV below the lowest output that the zerosplit bench sees when se rises at fs_cold. The pd margin aims at 400 ps for both vhl_sel values and reaches it at tt, ss_cold, fs_cold, sf_hot and over the 30 seeds at ss_cold and fs_cold (402 ps least), but reads 315 ps at ff_hot and 224 ps at ff, 1.98 V, -40 C with vhl_sel at 1, which stands on signoff/pending while every row's 200 ps holds.
 
 Three planted faults are caught: the dout latch's data gates wired to the swapped amplifier outputs fail pd_after_data, the self-test's compare that ignores dout[3] fails post_bench, and the amplifier's first long tail device entered at L=1.5 instead of 1 fails slice_resolve_skew (about 200 ps against 100) and moves the model's resolve delay at tt from 0.661 to 0.860 ns. The layout fault waits for the redrawn slice. `signoff run --release` has not been tried on this circuit. The last try, on b8d69f2, ended in SIGNOFF FAIL for the macro. No release is cut.
 
