@@ -2,7 +2,7 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
-SEQUENCES := readwrite column zerosplit sense startup idle
+SEQUENCES := readwrite column sense startup idle
 STIMULI := $(patsubst %,build/benches/%_stim.spice,$(SEQUENCES) checkerboard hold energy)
 CONFIGS := $(wildcard signoff/*.toml)
 
@@ -112,7 +112,7 @@ crossings: build
 	  corner=$${crossing%%:*}; temp=$${crossing#*:}; \
 	  signoff sim benches/crossings.toml offset --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner/offset; \
-	  signoff sim benches/crossings.toml column zerosplit readwrite --corner $$corner --samples 0 \
+	  signoff sim benches/crossings.toml column readwrite --corner $$corner --samples 0 \
 	    --at temp=$$temp --at vhl_sel=1 -j $(JOBS) --out build/crossings/$$corner/benches; \
 	done 2>&1 | tee build/crossings/crossings.log
 

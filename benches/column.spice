@@ -3,6 +3,15 @@
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/slice.spice
 
+* a deselected local wordline driver as its select line sees it: M1, M2 and M4 of the
+* wordline driver at its sizes, with row_b at vdd and the nor output held at vss, where
+* the driver's row_b nfet holds it
+.subckt deselected_driver vdd vss csel_b
+XM1 nor_p vdd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XM2 vss csel_b nor_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XM4 vss csel_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+.ends deselected_driver
+
 vground vss 0 0
 vsense vdd_sense 0 {vdd}
 
@@ -33,67 +42,69 @@ xrowload1 vdd vss wl15_1 dummy_row
 xrowload2 vdd vss wl15_2 dummy_row
 xrowload3 vdd vss wl15_3 dummy_row
 
-* the drivers of rows 0 to 14 on each select line, deselected, and the line's wire
-xline0_0 vdd vss vdd csel0_b idle0_0 wordline_driver
-xline0_1 vdd vss vdd csel0_b idle0_1 wordline_driver
-xline0_2 vdd vss vdd csel0_b idle0_2 wordline_driver
-xline0_3 vdd vss vdd csel0_b idle0_3 wordline_driver
-xline0_4 vdd vss vdd csel0_b idle0_4 wordline_driver
-xline0_5 vdd vss vdd csel0_b idle0_5 wordline_driver
-xline0_6 vdd vss vdd csel0_b idle0_6 wordline_driver
-xline0_7 vdd vss vdd csel0_b idle0_7 wordline_driver
-xline0_8 vdd vss vdd csel0_b idle0_8 wordline_driver
-xline0_9 vdd vss vdd csel0_b idle0_9 wordline_driver
-xline0_10 vdd vss vdd csel0_b idle0_10 wordline_driver
-xline0_11 vdd vss vdd csel0_b idle0_11 wordline_driver
-xline0_12 vdd vss vdd csel0_b idle0_12 wordline_driver
-xline0_13 vdd vss vdd csel0_b idle0_13 wordline_driver
-xline0_14 vdd vss vdd csel0_b idle0_14 wordline_driver
-xline1_0 vdd vss vdd csel1_b idle1_0 wordline_driver
-xline1_1 vdd vss vdd csel1_b idle1_1 wordline_driver
-xline1_2 vdd vss vdd csel1_b idle1_2 wordline_driver
-xline1_3 vdd vss vdd csel1_b idle1_3 wordline_driver
-xline1_4 vdd vss vdd csel1_b idle1_4 wordline_driver
-xline1_5 vdd vss vdd csel1_b idle1_5 wordline_driver
-xline1_6 vdd vss vdd csel1_b idle1_6 wordline_driver
-xline1_7 vdd vss vdd csel1_b idle1_7 wordline_driver
-xline1_8 vdd vss vdd csel1_b idle1_8 wordline_driver
-xline1_9 vdd vss vdd csel1_b idle1_9 wordline_driver
-xline1_10 vdd vss vdd csel1_b idle1_10 wordline_driver
-xline1_11 vdd vss vdd csel1_b idle1_11 wordline_driver
-xline1_12 vdd vss vdd csel1_b idle1_12 wordline_driver
-xline1_13 vdd vss vdd csel1_b idle1_13 wordline_driver
-xline1_14 vdd vss vdd csel1_b idle1_14 wordline_driver
-xline2_0 vdd vss vdd csel2_b idle2_0 wordline_driver
-xline2_1 vdd vss vdd csel2_b idle2_1 wordline_driver
-xline2_2 vdd vss vdd csel2_b idle2_2 wordline_driver
-xline2_3 vdd vss vdd csel2_b idle2_3 wordline_driver
-xline2_4 vdd vss vdd csel2_b idle2_4 wordline_driver
-xline2_5 vdd vss vdd csel2_b idle2_5 wordline_driver
-xline2_6 vdd vss vdd csel2_b idle2_6 wordline_driver
-xline2_7 vdd vss vdd csel2_b idle2_7 wordline_driver
-xline2_8 vdd vss vdd csel2_b idle2_8 wordline_driver
-xline2_9 vdd vss vdd csel2_b idle2_9 wordline_driver
-xline2_10 vdd vss vdd csel2_b idle2_10 wordline_driver
-xline2_11 vdd vss vdd csel2_b idle2_11 wordline_driver
-xline2_12 vdd vss vdd csel2_b idle2_12 wordline_driver
-xline2_13 vdd vss vdd csel2_b idle2_13 wordline_driver
-xline2_14 vdd vss vdd csel2_b idle2_14 wordline_driver
-xline3_0 vdd vss vdd csel3_b idle3_0 wordline_driver
-xline3_1 vdd vss vdd csel3_b idle3_1 wordline_driver
-xline3_2 vdd vss vdd csel3_b idle3_2 wordline_driver
-xline3_3 vdd vss vdd csel3_b idle3_3 wordline_driver
-xline3_4 vdd vss vdd csel3_b idle3_4 wordline_driver
-xline3_5 vdd vss vdd csel3_b idle3_5 wordline_driver
-xline3_6 vdd vss vdd csel3_b idle3_6 wordline_driver
-xline3_7 vdd vss vdd csel3_b idle3_7 wordline_driver
-xline3_8 vdd vss vdd csel3_b idle3_8 wordline_driver
-xline3_9 vdd vss vdd csel3_b idle3_9 wordline_driver
-xline3_10 vdd vss vdd csel3_b idle3_10 wordline_driver
-xline3_11 vdd vss vdd csel3_b idle3_11 wordline_driver
-xline3_12 vdd vss vdd csel3_b idle3_12 wordline_driver
-xline3_13 vdd vss vdd csel3_b idle3_13 wordline_driver
-xline3_14 vdd vss vdd csel3_b idle3_14 wordline_driver
+* the drivers of rows 0 to 14 on each select line, deselected, and the line's wire. A
+* deselected driver's row_b is high, so its nor output and both inverters stay still and the
+* line sees only the nor's two csel_b gates: each is drawn as those devices alone
+xline0_0 vdd vss csel0_b deselected_driver
+xline0_1 vdd vss csel0_b deselected_driver
+xline0_2 vdd vss csel0_b deselected_driver
+xline0_3 vdd vss csel0_b deselected_driver
+xline0_4 vdd vss csel0_b deselected_driver
+xline0_5 vdd vss csel0_b deselected_driver
+xline0_6 vdd vss csel0_b deselected_driver
+xline0_7 vdd vss csel0_b deselected_driver
+xline0_8 vdd vss csel0_b deselected_driver
+xline0_9 vdd vss csel0_b deselected_driver
+xline0_10 vdd vss csel0_b deselected_driver
+xline0_11 vdd vss csel0_b deselected_driver
+xline0_12 vdd vss csel0_b deselected_driver
+xline0_13 vdd vss csel0_b deselected_driver
+xline0_14 vdd vss csel0_b deselected_driver
+xline1_0 vdd vss csel1_b deselected_driver
+xline1_1 vdd vss csel1_b deselected_driver
+xline1_2 vdd vss csel1_b deselected_driver
+xline1_3 vdd vss csel1_b deselected_driver
+xline1_4 vdd vss csel1_b deselected_driver
+xline1_5 vdd vss csel1_b deselected_driver
+xline1_6 vdd vss csel1_b deselected_driver
+xline1_7 vdd vss csel1_b deselected_driver
+xline1_8 vdd vss csel1_b deselected_driver
+xline1_9 vdd vss csel1_b deselected_driver
+xline1_10 vdd vss csel1_b deselected_driver
+xline1_11 vdd vss csel1_b deselected_driver
+xline1_12 vdd vss csel1_b deselected_driver
+xline1_13 vdd vss csel1_b deselected_driver
+xline1_14 vdd vss csel1_b deselected_driver
+xline2_0 vdd vss csel2_b deselected_driver
+xline2_1 vdd vss csel2_b deselected_driver
+xline2_2 vdd vss csel2_b deselected_driver
+xline2_3 vdd vss csel2_b deselected_driver
+xline2_4 vdd vss csel2_b deselected_driver
+xline2_5 vdd vss csel2_b deselected_driver
+xline2_6 vdd vss csel2_b deselected_driver
+xline2_7 vdd vss csel2_b deselected_driver
+xline2_8 vdd vss csel2_b deselected_driver
+xline2_9 vdd vss csel2_b deselected_driver
+xline2_10 vdd vss csel2_b deselected_driver
+xline2_11 vdd vss csel2_b deselected_driver
+xline2_12 vdd vss csel2_b deselected_driver
+xline2_13 vdd vss csel2_b deselected_driver
+xline2_14 vdd vss csel2_b deselected_driver
+xline3_0 vdd vss csel3_b deselected_driver
+xline3_1 vdd vss csel3_b deselected_driver
+xline3_2 vdd vss csel3_b deselected_driver
+xline3_3 vdd vss csel3_b deselected_driver
+xline3_4 vdd vss csel3_b deselected_driver
+xline3_5 vdd vss csel3_b deselected_driver
+xline3_6 vdd vss csel3_b deselected_driver
+xline3_7 vdd vss csel3_b deselected_driver
+xline3_8 vdd vss csel3_b deselected_driver
+xline3_9 vdd vss csel3_b deselected_driver
+xline3_10 vdd vss csel3_b deselected_driver
+xline3_11 vdd vss csel3_b deselected_driver
+xline3_12 vdd vss csel3_b deselected_driver
+xline3_13 vdd vss csel3_b deselected_driver
+xline3_14 vdd vss csel3_b deselected_driver
 ccsel0_b csel0_b vss 10f
 ccsel1_b csel1_b vss 10f
 ccsel2_b csel2_b vss 10f

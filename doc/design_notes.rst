@@ -1670,3 +1670,52 @@ fs_cold and sf_hot, with the least pd margin 309.6 ps at ff_hot and 222.8 ps at 
 -40 C (vhl_sel 1), 0.398 and 0.374 uA 3 ns after pd at ff_hot, and a write guard of at
 least 475 ps (ff_hot). With the wordline held off pd never falls and dout never changes, and
 the lowest output is 0.510 V at ss_cold.
+
+CPU of the sign-off run on this machine
+---------------------------------------
+
+The CI run of f8d0310 took 547.1 CPU-minutes with six runs at once, three times the budget
+of 180. Most of the gap is the machine: the first 30 ns of the readwrite bench at tt took
+15.1 ms of CPU a Newton iteration on commit 5797461 (three runs at once, `signoff sim
+signoff/rutsa.toml readwrite --corner tt --samples 0 --at vhl_sel=0` with the deck cut
+short) and 15.4 ms on today's circuit (one run, the CI run's deck cut short), against 6.3 ms
+recorded for the circuit of 741b1b6 on the machine that measured the 182.2 CPU-minutes of
+48d140a. Six runs at once inflate the time of an iteration by 0 to 30%, not twice: the CI
+run's readwrite at tt took 20.2 ms an iteration. Of the time in an iteration, 70% is the
+device load and 10% the matrix factor (ngspice's `rusage all`), and a device that holds
+still costs about as much as one that switches, so the time goes with the device count
+and the iterations.
+
+Three cuts were tried.
+
+The column fixture hung 60 whole local wordline drivers, deselected, on its select lines for
+their gate load. Only their nor's two csel_b gates load the line while row_b is high, so
+each is now those devices and the nor's row_b pfet alone, 3 of 8 (`deselected_driver` in the
+fixture). A development copy of the column run at tt and vhl_sel 0 took 50.4 s of analysis
+against 69.1 s, in 10100 iterations against 10254.
+
+The zerosplit bench ran the same fixture in 100 runs of its own, the same corners, seeds and
+vhl_sel values as 100 of the column bench's 103. Its two reads with the wordline held off
+now follow the column sequence's first real read of each value, and the column deck drives
+row 15's select from wl_allow, so the column bench prints pd_falls, dout_changes and
+sa_min_v beside its own figures and the zerosplit rows read them. These reads now run at
+the column bench's 70 ps step in place of 200 ps. On the trimmed fixture the column run at
+tt and vhl_sel 0 (`signoff sim signoff/rutsa.toml column --corner tt --samples 0 --at
+vhl_sel=0`) took 57.3 s of analysis in 12551 iterations, against 69.5 s for the column run
+and 34 s for the zerosplit run before. Its figures moved little: pd margin 481.5 ps against
+484.5, current 3 ns after pd 0.169 uA against 0.165, write guard 777.0 ps against 777.1,
+pd while latched 0.022 V, and the lowest output with no wordline 0.690 V against 0.693 V at
+200 ps.
+
+Looser convergence tolerances were measured on development copies of the readwrite deck
+cut at 145 ns, past the first read of word 63, and of the checkerboard cut at 200 ns, at tt.
+vntol=1e-4 took 6% of the readwrite iterations off and left its access time within 0.3 ps;
+with abstol=1e-10 it took 9% off the checkerboard's. chgtol=1e-16 at a 300 ps or 1 ns step
+took 77% and 80% more iterations than the 70 ps step, and trtol=1 at 300 ps 23% more, so
+the error control of ngspice does not buy a longer step. None of these was taken: they
+save less than a tenth and each would move every figure against the fine-step reference.
+
+The budget stays on signoff/pending. With the column and zerosplit runs merged, the
+sign-off's analyses on this machine come to about 370 CPU-minutes at one run's speed: 21
+readwrite runs of about 330 s, 5 checkerboard runs of about 1330 s and 103 column runs of
+about 57 s are 324 of them.

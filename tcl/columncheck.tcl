@@ -8,8 +8,8 @@
 # pd_low_v (pd's highest level from 100 ps after it settles below 10% of vdd, or 200 ps
 # after its fall, until se starts to fall) and write_guard_ps (far wordline off before the
 # latches open).
-# reads flagged no_wordline: pd_falls, dout_changes and sa_min_v (the lowest amplifier output
-# in their high phase, the zero-split floor as simulated)
+# reads flagged no_wordline, where a sequence has them: pd_falls, dout_changes and sa_min_v
+# (the lowest amplifier output in their high phase, the zero-split floor as simulated)
 
 set here [file dirname [info script]]
 source [file join $here wave.tcl]
@@ -120,7 +120,6 @@ proc check {sequence_path wave_path vdd} {
         puts "pd_falls = $pd_falls"
         puts "dout_changes = $dout_changes"
         puts "sa_min_v = [format %.4f [wave::least $floors]]"
-        return
     }
     puts "errors = $errors"
     puts "apd_misfires = $misfires"

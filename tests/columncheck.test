@@ -41,6 +41,11 @@ test columncheck-zerosplit-fired {an offset that fires pd and moves dout is coun
     list [dict get $figures pd_falls] [dict get $figures dout_changes] [dict get $figures sa_min_v]
 } -result {1 1 0.3000}
 
+test columncheck-both {a sequence with held-off reads gives the real reads' figures too} -body {
+    set figures [run_checker columncheck.tcl [file join $cases zerosplit.seq] [pwl_to_wave zerosplit_good]]
+    list [dict exists $figures pd_falls] [dict get $figures errors] [dict get $figures apd_misfires]
+} -result {1 0 0}
+
 test columncheck-inverted {dout moving the wrong way is an error and leaves no margin} -body {
     set figures [column_figures column_inverted]
     list [dict get $figures errors] [expr {[dict get $figures pd_margin_ps] < -5000.0}]

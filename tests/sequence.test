@@ -31,7 +31,7 @@ test sequence-empty {a sequence with no access fails} -body {
 
 test stimulus-monotonic {every source's breakpoints rise in time} -body {
     global root
-    set text [exec tclsh [file join $root tcl stimulus.tcl] [file join $root benches zerosplit.seq]]
+    set text [exec tclsh [file join $root tcl stimulus.tcl] [file join $root benches column.seq]]
     set bad {}
     foreach line [split $text "\n"] {
         if {![regexp {^v\S+ \S+ 0 pwl\((.*)\)$} $line -> points]} {
