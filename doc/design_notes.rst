@@ -1719,3 +1719,16 @@ The budget stays on signoff/pending. With the column and zerosplit runs merged, 
 sign-off's analyses on this machine come to about 370 CPU-minutes at one run's speed: 21
 readwrite runs of about 330 s, 5 checkerboard runs of about 1330 s and 103 column runs of
 about 57 s are 324 of them.
+
+Read energy: the attempts on this design
+----------------------------------------
+
+The read energy row (3.0 pJ at tt) was missed on the Schmitt detector and the local
+wordlines after three changes, each measured on the energy bench at tt and vhl_sel 0 and
+recorded above: the control drivers cut for their lighter nets (3.980 to 3.909 pJ on a
+development copy of the deck, control drivers for the lighter nets), the dummy's select line
+as a half-scale replica (3.880 pJ on the whole bench, same section), and the decode sized to
+its loads (3.821 pJ, then 3.833 pJ with the dummy's heavier line, decode sized to its
+loads). The CI run of f8d0310 read 3.833 pJ. What is left over budget is the latches and
+decoders (0.79 pJ against 0.35), the four slices (1.42 pJ against 1.20) and the dout
+latches (0.48 pJ against 0.30).
