@@ -105,6 +105,9 @@ reference: build
 # recorded in the log and the next crossing runs
 CROSSINGS := ss_hot_low:105 sf_cold_low:-40 ff_hot_low:105 fs_hot_high:105 ff_cold_high:-40 \
   tt_rc_high:27 tt_rc_low:27
+# signoff's capacitance corner leaves every wire capacitor nominal, so the slow and fast ends
+# also run with the estimated wire scaled by wire_scale
+WIRE_CROSSINGS := ss_hot_low:105:1.15 ff_cold_high:-40:0.85
 crossings: build
 	rm -rf build/crossings
 	mkdir -p build/crossings
@@ -115,6 +118,12 @@ crossings: build
 	  signoff sim benches/crossings.toml column readwrite --corner $$corner --samples 0 \
 	    --at temp=$$temp --at vhl_sel=1 -j $(JOBS) --out build/crossings/$$corner/benches; \
 	done 2>&1 | tee build/crossings/crossings.log
+	for crossing in $(WIRE_CROSSINGS); do \
+	  corner=$${crossing%%:*}; rest=$${crossing#*:}; temp=$${rest%%:*}; scale=$${rest#*:}; \
+	  signoff sim benches/crossings.toml column readwrite --corner $$corner --samples 0 \
+	    --at temp=$$temp --at vhl_sel=0,1 --at wire_scale=$$scale -j $(JOBS) \
+	    --out build/crossings/$${corner}_wire/benches; \
+	done 2>&1 | tee -a build/crossings/crossings.log
 
 # the model's access time at tt across supply and temperature from its block runs alone,
 # and its plot against the readwrite runs of a sign-off folder; outside CI. The block mode

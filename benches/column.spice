@@ -32,7 +32,7 @@ xcol vdd vdd vss a0 a1 wlen pre_b csel0_b csel1_b csel2_b csel3_b dsel_b
 * each position. Each local wordline carries its column here and one local wordline's load
 * for the other three bits, two access gates more than they have
 xselect15 vdd vss row15_low_b vss row15_b row_select
-crow15_b row15_b vss 2f
+crow15_b row15_b vss {2f*wire_scale}
 xwordline15_0 vdd vss row15_b csel0_b wl15_0 wordline_driver
 xwordline15_1 vdd vss row15_b csel1_b wl15_1 wordline_driver
 xwordline15_2 vdd vss row15_b csel2_b wl15_2 wordline_driver
@@ -105,15 +105,15 @@ xline3_11 vdd vss csel3_b deselected_driver
 xline3_12 vdd vss csel3_b deselected_driver
 xline3_13 vdd vss csel3_b deselected_driver
 xline3_14 vdd vss csel3_b deselected_driver
-ccsel0_b csel0_b vss 10f
-ccsel1_b csel1_b vss 10f
-ccsel2_b csel2_b vss 10f
-ccsel3_b csel3_b vss 10f
+ccsel0_b csel0_b vss {10f*wire_scale}
+ccsel1_b csel1_b vss {10f*wire_scale}
+ccsel2_b csel2_b vss {10f*wire_scale}
+ccsel3_b csel3_b vss {10f*wire_scale}
 
 * dummy wordline, as in the row decoder, on a select line of a little over half a real one's load
 xdummy vdd vss vss dsel_b dwl wordline_driver
 xdummyload vdd vss dwl dummy_row
-cdsel_b dsel_b vss 6f
+cdsel_b dsel_b vss {6f*wire_scale}
 
 * columns 12 to 15 at positions 0 to 3, rows 0 to 14 off
 xcolumn12 vdd vss pre0_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_0 bl0 blb0 column
@@ -131,19 +131,19 @@ cload dout3 vss 20f
 * estimate), 4.9 fF on each csel and 3.2 fF on vhl, and the macro adds 10 fF of wire to each.
 * Each precharge select carries three more columns and 64 um of wire, pre_b three write
 * drivers and its wire
-cpre_rest pre_b vss 14f
-cpre0_rest pre0_b vss 14f
-cpre1_rest pre1_b vss 14f
-cpre2_rest pre2_b vss 14f
-cpre3_rest pre3_b vss 14f
-cse_rest se vss 67f
-cwdrv_rest wdrv vss 15f
-ccsel0_rest csel0 vss 25f
-ccsel1_rest csel1 vss 25f
-ccsel2_rest csel2 vss 25f
-ccsel3_rest csel3 vss 25f
-cvhl_rest vhl vss 20f
-clat_rest lat_en vss 20f
-clatb_rest lat_enb vss 20f
+cpre_rest pre_b vss {14f*wire_scale}
+cpre0_rest pre0_b vss {14f*wire_scale}
+cpre1_rest pre1_b vss {14f*wire_scale}
+cpre2_rest pre2_b vss {14f*wire_scale}
+cpre3_rest pre3_b vss {14f*wire_scale}
+cse_rest se vss {67f*wire_scale}
+cwdrv_rest wdrv vss {15f*wire_scale}
+ccsel0_rest csel0 vss {25f*wire_scale}
+ccsel1_rest csel1 vss {25f*wire_scale}
+ccsel2_rest csel2 vss {25f*wire_scale}
+ccsel3_rest csel3 vss {25f*wire_scale}
+cvhl_rest vhl vss {20f*wire_scale}
+clat_rest lat_en vss {20f*wire_scale}
+clatb_rest lat_enb vss {20f*wire_scale}
 
 .save v(clk) v(dout3) v(pd3) v(se) v(wl15_0) v(wl15_1) v(wl15_2) v(wl15_3) v(dwl) v(pre0_b) v(pre1_b) v(pre2_b) v(pre3_b) v(wdrv) v(lat_en) v(wlen) v(sa_out) v(sa_outb) v(dl) v(dlb) i(vsense)

@@ -1,4 +1,6 @@
 * typed out by tcl/netlists.tcl
+* wire capacitors scale with wire_scale, set by the wire corners of make crossings
+.param wire_scale=1
 .subckt column vdd vss pre_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb
 
 * cells, wl0 nearest the sense slice
@@ -22,7 +24,7 @@ xcell15 vdd vss wl15 bl blb bitcell
 xprecharge vdd pre_b bl blb precharge
 
 * bitline wire, 16 cells of 2.5 um plus 5 um down to the mux, 45 um at 0.1 fF/um
-cwire_bl bl vss 4.5f
-cwire_blb blb vss 4.5f
+cwire_bl bl vss {4.5f*wire_scale}
+cwire_blb blb vss {4.5f*wire_scale}
 
 .ends column

@@ -1,6 +1,9 @@
 * rutsa macro top level
 * supplies are split in rutsa_core so that a testbench can book each share of the read energy
 
+* wire capacitors scale with wire_scale, which the wire corners of make crossings set
+.param wire_scale=1
+
 .subckt rutsa vdd vss clk csb web addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 vhl_sel dout0 dout1 dout2 dout3
 xcore vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss
@@ -76,19 +79,19 @@ xdo2 vdd_dout vss arm2 sa_out2 sa_outb2 mirror2 mirrorb2 dout2 dout_latch
 xdo3 vdd_dout vss arm3 sa_out3 sa_outb3 mirror3 mirrorb3 dout3 dout_latch
 
 * wire estimates across the macro, about 0.1 fF/um
-cpre pre_b vss 10f
-cse se vss 10f
-cwdrv wdrv vss 10f
-cwlen wlen vss 5f
-clat lat_en vss 12f
-clatb lat_enb vss 12f
-ccs0 csel0 vss 10f
-ccs1 csel1 vss 10f
-ccs2 csel2 vss 10f
-ccs3 csel3 vss 10f
-cpd0 pd0 vss 3f
-cpd1 pd1 vss 3f
-cpd2 pd2 vss 3f
-cpd3 pd3 vss 3f
-cvhl vhl vss 10f
+cpre pre_b vss {10f*wire_scale}
+cse se vss {10f*wire_scale}
+cwdrv wdrv vss {10f*wire_scale}
+cwlen wlen vss {5f*wire_scale}
+clat lat_en vss {12f*wire_scale}
+clatb lat_enb vss {12f*wire_scale}
+ccs0 csel0 vss {10f*wire_scale}
+ccs1 csel1 vss {10f*wire_scale}
+ccs2 csel2 vss {10f*wire_scale}
+ccs3 csel3 vss {10f*wire_scale}
+cpd0 pd0 vss {3f*wire_scale}
+cpd1 pd1 vss {3f*wire_scale}
+cpd2 pd2 vss {3f*wire_scale}
+cpd3 pd3 vss {3f*wire_scale}
+cvhl vhl vss {10f*wire_scale}
 .ends

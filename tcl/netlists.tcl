@@ -1,6 +1,8 @@
 # types out the regular netlists above the leaf cells: column, array and row decoder
 # usage: tclsh tcl/netlists.tcl column|array|row_decoder > spice/NAME.spice
 
+set wire_param [list "* wire capacitors scale with wire_scale, set by the wire corners of make crossings" ".param wire_scale=1"]
+
 proc sequence {prefix count {suffix ""}} {
     set names {}
     for {set i 0} {$i < $count} {incr i} {
@@ -10,8 +12,9 @@ proc sequence {prefix count {suffix ""}} {
 }
 
 proc column {} {
+    global wire_param
     set wordlines [sequence wl 16]
-    lappend out "* typed out by tcl/netlists.tcl"
+    lappend out "* typed out by tcl/netlists.tcl" {*}$wire_param
     lappend out ".subckt column vdd vss pre_b $wordlines bl blb"
     lappend out "" "* cells, wl0 nearest the sense slice"
     for {set i 0} {$i < 16} {incr i} {
@@ -19,7 +22,7 @@ proc column {} {
     }
     lappend out "" "xprecharge vdd pre_b bl blb precharge"
     lappend out "" "* bitline wire, 16 cells of 2.5 um plus 5 um down to the mux, 45 um at 0.1 fF/um"
-    lappend out "cwire_bl bl vss 4.5f" "cwire_blb blb vss 4.5f"
+    lappend out "cwire_bl bl vss {4.5f*wire_scale}" "cwire_blb blb vss {4.5f*wire_scale}"
     lappend out "" ".ends column"
     return [join $out \n]
 }
@@ -53,11 +56,12 @@ proc continued {names} {
 }
 
 proc array_netlist {} {
+    global wire_param
     set bitlines {}
     for {set i 0} {$i < 16} {incr i} {
         lappend bitlines bl$i blb$i
     }
-    lappend out "* typed out by tcl/netlists.tcl"
+    lappend out "* typed out by tcl/netlists.tcl" {*}$wire_param
     lappend out ".subckt array vdd vss [sequence pre 4 _b]"
     lappend out {*}[continued [local_wordlines [rows]]]
     lappend out "+ [lrange $bitlines 0 15]"
@@ -73,18 +77,19 @@ proc array_netlist {} {
     }
     lappend out "" "* local wordline wire, four cells spread over the 64 um row at 0.1 fF/um"
     foreach name [local_wordlines [rows]] {
-        lappend out "cwire_$name $name vss 6.4f"
+        lappend out "cwire_$name $name vss \{6.4f*wire_scale\}"
     }
     lappend out "" "* precharge select wire along the row of precharge devices, 64 um"
     for {set position 0} {$position < 4} {incr position} {
-        lappend out "cwire_pre${position}_b pre${position}_b vss 6.4f"
+        lappend out "cwire_pre${position}_b pre${position}_b vss \{6.4f*wire_scale\}"
     }
     lappend out "" ".ends array"
     return [join $out \n]
 }
 
 proc row_decoder {} {
-    lappend out "* typed out by tcl/netlists.tcl"
+    global wire_param
+    lappend out "* typed out by tcl/netlists.tcl" {*}$wire_param
     lappend out ".subckt row_decoder vdd_predecode vdd_wordline vss a2 a3 a4 a5 [sequence csel 4 _b] dsel_b"
     lappend out {*}[continued [concat [local_wordlines [rows]] dwl]]
     lappend out "" "* predecode"
@@ -94,15 +99,15 @@ proc row_decoder {} {
     foreach group {low_b high_b csel} {
         for {set i 0} {$i < 4} {incr i} {
             set net [expr {$group eq "csel" ? "csel${i}_b" : "$group$i"}]
-            lappend out "c$net $net vss 10f"
+            lappend out "c$net $net vss \{10f*wire_scale\}"
         }
     }
     lappend out "" "* the dummy's select line, a little over half a real line's wire as is its load"
-    lappend out "cdsel_b dsel_b vss 6f"
+    lappend out "cdsel_b dsel_b vss \{6f*wire_scale\}"
     lappend out "" "* rows: a row select, and a local wordline driver for each column position"
     foreach row [rows] {
         lappend out "xselect$row vdd_wordline vss low_b[expr {$row % 4}] high_b[expr {$row / 4}] row${row}_b row_select"
-        lappend out "crow${row}_b row${row}_b vss 2f"
+        lappend out "crow${row}_b row${row}_b vss \{2f*wire_scale\}"
         for {set position 0} {$position < 4} {incr position} {
             lappend out "xwordline${row}_$position vdd_wordline vss row${row}_b csel${position}_b wl${row}_$position wordline_driver"
         }

@@ -32,13 +32,13 @@ xcol vdd vdd vss a0 a1 wlen pre_b csel0_b csel1_b csel2_b csel3_b dsel_b
 * dummy wordline, as in the row decoder, on a select line of a little over half a real one's load
 xdummy vdd vss vss dsel_b dwl wordline_driver
 xdummyload vdd vss dwl dummy_row
-cdsel_b dsel_b vss 6f
+cdsel_b dsel_b vss {6f*wire_scale}
 
 * row 15 with each local wordline's whole load and the deselected drivers of rows 0 to 14 on
 * each select line; column 3 reads the value, the others hold its complement with their
 * wordlines off
 xselect15 vdd vss vss vss row15_b row_select
-crow15_b row15_b vss 2f
+crow15_b row15_b vss {2f*wire_scale}
 xwordline15_0 vdd vss row15_b csel0_b wl15_0 wordline_driver
 xrowload0 vdd vss wl15_0 dummy_row
 xwordline15_1 vdd vss row15_b csel1_b wl15_1 wordline_driver
@@ -107,10 +107,10 @@ xline3_11 vdd vss vdd csel3_b idle3_11 wordline_driver
 xline3_12 vdd vss vdd csel3_b idle3_12 wordline_driver
 xline3_13 vdd vss vdd csel3_b idle3_13 wordline_driver
 xline3_14 vdd vss vdd csel3_b idle3_14 wordline_driver
-ccsel0_b csel0_b vss 10f
-ccsel1_b csel1_b vss 10f
-ccsel2_b csel2_b vss 10f
-ccsel3_b csel3_b vss 10f
+ccsel0_b csel0_b vss {10f*wire_scale}
+ccsel1_b csel1_b vss {10f*wire_scale}
+ccsel2_b csel2_b vss {10f*wire_scale}
+ccsel3_b csel3_b vss {10f*wire_scale}
 xcolumn0 vdd vss pre0_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_0 bl0 blb0 column
 xcolumn1 vdd vss pre1_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_1 bl1 blb1 column
 xcolumn2 vdd vss pre2_b vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15_2 bl2 blb2 column
@@ -140,18 +140,18 @@ xslice3 vdd vdd_sense vss csel0 csel1 csel2 csel3 vdd vdd vdd vdd vdd vdd vdd vd
 
 * the macro's wire estimates, the other twelve columns on the precharge selects and three
 * write drivers on pre_b
-cse se vss 10f
-cwlen wlen vss 5f
-ccs0 csel0 vss 10f
-ccs1 csel1 vss 10f
-ccs2 csel2 vss 10f
-ccs3 csel3 vss 10f
-cvhl vhl vss 10f
-cpre_rest pre_b vss 14f
-cpre0_rest pre0_b vss 14f
-cpre1_rest pre1_b vss 14f
-cpre2_rest pre2_b vss 14f
-cpre3_rest pre3_b vss 14f
+cse se vss {10f*wire_scale}
+cwlen wlen vss {5f*wire_scale}
+ccs0 csel0 vss {10f*wire_scale}
+ccs1 csel1 vss {10f*wire_scale}
+ccs2 csel2 vss {10f*wire_scale}
+ccs3 csel3 vss {10f*wire_scale}
+cvhl vhl vss {10f*wire_scale}
+cpre_rest pre_b vss {14f*wire_scale}
+cpre0_rest pre0_b vss {14f*wire_scale}
+cpre1_rest pre1_b vss {14f*wire_scale}
+cpre2_rest pre2_b vss {14f*wire_scale}
+cpre3_rest pre3_b vss {14f*wire_scale}
 
 .save v(vdd) v(clk) v(wl15_3) v(se) v(dl) v(dlb) v(sa_out) v(sa_outb) v(pd) v(dout)
 .tran 100p 13n 0 70p
