@@ -182,15 +182,15 @@ proc macro_run {} {
     return [dict create tacc $macro_tacc errors $macro_errors traces $traces]
 }
 
-# the model's own bench in Icarus, reading word 63 at vhl_sel 0
-proc model_run {folder plusargs} {
+# the model's own bench in Icarus, reading word 63 with the given vhl_sel
+proc model_run {folder selection plusargs} {
     global root
     file mkdir $folder
     if {[catch {exec iverilog -g2012 -o [file join $folder access.vvp] \
             [file join $root model access.sv] [file join $root model rutsa.sv] 2>@1} message]} {
         error "iverilog failed: $message"
     }
-    if {[catch {exec vvp -n [file join $folder access.vvp] +vhl_sel=0 {*}$plusargs 2>@1} output]} {
+    if {[catch {exec vvp -n [file join $folder access.vvp] +vhl_sel=$selection {*}$plusargs 2>@1} output]} {
         error "vvp failed: $output"
     }
     write_text [file join $folder access.log] $output
@@ -244,13 +244,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach name {t_dec_ns c_bl_ff i_cell_ua split_mv t_resolve_ns t_out_ns t_det_upper_ns t_det_lower_ns t_valid_ns} {
         lappend plusargs +$name=[dict get $results $name]
     }
-    set output [model_run [file join $dir icarus] $plusargs]
-    set model_errors [figure $output errors icarus]
-    if {$model_errors != 0} {
-        error "the model read word 63 wrong $model_errors times:\n$output"
+    set output [model_run [file join $dir icarus] 0 $plusargs]
+    set upper [model_run [file join $dir icarus_upper] 1 $plusargs]
+    foreach run [list $output $upper] {
+        set model_errors [figure $run errors icarus]
+        if {$model_errors != 0} {
+            error "the model read word 63 wrong $model_errors times:\n$run"
+        }
     }
     set model_tacc [figure $output tacc_ns icarus]
     set model_pd [figure $output pd_ns icarus]
+    set model_pd_upper [figure $upper pd_ns icarus]
 
     if {!$blocks_only} {
         set macro_tacc [dict get $macro tacc]
@@ -263,6 +267,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     puts "tacc_model_ns = [format %.4f $model_tacc]"
     puts "pd_model_ns = [format %.4f $model_pd]"
+    puts "pd_model_upper_ns = [format %.4f $model_pd_upper]"
     foreach line [split $output "\n"] {
         if {[regexp {^(t_|c_|i_|split)\S* = \S+$} $line]} {
             puts $line

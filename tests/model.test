@@ -3,7 +3,7 @@ source [file join $root tcl model.tcl]
 
 proc model_figures {args} {
     set folder [file join [temporaryDirectory] icarus]
-    set output [model_run $folder $args]
+    set output [model_run $folder 0 $args]
     file delete -force $folder
     set figures {}
     foreach line [split $output "\n"] {
@@ -40,6 +40,13 @@ test model-other-pair {a fast upper pair leaves reads at vhl_sel 0 alone} -body 
     set figures [model_figures {*}$parameters +t_det_upper_ns=0.5]
     list [dict get $figures errors] [dict get $figures pd_ns]
 } -result {0 6.2000}
+
+test model-upper-pair {vhl_sel 1 takes the upper pair's detector delay} -body {
+    set folder [file join [temporaryDirectory] icarus]
+    set output [model_run $folder 1 $parameters]
+    file delete -force $folder
+    list [figure $output tacc_ns icarus] [figure $output pd_ns icarus]
+} -result {3.2000 5.2000}
 
 test model-slower-read-rise {the read of a 1 is taken when its delays add up to more} -body {
     slower_read {0 {resolve_ns 1.0 out_ns 0.8} 1 {resolve_ns 1.1 out_ns 0.8}}
