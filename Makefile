@@ -13,7 +13,7 @@ MEMORY_JOBS = $(shell awk '/MemAvailable/ {n = int($$2 / 3500000); print (n < 1)
 CORES = $(shell nproc)
 JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) )))
 
-.PHONY: all build netlists schematics regular stimuli test tcltest signoff pending reference crossings setup-hold idle model-sweep clean
+.PHONY: all build netlists regular stimuli test tcltest signoff pending reference crossings setup-hold idle model-sweep clean
 
 all: build
 	signoff sim signoff/rutsa.toml readwrite --corner tt
@@ -32,13 +32,7 @@ build/netlist/%.spice: xschem/%.sch
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-# the leaf cells that still have a device table are typed out from it, and committed; the
-# slice's leaf cells and the dout latch are drawn schematics and have no table
-schematics:
-	for table in xschem/devices/*.txt; do \
-	  tclsh tcl/schematic.tcl $$table > xschem/$$(basename $$table .txt).sch || exit 1; done
-
-# the regular hierarchy netlists are typed out too, and committed
+# the regular hierarchy netlists are typed out, and committed
 regular:
 	for name in column array row_decoder; do \
 	  tclsh tcl/netlists.tcl $$name > spice/$$name.spice || exit 1; done

@@ -1732,3 +1732,79 @@ its loads (3.821 pJ, then 3.833 pJ with the dummy's heavier line, decode sized t
 loads). The CI run of f8d0310 read 3.833 pJ. What is left over budget is the latches and
 decoders (0.79 pJ against 0.35), the four slices (1.42 pJ against 1.20) and the dout
 latches (0.48 pJ against 0.30).
+
+The other leaf cells drawn
+--------------------------
+
+The bitcell, precharge, write driver, input latch, predecoder, row driver, dummy row,
+column decoder, control, row select and wordline driver are now drawn xschem schematics
+with wires, like the slice's cells, so tcl/schematic.tcl, its device tables and the
+Makefile's schematics rule are gone. Every leaf cell is now its own source.
+
+Each drawing places its gates left to right in the order the signal passes them, with
+the cell's inputs on the left and its outputs on the right. A gate is drawn as its
+transistors: the pull-up network hangs from the supply rail at the top of its row and the
+pull-down network stands on vss at the bottom, with series devices stacked and parallel
+devices side by side, joined by wires. The output node runs right as a wire, and straight
+into the next gate where that gate's first transistor pair takes it. The larger cells have
+rows by function. In control, the clock buffer, pre_b driver and latch enable form the
+first row, the cs and we inverters, the pd nor and the done latch the second, and the
+wlen, se and wdrv drivers the third, each driver on its own supply rail. In the column
+decoder, the address inverters and the static decode form the first row, the column
+selects the next two, the dummy select with its gate loads the fourth, and the precharge
+selects the last two.
+
+Feedback (the done latch, the input latch's hold stage and the bitcell's cross-coupled
+pair) and nets that reach gates in other places are joined by labels. Every internal node
+keeps its name from the device tables through a label, so the netlists name the same nets
+as before. A device whose drain and source share a net, as in the dummy row and the column
+decoder's stand-in nor input gates, has the two tied by a loop of wire. The dummy row's
+6.4 fF capacitor stands under the title wire estimate. The notes that the tables carried
+stand below each drawing.
+
+Before each table was deleted, the drawing was netlisted by the build's rule and compared
+with the netlist of its typed-out schematic, made at commit 2e0ea0e and kept outside the
+repository, in the same three ways as the slice's cells:
+
+.. code-block:: bash
+
+   make build/netlist/NAME.spice
+   diff <(grep -v '^\*\* sch_path' typed/NAME.spice) <(grep -v '^\*\* sch_path' build/netlist/NAME.spice)
+   # device lines joined across continuation lines and sorted, in each netlist
+   awk '/^\+/ {line = line " " substr($0, 2); next} {if (line != "") print line; line = $0}
+     END {print line}' NETLIST | grep -v '^[*.]' | sort
+   netgen -batch lvs "typed/NAME.spice NAME" "build/netlist/NAME.spice NAME" \
+     $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl NAME.out
+
+=================  =======  ===============  ==================  ==================
+cell               devices  netlist          sorted device       netgen
+                            (sch_path left   lines
+                            out)
+=================  =======  ===============  ==================  ==================
+bitcell            6        identical        identical           match uniquely
+precharge          3        identical        identical           match uniquely
+write_driver       14       identical        identical           match uniquely
+input_latch        14       identical        identical           match uniquely
+predecoder         20       identical        identical           match uniquely
+row_driver         10       identical        identical           match uniquely
+dummy_row          9        identical        identical           match uniquely
+col_decoder        76       identical        identical           match uniquely
+control            60       identical        identical           match uniquely
+row_select         6        identical        identical           match uniquely
+wordline_driver    8        identical        identical           match uniquely
+=================  =======  ===============  ==================  ==================
+
+The first drawing of the write driver failed all three: Mequalize's drain sat on net1 in
+place of dlb. Both rows end in dlb, and the pin was placed at the end of the second row,
+so the first row's wire ran to the edge and met nothing. The pin now ends the first row,
+and the second row's dlb wire ends in a label.
+
+The dummy row's count includes its capacitor. As a check of the checks, a copy of the row
+select netlist with one gate moved from sela_b to selb_b failed both the sorted compare
+and netgen ("Netlists do not match"). No test, bench or planted fault read the tables.
+
+On the drawn cells (commit fae0968) `make -B build` and `tclsh tests/all.tcl` (102
+passed) pass, and `signoff sim signoff/rutsa.toml readwrite --corner tt --samples 0 --at
+vhl_sel=0 --out build/try/rw -j 1` reads with no error at all three temperatures and gives
+an access time of 2.0994 ns at 27 C, the same as before the drawings (1.917 ns at -40 C,
+2.2946 ns at 105 C).

@@ -99,7 +99,7 @@ rutsa needs `signoff`, the sign-off command installed on this kind of machine (`
     make test         # tclsh tests, signoff run on every configuration in signoff/, the pending list
     make test JOBS=2  # the same with at most two sign-off runs at once, for the two-core CPU figure
 
-`make` builds the netlists and the stimuli and runs the readwrite bench at tt, printing the access time and the error count. `make test` runs as many sign-off runs at once as there are cores and as the free memory holds at 3.5 GB each. The slice's leaf cells (amplifier, Schmitt buffer, detector, column mux) and the dout latch are drawn xschem schematics and are their own sources. `make schematics` types out the other leaf schematics from their device tables in xschem/devices/, and `make regular` the regular hierarchy netlists; both outputs are committed.
+`make` builds the netlists and the stimuli and runs the readwrite bench at tt, printing the access time and the error count. `make test` runs as many sign-off runs at once as there are cores and as the free memory holds at 3.5 GB each. Every leaf cell is a drawn xschem schematic and is its own source. `make regular` types out the regular hierarchy netlists, which are committed.
 
 Outside CI:
 
@@ -119,7 +119,7 @@ Outside CI:
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics: the slice's cells and the dout latch drawn, the others typed out by tcl/schematic.tcl from the device tables in xschem/devices/, which carry the reason for each size |
+| xschem/ | leaf cells as drawn xschem schematics, each device with the reason for its size beside it |
 | spice/ | the levels above: column, array and row decoder (typed out by tcl/netlists.tcl), sense slice and macro top (hand-written) |
 | layout/ | the Magic script, configuration and plot script of the slice drawn for the previous detector, kept for the redraw and not built |
 | model/ | the real-number SystemVerilog model of the macro and its access testbench |
