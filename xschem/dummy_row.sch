@@ -98,10 +98,16 @@ T {0 side} 40 -70 0 0 0.3 0.3 {}
 T {access device of the side that
 holds 0: its channel forms as
 in a real cell} 350 245 0 0 0.2 0.2 {}
+T {same as M1} 990 259 0 0 0.2 0.2 {}
+T {same as M1} 1630 259 0 0 0.2 0.2 {}
+T {same as M1} 2270 259 0 0 0.2 0.2 {}
 T {1 side} 2600 -70 0 0 0.3 0.3 {}
 T {access device of the side that
 holds 1: both ends at vdd as
 on a precharged bitline} 2910 105 0 0 0.2 0.2 {}
+T {same as M5} 3550 119 0 0 0.2 0.2 {}
+T {same as M5} 4190 119 0 0 0.2 0.2 {}
+T {same as M5} 4830 119 0 0 0.2 0.2 {}
 T {wire estimate} 5160 -70 0 0 0.3 0.3 {}
 T {64 um of local wordline, as a
 real one} 5410 252 0 0 0.2 0.2 {}
