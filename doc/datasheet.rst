@@ -442,10 +442,12 @@ Noise
 An estimate of the amplifier's input-referred noise, from a linearised .noise analysis of
 the schematic amplifier biased as at the start of a read (se and pd high, both data lines
 at vdd, the outputs at their balance point), integrated from 1 Hz to 206.7 MHz. The upper
-end is 1/(2 pi tau) of the shortest resolve delay of the drawn slice (0.77 ns at ff_hot),
-so the band is the widest of any corner. ngspice has no periodic noise analysis and its
-devices are silent in transient, so this is not a simulation of the clocked circuit, and
-no row judges it (``make noise`` on commit 97be2e6, schematic).
+end is 1/(2 pi tau) of the shortest resolve delay that the slice has shown (0.77 ns at
+ff_hot, on the slice drawn for the previous detector), so the band is the widest of any
+corner. ngspice has no periodic noise analysis and its devices are silent in transient, so
+this is not a simulation of the clocked circuit, and no row judges it (``make noise`` on
+commit 152b0a5, schematic amplifier with the long always-on tail over the se switch). The
+offset sigma is that of the CI run of f8d0310.
 
 .. list-table::
    :header-rows: 1
@@ -456,13 +458,13 @@ no row judges it (``make noise`` on commit 97be2e6, schematic).
      - white density at 206.7 MHz (nV/rtHz)
      - offset sigma (mV)
    * - tt
-     - 0.334
-     - 21.3
-     - 8.32
+     - 0.318
+     - 20.2
+     - 8.10
    * - ss_cold
-     - 0.467
-     - 30.9
-     - 10.28
+     - 0.435
+     - 28.9
+     - 9.84
 
 The noise is about 4% of the offset sigma, so the offset sets the split that the amplifier
 needs.

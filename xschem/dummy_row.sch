@@ -15,7 +15,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2780 130 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 3420 130 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4060 130 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4700 130 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 5360 270 0 0 {name=C1 m=1 value=6.4f}
+C {capa.sym} 5360 270 0 0 {name=C1 m=1 value='6.4f*wire_scale'}
 C {lab_pin.sym} 200 270 0 0 {name=l1 lab=wl}
 C {lab_pin.sym} 840 270 0 0 {name=l2 lab=wl}
 C {lab_pin.sym} 1480 270 0 0 {name=l3 lab=wl}
