@@ -148,19 +148,25 @@ setup-hold: build
 
 layout: build/layout/slice.gds
 
-build/layout/slice.gds: layout/slice.tcl
+SLICE_LEAVES := colmux sense_amp schmitt_buffer detector
+SLICE_NETLISTS := $(patsubst %,build/netlist/%.spice,$(SLICE_LEAVES))
+
+# the script reads each device's size from its leaf netlist
+build/layout/slice.gds: layout/slice.tcl $(SLICE_NETLISTS)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -5 build/layout/slice.log; exit 1; }
 	@grep '^slice:' build/layout/slice.log || { grep -i error build/layout/slice.log; rm -f $@; exit 1; }
 
-# LVS reference of the slice
-SLICE_LEAVES := colmux sense_amp schmitt_buffer detector
+# the drawn slice's LVS reference has no wire estimates; the macro simulates the schematic
+# slice with them until it takes the drawn one
+lvs_schematic: build/lvs/slice.spice build/netlist/slice.spice
 
-lvs_schematic: build/lvs/slice.spice
-
-build/lvs/slice.spice: $(patsubst %,build/netlist/%.spice,$(SLICE_LEAVES)) spice/slice.spice
+build/lvs/slice.spice: $(SLICE_NETLISTS) spice/slice_drawn.spice
 	@mkdir -p build/lvs
+	cat $^ > $@
+
+build/netlist/slice.spice: $(SLICE_NETLISTS) spice/slice.spice
 	cat $^ > $@
 
 slice_plot: build/layout/slice.gds

@@ -1,117 +1,26 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slice.tcl
 # writes build/layout/slice.mag and slice.gds
 
-# devices of each leaf cell: model, W, L, drain, gate, source (um)
-set devices {
-    colmux {
-        Mcsel_invert_p pfet 0.42 0.15 csel_b csel vdd
-        Mcsel_invert_n nfet 0.42 0.15 csel_b csel vss
-        Mpass_n_bl nfet 0.64 0.15 bl csel dl
-        Mpass_p_bl pfet 0.84 0.15 dl csel_b bl
-        Mpass_n_blb nfet 0.64 0.15 blb csel dlb
-        Mpass_p_blb pfet 0.84 0.15 dlb csel_b blb
+# devices of each leaf cell, read from its schematic netlist: model, W, L, drain, gate, source (um)
+set models {
+    sky130_fd_pr__nfet_01v8 nfet
+    sky130_fd_pr__pfet_01v8 pfet
+    sky130_fd_pr__pfet_01v8_lvt pfet_lvt
+}
+set devices {}
+foreach cell {colmux sense_amp schmitt_buffer detector} {
+    set file [open build/netlist/$cell.spice]
+    set text [string map {"\n+" " "} [read $file]]
+    close $file
+    set table {}
+    foreach line [split $text \n] {
+        if {![regexp {^X(\S+) (\S+) (\S+) (\S+) \S+ (\S+) (.*)$} $line -> name drain gate source model parameters]} continue
+        if {![dict exists $models $model]} { error "$cell: no layout for $model" }
+        regexp {\mW=(\S+)} $parameters -> w
+        regexp {\mL=(\S+)} $parameters -> l
+        lappend table $name [dict get $models $model] $w $l $drain $gate $source
     }
-    sense_amp {
-        M1 nfet 2 0.5 mirror dl tail_a
-        M2 nfet 2 0.5 sa_out dlb tail_a
-        M3 pfet_lvt 4 1 mirror mirror vdd
-        M4 pfet_lvt 4 1 sa_out mirror vdd
-        M5 nfet 0.42 1 tail_a se foot_a
-        M6 nfet 0.42 0.15 foot_a pd_buf vss
-        M11 nfet 2 0.5 mirrorb dlb tail_b
-        M12 nfet 2 0.5 sa_outb dl tail_b
-        M13 pfet_lvt 4 1 mirrorb mirrorb vdd
-        M14 pfet_lvt 4 1 sa_outb mirrorb vdd
-        M15 nfet 0.42 1 tail_b se foot_b
-        M16 nfet 0.42 0.15 foot_b pd_buf vss
-        M21 pfet 0.42 0.15 sa_out se vdd
-        M22 pfet 0.42 0.15 sa_out pd_buf vdd
-        M23 pfet 0.42 0.15 sa_outb se vdd
-        M24 pfet 0.42 0.15 sa_outb pd_buf vdd
-        M25 pfet 0.42 0.15 mirror pd_buf vdd
-        M26 pfet 0.42 0.15 mirrorb pd_buf vdd
-        M27 pfet 0.42 0.15 tail_a se vdd
-        M28 pfet 0.42 0.15 tail_a pd_buf vdd
-        M29 pfet 0.42 0.15 tail_b se vdd
-        M30 pfet 0.42 0.15 tail_b pd_buf vdd
-        M31 nfet 0.42 0.15 pd_inv pd vss
-        M32 pfet 0.84 0.15 pd_inv pd vdd
-        M33 nfet 1.26 0.15 pd_buf pd_inv vss
-        M34 pfet 1.26 0.15 pd_buf pd_inv vdd
-    }
-    schmitt_upper {
-        M1 pfet_lvt 0.42 1 x mirror vdd
-        M2 pfet 0.42 0.15 x en vdd
-        M3 nfet 0.42 0.15 x en y
-        M4 nfet 0.42 1.5 y ref in
-        M5 pfet 0.84 0.15 p_mid x vdd
-        M6 pfet 0.84 0.15 x_b x p_mid
-        M7 nfet 0.42 0.15 x_b x n_mid
-        M8 nfet 0.42 0.15 n_mid x vss
-        M9 pfet 0.42 0.15 p_mid x_b vss
-        M10 nfet 0.42 0.15 n_mid x_b vdd
-        M11 pfet 0.42 0.15 out x_b vdd
-        M12 pfet 0.42 0.15 out en vdd
-        M13 nfet 0.42 0.15 out x_b stack
-        M14 nfet 0.42 0.15 stack en vss
-    }
-    schmitt_lower {
-        M1 pfet_lvt 0.42 1 x mirror vdd
-        M2 pfet 0.42 0.15 x en vdd
-        M3 nfet 0.42 0.15 x en y
-        M4 nfet 0.42 2 y ref in
-        M5 pfet 0.84 0.15 p_mid x vdd
-        M6 pfet 0.84 0.15 x_b x p_mid
-        M7 nfet 0.42 0.15 x_b x n_mid
-        M8 nfet 0.42 0.15 n_mid x vss
-        M9 pfet 0.42 0.15 p_mid x_b vss
-        M10 nfet 0.42 0.15 n_mid x_b vdd
-        M11 pfet 0.42 0.15 out x_b vdd
-        M12 pfet 0.42 0.15 out en vdd
-        M13 nfet 0.42 0.15 out x_b stack
-        M14 nfet 0.42 0.15 stack en vss
-    }
-    detector {
-        M1 nfet 0.42 0.15 vhl_selb vhl_sel vss
-        M2 pfet 0.42 0.15 vhl_selb vhl_sel vdd
-        M3 nfet 0.42 0.15 up_enb se up_s
-        M4 nfet 0.42 0.15 up_s vhl_sel up_t
-        M15 nfet 0.42 0.15 up_t pd vss
-        M16 pfet 0.42 0.15 up_enb pd vdd
-        M5 pfet 0.42 0.15 up_enb se vdd
-        M6 pfet 0.42 0.15 up_enb vhl_sel vdd
-        M7 nfet 0.42 0.15 up_en up_enb vss
-        M8 pfet 0.42 0.15 up_en up_enb vdd
-        M9 nfet 0.42 0.15 lo_enb se lo_s
-        M10 nfet 0.42 0.15 lo_s vhl_selb lo_t
-        M17 nfet 0.42 0.15 lo_t pd vss
-        M18 pfet 0.42 0.15 lo_enb pd vdd
-        M11 pfet 0.42 0.15 lo_enb se vdd
-        M12 pfet 0.42 0.15 lo_enb vhl_selb vdd
-        M13 nfet 0.42 0.15 lo_en lo_enb vss
-        M14 pfet 0.42 0.15 lo_en lo_enb vdd
-        M41 nfet 0.42 0.15 arm_b se arm_s
-        M42 nfet 0.42 0.15 arm_s pd vss
-        M43 pfet 0.42 0.15 arm_b se vdd
-        M44 pfet 0.42 0.15 arm_b pd vdd
-        M45 nfet 0.42 0.15 arm arm_b vss
-        M46 pfet 0.42 0.15 arm arm_b vdd
-        M21 pfet 0.42 0.15 fire up_out vdd
-        M22 pfet 0.42 0.15 fire up_outb vdd
-        M23 pfet 0.42 0.15 fire lo_out vdd
-        M24 pfet 0.42 0.15 fire lo_outb vdd
-        M25 nfet 0.42 0.15 fire up_out n1
-        M26 nfet 0.42 0.15 n1 up_outb n2
-        M27 nfet 0.42 0.15 n2 lo_out n3
-        M28 nfet 0.42 0.15 n3 lo_outb vss
-        M31 pfet 0.42 0.15 pd se vdd
-        M32 nfet 1.26 0.15 pd fire eval
-        M33 nfet 1.26 0.15 eval se vss
-        M34 nfet 0.42 0.15 pd_b pd vss
-        M35 pfet 0.42 0.15 pd_b pd vdd
-        M36 nfet 0.42 1 pd pd_b eval
-        M37 pfet 0.42 0.5 pd pd_b vdd
-    }
+    dict set devices $cell $table
 }
 
 # instances of the slice: leaf cell and its ports on slice nets
@@ -122,45 +31,36 @@ set instances {
     mux3 colmux {vdd vdd vss vss csel csel3 bl bl3 blb blb3 dl dl dlb dlb}
     amp sense_amp {vdd vdd_sense vss vss dl dl dlb dlb se se pd pd sa_out sa_out
         sa_outb sa_outb mirror mirror mirrorb mirrorb}
-    up schmitt_upper {vdd vdd_sense vss vss en up_en in sa_out ref sa_outb mirror mirror out up_out}
-    upb schmitt_upper {vdd vdd_sense vss vss en up_en in sa_outb ref sa_out mirror mirrorb out up_outb}
-    lo schmitt_lower {vdd vdd_sense vss vss en lo_en in sa_out ref sa_outb mirror mirror out lo_out}
-    lob schmitt_lower {vdd vdd_sense vss vss en lo_en in sa_outb ref sa_out mirror mirrorb out lo_outb}
-    det detector {vdd vdd_sense vss vss se se vhl_sel vhl_sel up_out up_out up_outb up_outb
-        lo_out lo_out lo_outb lo_outb up_en up_en lo_en lo_en arm arm pd pd}
+    trip schmitt_buffer {vdd vdd_sense vss vss in sa_out vhl_sel vhl_sel out trip}
+    tripb schmitt_buffer {vdd vdd_sense vss vss in sa_outb vhl_sel vhl_sel out trip_b}
+    det detector {vdd vdd_sense vss vss se se trip trip trip_b trip_b arm arm pd pd}
 }
 
 # tiers from the top, each an upper row drawn upside down over a lower row, the two facing
 # one routing channel; a row is its rail net and devices left to right. DEVICE/N is one of N
-# fingers, dummy/DEVICE/N a finger-sized dummy with every terminal on the rail, and ~DEVICE
-# has its drain on the left
+# fingers, dummy/DEVICE/N a finger-sized dummy with every terminal on the rail, ~DEVICE
+# has its drain on the left, and =DEVICE shares its left contact with the device before it
 set tiers {
-    {{vdd {mux0.Mcsel_invert_p mux0.Mpass_p_bl mux0.Mpass_p_blb
-           mux1.Mcsel_invert_p mux1.Mpass_p_bl mux1.Mpass_p_blb}}
-     {vss {mux0.Mcsel_invert_n mux0.Mpass_n_bl mux0.Mpass_n_blb
-           mux1.Mcsel_invert_n mux1.Mpass_n_bl mux1.Mpass_n_blb}}}
-    {{vdd {mux2.Mcsel_invert_p mux2.Mpass_p_bl mux2.Mpass_p_blb
-           mux3.Mcsel_invert_p mux3.Mpass_p_bl mux3.Mpass_p_blb}}
-     {vss {mux2.Mcsel_invert_n mux2.Mpass_n_bl mux2.Mpass_n_blb
-           mux3.Mcsel_invert_n mux3.Mpass_n_bl mux3.Mpass_n_blb}}}
-    {{vdd_sense {amp.M25 up.M1 up.M2 up.M5 up.M6 up.M9 up.M11 up.M12}}
-     {vss {up.M8 up.M7 up.M3 up.M10 up.M13 up.M14}}}
-    {{vdd_sense {lo.M1 lo.M2 lo.M5 lo.M6 lo.M9 lo.M11 lo.M12}}
-     {vss {lo.M8 lo.M7 lo.M3 lo.M10 lo.M13 lo.M14 amp.M6}}}
-    {{vdd_sense {dummy/amp.M3/2 amp.M3/2 amp.M4/2 ~amp.M4/2 ~amp.M3/2 dummy/amp.M3/2}}
-     {vss {dummy/amp.M1/2 ~amp.M1/2 amp.M2/2 ~amp.M2/2 amp.M1/2 dummy/amp.M1/2 ~amp.M5}}}
-    {{vdd_sense {amp.M27 amp.M28 amp.M22 amp.M21 amp.M23 amp.M24 amp.M30 amp.M29}}
-     {vss {up.M4 lo.M4 ~upb.M4 ~lob.M4}}}
-    {{vss {dummy/amp.M11/2 ~amp.M11/2 amp.M12/2 ~amp.M12/2 amp.M11/2 dummy/amp.M11/2 ~amp.M15}}
-     {vdd_sense {dummy/amp.M13/2 amp.M13/2 amp.M14/2 ~amp.M14/2 ~amp.M13/2 dummy/amp.M13/2}}}
-    {{vdd_sense {upb.M1 upb.M2 upb.M5 upb.M6 upb.M9 upb.M11 upb.M12 amp.M32 amp.M34}}
-     {vss {amp.M16 amp.M31 amp.M33 upb.M8 upb.M7 upb.M3 upb.M10 upb.M13 upb.M14}}}
-    {{vdd_sense {amp.M26 lob.M1 lob.M2 lob.M5 lob.M6 lob.M9 lob.M11 lob.M12}}
-     {vss {lob.M8 lob.M7 lob.M3 lob.M10 lob.M13 lob.M14}}}
-    {{vdd_sense {det.M2 det.M16 det.M5 det.M6 det.M8 det.M18 det.M11 det.M12 det.M14}}
-     {vss {det.M1 det.M3 det.M4 det.M15 det.M7 det.M9 det.M10 det.M17 det.M13 det.M34}}}
-    {{vdd_sense {det.M43 det.M44 det.M46 det.M21 det.M22 det.M23 det.M24 det.M31 det.M35 det.M37}}
-     {vss {det.M41 det.M42 det.M45 det.M25 det.M26 det.M27 det.M28 det.M32 det.M33 det.M36}}}
+    {{vdd {mux0.Mpass_p_bl =~mux1.Mpass_p_bl mux0.Mpass_p_blb =~mux1.Mpass_p_blb
+           ~mux0.Mcsel_invert_p =mux1.Mcsel_invert_p
+           mux2.Mpass_p_bl =~mux3.Mpass_p_bl mux2.Mpass_p_blb =~mux3.Mpass_p_blb
+           ~mux2.Mcsel_invert_p =mux3.Mcsel_invert_p}}
+     {vss {~mux0.Mpass_n_bl =mux1.Mpass_n_bl ~mux0.Mpass_n_blb =mux1.Mpass_n_blb
+           ~mux0.Mcsel_invert_n =mux1.Mcsel_invert_n
+           ~mux2.Mpass_n_bl =mux3.Mpass_n_bl ~mux2.Mpass_n_blb =mux3.Mpass_n_blb
+           ~mux2.Mcsel_invert_n =mux3.Mcsel_invert_n}}}
+    {{vdd_sense {dummy/amp.M3/2 ~amp.M3/2 =amp.M4/2 =~amp.M4/2 =amp.M3/2 dummy/amp.M3/2
+                 ~amp.M25 =amp.M21 amp.M27}}
+     {vss {dummy/amp.M1/2 ~amp.M1/2 =amp.M2/2 =~amp.M2/2 =amp.M1/2 dummy/amp.M1/2
+           ~amp.M5 =~amp.M6 =~amp.M7 ~trip.M3 =~trip.M4 =trip.M10 trip.M6}}}
+    {{vdd_sense {~trip.M9 =trip.M1 =trip.M2 trip.M5 trip.M7 =trip.M8 tripb.M7 =tripb.M8
+                 tripb.M5 ~tripb.M9 =tripb.M1 =tripb.M2}}}
+    {{vdd_sense {dummy/amp.M13/2 ~amp.M13/2 =amp.M14/2 =~amp.M14/2 =amp.M13/2 dummy/amp.M13/2
+                 ~amp.M26 =amp.M23 amp.M29}}
+     {vss {dummy/amp.M11/2 ~amp.M11/2 =amp.M12/2 =~amp.M12/2 =amp.M11/2 dummy/amp.M11/2
+           ~amp.M15 =~amp.M16 =~amp.M17 ~tripb.M3 =~tripb.M4 =tripb.M10 tripb.M6}}}
+    {{vdd_sense {det.M21 =~det.M22 ~det.M35 =det.M31 =~det.M37 det.M43 =~det.M44 =det.M46}}
+     {vss {~det.M25 =~det.M26 =det.M33 =det.M32 det.M36 ~det.M45 =det.M42 =det.M41 det.M34}}}
 }
 
 # bitline pins at the top, at the column positions of the array
@@ -176,42 +76,27 @@ set ports {vdd vdd_sense vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 
 # rules used for placement and wiring (um)
 set diffusion_end 0.5
 set long_end 0.3
+set shared_contact 0.29
 set island_space 0.3
 set lvt_space 0.8
 set track_pitch 0.5
 set slot_pitch 0.8
 
-# vertical trunks on the slots of the column grid (x = 0.4 + 0.8 slot): net, layer, slot.
-# The amplifier outputs and mirrors run in met4 three slots apart with no met3 trunk under
-# them, and the long se, pd and up_out trunks in met4 at the other side
 set trunks {
-    vss m3 0            vdd m3 19           vdd_sense m3 19
+    vss m3 0            vdd_sense m3 19
     bl0 m3 1            blb0 m3 3           bl1 m3 6            blb1 m3 8
     bl2 m3 11           blb2 m3 13          bl3 m3 16           blb3 m3 18
-    dl m3 12            dlb m3 15
-    mirror m4 3         mirrorb m4 3        sa_out m4 6         sa_outb m4 9
-    amp.tail_a m3 4     amp.tail_b m3 14    amp.foot_a m3 10    amp.foot_b m3 2
-    amp.pd_buf m3 5     pd m4 13            se m4 16
-    up.y m3 2           lo.y m3 13          upb.y m3 7          lob.y m3 10
-    up_en m3 11         lo_en m3 8          det.pd_b m3 6
-    up_out m4 18        up_outb m3 12       lo_out m3 17        lo_outb m3 15
+    dl m3 9             dlb m3 10
+    sa_out m4 6         sa_outb m4 12       trip.x m3 4         tripb.x m3 15
+    trip m3 2           trip_b m3 17        pd m4 13            se m4 16
 }
 
-# channels in the order of the tiers: how far the upper row is shifted off centre, then the
-# tracks from the lower row up; nets in one brace share a track
-# a mirror takes the track next to the row that holds most of its stubs
 set channels {
-    {-0.5 {{csel0 csel1} dl dlb {mux0.csel_b mux1.csel_b} bl0 blb0 bl1 blb1}}
-    {-0.5 {{csel2 csel3} dl dlb {mux2.csel_b mux3.csel_b} bl2 blb2 bl3 blb3}}
-    {0.0 {{up.y vdd_sense} {up.n_mid up_out} {up.stack amp.pd_buf} up.x_b up_en up.x up.p_mid vss mirror}}
-    {0.0 {{lo.n_mid lo_out} amp.pd_buf lo.y lo.x vdd_sense amp.foot_a lo.stack lo.x_b lo_en {mirror lo.p_mid} vss}}
-    {0.5 {{vss se} amp.tail_a dl dlb sa_out amp.foot_a vdd_sense mirror}}
-    {-0.6 {{up.y upb.y} lo.y sa_out lob.y sa_outb amp.pd_buf {amp.tail_a amp.tail_b} se}}
-    {0.8 {mirrorb sa_outb vdd_sense dl amp.tail_b dlb amp.foot_b {vss se}}}
-    {0.0 {{amp.foot_b upb.y vdd_sense} amp.pd_buf upb.n_mid {upb.x upb.stack} upb.x_b amp.pd_inv up_en up_outb pd vss {mirrorb upb.p_mid}}}
-    {0.0 {{lob.n_mid lo_outb} {lob.y lob.stack} {vdd_sense amp.pd_buf} lob.x_b lo_en lob.x lob.p_mid vss mirrorb}}
-    {0.2 {{det.up_s det.lo_s} {vhl_sel det.lo_t} se det.vhl_selb {det.up_t up_en} det.pd_b pd {det.up_enb det.lo_enb} lo_en}}
-    {0.2 {{det.arm_s det.n1 det.eval} {arm det.n2} {det.arm_b up_outb} det.n3 lo_out lo_outb pd se det.pd_b det.fire up_out}}
+    {0.0 {{bl0 dl bl3} {csel0 bl2 blb2 blb3} {mux0.csel_b csel2} {csel1 mux2.csel_b} {mux1.csel_b csel3} {blb0 dlb} {bl1 mux3.csel_b} blb1}}
+    {-0.75 {{vss pd trip.n_mid} trip dl amp.tail_a dlb mirror trip.x sa_out se vdd_sense}}
+    {0.0 {vss {trip vhl_sel tripb.x} {trip.x tripb.p_mid} {sa_out sa_outb} {trip.p_mid trip_b}}}
+    {-0.75 {{vss pd tripb.n_mid} {dlb tripb.x} {dl trip_b} amp.tail_b mirrorb sa_outb se vdd_sense}}
+    {1.8 {{det.eval arm} trip_b pd {det.fire det.pd_b} {trip det.arm_b} se}}
 }
 
 proc lowest {values} { lindex [lsort -real $values] 0 }
@@ -277,22 +162,28 @@ proc finger {item rail} {
     return [list $model $w $l [net_of $instance $drain] [net_of $instance $gate] [net_of $instance $source]]
 }
 
-# fingers and their x; rows bottom up, each with its tier and side (0 lower, 1 upper)
+# fingers and their x; a shared contact overlaps the two islands by its own width
 proc place {rail items offset} {
-    global width island_space lvt_space
+    global width island_space lvt_space shared_contact
     set fingers {}
     set total 0.0
     set previous ""
     foreach item $items {
-        set f [finger $item $rail]
-        set model [lindex $f 0]
+        set shared [string match =* $item]
+        set f [finger [string range $item $shared end] $rail]
+        lassign $f model w l drain gate source
         set space 0.0
-        if {$previous ne ""} {
-            set space [expr {($model eq "pfet_lvt") != ($previous eq "pfet_lvt") ? $lvt_space : $island_space}]
+        if {$shared} {
+            if {$previous eq "" || [lindex $previous 0] ne $model || [lindex $previous 3] ne $source} {
+                error "$item shares no contact with the device before it"
+            }
+            set space -$shared_contact
+        } elseif {$previous ne ""} {
+            set space [expr {($model eq "pfet_lvt") != ([lindex $previous 0] eq "pfet_lvt") ? $lvt_space : $island_space}]
         }
-        set total [expr {$total + $space + 2 * [overhang [lindex $f 2]] + [lindex $f 2]}]
+        set total [expr {$total + $space + 2 * [overhang $l] + $l}]
         lappend fingers $space $f
-        set previous $model
+        set previous $f
     }
     if {$total > $width - 0.8} { error "a $rail row is [format %.2f $total] um wide" }
     set x [expr {max(0.4, min($width - 0.4 - $total, ($width - $total) / 2.0 + $offset))}]
@@ -306,21 +197,23 @@ proc place {rail items offset} {
     return $row
 }
 
-# terminals that leave a row for its channel: net and x
+# terminals that leave a row for its channel: net and x. A shared contact whose net meets
+# nothing else stays in the diffusion
 proc terminals {rail row} {
+    global inner
     set out {}
     foreach device $row {
         lassign $device x model w l drain gate source
         set x2 [expr {$x + 2 * [overhang $l] + $l}]
         lappend out $gate [expr {$x + [overhang $l] + $l / 2.0}]
-        if {$source ne $rail} { lappend out $source [expr {$x + 0.145}] }
-        if {$drain ne $rail} { lappend out $drain [expr {$x2 - 0.145}] }
+        foreach net [list $source $drain] cx [list [expr {$x + 0.145}] [expr {$x2 - 0.145}]] {
+            if {$net ne $rail && ![dict exists $inner $net]} { lappend out $net $cx }
+        }
     }
     return $out
 }
 
-
-# rows of each tier and the track of every net in its channel, bottom up
+# rows bottom up, each with its tier and side (0 lower, 1 upper)
 set tiers [lreverse $tiers]
 set channels [lreverse $channels]
 set tier_count [llength $tiers]
@@ -335,11 +228,38 @@ for {set t 0} {$t < $tier_count} {incr t} {
     } else {
         lassign $tier upper lower
     }
-    lassign [lindex $channels $t] offset tracks
+    set offset [lindex $channels $t 0]
     lappend rows $lower $upper
     lappend placed [place {*}$lower 0.0] [expr {$upper eq "" ? {} : [place {*}$upper $offset]}]
+}
+
+# nets held in one shared contact
+set inner {}
+set where {}
+set index 0
+foreach row $rows members $placed {
+    incr index
+    if {$row eq ""} continue
+    set rail [lindex $row 0]
+    foreach device $members {
+        lassign $device x model w l drain gate source
+        set x2 [expr {$x + 2 * [overhang $l] + $l}]
+        dict lappend where $gate gate
+        foreach net [list $source $drain] cx [list [expr {$x + 0.145}] [expr {$x2 - 0.145}]] {
+            if {$net ne $rail} { dict lappend where $net "$index [format %.3f $cx]" }
+        }
+    }
+}
+dict for {net list} $where {
+    if {[llength [lsort -unique $list]] == 1 && [lindex $list 0] ne "gate" && $net ni $ports} {
+        dict set inner $net 1
+    }
+}
+
+# tracks of each channel, bottom up
+for {set t 0} {$t < $tier_count} {incr t} {
     set track 0
-    foreach nets $tracks {
+    foreach nets [lindex $channels $t 1] {
         foreach net $nets { dict set track_of $t $net $track }
         incr track
     }
@@ -403,7 +323,7 @@ proc urect {layer x1 u1 x2 u2} {
     rect $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
 }
 proc draw_row {rail row} {
-    global width origin direction
+    global width origin direction inner
     set pwell [expr {![string match vdd* $rail]}]
     set diffusion [expr {$pwell ? "ndiff" : "pdiff"}]
     set contact [expr {$pwell ? "ndc" : "pdc"}]
@@ -419,19 +339,29 @@ proc draw_row {rail row} {
     set ud 0.83
     set wmax 0.0
     set stubs {}
-    foreach device $row {
-        lassign $device x model w l drain gate source
+    set count [llength $row]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $row $i] x model w l drain gate source
         set wmax [expr {max($wmax, $w)}]
         set x2 [expr {$x + 2 * [overhang $l] + $l}]
         set gx [expr {$x + [overhang $l] + $l / 2.0}]
+
+        # a gate beside the wider island of a shared contact takes its contact beyond that island
+        set reach $w
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$j < 0 || $j >= $count} continue
+            lassign [lindex $row $j] nx nmodel nw nl
+            set nx2 [expr {$nx + 2 * [overhang $nl] + $nl}]
+            if {$nx < $x2 && $x < $nx2} { set reach [expr {max($reach, $nw)}] }
+        }
         urect $diffusion $x $ud $x2 [expr {$ud + $w}]
-        urect poly [expr {$gx - $l / 2.0}] [expr {$ud - 0.13}] [expr {$gx + $l / 2.0}] [expr {$ud + $w + 0.25}]
+        urect poly [expr {$gx - $l / 2.0}] [expr {$ud - 0.13}] [expr {$gx + $l / 2.0}] [expr {$ud + $reach + 0.25}]
         if {$model eq "pfet_lvt"} {
             urect pfetlvt [expr {$gx - $l / 2.0}] $ud [expr {$gx + $l / 2.0}] [expr {$ud + $w}]
         }
 
         # gate contact beyond the island
-        set pu [expr {$ud + $w + 0.25}]
+        set pu [expr {$ud + $reach + 0.25}]
         urect poly [expr {$gx - 0.135}] [expr {$pu - 0.08}] [expr {$gx + 0.135}] [expr {$pu + 0.25}]
         urect pc [expr {$gx - 0.085}] $pu [expr {$gx + 0.085}] [expr {$pu + 0.17}]
         urect li [expr {$gx - 0.115}] [expr {$pu - 0.08}] [expr {$gx + 0.115}] [expr {$pu + 0.25}]
@@ -444,6 +374,7 @@ proc draw_row {rail row} {
             set mu [expr {$ud + $w / 2.0}]
             urect $contact [expr {$cx - 0.085}] [expr {$ud + 0.06}] [expr {$cx + 0.085}] [expr {$ud + $w - 0.06}]
             urect li [expr {$cx - 0.165}] [expr {$ud + 0.06}] [expr {$cx + 0.165}] [expr {$ud + $w - 0.06}]
+            if {[dict exists $inner $net]} continue
             urect mcon [expr {$cx - 0.085}] [expr {$mu - 0.085}] [expr {$cx + 0.085}] [expr {$mu + 0.085}]
             if {$net eq $rail} {
                 urect m1 [expr {$cx - 0.13}] 0.3 [expr {$cx + 0.13}] [expr {$mu + 0.145}]
@@ -468,14 +399,18 @@ proc reach {row} {
 set y 0.0
 set via_y {}
 set rail_y {}
-set previous_well 0
+set previous_well ""
 for {set t 0} {$t < $tier_count} {incr t} {
     set lower [lindex $rows [expr {2 * $t}]]
     set upper [lindex $rows [expr {2 * $t + 1}]]
     set lower_row [lindex $placed [expr {2 * $t}]]
     set upper_row [lindex $placed [expr {2 * $t + 1}]]
-    set lower_well [string match vdd* [lindex $lower 0]]
-    if {$t > 0} { set y [expr {$y + ($lower_well && $previous_well ? 1.7 : 0.8)}] }
+    set lower_well [expr {[string match vdd* [lindex $lower 0]] ? [lindex $lower 0] : ""}]
+    if {$t > 0} {
+        set gap [expr {$lower_well ne "" && $previous_well ne "" && $lower_well ne $previous_well ? 1.7 : 0.8}]
+        if {$lower_well ne "" && $lower_well eq $previous_well} { rect nwell 0.0 $y $width [expr {$y + $gap}] }
+        set y [expr {$y + $gap}]
+    }
 
     # lower row and the channel's first track
     set origin $y
@@ -494,11 +429,11 @@ for {set t 0} {$t < $tier_count} {incr t} {
         lappend stub_list {*}[draw_row [lindex $upper 0] $upper_row]
         dict lappend via_y [lindex $upper 0] [expr {$top - 0.24}]
         lappend rail_y [expr {$top - 0.24}] [lindex $upper 0]
-        set previous_well [string match vdd* [lindex $upper 0]]
+        set previous_well [expr {[string match vdd* [lindex $upper 0]] ? [lindex $upper 0] : ""}]
         set y $top
     } else {
         set y [expr {max($last + 0.6, $y + [reach $lower_row] + 0.8)}]
-        set previous_well 0
+        set previous_well ""
     }
 
     # stubs to their tracks, tracks across to the trunks; an upper stub that lands next to a
