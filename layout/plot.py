@@ -34,4 +34,5 @@ for (layer, datatype), colour, pattern in styles:
     properties.transparent = True
     view.insert_layer(view.end_layers(), properties)
 view.zoom_fit()
-view.save_image(png, 300, 1900)
+box = view.cellview(index).layout().top_cell().dbbox()
+view.save_image(png, 300, round(300 * box.height() / box.width()))
