@@ -18,8 +18,8 @@ JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) 
 all: build
 	signoff sim signoff/rutsa.toml readwrite --corner tt
 
-# the benches simulate the schematic slice until it is redrawn
-build: netlists stimuli lvs_schematic
+# the macro benches simulate the schematic slice until they take the drawn one
+build: netlists stimuli layout lvs_schematic
 
 netlists: $(NETLISTS)
 

@@ -91,7 +91,7 @@ Every crossing reads without error, with pd falling once a read and never with t
 
 ## Sign-off
 
-rutsa needs `signoff`, the sign-off command installed on this kind of machine (`signoff help`). It judges every row of the specification from the project's benches, at the locked corners and with mismatch where the rows ask for it, in signoff/rutsa.toml. The model, the self-test's bench and reset test, and its OpenROAD flow are command benches of that configuration. The drawn slice's configuration (layout/slice.toml, DRC in the kit's KLayout deck and in Magic's full rules, netgen LVS, its resolve row) belongs to the slice drawn for the previous detector and is not run until the slice is redrawn, and signoff/pending lists it. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints, and no release is cut while a row of the specification stands there. The self-test needs Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts (FLOW_HOME), which .ci/run checks for.
+rutsa needs `signoff`, the sign-off command installed on this kind of machine (`signoff help`). It judges every row of the specification from the project's benches, at the locked corners and with mismatch where the rows ask for it, in signoff/rutsa.toml. The model, the self-test's bench and reset test, and its OpenROAD flow are command benches of that configuration. The drawn slice has a configuration of its own, signoff/slice.toml: DRC in the kit's KLayout deck and in Magic's full rules, netgen LVS against the slice without its wire estimates, and its resolve row on the extracted slice. The macro's benches still simulate the schematic slice with estimated wire. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints, and no release is cut while a row of the specification stands there. The self-test needs Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts (FLOW_HOME), which .ci/run checks for.
 
 ## Set-up and tests
 
@@ -113,15 +113,15 @@ Outside CI:
 | `make sense-sweep` | the sense bench at six clock periods at tt |
 | `make model-sweep` | the model's block runs over supply and temperature at tt, and its plot |
 | `make plots RUNS=FOLDER` | the datasheet's plots from a sign-off run folder and the sense sweep (python3 with matplotlib) |
-| `make slice_plot` | the plot of the slice drawn for the previous detector |
+| `make slice_plot` | the plot of the drawn slice, doc/plots/slice_layout.png |
 
 ## Tree
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics: the slice's cells and the dout latch drawn, the others typed out by tcl/schematic.tcl from the device tables in xschem/devices/, which carry the reason for each size |
-| spice/ | the levels above: column, array and row decoder (typed out by tcl/netlists.tcl), sense slice and macro top (hand-written) |
-| layout/ | the Magic script, configuration and plot script of the slice drawn for the previous detector, kept for the redraw and not built |
+| spice/ | the levels above: column, array and row decoder (typed out by tcl/netlists.tcl), sense slice with and without its wire estimates, and macro top (hand-written) |
+| layout/ | the Magic script that draws the sense slice, and its plot script |
 | model/ | the real-number SystemVerilog model of the macro and its access testbench |
 | rtl/ | the power-on self-test |
 | flow/ | the self-test's OpenROAD configuration, constraints and flow script |
