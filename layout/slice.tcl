@@ -52,13 +52,14 @@ set tiers {
     {{vdd_sense {dummy/amp.M3/2 ~amp.M3/2 =amp.M4/2 =~amp.M4/2 =amp.M3/2 dummy/amp.M3/2
                  ~amp.M27 ~amp.M25 =amp.M21}}
      {vss {dummy/amp.M1/2 ~amp.M1/2 =amp.M2/2 =~amp.M2/2 =amp.M1/2 dummy/amp.M1/2
-           ~amp.M5 =~amp.M6 =~amp.M7 ~trip.M3 =~trip.M4 =trip.M10 trip.M6}}}
-    {{vdd_sense {~tripb.M9 =tripb.M1 =tripb.M2 tripb.M5 tripb.M7 =tripb.M8 trip.M7 =trip.M8
-                 trip.M5 ~trip.M9 =trip.M1 =trip.M2}}}
-    {{vdd_sense {~amp.M23 =amp.M26 amp.M29
-                 dummy/amp.M13/2 ~amp.M13/2 =amp.M14/2 =~amp.M14/2 =amp.M13/2 dummy/amp.M13/2}}
-     {vss {~tripb.M6 ~tripb.M10 =tripb.M4 =tripb.M3 amp.M17 =amp.M16 =amp.M15
-           dummy/amp.M11/2 ~amp.M11/2 =amp.M12/2 =~amp.M12/2 =amp.M11/2 dummy/amp.M11/2}}}
+           ~amp.M5 =~amp.M6 =~amp.M7}}}
+    {{vdd_sense {~trip.M9 =trip.M1 =trip.M2 trip.M5 trip.M7 =trip.M8 tripb.M7 =tripb.M8
+                 tripb.M5 ~tripb.M9 =tripb.M1 =tripb.M2}}
+     {vss {~trip.M3 =~trip.M4 =trip.M10 trip.M6 ~tripb.M3 =~tripb.M4 =tripb.M10 tripb.M6}}}
+    {{vss {amp.M17 =amp.M16 =amp.M15 dummy/amp.M11/2 ~amp.M11/2 =amp.M12/2 =~amp.M12/2
+           =amp.M11/2 dummy/amp.M11/2}}
+     {vdd_sense {~amp.M23 =amp.M26 amp.M29 dummy/amp.M13/2 ~amp.M13/2 =amp.M14/2 =~amp.M14/2
+                 =amp.M13/2 dummy/amp.M13/2}}}
     {{vdd_sense {det.M21 =~det.M22 ~det.M35 =det.M31 =~det.M37 det.M43 =~det.M44 =det.M46}}
      {vss {~det.M25 =~det.M26 =det.M33 =det.M32 det.M36 ~det.M45 =det.M42 =det.M41 det.M34}}}
 }
@@ -87,16 +88,16 @@ set trunks {
     bl0 m3 1            blb0 m3 3           bl1 m3 6            blb1 m3 8
     bl2 m3 11           blb2 m3 13          bl3 m3 16           blb3 m3 18
     dl m3 9             dlb m3 10
-    sa_out m4 15        sa_outb m4 4        trip.x m3 14        tripb.x m3 5
-    trip m3 17          trip_b m3 2         pd m4 8             se m4 11
+    sa_out m4 4         sa_outb m4 14       trip m3 2           trip_b m3 17
+    pd m4 8             se m4 11
 }
 
 set channels {
     {0.0 {{bl0 dl bl3} {csel0 bl2 blb2 blb3} {mux0.csel_b csel2} {csel1 mux2.csel_b} {mux1.csel_b csel3} {blb0 dlb} {bl1 mux3.csel_b} blb1}}
-    {-0.75 {{vss trip.x} {dl trip.n_mid} {amp.tail_a trip} dlb sa_out mirror pd se vdd_sense}}
-    {0.0 {{vss sa_out} {trip_b vhl_sel trip.x} {tripb.x trip.p_mid} {sa_outb trip} tripb.p_mid}}
-    {0.75 {vss {tripb.x pd dl} {tripb.n_mid amp.tail_b} {trip_b dlb} sa_outb se vdd_sense mirrorb}}
-    {1.8 {{det.eval arm} trip_b pd {det.fire det.pd_b} trip det.arm_b se}}
+    {0.4 {{vss se} dl amp.tail_a dlb sa_out pd vdd_sense mirror} -8.0}
+    {0.0 {{trip vdd_sense} {sa_out sa_outb} {trip.n_mid tripb.n_mid} {trip.x tripb.x} vss {trip.p_mid trip_b} vhl_sel tripb.p_mid}}
+    {0.0 {mirrorb vss sa_outb {pd dl} vdd_sense amp.tail_b se dlb}}
+    {1.8 {{det.eval arm} trip_b pd {det.fire det.pd_b} {trip det.arm_b} se}}
 }
 
 proc lowest {values} { lindex [lsort -real $values] 0 }
@@ -228,9 +229,10 @@ for {set t 0} {$t < $tier_count} {incr t} {
     } else {
         lassign $tier upper lower
     }
-    set offset [lindex $channels $t 0]
+    lassign [lindex $channels $t] offset tracks lower_offset
+    if {$lower_offset eq ""} { set lower_offset 0.0 }
     lappend rows $lower $upper
-    lappend placed [place {*}$lower 0.0] [expr {$upper eq "" ? {} : [place {*}$upper $offset]}]
+    lappend placed [place {*}$lower $lower_offset] [expr {$upper eq "" ? {} : [place {*}$upper $offset]}]
 }
 
 # nets held in one shared contact
