@@ -692,10 +692,13 @@ Layout
 
 .. image:: plots/slice_layout.png
 
-The sense slice as drawn by layout/slice.tcl: four column-mux cells, the amplifier with its
-common-centroid input pair, the four threshold cells and the detector, 16.00 by 106.98 um
-at the pitch of four columns. It passes Magic's full DRC, the kit's KLayout DRC and netgen
-LVS against the schematic (signoff/slice.toml in the CI run).
+The sense slice as drawn by layout/slice.tcl: four column-mux cells, the two amplifier
+halves with their common-centroid input pairs and mirrors, the two Schmitt buffers and the
+detector, 16.00 by 47.62 um at the pitch of four columns. It passes Magic's full DRC, the
+kit's KLayout DRC and netgen LVS against the schematic slice without its wire estimates
+(`signoff run -j 2 signoff/slice.toml` on commit 69bbf5b). The macro's benches still
+simulate the schematic slice with estimated wire. The plot comes from `make slice_plot` on the
+same commit.
 
 Read of word 63
 ---------------

@@ -1732,3 +1732,116 @@ its loads (3.821 pJ, then 3.833 pJ with the dummy's heavier line, decode sized t
 loads). The CI run of f8d0310 read 3.833 pJ. What is left over budget is the latches and
 decoders (0.79 pJ against 0.35), the four slices (1.42 pJ against 1.20) and the dout
 latches (0.48 pJ against 0.30).
+
+Slice redrawn for the Schmitt detector
+--------------------------------------
+
+layout/slice.tcl draws the slice of the Schmitt detector in 16.00 by 47.62 um (763 um² as
+LVS reports it), 45% of the 16.00 by 106.98 um of the replica-threshold drawing, at the
+pitch of four columns. The script reads each device's model, W and L from the leaf
+netlists in build/netlist, so a resized device is drawn at its new size on the next build
+and the layout cannot drift from the schematic. Two devices of one row whose facing
+terminals are on the same net share one contact (a leading = in the row table), which
+takes 0.59 um off the row for each pair, and a net held in one shared contact gets no
+metal. The column mux, the input pairs and mirrors and most of the detector are drawn as
+such chains: each input pair is one island of four fingers, mirror, tail, output, tail,
+mirror, with a finger-sized dummy at each end, and each mirror one island of mirror,
+vdd_sense, output, vdd_sense, mirror.
+
+From the top, the tiers are the four column-mux cells (P row over N row), the first half of
+the amplifier (its mirror with the output, mirror and tail resets over its pair and tail
+chain), the two Schmitt buffers (P row over N row, the sa_out buffer on the left, the two
+upper-threshold switch and feedback pairs side by side in the same orientation in the
+middle), the second half (pair and tail chain over the mirror, drawn as the first's mirror
+image), and the detector. The data lines and bitlines run in met3, the amplifier outputs,
+se and pd in met4, and every row's rail sits over its own well or substrate tap strip.
+
+The first build failed DRC: where a narrow device shares its contact with a wider one, its
+gate contact sat beside the wider island (Magic: 41 li.3, 8 licon.9 with psdm.5a, 6 poly.4
+and 4 met1.2). A gate next to a wider island of its chain now takes its contact beyond that
+island. The long keeper M36 of the detector could not share a contact with the 1.26 um
+evaluation device M32, because its poly then ran 0.01 um from M32's diffusion, and it has
+an island of its own. The first LVS then found dl shorted to sa_outb: the met4 trunk of
+sa_outb stood on the slot of the met3 trunk of dl, and the met3 pad of its via landed on
+dl. Every met4 trunk now takes a slot that no met3 trunk uses over its height.
+
+Resolve on the compact slice
+----------------------------
+
+The first cut (178c3ba) passed DRC and LVS with 1.084 ns of resolve at ss_cold, 16 ps inside
+the row. Runs of its ss_cold deck (vhl_sel 0) with some extracted capacitors deleted gave
+0.344 ns with none left, 0.691 ns without those on the outputs, 0.802 ns without se, 0.867
+ns without the tails, 0.961 ns without the data lines, 0.979 ns without the Schmitt x nodes
+and 1.033 ns without the mirrors. Each further cut was measured with `signoff sim
+signoff/slice.toml slice --corner ss_cold --samples 0 --at vhl_sel=0,1`:
+
+- each Schmitt buffer's n devices beside its own outputs and the second half drawn
+  mirror-image: 1.086 ns (x coupled less to sa_out, but se grew by 1.6 fF);
+- the se and pd trunks moved to the middle of the slice, so that each half's se and pd
+  stubs sit on one side of them: 0.988 ns (c16525b);
+- M5 at the outer end of its pair row: 1.105 ns;
+- the Schmitt n devices left of the pair and the se resets split between the two ends of
+  the mirror row: 1.137 ns;
+- the two Schmitt buffers whole in a tier of their own, and each pair row anchored at the
+  end away from M5: 1.002 ns, kept (69bbf5b).
+
+The 0.988 ns cut was not kept, because the long-tail fault could not be built on it: the
+fault's M5 at L=1.5 moved the centred pair row by 0.25 um, and no track order of that
+channel avoided crossing stubs of the mirror and the output (`signoff run -j 2
+signoff/slice.toml` reported the fault's build as failed, which is no catch). Each pair row
+is now anchored at the end away from its tail device, so a longer tail device moves only
+the tail chain's own gates.
+
+The layout fault draws the first mirror A B B B. A pair of fingers typed out of order in
+the shared-contact chain of the input pair either breaks the chain or moves a terminal
+onto a stub that crosses another net, and the script stops before any check runs.
+
+Wire of the compact slice
+-------------------------
+
+The table gives each net's wire in fF, ground and coupling capacitors added, from `signoff
+extract signoff/slice.toml slice`, against the estimate that the schematic slice carries.
+The pex figure slice.wiring_fF, the whole slice's wire, is 166.6 fF on 178c3ba and 162.2 fF
+on 69bbf5b.
+
+=========  ========  =======  =======
+net        estimate  178c3ba  69bbf5b
+=========  ========  =======  =======
+sa_out     5         8.9      8.5
+sa_outb    5         9.3      8.9
+mirror     5         8.2      6.9
+mirrorb    5         7.8      6.6
+se         11        13.7     13.8
+pd         10        10.0     12.0
+dl         11        13.4     13.7
+dlb        11        14.5     13.4
+tail_a               4.9      4.3
+tail_b               4.7      4.0
+=========  ========  =======  =======
+
+The mirrors come within 2 fF of their estimate. The outputs, se, pd and the data lines stay
+20 to 80% over it. Each output reaches both rows of its amplifier tier and of the Schmitt
+tier, se and pd reach both amplifier tiers and the detector, and the data lines run from
+the column mux to the second pair, some 30 um of met3.
+
+`signoff run -j 2 signoff/slice.toml` on 69bbf5b passes DRC (KLayout and Magic), LVS, pex,
+both faults and the resolve row. The resolve figures of the first half (slice.resolve_ns)
+and of the second (resolve_one_ns) come from that run, the schematic's from `signoff sim
+signoff/slice.toml slice --schematic --samples 0` at the same corners; the schematic slice
+here has no wire estimates.
+
+=======  ========  =========  =========  ==========  ==========  ==========
+corner   vhl_sel   resolve,   resolve,   resolve,    detector,   detector,
+                   first      second     schematic   extracted   schematic
+                   (ns)       (ns)       (ns)        (ns)        (ns)
+=======  ========  =========  =========  ==========  ==========  ==========
+tt       0         0.809      0.859      0.344       2.007       1.079
+tt       1         0.809      0.858      0.344       1.871       1.028
+ss_cold  0         1.002      1.057      0.361       3.015       1.576
+ss_cold  1         1.002      1.057      0.361       2.869       1.520
+ff_hot   0         0.730      0.775      0.334       1.575       0.864
+ff_hot   1         0.730      0.775      0.334       1.417       0.795
+=======  ========  =========  =========  ==========  ==========  ==========
+
+The second half resolves 55 ps later than the first at ss_cold, 43 ps inside the row; the
+cause of the difference was not traced.

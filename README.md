@@ -15,7 +15,7 @@ rutsa is a 64-word by 4-bit single-port SRAM hard macro for register files on SK
             +------------------------------------------- dout latch --> dout[b]      (x4)
 ```
 
-The input latches close one gate after the clk pin and open only once the far-end dummy wordline is off, and each pin passes an inverter ahead of its latch, so pins may come from flops on the same clock. Each row's wordline is split into four local wordlines, one for each column position (columns c, c + 4, c + 8 and c + 12), so a read opens the four addressed cells only, and the bitline precharge of a position turns off only while that position is addressed. The dummy wordline hangs on a scaled replica of a column-select line, so it falls after the slowest local wordline. The amplifier has two halves in opposite sense, each an nfet_01v8 pair over a pfet_01v8_lvt mirror with a tail of its own: a long always-on device over a short se switch and a foot driven by pd. A Schmitt buffer sits directly on each output. At vhl_sel 0 a switch adds a second feedback device, which lowers the buffer's falling trip (later pd, more margin), and at vhl_sel 1 only the first acts (upper trip, earlier pd). A high-skew NAND of the two buffers fires a dynamic inverter that se precharges and a keeper holds low once it falls, and pd cuts both tails; every reset waits for se to fall. The dout latch's data gates are replicas of the pair device, so their threshold follows the amplifier's zero-split floor and dout moves before pd. The slice drawn for the previous detector is set aside, and every bench simulates the schematic slice with its wire as named estimates (about half of the previous drawing's) until it is redrawn. A power-on self-test (rtl/post.sv) writes and reads a checkerboard and its inverse after reset with the upper trip, falls back to the lower one on any error, and then hands the pins to the system, and a real-number SystemVerilog model (model/rutsa.sv) builds the access time from block runs at each corner. doc/datasheet.rst is the reference manual, doc/design_review.rst the review table, and doc/design_notes.rst every design failure met so far.
+The input latches close one gate after the clk pin and open only once the far-end dummy wordline is off, and each pin passes an inverter ahead of its latch, so pins may come from flops on the same clock. Each row's wordline is split into four local wordlines, one for each column position (columns c, c + 4, c + 8 and c + 12), so a read opens the four addressed cells only, and the bitline precharge of a position turns off only while that position is addressed. The dummy wordline hangs on a scaled replica of a column-select line, so it falls after the slowest local wordline. The amplifier has two halves in opposite sense, each an nfet_01v8 pair over a pfet_01v8_lvt mirror with a tail of its own: a long always-on device over a short se switch and a foot driven by pd. A Schmitt buffer sits directly on each output. At vhl_sel 0 a switch adds a second feedback device, which lowers the buffer's falling trip (later pd, more margin), and at vhl_sel 1 only the first acts (upper trip, earlier pd). A high-skew NAND of the two buffers fires a dynamic inverter that se precharges and a keeper holds low once it falls, and pd cuts both tails; every reset waits for se to fall. The dout latch's data gates are replicas of the pair device, so their threshold follows the amplifier's zero-split floor and dout moves before pd. The slice is drawn compact (layout/slice.tcl, 16.00 by 47.62 um) and checked in a configuration of its own, while every bench of the macro simulates the schematic slice with its wire as named estimates (about half of the previous drawing's) until it takes the drawn one. A power-on self-test (rtl/post.sv) writes and reads a checkerboard and its inverse after reset with the upper trip, falls back to the lower one on any error, and then hands the pins to the system, and a real-number SystemVerilog model (model/rutsa.sv) builds the access time from block runs at each corner. doc/datasheet.rst is the reference manual, doc/design_review.rst the review table, and doc/design_notes.rst every design failure met so far.
 
 ## Results
 
