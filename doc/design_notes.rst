@@ -1782,15 +1782,16 @@ signoff/slice.toml slice --corner ss_cold --samples 0 --at vhl_sel=0,1`:
 - M5 at the outer end of its pair row: 1.105 ns;
 - the Schmitt n devices left of the pair and the se resets split between the two ends of
   the mirror row: 1.137 ns;
-- the two Schmitt buffers whole in a tier of their own, and each pair row anchored at the
-  end away from M5: 1.002 ns, kept (69bbf5b).
+- the two Schmitt buffers whole in a tier of their own, and the first pair row anchored at
+  the end away from M5: 1.002 ns, kept (69bbf5b).
 
 The 0.988 ns cut was not kept, because the long-tail fault could not be built on it: the
 fault's M5 at L=1.5 moved the centred pair row by 0.25 um, and no track order of that
 channel avoided crossing stubs of the mirror and the output (`signoff run -j 2
-signoff/slice.toml` reported the fault's build as failed, which is no catch). Each pair row
-is now anchored at the end away from its tail device, so a longer tail device moves only
-the tail chain's own gates.
+signoff/slice.toml` reported the fault's build as failed, which is no catch). The first
+half's pair row is now anchored at its left end, away from M5, so a longer M5 moves only
+the tail chain's own gates. The second half's pair row stays centred: anchored at its
+right end, no track order of its channel is free of crossing stubs.
 
 The layout fault draws the first mirror A B B B. A pair of fingers typed out of order in
 the shared-contact chain of the input pair either breaks the chain or moves a terminal
