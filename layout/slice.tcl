@@ -83,6 +83,9 @@ set lvt_space 0.8
 set track_pitch 0.5
 set slot_pitch 0.8
 
+# vertical trunks on the slots of the column grid (x = 0.4 + 0.8 slot): net, layer, slot.
+# A met4 trunk keeps off the slots of met3 trunks over its height, since its via stack
+# lands a met3 pad at every track it meets
 set trunks {
     vss m3 0            vdd_sense m3 19
     bl0 m3 1            blb0 m3 3           bl1 m3 6            blb1 m3 8
@@ -92,6 +95,9 @@ set trunks {
     pd m4 8             se m4 11
 }
 
+# channels in the order of the tiers: how far the upper row is shifted off centre, the
+# tracks from the lower row up (nets in one brace share a track), and how far the lower row
+# is. The first pair row sits hard left so that a longer M5 moves only its tail chain
 set channels {
     {0.0 {{bl0 dl bl3} {csel0 bl2 blb2 blb3} {mux0.csel_b csel2} {csel1 mux2.csel_b} {mux1.csel_b csel3} {blb0 dlb} {bl1 mux3.csel_b} blb1}}
     {0.4 {{vss se} dl amp.tail_a dlb sa_out pd vdd_sense mirror} -8.0}
