@@ -18,7 +18,6 @@ JOBS ?= $(shell echo $$(( $(MEMORY_JOBS) < $(CORES) ? $(MEMORY_JOBS) : $(CORES) 
 all: build
 	signoff sim signoff/rutsa.toml readwrite --corner tt
 
-# the macro benches simulate the schematic slice until they take the drawn one
 build: netlists stimuli layout lvs_schematic
 
 netlists: $(NETLISTS)
@@ -161,15 +160,11 @@ build/layout/slice.gds: layout/slice.tcl $(SLICE_NETLISTS)
 	  layout/slice.tcl > build/layout/slice.log 2>&1 || { tail -5 build/layout/slice.log; exit 1; }
 	@grep '^slice:' build/layout/slice.log || { grep -i error build/layout/slice.log; rm -f $@; exit 1; }
 
-# the drawn slice's LVS reference has no wire estimates; the macro simulates the schematic
-# slice with them until it takes the drawn one
-lvs_schematic: build/lvs/slice.spice build/netlist/slice.spice
+# the drawn slice's LVS reference, which the benches take extracted
+lvs_schematic: build/lvs/slice.spice
 
-build/lvs/slice.spice: $(SLICE_NETLISTS) spice/slice_drawn.spice
+build/lvs/slice.spice: $(SLICE_NETLISTS) spice/slice.spice
 	@mkdir -p build/lvs
-	cat $^ > $@
-
-build/netlist/slice.spice: $(SLICE_NETLISTS) spice/slice.spice
 	cat $^ > $@
 
 slice_plot: build/layout/slice.gds

@@ -13,12 +13,13 @@ xbase vdd_base vss dl dlb se_base vdd base_out base_outb base_mirror base_mirror
 xbase_load vdd vss se_base base_out base_outb base_mirror base_mirrorb base_dout dout_latch
 cbase_load base_dout vss 20f
 
-* estimated wire of the baseline slice, as in the power-down slice; the data lines are shared
-cbase_out_wire base_out vss {5f*wire_scale}
-cbase_outb_wire base_outb vss {5f*wire_scale}
-cbase_mirror_wire base_mirror vss {5f*wire_scale}
-cbase_mirrorb_wire base_mirrorb vss {5f*wire_scale}
-cbase_se_wire se_base vss {11f*wire_scale}
+* the baseline slice carries the wire that the drawn slice's extraction gives the same nets
+* (ground and coupling); the data lines are shared
+cbase_out_wire base_out vss {8.5f*wire_scale}
+cbase_outb_wire base_outb vss {8.9f*wire_scale}
+cbase_mirror_wire base_mirror vss {6.9f*wire_scale}
+cbase_mirrorb_wire base_mirrorb vss {6.6f*wire_scale}
+cbase_se_wire se_base vss {13.8f*wire_scale}
 
 .save v(clk) v(vdd) v(vhl_sel) v(dout3) v(pd3) v(se_base) i(vsense) i(vbase)
 .param maxstep=50p

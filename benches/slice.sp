@@ -1,4 +1,4 @@
-rutsa slice: resolve and detector delay of the schematic slice on a read of a 0 and, in a copy, of a 1
+rutsa slice: resolve and detector delay of the slice on a read of a 0 and, in a copy, of a 1
 .param vhl_sel=0
 .include $ROOT/spice/column.spice
 .include $ROOT/build/netlist/bitcell.spice

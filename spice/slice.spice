@@ -1,6 +1,3 @@
-* wire capacitors scale with wire_scale, which the wire corners of make crossings set
-.param wire_scale=1
-
 * the amplifier and detector run from vdd_sense, so that a testbench can book their current
 .subckt slice vdd vdd_sense vss csel0 csel1 csel2 csel3 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 + dl dlb se vhl_sel pd arm sa_out sa_outb mirror mirrorb
@@ -19,14 +16,4 @@ xtrip vdd_sense vss sa_out vhl_sel trip schmitt_buffer
 xtripb vdd_sense vss sa_outb vhl_sel trip_b schmitt_buffer
 
 xdet vdd_sense vss se trip trip_b arm pd detector
-
-* estimated wire of the slice until it is redrawn, about half of the drawn slice's
-cwire_estimate_sa_out sa_out vss {5f*wire_scale}
-cwire_estimate_sa_outb sa_outb vss {5f*wire_scale}
-cwire_estimate_mirror mirror vss {5f*wire_scale}
-cwire_estimate_mirrorb mirrorb vss {5f*wire_scale}
-cwire_estimate_se se vss {11f*wire_scale}
-cwire_estimate_pd pd vss {10f*wire_scale}
-cwire_estimate_dl dl vss {11f*wire_scale}
-cwire_estimate_dlb dlb vss {11f*wire_scale}
 .ends
