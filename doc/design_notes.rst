@@ -1922,3 +1922,48 @@ ff_hot   1         0.730      0.775      0.334       1.417       0.795
 
 The second half resolves 55 ps later than the first at ss_cold, 43 ps inside the row; the
 cause of the difference was not traced.
+
+The macro on the drawn slice
+----------------------------
+
+With the slice's layout key in a copy of the macro's configuration (commit 5c9adf0, the
+compact drawing merged), the benches took the extracted slice for the first time. The
+development runs were `signoff sim build/extracted.toml BENCH --corner C --samples 0` with
+the `--at` values named.
+
+=================================  ==========================  ==========================
+figure                             schematic slice, estimated  drawn slice, extracted
+                                   wire (CI run of f8d0310)
+=================================  ==========================  ==========================
+access at ss_cold, 105 C (ns)      3.467                       4.236
+read energy at tt (pJ)             3.833                       4.913
+each slice's sense supply (pJ)     0.354                       0.564
+se (pJ)                            0.279                       0.371
+sense against the baseline         55.2%                       96.1%
+current 3 ns after pd, ff_hot      0.398                       0.516 (vhl_sel 0), 0.477
+(uA)
+pd margin at ff, 1.98 V, -40 C,    224.2                       726.1
+vhl_sel 1 (ps)
+=================================  ==========================  ==========================
+
+The column bench read without error, with pd falling once a read and never with the wordline
+held off, at all five corners, both vhl_sel values and -40 C, and its least pd margin rose
+from 224 to 726 ps, because the detector now takes 2.0 ns at tt and 3.0 ns at ss_cold
+(slice bench, vhl_sel 0) against 1.20 ns at tt on the schematic slice with its estimates,
+and the resolve 0.81 and 1.00 ns against 0.51 and 0.61 ns.
+The slower detector keeps the amplifiers on longer: each slice's sense supply rose by 0.21
+pJ a read and the read energy by 1.08 pJ. The current 3 ns after pd at ff_hot reads 0.516
+uA at vhl_sel 0 against the limit of 0.5 uA, and at ss_cold, where pd falls 6.7 ns after
+the edge, the window reaches the next precharge and reads 30 uA; that row is stated at
+ff_hot alone. The startup bench read without error at ss_cold.
+
+The sense bench's baseline carried the schematic estimates (5 fF on each output and mirror,
+11 fF on se) against the drawn slice's extracted 8.5 and 8.9, 6.9 and 6.6, and 13.8 fF, so
+its wire now follows the extraction. The ratio above was read before that change.
+
+The drawing is over its wire budget on every net (the compact slice's notes above) and its
+extracted devices carry the drawn junctions, and the detector's delay doubled. Neither has
+been traced to a single net yet. The macro's configuration now takes the drawn slice, and
+the read energy and the current after pd stand on signoff/pending with the figures of the CI
+run; the first step is to find which nets and devices set the detector's delay on the
+extracted slice, as the first cut's deck did for the resolve delay.

@@ -71,23 +71,26 @@ Three planted faults are caught: the dout latch's data gates wired to the swappe
 
 ## Integration accuracy
 
-Every transient runs with gear integration, KLU and device bypass, at a maximum step of 70 ps (readwrite, column), 100 ps (energy), 50 ps (sense) or 200 ps (zerosplit, whose rows count pd falls and dout changes). The benches whose rows are counts of errors run at a relative tolerance of 3e-3, at 100 ps (startup, hold) or 200 ps (checkerboard, whose dout is sampled about 15 ns after it settles). `make reference` runs readwrite, column and energy at tt, 27 C and vhl_sel 0 with these settings and again with gear at a 20 ps step and no bypass, and compares every printed figure: a delay must lie within 10 ps of the reference and any other figure within 1%.
+Every transient runs with gear integration, KLU and device bypass, at a maximum step of 70 ps (readwrite, column), 100 ps (energy) or 50 ps (sense). The benches whose rows are counts of errors run at a relative tolerance of 3e-3, at 100 ps (startup, hold) or 200 ps (checkerboard, whose dout is sampled about 15 ns after it settles). `make reference` runs readwrite, column and energy at tt, 27 C and vhl_sel 0 with these settings and again with gear at a 20 ps step and no bypass, and compares every printed figure: a delay must lie within 10 ps of the reference and any other figure within 1%.
 
-`make reference` has not been run on the Schmitt detector and the local wordlines. Its last run, on the circuit of commit 741b1b6 with the extracted slice of the replica-threshold detector, compared 50 figures and found 11 outside their bound (t_wlen 11 ps late, t_sa 13 ps and t_dout 28 ps early, pd_low_v 8 mV low, and five small energy shares 1.1 to 9% off), while every access time, margin and error count agreed. The energy bench now runs at 100 ps, where a development copy moved the read energy by 1% against 50 ps (design notes, energy bench read only one address bit). The accuracy stands on signoff/pending.
+It last ran on the schematic slice with estimated wire: readwrite and energy on commit 2d1b06d, and the column bench, with its held-off reads, on commit 152b0a5 (`make reference REFERENCE_BENCHES=column`). Every error count, access time and wordline delay lies within its bound (tacc 2.5 ps long), but t_sa reads 12.3 ps late, the column's pd margin 22.1 ps short (481.5 against 503.6 ps), its current after pd 1.4% low and pd while latched 7 mV low, and 30 of the 54 energy figures lie 1 to 8% off, 24 of them low, the read energy 1.0% low (3.833 against 3.870 pJ). So the settings read the pd margin short, on the safe side, and the read energy about 1% low. The reference has not run on the extracted slice, and the accuracy stands on signoff/pending.
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the specified ranges, at the crossing's own temperature. On the Schmitt detector and the local wordlines only the column and zerosplit benches have run there so far, with both vhl_sel values, on commit 96335d4 (`signoff sim benches/crossings.toml column zerosplit --corner C --samples 0 --at temp=T --at vhl_sel=0,1`). Each cell gives vhl_sel 0, then 1.
+`make crossings` runs the offset bench, and the column and readwrite benches with the upper threshold pair, once at each crossing of the specified ranges at its own temperature, and then the column and readwrite benches at both vhl_sel values with every estimated wire capacitor scaled by wire_scale: 1.15 at ss, 1.62 V, 105 C and 0.85 at ff, 1.98 V, -40 C. signoff's capacitance corner switches the kit's capacitor parameters only, so without this the wire would stay nominal at every corner (tt_rc_high and tt_rc_low read the same figures). It ran on commit 152b0a5, on the schematic slice with estimated wire, before the macro took the drawn slice.
 
-| crossing | column errors, misfires | pd after dout (ps) | sense supply 3 ns after pd (uA) | pd while latched (V) | latches after wordline off (ps) | zerosplit pd falls, dout changes | lowest output with no wordline (V) |
-|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 105 C | 0, 0 | 778, 681 | 1.67, 1.31 | 0.036, 0.036 | 1064, 1070 | 0, 0 | 0.637, 0.638 |
-| sf, 1.62 V, -40 C | 0, 0 | 612, 565 | 0.87, 0.82 | 0.014, 0.013 | 1368, 1373 | 0, 0 | 0.506, 0.507 |
-| ff, 1.62 V, 105 C | 0, 0 | 571, 495 | 0.32, 0.27 | 0.017, 0.020 | 639, 642 | 0, 0 | 0.652, 0.652 |
-| fs, 1.98 V, 105 C | 0, 0 | 434, 342 | 0.30, 0.28 | 0.020, 0.022 | 542, 544 | 0, 0 | 0.899, 0.897 |
-| ff, 1.98 V, -40 C | 0, 0 | 260, 223 | 0.09, 0.07 | 0.013, 0.011 | 512, 514 | 0, 0 | 0.745, 0.745 |
+| crossing | readwrite errors, access (ns) | column errors, misfires | pd after dout (ps) | sense supply 3 ns after pd (uA) | pd while latched (V) | latches after wordline off (ps) | pd falls, dout changes with no wordline | lowest output with no wordline (V) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 105 C | 0, 3.476 | 0, 0 | 686 | 1.32 | 0.036 | 1118 | 0, 0 | 0.636 |
+| sf, 1.62 V, -40 C | 0, 2.462 | 0, 0 | 567 | 0.82 | 0.013 | 1439 | 0, 0 | 0.505 |
+| ff, 1.62 V, 105 C | 0, 2.324 | 0, 0 | 492 | 0.27 | 0.022 | 671 | 0, 0 | 0.649 |
+| fs, 1.98 V, 105 C | 0, 2.118 | 0, 0 | 339 | 0.28 | 0.022 | 569 | 0, 0 | 0.897 |
+| ff, 1.98 V, -40 C | 0, 1.373 | 0, 0 | 224 | 0.07 | 0.011 | 534 | 0, 0 | 0.748 |
+| tt, high and low res and cap | 0, 2.094 | 0, 0 | 421 | 0.12 | 0.021 | 781 | 0, 0 | 0.691 |
+| ss, 1.62 V, 105 C, wire x1.15, vhl_sel 0 and 1 | 0, 3.554 and 3.560 | 0, 0 | 828, 703 | 3.07, 2.47 | 0.038, 0.039 | 1200, 1205 | 0, 0 | 0.645 |
+| ff, 1.98 V, -40 C, wire x0.85, vhl_sel 0 and 1 | 0, 1.335 and 1.333 | 0, 0 | 259, 231 | 0.10, 0.07 | 0.013, 0.013 | 490, 492 | 0, 0 | 0.733 |
 
-Every crossing reads without error, with pd falling once a read and never with the wordline held off. The sense supply 3 ns after pd, whose limit is stated at ff_hot alone, stays within 0.5 uA at the fast and hot crossings and reads 1.67 uA at ss, 1.62 V, 105 C and 0.87 uA at sf, 1.62 V, -40 C. At those slow crossings se falls about 1 ns after pd, so the window holds the outputs' reset through the minimum se-gated devices, not leakage. The offset and readwrite benches and the wire-scaled crossings have not run on this circuit, and the crossings stand on signoff/pending.
+Every crossing reads without error, with pd falling once a read and never with the wordline held off, and the least pd margin, 224 ps at ff, 1.98 V, -40 C, holds the 200 ps of the row. The sense supply 3 ns after pd, whose limit is stated at ff_hot alone, reads 1.32 uA at ss, 1.62 V, 105 C, and 3.07 uA there with the wire at 1.15, where se falls later after pd and the window holds the outputs' reset. The offset bench's analytical estimate of the offset sigma reads 13.3 mV at sf, 1.62 V, -40 C, where the mirror's share grows as the pair's drain margin goes to -0.20 V, and 4.8 to 7.1 mV at the other crossings. The offset row is judged by 50 Monte Carlo samples at the five locked corners, and no Monte Carlo has run at the crossings. The crossings have not run on the extracted slice and stand on signoff/pending.
 
 ## Sign-off
 
