@@ -15,7 +15,7 @@ rutsa is a 64-word by 4-bit single-port SRAM hard macro for register files on SK
             +------------------------------------------- dout latch --> dout[b]      (x4)
 ```
 
-The input latches close one gate after the clk pin and open only once the far-end dummy wordline is off, and each pin passes an inverter ahead of its latch, so pins may come from flops on the same clock. Each row's wordline is split into four local wordlines, one for each column position (columns c, c + 4, c + 8 and c + 12), so a read opens the four addressed cells only, and the bitline precharge of a position turns off only while that position is addressed. The dummy wordline hangs on a scaled replica of a column-select line, so it falls after the slowest local wordline. The amplifier has two halves in opposite sense, each an nfet_01v8 pair over a pfet_01v8_lvt mirror with a tail of its own: a long always-on device over a short se switch and a foot driven by pd. A Schmitt buffer sits directly on each output. At vhl_sel 0 a switch adds a second feedback device, which lowers the buffer's falling trip (later pd, more margin), and at vhl_sel 1 only the first acts (upper trip, earlier pd). A high-skew NAND of the two buffers fires a dynamic inverter that se precharges and a keeper holds low once it falls, and pd cuts both tails; every reset waits for se to fall. The dout latch's data gates are replicas of the pair device, so their threshold follows the amplifier's zero-split floor and dout moves before pd. The slice is drawn compact (layout/slice.tcl, 16.00 by 47.62 um) and checked in a configuration of its own, while every bench of the macro simulates the schematic slice with its wire as named estimates (about half of the previous drawing's) until it takes the drawn one. A power-on self-test (rtl/post.sv) writes and reads a checkerboard and its inverse after reset with the upper trip, falls back to the lower one on any error, and then hands the pins to the system, and a real-number SystemVerilog model (model/rutsa.sv) builds the access time from block runs at each corner. doc/datasheet.rst is the reference manual, doc/design_review.rst the review table, and doc/design_notes.rst every design failure met so far.
+The input latches close one gate after the clk pin and open only once the far-end dummy wordline is off, and each pin passes an inverter ahead of its latch, so pins may come from flops on the same clock. Each row's wordline is split into four local wordlines, one for each column position (columns c, c + 4, c + 8 and c + 12), so a read opens the four addressed cells only, and the bitline precharge of a position turns off only while that position is addressed. The dummy wordline hangs on a scaled replica of a column-select line, so it falls after the slowest local wordline. The amplifier has two halves in opposite sense, each an nfet_01v8 pair over a pfet_01v8_lvt mirror with a tail of its own: a long always-on device over a short se switch and a foot driven by pd. A Schmitt buffer sits directly on each output. At vhl_sel 0 a switch adds a second feedback device, which lowers the buffer's falling trip (later pd, more margin), and at vhl_sel 1 only the first acts (upper trip, earlier pd). A high-skew NAND of the two buffers fires a dynamic inverter that se precharges and a keeper holds low once it falls, and pd cuts both tails; every reset waits for se to fall. The dout latch's data gates are replicas of the pair device, so their threshold follows the amplifier's zero-split floor and dout moves before pd. The slice is drawn compact (layout/slice.tcl, 16.00 by 47.62 um), checked in a configuration of its own, and every bench of the macro simulates it extracted. A power-on self-test (rtl/post.sv) writes and reads a checkerboard and its inverse after reset with the upper trip, falls back to the lower one on any error, and then hands the pins to the system, and a real-number SystemVerilog model (model/rutsa.sv) builds the access time from block runs at each corner. doc/datasheet.rst is the reference manual, doc/design_review.rst the review table, and doc/design_notes.rst every design failure met so far.
 
 ## Results
 
@@ -94,7 +94,7 @@ Every crossing reads without error, with pd falling once a read and never with t
 
 ## Sign-off
 
-rutsa needs `signoff`, the sign-off command installed on this kind of machine (`signoff help`). It judges every row of the specification from the project's benches, at the locked corners and with mismatch where the rows ask for it, in signoff/rutsa.toml. The model, the self-test's bench and reset test, and its OpenROAD flow are command benches of that configuration. The drawn slice has a configuration of its own, signoff/slice.toml: DRC in the kit's KLayout deck and in Magic's full rules, netgen LVS against the slice without its wire estimates, and its resolve row on the extracted slice. The macro's benches still simulate the schematic slice with estimated wire. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints, and no release is cut while a row of the specification stands there. The self-test needs Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts (FLOW_HOME), which .ci/run checks for.
+rutsa needs `signoff`, the sign-off command installed on this kind of machine (`signoff help`). It judges every row of the specification from the project's benches, at the locked corners and with mismatch where the rows ask for it, in signoff/rutsa.toml. The model, the self-test's bench and reset test, and its OpenROAD flow are command benches of that configuration. The drawn slice has a configuration of its own, signoff/slice.toml: DRC in the kit's KLayout deck and in Magic's full rules, netgen LVS against the slice's schematic, and its resolve row on the extracted slice. The macro's benches take the same extracted slice. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints, and no release is cut while a row of the specification stands there. The self-test needs Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts (FLOW_HOME), which .ci/run checks for.
 
 ## Set-up and tests
 
@@ -123,7 +123,7 @@ Outside CI:
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells as drawn xschem schematics, each device with the reason for its size beside it |
-| spice/ | the levels above: column, array and row decoder (typed out by tcl/netlists.tcl), sense slice with and without its wire estimates, and macro top (hand-written) |
+| spice/ | the levels above: column, array and row decoder (typed out by tcl/netlists.tcl), sense slice and macro top (hand-written) |
 | layout/ | the Magic script that draws the sense slice, and its plot script |
 | model/ | the real-number SystemVerilog model of the macro and its access testbench |
 | rtl/ | the power-on self-test |
