@@ -10,7 +10,7 @@ to V7 come from a review of the landed circuit, in which one reviewer worked cas
 the netlists and ran two whole-macro simulations. The changes made for V1 to V4 (the latch
 enable from the clk pin, the dummy row, the smaller drivers, the tail resets and the keeper
 on the evaluation foot) were then read by a fresh reviewer with simulation, after they were
-built; rows F1 and F2 are that review's. Rows D1 and D2 come from the drawn slice. Rows Y1
+built; rows F1 and F2 are that review's. Rows D1 and D2 come from the drawn slice, and rows D3 and D4 from the compact slice drawn for the Schmitt detector and the macro's first runs on it. Rows Y1
 to Y3 come from a fresh reviewer's reading, with simulation, of a proposed reset on the y
 nodes of the threshold cells, which was not built. Rows M1 to M5 come from building the
 real-number model, the self-test and the drawn leaf schematics. Rows W1 to W6 come from a
@@ -474,3 +474,23 @@ yet, the row says so.
        sized for a path effort of about 200: 0.36 ns from wlen to the local wordline at
        ss_cold.
      - access_time row
+   * - D3
+     - The compact slice (16.00 by 47.62 um) carries more wire than the schematic assumed on
+       every net: outputs 8.5 and 8.9 fF against 5, mirrors 6.9 and 6.6 against 5, se 13.8
+       against 11, pd 12.0 against 10 and the data lines 13.7 and 13.4 against 11. Its resolve
+       delay is 1.00 ns at ss_cold against 0.61 ns on the schematic with estimates.
+     - medium
+     - Seven placements were tried and the one with the least resolve delay kept (design
+       notes, resolve on the compact slice); the resolve row holds at 1.00 ns against 1.1.
+       The wire budget is not met.
+     - slice configuration (resolve row, pex wiring figure); slice_resolve and
+       slice_resolve_skew on the extracted slice
+   * - D4
+     - On the extracted slice the detector takes 2.0 ns at tt against 1.2 ns, so the
+       amplifiers stay on longer: a slice's sense supply takes 0.56 pJ a read against 0.35, the
+       read energy 4.9 pJ, the sense ratio about 96% of the baseline, and the current 3 ns
+       after pd 0.516 uA at ff_hot against 0.5.
+     - high
+     - None yet: the nets and devices that set the detector's delay on the extracted slice
+       are to be found first. read_energy and sa_current_after_pd stand on signoff/pending.
+     - energy, sense and column benches on the extracted slice (CI run)
