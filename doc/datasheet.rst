@@ -155,10 +155,10 @@ fixture of the 13 input latches, the control and both decoders (benches/timing.s
 run passes when every cycle latches its access's pins and raises exactly its wordline and
 column select. The times are those of the data pins' 50% crossings against clk's in the
 last passing run, and the lead is that of the flops' clock pin over clk. Figures are from
-``make setup-hold`` on commit bae1e6f (schematic, 41 minutes of one-thread runs over the
-five corners). The setup times are short because wlen rises about 0.3 ns after clk at tt,
-and the decode may settle in that time. They judge the decode only: a pin that arrives at
-the setup limit can delay the wordline, and with it the access.
+``make setup-hold`` on commit 152b0a5 (schematic, 175 minutes of one-thread runs over the
+five corners, three at once). The setup times are short because wlen rises about 0.4 ns
+after clk at tt, and the decode may settle in that time. They judge the decode only: a pin
+that arrives at the setup limit can delay the wordline, and with it the access.
 
 .. list-table::
    :header-rows: 1
@@ -169,25 +169,25 @@ the setup limit can delay the wordline, and with it the access.
      - hold (ps)
      - flops' clock lead at the hold limit, at the pins (ps)
    * - tt
-     - 73
-     - -56
-     - 222
+     - 71
+     - -63
+     - 228
    * - ss_cold
-     - 169
-     - -113
-     - 434
+     - 174
+     - -111
+     - 432
    * - ff_hot
-     - 43
-     - -11
+     - 41
+     - -10
      - 145
    * - fs_cold
-     - 98
-     - -51
-     - 292
+     - 110
+     - -57
+     - 297
    * - sf_hot
-     - 58
-     - -39
-     - 187
+     - 55
+     - -45
+     - 192
 
 With every pin from such a flop whose clock pin leads clk's by 102 to 114 ps, a short
 write and read sequence in which the pins change just after every edge reads no bit wrong
@@ -245,12 +245,12 @@ Read and write energy
 ~~~~~~~~~~~~~~~~~~~~~
 
 The energy bench runs the whole macro at tt, 1.8 V, 27 C and 50 MHz, with every named net of
-the core on a supply of its own (schematic slice with estimated wire, CI run of f8d0310). A
-read's energy is the charge of two reads that alternate between word 63 holding 0xf and word
-0 holding 0x0, so that every address bit and every dout bit changes, with the low phase that
-follows each. The random figure is the mean over reads of a seeded random sequence of
-addresses and stored data. A write's energy is that of two writes that each invert every
-stored bit of their word.
+the core on a supply of its own (extracted slice, CI run of «RUN»). A read's energy is the
+charge of two reads that alternate between word 63 holding 0xf and word 0 holding 0x0, so
+that every address bit and every dout bit changes, with the low phase that follows each.
+The random figure is the mean over reads of a seeded random sequence of addresses and
+stored data. A write's energy is that of two writes that each invert every stored bit of
+their word.
 
 .. list-table::
    :header-rows: 1
@@ -261,16 +261,16 @@ stored bit of their word.
      - vhl_sel 1
      - limit
    * - read energy (pJ)
-     - 3.83
-     - 3.79
+     - «READ0»
+     - «READ1»
      - 3.0 (missed)
    * - random reads (pJ)
-     - 3.53
-     - 3.49
+     - «RAND0»
+     - «RAND1»
      -
    * - write energy (pJ)
-     - 1.98
-     - 1.97
+     - «WRITE0»
+     - «WRITE1»
      -
 
 A read at vhl_sel 0 splits by net as follows (pJ).
@@ -281,63 +281,25 @@ A read at vhl_sel 0 splits by net as follows (pJ).
 
    * - net
      - energy
-   * - bitline restore
-     - 0.156
-   * - data-line restore
-     - 0.266
-   * - se
-     - 0.279
-   * - pre_b
-     - 0.098
-   * - latch enable
-     - 0.164
-   * - wlen
-     - 0.092
-   * - clock buffer
-     - 0.037
-   * - wdrv
-     - -0.001
-   * - rest of the control
-     - 0.053
-   * - input latches
-     - 0.158
-   * - predecode
-     - 0.154
-   * - row selects and local wordlines
-     - 0.156
-   * - column selects
-     - 0.264
-   * - precharge selects
-     - 0.061
-   * - slice 0
-     - 0.354
-   * - slice 1
-     - 0.354
-   * - slice 2
-     - 0.354
-   * - slice 3
-     - 0.354
-   * - dout latches into 20 fF
-     - 0.480
-   * - read
-     - 3.833
-
+«SPLIT»
 The read energy misses its limit and stands on signoff/pending with the attempts of the
-design notes. The lower trip (vhl_sel 0) keeps each amplifier on a little longer, so a read
-costs 0.041 pJ more there than at vhl_sel 1.
+design notes. On the schematic slice with estimated wire the read took 3.83 pJ (CI run of
+f8d0310): the drawn slice's longer detector delay keeps each amplifier on longer (design
+notes, the macro on the drawn slice). The lower trip (vhl_sel 0) keeps each amplifier on a
+little longer than the upper one, so a read costs «DIFF» pJ more there than at vhl_sel 1.
 
 Sense energy
 ~~~~~~~~~~~~
 
 The sense bench books one slice's amplifier and detector on the sense supply and sets beside
 it a held-on baseline: the same amplifier with its pd gate tied to vdd and se held through
-the clock-high half, carrying the same estimated wire (5 fF on each output and mirror node,
-11 fF on se) and sharing the data lines. At 50 MHz the power-down slice takes 0.332 pJ a
-read against 0.601 pJ at vhl_sel 0 (55.2%), and 0.325 against 0.601 pJ at vhl_sel 1 (54.1%),
-against the stretch limit of 40% (sense bench, CI run of f8d0310). The plot below is the
-sweep over clock frequency of the previous circuit (``make sense-sweep`` on commit 97be2e6,
-extracted slice of the replica-threshold detector against a baseline without wiring), which
-has not been rerun.
+the clock-high half, carrying the wire that the extraction gives the drawn slice's outputs,
+mirrors and se, and sharing the data lines. At 50 MHz the power-down slice takes «APD0» pJ
+a read against «BASE0» pJ at vhl_sel 0 («RATIO0»%), and «APD1» against «BASE1» pJ at
+vhl_sel 1 («RATIO1»%), against the stretch limit of 40% (sense bench, extracted, CI run of
+«RUN»). The plot below is the sweep over clock frequency of the previous circuit (``make
+sense-sweep`` on commit 97be2e6, extracted slice of the replica-threshold detector against a
+baseline without wiring), which has not been rerun.
 
 .. image:: plots/sense_energy.png
 
@@ -377,10 +339,11 @@ step of 300 ps and 1 ns read 1.6% and 2.2% lower.
 Current after power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each amplifier draws 0.40 uA (vhl_sel 0) and 0.37 uA (vhl_sel 1) from its sense supply 3 ns
-after its pd falls at ff_hot (column bench, CI run of f8d0310), against a limit of 0.5 uA.
-At the slow crossings se falls about 1 ns after pd, so that window holds the outputs' reset
-(README, Crossings).
+Each amplifier draws «OFF0» uA (vhl_sel 0) and «OFF1» uA (vhl_sel 1) from its sense supply
+3 ns after its pd falls at ff_hot (column bench, extracted, CI run of «RUN»), against a limit
+of 0.5 uA; on the schematic slice with estimated wire it drew 0.40 and 0.37 uA (CI run of
+f8d0310). At the slow crossings se falls about 1 ns after pd, so that window holds the
+outputs' reset (README, Crossings).
 
 Sense amplifier
 ---------------
