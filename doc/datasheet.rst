@@ -10,17 +10,11 @@ synthesisable SystemVerilog beside the macro, chooses the detector threshold at 
 Every figure below names the run that made it and whether it comes from transistors with
 the sense slice extracted from its layout (extracted), from transistors with every cell
 schematic (schematic), or from the real-number model (model). The extracted runs simulate
-one drawn sense slice, extracted with capacitance only, in each bit position, inside a
-schematic array, control and decoders with junction areas and estimated wire loads. The
-main figures come from the CI run of commit 48d140a (make test on a clean clone), called
-the CI run below.
-
-The detector has since been changed to a Schmitt buffer directly on each amplifier output,
-the wordlines split into local wordlines by column position, and the drawn slice set aside
-until it is redrawn. Operation, ports and power below describe that circuit, with figures
-from the schematic slice with estimated wire. The timing, offset, noise, model and layout
-sections still give the figures of the previous circuit (replica thresholds, extracted
-slice), each under the run that made it, until they are rerun on the redrawn slice.
+the compact drawn slice of the Schmitt detector, extracted with capacitance only, in each
+bit position, inside a schematic array, control and decoders with junction areas and
+estimated wire loads. The main figures come from the CI run of commit b1be74e (make test on
+a clean clone), called the CI run below. The idle current and the sense sweep were not
+rerun on this circuit and give the run that made them.
 
 Ports
 -----
@@ -104,30 +98,30 @@ and falls once.
      - own temperature, vhl_sel 0 (ns)
      - own temperature, vhl_sel 1 (ns)
    * - tt, 1.8 V (27 C)
-     - 2.745
-     - 3.323
-     - 3.027
-     - 2.950
+     - 2.369
+     - 2.810
+     - 2.580
+     - 2.580
    * - ss_cold, 1.62 V (-40 C)
-     - 4.340
-     - 4.914
-     - 4.340
-     - 4.261
+     - 3.806
+     - 4.236
+     - 3.806
+     - 3.806
    * - ff_hot, 1.98 V (105 C)
-     - 1.981
-     - 2.469
-     - 2.469
-     - 2.396
+     - 1.697
+     - 2.084
+     - 2.084
+     - 2.083
    * - fs_cold, 1.62 V (-40 C)
-     - 3.720
-     - 4.253
-     - 3.720
-     - 3.599
+     - 3.217
+     - 3.735
+     - 3.217
+     - 3.227
    * - sf_hot, 1.98 V (105 C)
-     - 2.215
-     - 2.732
-     - 2.732
-     - 2.700
+     - 1.918
+     - 2.312
+     - 2.312
+     - 2.312
 
 The limit is 5.0 ns at every corner and 3.5 ns at tt. The temperature columns are taken
 with vhl_sel at 0.
@@ -142,9 +136,10 @@ model, below).
 The macro is specified and simulated at a 20 ns cycle with a 50% duty cycle. The clock
 high phase must hold a read until every pd has fallen and the done latch has ended the
 wordline and se, and the low phase precharges the bitlines and data lines and lets the
-decode settle. The latest pd of a read falls about 70 ps before the clock at ss, 1.62 V,
-105 C with vhl_sel at 0 (``make crossings``, README), so the high phase must not be
-shortened below 10 ns, and no shorter cycle has been simulated.
+decode settle. On the extracted slice pd falls up to 5.7 ns after clk at ss_cold (model
+bench, CI run), and the crossings, where the slow end of the range lies, have not run on it,
+so the high phase must not be shortened below 10 ns, and no shorter cycle has been
+simulated.
 
 Input timing
 ~~~~~~~~~~~~
@@ -200,7 +195,7 @@ pd must fall at least 200 ps after dout is valid (within 10% of vdd of its final
 that the amplifier is never cut before the latch holds its bit. The column bench reads the
 critical column, bit 3's four columns of 16 cells with its extracted slice, write driver,
 dout latch, control and loaded row 15, and prints the worst read's margin (extracted, CI
-run).
+run). The fs_cold seeds run with vhl_sel at 1 only, where the margin is least.
 
 .. list-table::
    :header-rows: 1
@@ -210,33 +205,38 @@ run).
      - vhl_sel 0 (ps)
      - vhl_sel 1 (ps)
    * - tt
-     - 3059
-     - 2575
+     - 1337
+     - 1162
    * - ss_cold
-     - 3997
-     - 3449
+     - 1951
+     - 1754
    * - ff_hot
-     - 2578
-     - 2156
+     - 1065
+     - 868
    * - fs_cold
-     - 3324
-     - 2858
+     - 1588
+     - 1422
    * - sf_hot
-     - 3042
-     - 2532
+     - 1241
+     - 1039
    * - ff, 1.98 V, -40 C
-     - 1891
-     - 1619
+     - 830
+     - 726
    * - ss_cold, 30 seeds, least
-     - 3807
-     - 3352
+     - 1749
+     - 1563
+   * - fs_cold, 30 seeds, least
+     - not run
+     - 1277
 
 .. image:: plots/pd_margin.png
 
 pd margin of every column run of the CI run, at each corner and vhl_sel value and over the
-30 fixed-seed mismatch samples at ss_cold. The upper pair (vhl_sel 1) fires earlier and has
-the smaller margin everywhere. The least margin is at the fast end of the range, where the
-detector is quickest against the output latch.
+30 fixed-seed mismatch samples at ss_cold and fs_cold. The upper pair (vhl_sel 1) fires
+earlier and has the smaller margin everywhere. The least margin is at the fast end of the
+range, where the detector is quickest against the output latch. On the schematic slice with
+estimated wire the least margin was 224 ps (CI run of f8d0310); the drawn slice's slower
+detector raised it.
 
 Power
 -----
@@ -245,7 +245,7 @@ Read and write energy
 ~~~~~~~~~~~~~~~~~~~~~
 
 The energy bench runs the whole macro at tt, 1.8 V, 27 C and 50 MHz, with every named net of
-the core on a supply of its own (extracted slice, CI run of «RUN»). A read's energy is the
+the core on a supply of its own (extracted slice, CI run of b1be74e). A read's energy is the
 charge of two reads that alternate between word 63 holding 0xf and word 0 holding 0x0, so
 that every address bit and every dout bit changes, with the low phase that follows each.
 The random figure is the mean over reads of a seeded random sequence of addresses and
@@ -261,16 +261,16 @@ their word.
      - vhl_sel 1
      - limit
    * - read energy (pJ)
-     - «READ0»
-     - «READ1»
+     - 4.91
+     - 4.82
      - 3.0 (missed)
    * - random reads (pJ)
-     - «RAND0»
-     - «RAND1»
+     - 4.61
+     - 4.52
      -
    * - write energy (pJ)
-     - «WRITE0»
-     - «WRITE1»
+     - 2.28
+     - 2.28
      -
 
 A read at vhl_sel 0 splits by net as follows (pJ).
@@ -281,12 +281,51 @@ A read at vhl_sel 0 splits by net as follows (pJ).
 
    * - net
      - energy
-«SPLIT»
+   * - bitline restore
+     - 0.198
+   * - data-line restore
+     - 0.261
+   * - se
+     - 0.371
+   * - pre_b
+     - 0.098
+   * - latch enable
+     - 0.164
+   * - wlen
+     - 0.092
+   * - clock buffer
+     - 0.037
+   * - wdrv
+     - -0.001
+   * - rest of the control
+     - 0.055
+   * - input latches
+     - 0.158
+   * - predecode
+     - 0.155
+   * - row selects and local wordlines
+     - 0.158
+   * - column selects
+     - 0.329
+   * - precharge selects
+     - 0.061
+   * - slice 0
+     - 0.564
+   * - slice 1
+     - 0.564
+   * - slice 2
+     - 0.564
+   * - slice 3
+     - 0.564
+   * - dout latches into 20 fF
+     - 0.521
+   * - read
+     - 4.913
 The read energy misses its limit and stands on signoff/pending with the attempts of the
 design notes. On the schematic slice with estimated wire the read took 3.83 pJ (CI run of
 f8d0310): the drawn slice's longer detector delay keeps each amplifier on longer (design
 notes, the macro on the drawn slice). The lower trip (vhl_sel 0) keeps each amplifier on a
-little longer than the upper one, so a read costs «DIFF» pJ more there than at vhl_sel 1.
+little longer than the upper one, so a read costs 0.094 pJ more there than at vhl_sel 1.
 
 Sense energy
 ~~~~~~~~~~~~
@@ -294,10 +333,10 @@ Sense energy
 The sense bench books one slice's amplifier and detector on the sense supply and sets beside
 it a held-on baseline: the same amplifier with its pd gate tied to vdd and se held through
 the clock-high half, carrying the wire that the extraction gives the drawn slice's outputs,
-mirrors and se, and sharing the data lines. At 50 MHz the power-down slice takes «APD0» pJ
-a read against «BASE0» pJ at vhl_sel 0 («RATIO0»%), and «APD1» against «BASE1» pJ at
-vhl_sel 1 («RATIO1»%), against the stretch limit of 40% (sense bench, extracted, CI run of
-«RUN»). The plot below is the sweep over clock frequency of the previous circuit (``make
+mirrors and se, and sharing the data lines. At 50 MHz the power-down slice takes 0.528 pJ
+a read against 0.559 pJ at vhl_sel 0 (94.6%), and 0.511 against 0.561 pJ at
+vhl_sel 1 (91.0%), against the stretch limit of 40% (sense bench, extracted, CI run of
+b1be74e). The plot below is the sweep over clock frequency of the previous circuit (``make
 sense-sweep`` on commit 97be2e6, extracted slice of the replica-threshold detector against a
 baseline without wiring), which has not been rerun.
 
@@ -339,8 +378,8 @@ step of 300 ps and 1 ns read 1.6% and 2.2% lower.
 Current after power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each amplifier draws «OFF0» uA (vhl_sel 0) and «OFF1» uA (vhl_sel 1) from its sense supply
-3 ns after its pd falls at ff_hot (column bench, extracted, CI run of «RUN»), against a limit
+Each amplifier draws 0.52 uA (vhl_sel 0) and 0.48 uA (vhl_sel 1) from its sense supply
+3 ns after its pd falls at ff_hot (column bench, extracted, CI run of b1be74e), against a limit
 of 0.5 uA; on the schematic slice with estimated wire it drew 0.40 and 0.37 uA (CI run of
 f8d0310). At the slow crossings se falls about 1 ns after pd, so that window holds the
 outputs' reset (README, Crossings).
@@ -354,12 +393,12 @@ Offset
 The input offset is set by the lvt mirror more than by the pair. The offset bench refers
 each device's threshold spread to the input through the measured gm ratio of mirror to
 pair. Each pair device (W=2 L=0.5) adds 2.38 mV at every corner. Each mirror device (W=4
-L=1) adds 3.97 mV at tt, 5.90 mV at ss_cold and 5.67 mV at sf_hot, and only 2.6 to
-3.1 mV at fs_cold and ff_hot. At ss_cold and sf_hot the pair works at the edge of triode
-at balance (vds_margin_v -0.12 and -0.18 V), so its gm falls and the gm ratio rises to
-1.20 and 1.15, against 0.52 to 0.63 where the pair is near saturation. The tail current
-sets that margin, because it sets the source-gate voltage of the mirror. A narrower mirror
-or a larger tail current therefore costs offset at the slow corners first.
+L=1) adds 3.61 mV at tt, 5.45 mV at ss_cold and 5.29 mV at sf_hot, and only 2.5 to 2.9 mV
+at fs_cold and ff_hot. At ss_cold and sf_hot the pair works at the edge of triode at
+balance (vds_margin_v -0.11 and -0.16 V), so its gm falls and the gm ratio rises to 1.11
+and 1.08, against 0.50 to 0.73 elsewhere. The tail current sets that margin, because it
+sets the source-gate voltage of the mirror. A narrower mirror or a larger tail current
+therefore costs offset at the slow corners first.
 
 .. list-table::
    :header-rows: 1
@@ -372,28 +411,27 @@ or a larger tail current therefore costs offset at the slow corners first.
      - fs_cold
      - sf_hot
    * - sigma of 50 seeds (mV)
-     - 8.32
-     - 10.28
-     - 7.73
-     - 7.48
-     - 10.05
+     - 8.10
+     - 9.84
+     - 7.63
+     - 7.45
+     - 9.68
    * - one mirror device's share (mV)
-     - 3.97
-     - 5.90
-     - 3.08
-     - 2.57
-     - 5.67
+     - 3.61
+     - 5.45
+     - 2.86
+     - 2.48
+     - 5.29
    * - gm ratio, mirror to pair
-     - 0.81
-     - 1.20
-     - 0.63
-     - 0.52
-     - 1.15
+     - 0.73
+     - 1.11
+     - 0.58
+     - 0.50
+     - 1.08
 
 The sigmas come from the 50-seed runs of the CI run (schematic, because the offset row is a
-schematic Monte Carlo), and the shares and gm ratios from the offset bench without
-mismatch on the circuit of e4b13d9, whose pair, mirror and tail are unchanged (signoff sim,
-one run a corner). The limit is 12 mV at every corner.
+schematic Monte Carlo), and the shares and gm ratios from the same bench's run without
+mismatch at each corner of the CI run. The limit is 12 mV at every corner.
 
 .. image:: plots/offset_histogram.png
 
@@ -410,7 +448,7 @@ ff_hot, on the slice drawn for the previous detector), so the band is the widest
 corner. ngspice has no periodic noise analysis and its devices are silent in transient, so
 this is not a simulation of the clocked circuit, and no row judges it (``make noise`` on
 commit 152b0a5, schematic amplifier with the long always-on tail over the se switch). The
-offset sigma is that of the CI run of f8d0310.
+offset sigma is that of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -600,57 +638,58 @@ readwrite bench's deck and checker, runs the model in Icarus, and prints the err
      - transistors (ns)
      - error (%)
    * - tt
-     - 0.662
-     - 56.1
+     - 0.688
+     - 49.8
      - 69.3
-     - 1.167
-     - 0.954
-     - 2.864
-     - 3.029
-     - 5.4
+     - 0.976
+     - 0.743
+     - 2.478
+     - 2.571
+     - 3.6
    * - ss_cold
-     - 1.037
-     - 57.3
+     - 1.084
+     - 51.9
      - 39.8
-     - 1.458
-     - 1.421
-     - 4.059
-     - 4.340
-     - 6.5
-   * - ff_hot
-     - 0.519
-     - 52.9
-     - 98.6
-     - 1.074
-     - 0.691
-     - 2.337
-     - 2.457
-     - 4.9
-   * - fs_cold
-     - 0.832
-     - 53.9
-     - 52.5
-     - 1.300
-     - 1.239
-     - 3.472
-     - 3.728
-     - 6.9
-   * - sf_hot
-     - 0.581
-     - 57.1
-     - 91.4
-     - 1.136
-     - 0.821
-     - 2.600
-     - 2.732
+     - 1.274
+     - 1.138
+     - 3.627
+     - 3.808
      - 4.8
+   * - ff_hot
+     - 0.521
+     - 47.2
+     - 98.6
+     - 0.875
+     - 0.550
+     - 1.994
+     - 2.089
+     - 4.5
+   * - fs_cold
+     - 0.839
+     - 48.3
+     - 52.5
+     - 1.192
+     - 0.953
+     - 3.075
+     - 3.240
+     - 5.1
+   * - sf_hot
+     - 0.612
+     - 49.1
+     - 91.4
+     - 0.903
+     - 0.642
+     - 2.212
+     - 2.294
+     - 3.6
 
 Figures from the model bench of the CI run (parameters from extracted and schematic block
 runs, transistor access extracted). The limit on the error is 10% at every corner. The model
-reads short at every corner, mostly in the bitline term: in the macro the column select
-rises after the wordline and the data line starts the read slightly above vdd, so the split
-arrives about twice as late as the cell current alone predicts. The model's access time
-does not depend on vhl_sel, while the transistors read up to 120 ps faster at vhl_sel 1.
+reads 3.6 to 5.1% short. It runs once with each vhl_sel value and prints pd for both pairs
+(pd_model_ns and pd_model_upper_ns): at tt pd falls 3.85 ns after clk with the lower pair
+and 3.71 ns with the upper one, from detector delays of 2.12 and 1.97 ns. The model's access
+time does not depend on vhl_sel, and the transistors read within 10 ps of each other at the
+two values.
 
 Layout
 ------
@@ -671,10 +710,9 @@ Read of word 63
 .. image:: plots/read_word63_tt.png
 
 A read of word 63 at tt, the second read of word 63 in the readwrite bench of the CI run
-(clock edge at 290 ns, dout3 rising, extracted). The far-end wordline rises 0.65 ns after
-clk, dlb3 falls, sa_outb3 falls to its tail node and on towards vss, and dout3 rises
-3.00 ns after clk. sa_outb3 then drifts down on the tail current through its drawn
-wiring until the lower threshold of the selected pair is reached, so pd3 falls only about
-6.2 ns after clk, after which the outputs are reset and the NOR of the four pd ends the
-wordline and se. The amplifier stays on for that whole time, which is where the read
-energy goes (design notes).
+(clock edge at 290 ns, dout3 rising, extracted). The far local wordline wl15_3 rises 0.72 ns
+after clk, dlb3 falls through half the supply 1.07 ns after clk, sa_outb3 falls, and dout3
+rises 2.58 ns after clk. sa_outb3 then falls on towards vss until its Schmitt buffer trips,
+and pd3 falls 3.99 ns after clk; the outputs are reset when se falls, and the wordline
+falls 4.86 ns after clk once all four pd are low. The data line that the cell pulls down
+stays low until the precharge of the low phase.

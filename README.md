@@ -19,25 +19,25 @@ The input latches close one gate after the clk pin and open only once the far-en
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit f8d0310 on 2026-12-26 (CI=true, an empty HOME, six sign-off runs at once on eight cores), which ended in SIGNOFF OPEN, with all three planted faults caught and read_energy the only row of the specification that failed. Every bench simulates the schematic slice with its wire as named estimates (amplifier outputs and mirror nodes 5 fF, se 11 fF, pd 10 fF, data lines 11 fF each) inside the schematic array, control and decoders with junction areas and estimated wire loads. The worst corner is the one the row's limit bears hardest on, over every corner, temperature, vhl_sel value and seed that the row names. Rows below the self-test's are the project's own.
+The figures below come from `.ci/run` on a clean clone of commit b1be74e on 2026-12-26 (CI=true, an empty HOME, six sign-off runs at once on eight cores), which ended in SIGNOFF OPEN for the macro, with read_energy and sa_current_after_pd the rows of the specification that failed, and SIGNOFF PASS for the slice (DRC in the kit's KLayout deck and in Magic's full rules, netgen LVS, pex, its resolve row and its two faults), with every planted fault caught. .ci/run exited 0. Every bench simulates the compact drawn slice extracted (capacitance only) in each bit position, inside the schematic array, control and decoders with junction areas and estimated wire loads. The worst corner is the one the row's limit bears hardest on, over every corner, temperature, vhl_sel value and seed that the row names. Rows below the self-test's are the project's own.
 
 | row | tt | worst | where | limit | status |
 |---|---|---|---|---|---|
-| access time, clk to dout (ns) |  | 3.467 | ss_cold at 105 C | at most 5.0 | met |
-| access time at typical, stretch (ns) | 2.099 | 2.099 | tt | at most 3.5 | met, stretch |
+| access time, clk to dout (ns) |  | 4.236 | ss_cold at 105 C | at most 5.0 | met |
+| access time at typical, stretch (ns) | 2.580 | 2.580 | tt | at most 3.5 | met, stretch |
 | bits read wrong, readwrite at typical | 0 | 0 | tt | at most 0 | met |
 | bits read wrong, readwrite | 0 | 0 | every corner, both vhl_sel | at most 0 | met |
 | bits read wrong, checkerboard and inverse on row 15 | 0 | 0 | every corner | at most 0 | met |
-| pd after dout valid (ps) | 422.1 | 314.6 | ff_hot vhl_sel 1 | at least 200 | met |
-| pd after dout valid, 30 seeds at ss_cold (ps) |  | 512.5 | ss_cold vhl_sel 1 sample 8 | at least 200 | met |
+| pd after dout valid (ps) | 1161.8 | 868.0 | ff_hot vhl_sel 1 | at least 200 | met |
+| pd after dout valid, 30 seeds at ss_cold (ps) |  | 1563.4 | ss_cold vhl_sel 1 sample 20 | at least 200 | met |
 | bits read wrong, 30 seeds at ss_cold |  | 0 | every seed | at most 0 | met |
 | pd falls other than once a read | 0 | 0 | every corner, both vhl_sel | at most 0 | met |
-| sense supply 3 ns after pd (uA) |  | 0.398 | ff_hot | at most 0.5 | met |
+| sense supply 3 ns after pd (uA) |  | 0.516 | ff_hot | at most 0.5 | missed, listed |
 | offset sigma, 50 seeds (mV) |  | 9.84 | ss_cold, sigma of 50 samples | at most 12 | met |
-| read energy at 50 MHz (pJ) | 3.833 | 3.833 | tt | at most 3.0 | missed, listed |
-| sense energy against the held-on baseline, stretch (%) | 55.19 | 55.19 | tt | at most 40 | missed, stretch, listed |
+| read energy at 50 MHz (pJ) | 4.913 | 4.913 | tt | at most 3.0 | missed, listed |
+| sense energy against the held-on baseline, stretch (%) | 94.56 | 94.56 | tt | at most 40 | missed, stretch, listed |
 | errors after the supply ramp | 0 | 0 | every corner | at most 0 | met |
-| model's access time against the transistors (%) | 1.727 | 2.858 | fs_cold | at most 10 | met |
+| model's access time against the transistors (%) | 3.629 | 5.107 | fs_cold | at most 10 | met |
 | failed checks of the self-test bench | 0 | 0 |  | at most 0 | met |
 | self-test outputs unknown after reset | 0 | 0 |  | at most 0 | met |
 | self-test flow: violations | 0 | 0 |  | at most 0 | met |
@@ -52,22 +52,32 @@ The figures below come from `.ci/run` on a clean clone of commit f8d0310 on 2026
 | pd falls with no wordline, 30 seeds at fs_cold, vhl_sel 1 |  | 0 | every seed | at most 0 | met |
 | dout changes with no wordline, 30 seeds at fs_cold, vhl_sel 1 |  | 0 | every seed | at most 0 | met |
 | bits read wrong, 30 seeds at fs_cold, vhl_sel 1 |  | 0 | every seed | at most 0 | met |
-| pd after dout valid, 30 seeds at fs_cold, vhl_sel 1 (ps) |  | 402.1 | fs_cold vhl_sel 1 sample 12 | at least 200 | met |
-| pd after dout at ff, 1.98 V, -40 C (ps) |  | 224.2 | ff_hot at -40 C vhl_sel 1 | at least 200 | met |
+| pd after dout valid, 30 seeds at fs_cold, vhl_sel 1 (ps) |  | 1277.4 | fs_cold vhl_sel 1 sample 20 | at least 200 | met |
+| pd after dout at ff, 1.98 V, -40 C (ps) |  | 726.1 | ff_hot at -40 C vhl_sel 1 | at least 200 | met |
 | upper trip below the floor, 50 seeds (mV) | 373.5 | 268.6 | ss_cold sample 3 | at least 0 | met |
 | upper trip below the floor, in estimated trip sigmas | 49.26 | 34.37 | ss_cold | at least 4 | met |
 | the same at fs_cold, 1.98 V |  | 59.03 | fs_cold 1.98 V | at least 4 | met |
-| slice resolve delay (ns) | 0.5115 | 0.6069 | ss_cold vhl_sel 0 | at most 1.1 | met |
-| resolve skew of the two halves (ps) | 0.131 | 0.131 | tt vhl_sel 0 | at most 100 | met |
-| latches open after the far wordline is off (ps) | 777.1 | 496.8 | ff_hot vhl_sel 0 | at least 0 | met |
-| pd's highest level while the keeper holds it (V) | 0.0219 | 0.0295 | sf_hot vhl_sel 0 | at most 0.18 | met |
+| slice resolve delay (ns) | 0.807 | 1.000 | ss_cold | at most 1.1 | met |
+| resolve skew of the two halves (ps) | 50.0 | 55.0 | ss_cold vhl_sel 0 | at most 100 | met |
+| latches open after the far wordline is off (ps) | 777.1 | 496.7 | ff_hot vhl_sel 0 | at least 0 | met |
+| pd's highest level while the keeper holds it (V) | 0.0395 | 0.0519 | ff_hot vhl_sel 1 | at most 0.18 | met |
 | bits read wrong with every pin from a flop clocked 100 ps ahead | 0 | 0 | every corner | at most 0 | met |
 
-The Schmitt detector fires pd 1.20 ns (vhl_sel 0) and 1.14 ns (vhl_sel 1) after the falling output crosses half the supply at tt (slice bench), where the replica thresholds of the drawn slice took 3.86 ns. The access time at ss_cold and 105 C is 3.47 ns, inside the aim of 4.5 ns that allows for wire capacitance which signoff's capacitance corner leaves nominal. The read energy fell from 7.65 pJ on the drawn slice to 3.83 pJ on the schematic slice with estimated wire, and still misses 3.0 pJ. Its split by net is in the datasheet (Power), and it stands on signoff/pending with its attempts in the design notes. Against the held-on baseline carrying the same wire, a slice's sense supply takes 0.332 pJ against 0.601 pJ a read at vhl_sel 0 (55.2%) and 0.325 against 0.601 pJ at vhl_sel 1 (54.1%), so the stretch row misses 40%. The lower trip costs a little more than the upper one: 3.83 pJ a read at vhl_sel 0 against 3.79 pJ at 1.
+On the drawn slice the Schmitt detector fires pd 2.01 ns (vhl_sel 0) and 1.87 ns (vhl_sel 1) after the falling output crosses half the supply at tt, and 3.02 and 2.87 ns at ss_cold (slice bench), against 1.20 and 1.14 ns at tt on the schematic slice with its estimated wire (CI run of f8d0310). The drawing carries more wire than the estimates on every net (below), and the slower detector keeps the amplifiers on longer. So the read energy rose from 3.83 to 4.91 pJ (each slice from 0.35 to 0.56 pJ), the power-down slice's sense supply takes 0.528 pJ a read against 0.559 pJ for the held-on baseline carrying the same extracted wire (94.6% at vhl_sel 0, 91.0% at vhl_sel 1), and the current 3 ns after pd reads 0.516 uA at ff_hot against 0.5 uA. Both rows stand on signoff/pending; the cause of the detector's delay on the extracted slice has not been traced yet (design notes, the macro on the drawn slice). The access time at ss_cold and 105 C is 4.24 ns, inside the aim of 4.5 ns that allows for wire capacitance which signoff's capacitance corner leaves nominal, and the pd margin is at least 726 ps everywhere, so its aim of 400 ps holds.
 
-The upper trip sits at least 290 mV below the zero-split floor in DC at every corner and 492 mV at fs, 1.98 V, about 34 times the buffer's estimated trip sigma of 8.5 mV, and 108 mV below the lowest output that the zerosplit bench sees when se rises at fs_cold. The pd margin aims at 400 ps for both vhl_sel values and reaches it at tt, ss_cold, fs_cold, sf_hot and over the 30 seeds at ss_cold and fs_cold (402 ps least), but reads 315 ps at ff_hot and 224 ps at ff, 1.98 V, -40 C with vhl_sel at 1, which stands on signoff/pending while every row's 200 ps holds.
+The compact slice measures 16.00 by 47.62 um, 45% of the previous drawing's 16.00 by 106.98 um. Its extracted wire (ground and coupling, `signoff extract signoff/slice.toml slice`) against the schematic's estimates, in fF:
 
-Three planted faults are caught: the dout latch's data gates wired to the swapped amplifier outputs fail pd_after_data, the self-test's compare that ignores dout[3] fails post_bench, and the amplifier's first long tail device entered at L=1.5 instead of 1 fails slice_resolve_skew (about 200 ps against 100) and moves the model's resolve delay at tt from 0.661 to 0.860 ns. The layout fault waits for the redrawn slice. `signoff run --release` has not been tried on this circuit. The last try, on b8d69f2, ended in SIGNOFF FAIL for the macro. No release is cut.
+| net | estimate | drawn |
+|---|---|---|
+| sa_out, sa_outb | 5 | 8.5, 8.9 |
+| mirror, mirrorb | 5 | 6.9, 6.6 |
+| se | 11 | 13.8 |
+| pd | 10 | 12.0 |
+| dl, dlb | 11 | 13.7, 13.4 |
+
+The upper trip sits at least 269 mV below the zero-split floor in DC over 50 seeds at every corner, about 34 times the buffer's estimated trip sigma at ss_cold and 59 times at fs, 1.98 V.
+
+Planted faults: the dout latch's data gates wired to the swapped amplifier outputs fail pd_after_data, the self-test's compare that ignores dout[3] fails post_bench, the amplifier's first long tail device entered at L=1.5 instead of 1 fails slice_resolve_skew and the slice's resolve row (on the schematic slice it moved the model's resolve delay at tt from 0.661 to 0.860 ns), and the slice's first mirror drawn out of order fails the slice's LVS. The macro's configuration caught its three faults and the slice's its two. `signoff run --release` has not been tried on this circuit. The last try, on b8d69f2, ended in SIGNOFF FAIL for the macro. No release is cut.
 
 ## Integration accuracy
 
@@ -136,22 +146,20 @@ Outside CI:
 
 ## Simulation time
 
-The run above took 547.1 CPU-minutes in all, 479.1 of them in ngspice's own analysis counts, and 96.4 minutes of wall time on eight cores with six sign-off runs at once, as .ci/run printed them. The last run of the previous circuit with two runs at once (48d140a) took 182.2 CPU-minutes, 157.6 of them in analyses. This circuit is over the budget of 180 CPU-minutes within which CI lands on a two-core machine, and the overrun stands on signoff/pending.
+The run above took 508.6 CPU-minutes in all, 449.0 of them in ngspice's own analysis counts, and 89.8 minutes of wall time on eight cores with six sign-off runs at once, as .ci/run printed them. The budget of 180 CPU-minutes is measured by `make test JOBS=2` on an otherwise idle machine, which has not run on this circuit. This machine takes about 15 ms of CPU a Newton iteration of a readwrite run, against 6.3 ms on the machine that measured 182.2 CPU-minutes for 48d140a (design notes, CPU of the sign-off run on this machine), and six runs at once add 0 to 30% to that, so the two-at-once figure here would be well over the budget. The overrun stands on signoff/pending.
 
 Counts are ngspice's own (rusage), one thread a run, in the CI run above with six runs at once.
 
 | bench | analysis time a run (s) | runs in CI | CPU-minutes |
 |---|---|---|---|
-| readwrite | 361 to 474 | 21 | 146.0 |
-| column | 54 to 86 | 103 | 115.5 |
-| checkerboard | 1242 to 1388 | 5 | 111.5 |
-| zerosplit | 34 to 53 | 100 | 65.5 |
-| model (block runs and the macro's six accesses) | | 5 | 11.2 |
-| hold | 115 to 136 | 5 | 10.0 |
-| startup | 100 to 110 | 5 | 8.7 |
-| energy (both vhl_sel values) | 287 | 1 | 4.8 |
-| sense (both vhl_sel values) | 232 | 1 | 3.9 |
-| slice | 12 to 13 | 6 | 1.3 |
+| readwrite | 374 to 510 | 21 | 151.1 |
+| checkerboard | 1485 to 1562 | 5 | 126.4 |
+| column, with the held-off reads | 52 to 96 | 103 | 124.3 |
+| hold | 130 to 145 | 5 | 11.3 |
+| startup | 112 to 121 | 5 | 9.7 |
+| energy (both vhl_sel values) | 322 | 1 | 5.4 |
+| sense (both vhl_sel values) | 189 | 1 | 3.1 |
+| slice | 14 to 20 | 6 | 1.8 |
 | offset | an operating point, DC and a 200 ns ramp | 256 | the deck prints no count |
 
-The whole-macro benches are the largest share. The local wordlines added about 800 devices to the core (64 local wordline drivers of eight devices, 16 row selects and the column decoder's selects), of which the scaled dummy select line took 118 back, and a readwrite run took about 30% more analysis than on the single-wordline core in back-to-back runs on a loaded machine (design notes, run time of the lighter decode). The rows of the Schmitt detector added the fs_cold mismatch runs of the column and zerosplit benches (60 runs) and a transient ramp in each of the 255 offset runs. The two-at-once figure that the budget of 180 CPU-minutes is measured by (`make test JOBS=2` on an otherwise idle machine) has not been measured on this circuit, and runs that share a machine inflate each other's CPU time, so the figures above overstate it. The budget stands on signoff/pending.
+The model bench's block runs and the planted faults' runs are counted in the total only. The zerosplit bench's reads now run inside the column runs, which took 124.3 CPU-minutes against 181.0 for the two benches apart in the CI run of f8d0310, although the column fixture now carries the extracted slice; its deselected wordline drivers are drawn as their gate load (design notes). The extracted slice adds to every run against the schematic slice: readwrite took 151.1 CPU-minutes against 146.0 and the checkerboard 126.4 against 111.5.
