@@ -129,9 +129,9 @@ with vhl_sel at 0.
 .. image:: plots/access_time.png
 
 Access time against supply and temperature at the tt process, from the model (lines, its
-block runs at each point by ``make model-sweep`` on commit 1c40511) with the transistor
-points of the tt readwrite runs of the CI run. The model reads 5 to 6% short (Real-number
-model, below).
+block runs at each point by ``make model-sweep`` on commit b634686, extracted slice) with the
+transistor points of the tt readwrite runs of the CI run. The model reads 3 to 5% short
+(Real-number model, below).
 
 The macro is specified and simulated at a 20 ns cycle with a 50% duty cycle. The clock
 high phase must hold a read until every pd has fallen and the done latch has ended the
