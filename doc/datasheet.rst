@@ -336,9 +336,12 @@ the clock-high half, carrying the wire that the extraction gives the drawn slice
 mirrors and se, and sharing the data lines. At 50 MHz the power-down slice takes 0.528 pJ
 a read against 0.559 pJ at vhl_sel 0 (94.6%), and 0.511 against 0.561 pJ at
 vhl_sel 1 (91.0%), against the stretch limit of 40% (sense bench, extracted, CI run of
-b1be74e). The plot below is the sweep over clock frequency of the previous circuit (``make
-sense-sweep`` on commit 97be2e6, extracted slice of the replica-threshold detector against a
-baseline without wiring), which has not been rerun.
+b1be74e). The plot below sweeps the clock period from 15 to 100 ns at tt (``make sense-sweep`` on
+commit b634686, extracted). The power-down slice takes 0.528 to 0.529 pJ a read at every
+period, because it turns itself off, while the held-on baseline grows with the high phase,
+from 0.431 pJ at 15 ns to 2.608 pJ at 100 ns. The ratio is 122.6% at 15 ns, 94.6% at 20 ns,
+49.3% at 40 ns and 20.3% at 100 ns, so the power-down pays below about 20 MHz on the drawn
+slice.
 
 .. image:: plots/sense_energy.png
 
