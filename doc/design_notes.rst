@@ -1968,3 +1968,28 @@ the read energy and the current after pd stand on signoff/pending. The CI run of
 read them as in the development runs: 4.913 pJ a read and 0.516 uA at ff_hot, with the
 sense ratio at 94.6% against the baseline that carries the extracted wire. The first step is to find which nets and devices set the detector's delay on the
 extracted slice, as the first cut's deck did for the resolve delay.
+
+Where the drawn slice's detector loses its time
+-----------------------------------------------
+
+Copies of the slice bench's run at tt and vhl_sel 0 from the CI run of b1be74e, with some of
+the extracted slice's wire capacitors deleted from its netlist and run again with ngspice
+alone, give:
+
+======================================================  ===========  ============
+wire deleted                                            resolve      detector
+                                                        (ns)         (ns)
+======================================================  ===========  ============
+none (the CI run's figure)                              0.807        2.007
+all 393 wire capacitors                                 0.328        1.139
+the 165 on the detector's own nets (both Schmitt        0.702        1.263
+buffers' inner nodes, trip, trip_b, the nand and
+dynamic inverter's nodes, arm, pd)
+the 30 on sa_out and sa_outb                            0.529        1.588
+======================================================  ===========  ============
+
+So the detector's own wire takes 0.74 ns of the 0.87 ns by which its delay exceeds the
+drawing without wire, and the outputs' wire most of the resolve's. The buffers and the
+detector's gates are near the minimum width and each drives 2 to 8 fF of wire, about as
+much as its gate load. The next step is to draw the detector's nets shorter, or to size its
+stages for the drawn loads and measure what that costs on se and the sense supply.

@@ -491,6 +491,8 @@ yet, the row says so.
        read energy 4.9 pJ, the sense ratio about 96% of the baseline, and the current 3 ns
        after pd 0.516 uA at ff_hot against 0.5.
      - high
-     - None yet: the nets and devices that set the detector's delay on the extracted slice
-       are to be found first. read_energy and sa_current_after_pd stand on signoff/pending.
+     - None yet. Deleting the wire of the detector's own nets from the extracted netlist
+       brings its delay at tt from 2.01 to 1.26 ns (design notes, where the drawn slice's
+       detector loses its time), so those nets are to be drawn shorter or their stages
+       sized for them. read_energy and sa_current_after_pd stand on signoff/pending.
      - energy, sense and column benches on the extracted slice (CI run)

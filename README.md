@@ -63,7 +63,7 @@ The figures below come from `.ci/run` on a clean clone of commit b1be74e on 2026
 | pd's highest level while the keeper holds it (V) | 0.0395 | 0.0519 | ff_hot vhl_sel 1 | at most 0.18 | met |
 | bits read wrong with every pin from a flop clocked 100 ps ahead | 0 | 0 | every corner | at most 0 | met |
 
-On the drawn slice the Schmitt detector fires pd 2.01 ns (vhl_sel 0) and 1.87 ns (vhl_sel 1) after the falling output crosses half the supply at tt, and 3.02 and 2.87 ns at ss_cold (slice bench), against 1.20 and 1.14 ns at tt on the schematic slice with its estimated wire (CI run of f8d0310). The drawing carries more wire than the estimates on every net (below), and the slower detector keeps the amplifiers on longer. So the read energy rose from 3.83 to 4.91 pJ (each slice from 0.35 to 0.56 pJ), the power-down slice's sense supply takes 0.528 pJ a read against 0.559 pJ for the held-on baseline carrying the same extracted wire (94.6% at vhl_sel 0, 91.0% at vhl_sel 1), and the current 3 ns after pd reads 0.516 uA at ff_hot against 0.5 uA. Both rows stand on signoff/pending; the cause of the detector's delay on the extracted slice has not been traced yet (design notes, the macro on the drawn slice). The access time at ss_cold and 105 C is 4.24 ns, inside the aim of 4.5 ns that allows for wire capacitance which signoff's capacitance corner leaves nominal, and the pd margin is at least 726 ps everywhere, so its aim of 400 ps holds.
+On the drawn slice the Schmitt detector fires pd 2.01 ns (vhl_sel 0) and 1.87 ns (vhl_sel 1) after the falling output crosses half the supply at tt, and 3.02 and 2.87 ns at ss_cold (slice bench), against 1.20 and 1.14 ns at tt on the schematic slice with its estimated wire (CI run of f8d0310). The drawing carries more wire than the estimates on every net (below), and the slower detector keeps the amplifiers on longer. So the read energy rose from 3.83 to 4.91 pJ (each slice from 0.35 to 0.56 pJ), the power-down slice's sense supply takes 0.528 pJ a read against 0.559 pJ for the held-on baseline carrying the same extracted wire (94.6% at vhl_sel 0, 91.0% at vhl_sel 1), and the current 3 ns after pd reads 0.516 uA at ff_hot against 0.5 uA. Both rows stand on signoff/pending; the wire of the detector's own nets (both Schmitt buffers, the nand and the dynamic inverter) takes 0.74 ns of its delay at tt (design notes, where the drawn slice's detector loses its time). The access time at ss_cold and 105 C is 4.24 ns, inside the aim of 4.5 ns that allows for wire capacitance which signoff's capacitance corner leaves nominal, and the pd margin is at least 726 ps everywhere, so its aim of 400 ps holds.
 
 The compact slice measures 16.00 by 47.62 um, 45% of the previous drawing's 16.00 by 106.98 um. Its extracted wire (ground and coupling, `signoff extract signoff/slice.toml slice`) against the schematic's estimates, in fF:
 
