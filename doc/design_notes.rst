@@ -1962,12 +1962,11 @@ The sense bench's baseline carried the schematic estimates (5 fF on each output 
 its wire now follows the extraction. The ratio above was read before that change.
 
 The drawing is over its wire budget on every net (the compact slice's notes above) and its
-extracted devices carry the drawn junctions, and the detector's delay doubled. Neither has
-been traced to a single net yet. The macro's configuration now takes the drawn slice, and
+extracted devices carry the drawn junctions, and the detector's delay doubled; the next
+section finds where. The macro's configuration now takes the drawn slice, and
 the read energy and the current after pd stand on signoff/pending. The CI run of b1be74e
 read them as in the development runs: 4.913 pJ a read and 0.516 uA at ff_hot, with the
-sense ratio at 94.6% against the baseline that carries the extracted wire. The first step is to find which nets and devices set the detector's delay on the
-extracted slice, as the first cut's deck did for the resolve delay.
+sense ratio at 94.6% against the baseline that carries the extracted wire.
 
 Where the drawn slice's detector loses its time
 -----------------------------------------------
