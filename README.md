@@ -100,7 +100,21 @@ It last ran on the schematic slice with estimated wire: readwrite and energy on 
 | ss, 1.62 V, 105 C, wire x1.15, vhl_sel 0 and 1 | 0, 3.554 and 3.560 | 0, 0 | 828, 703 | 3.07, 2.47 | 0.038, 0.039 | 1200, 1205 | 0, 0 | 0.645 |
 | ff, 1.98 V, -40 C, wire x0.85, vhl_sel 0 and 1 | 0, 1.335 and 1.333 | 0, 0 | 259, 231 | 0.10, 0.07 | 0.013, 0.013 | 490, 492 | 0, 0 | 0.733 |
 
-Every crossing reads without error, with pd falling once a read and never with the wordline held off, and the least pd margin, 224 ps at ff, 1.98 V, -40 C, holds the 200 ps of the row. The sense supply 3 ns after pd, whose limit is stated at ff_hot alone, reads 1.32 uA at ss, 1.62 V, 105 C, and 3.07 uA there with the wire at 1.15, where se falls later after pd and the window holds the outputs' reset. The offset bench's analytical estimate of the offset sigma reads 13.3 mV at sf, 1.62 V, -40 C, where the mirror's share grows as the pair's drain margin goes to -0.20 V, and 4.8 to 7.1 mV at the other crossings. The offset row is judged by 50 Monte Carlo samples at the five locked corners, and no Monte Carlo has run at the crossings. The crossings have not run on the extracted slice and stand on signoff/pending.
+On that schematic slice every crossing reads without error, with pd falling once a read and never with the wordline held off, and the least pd margin, 224 ps at ff, 1.98 V, -40 C, holds the 200 ps of the row. The sense supply 3 ns after pd, whose limit is stated at ff_hot alone, reads 1.32 uA at ss, 1.62 V, 105 C, and 3.07 uA there with the wire at 1.15, where se falls later after pd and the window holds the outputs' reset. The offset bench's analytical estimate of the offset sigma reads 13.3 mV at sf, 1.62 V, -40 C, where the mirror's share grows as the pair's drain margin goes to -0.20 V, and 4.8 to 7.1 mV at the other crossings. The offset row is judged by 50 Monte Carlo samples at the five locked corners, and no Monte Carlo has run at the crossings.
+
+On the extracted slice, the column and readwrite commands of `make crossings` ran side by side on commit 4cf68f0, the tt crossings and the offset bench left out (the offset bench simulates the schematic amplifier, as on 152b0a5, and the res and cap corners read as tt). signoff's extraction gives the slice's wire at its nominal value, so wire_scale scales the estimated wire outside the slice only. Readwrite ran at the wire corners with vhl_sel 0 at the slow end and 1 at the fast end.
+
+| crossing | readwrite errors, access (ns) | column errors, misfires | pd after dout (ps) | sense supply 3 ns after pd (uA) | pd while latched (V) | latches after wordline off (ps) | pd falls, dout changes with no wordline | lowest output with no wordline (V) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 105 C | 0, 4.239 | 0, 0 | 1782 | 28.5 | 0.061 | 1122 | 0, 0 | 0.611 |
+| sf, 1.62 V, -40 C | 0, 3.025 | 0, 0 | 1612 | 22.5 | 0.017 | 1446 | 0, 0 | 0.462 |
+| ff, 1.62 V, 105 C | 0, 2.864 | 0, 0 | 1300 | 1.35 | 0.047 | 671 | 0, 0 | 0.646 |
+| fs, 1.98 V, 105 C | 0, 2.584 | 0, 0 | 992 | 0.73 | 0.060 | 569 | 0, 0 | 0.891 |
+| ff, 1.98 V, -40 C | 0, 1.699 | 0, 0 | 726 | 0.13 | 0.021 | 534 | 0, 0 | 0.727 |
+| ss, 1.62 V, 105 C, wire x1.15, vhl_sel 0 and 1 | 0, 4.245 (vhl_sel 0) | 0, 0 | 2077, 1786 | 30.7, 29.9 | 0.061, 0.061 | 1198, 1203 | 0, 0 | 0.612 |
+| ff, 1.98 V, -40 C, wire x0.85, vhl_sel 0 and 1 | 0, 1.698 (vhl_sel 1) | 0, 0 | 838, 744 | 0.15, 0.12 | 0.024, 0.025 | 490, 492 | 0, 0 | 0.723 |
+
+Every crossing reads without error on the extracted slice, with pd falling once a read and never with the wordline held off, and the access time is at most 4.25 ns. The least pd margin is 726 ps. At the slow, low-supply crossings pd falls so late that 3 ns after it the next precharge has begun, and the sense supply reads 22 to 31 uA there; the row's 0.5 uA is stated at ff_hot alone, where it reads 0.516 uA. The crossings stand on signoff/pending while that figure and the offset at sf, 1.62 V, -40 C are open.
 
 ## Sign-off
 
