@@ -83,7 +83,9 @@ Planted faults: the dout latch's data gates wired to the swapped amplifier outpu
 
 Every transient runs with gear integration, KLU and device bypass, at a maximum step of 70 ps (readwrite, column), 100 ps (energy) or 50 ps (sense). The benches whose rows are counts of errors run at a relative tolerance of 3e-3, at 100 ps (startup, hold) or 200 ps (checkerboard, whose dout is sampled about 15 ns after it settles). `make reference` runs readwrite, column and energy at tt, 27 C and vhl_sel 0 with these settings and again with gear at a 20 ps step and no bypass, and compares every printed figure: a delay must lie within 10 ps of the reference and any other figure within 1%.
 
-It last ran on the schematic slice with estimated wire: readwrite and energy on commit 2d1b06d, and the column bench, with its held-off reads, on commit 152b0a5 (`make reference REFERENCE_BENCHES=column`). Every error count, access time and wordline delay lies within its bound (tacc 2.5 ps long), but t_sa reads 12.3 ps late, the column's pd margin 22.1 ps short (481.5 against 503.6 ps), its current after pd 1.4% low and pd while latched 7 mV low, and 30 of the 54 energy figures lie 1 to 8% off, 24 of them low, the read energy 1.0% low (3.833 against 3.870 pJ). So the settings read the pd margin short, on the safe side, and the read energy about 1% low. The reference has not run on the extracted slice, and the accuracy stands on signoff/pending.
+On the extracted slice it ran on commit 4cf68f0 (`make reference`) and compared 70 figures, of which 20 lie outside their bound. Every delay, margin and error count is within it: tacc reads 4.1 ps short (2.580 against 2.584 ns), t_sa 9.1 ps long and the column's pd margin 2.6 ps short. The current 3 ns after pd reads 5.4% low (0.629 against 0.664 uA at tt), pd while latched 19 mV low, and 18 of the 54 energy figures lie 1.1 to 14% off, the largest share on wdrv, whose energy is about 1 fJ. The read energy reads 0.2% low (4.913 against 4.923 pJ). So the settings read the current after pd about 5% low, and the row's 0.516 uA at ff_hot may read nearer 0.54 uA at the fine step.
+
+The run before, on the schematic slice with estimated wire (readwrite and energy on commit 2d1b06d, the column bench on 152b0a5), had t_sa 12.3 ps late and the column's pd margin 22.1 ps short, with 30 of the 54 energy figures off by 1 to 8%.
 
 ## Crossings
 
