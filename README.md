@@ -83,7 +83,7 @@ Planted faults: the dout latch's data gates wired to the swapped amplifier outpu
 
 Every transient runs with gear integration, KLU and device bypass, at a maximum step of 70 ps (readwrite, column), 100 ps (energy) or 50 ps (sense). The benches whose rows are counts of errors run at a relative tolerance of 3e-3, at 100 ps (startup, hold) or 200 ps (checkerboard, whose dout is sampled about 15 ns after it settles). `make reference` runs readwrite, column and energy at tt, 27 C and vhl_sel 0 with these settings and again with gear at a 20 ps step and no bypass, and compares every printed figure: a delay must lie within 10 ps of the reference and any other figure within 1%.
 
-On the extracted slice it ran on commit 4cf68f0 (`make reference`) and compared 70 figures, of which 20 lie outside their bound. Every delay, margin and error count is within it: tacc reads 4.1 ps short (2.580 against 2.584 ns), t_sa 9.1 ps long and the column's pd margin 2.6 ps short. The current 3 ns after pd reads 5.4% low (0.629 against 0.664 uA at tt), pd while latched 19 mV low, and 18 of the 54 energy figures lie 1.1 to 14% off, the largest share on wdrv, whose energy is about 1 fJ. The read energy reads 0.2% low (4.913 against 4.923 pJ). So the settings read the current after pd about 5% low, and the row's 0.516 uA at ff_hot may read nearer 0.54 uA at the fine step.
+On the extracted slice it ran on commit 4cf68f0 (`make reference`) and compared 70 figures, of which 20 lie outside their bound. Every delay, margin and error count is within it: tacc reads 4.1 ps short (2.580 against 2.584 ns), t_sa 9.1 ps long and the column's pd margin 2.6 ps short. The current 3 ns after pd reads 5.4% low (0.629 against 0.664 uA at tt), pd while latched 19 mV low, and 18 of the 54 energy figures lie 1.1 to 14% off, the largest share on wdrv, whose energy is about 1 fJ. The read energy reads 0.2% low (4.913 against 4.923 pJ). So the settings read the current after pd about 5% low, and if the same error holds at ff_hot, the row's 0.516 uA there would be about 0.54 uA at the fine step.
 
 The run before, on the schematic slice with estimated wire (readwrite and energy on commit 2d1b06d, the column bench on 152b0a5), had t_sa 12.3 ps late and the column's pd margin 22.1 ps short, with 30 of the 54 energy figures off by 1 to 8%.
 
