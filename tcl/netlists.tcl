@@ -3,6 +3,11 @@
 
 set wire_param [list "* wire capacitors scale with wire_scale, set by the wire corners of make crossings" ".param wire_scale=1"]
 
+# a wire capacitor to vss that the wire corners scale
+proc wire {name net value} {
+    return "$name $net vss \{$value*wire_scale\}"
+}
+
 proc sequence {prefix count {suffix ""}} {
     set names {}
     for {set i 0} {$i < $count} {incr i} {
@@ -22,7 +27,7 @@ proc column {} {
     }
     lappend out "" "xprecharge vdd pre_b bl blb precharge"
     lappend out "" "* bitline wire, 16 cells of 2.5 um plus 5 um down to the mux, 45 um at 0.1 fF/um"
-    lappend out "cwire_bl bl vss {4.5f*wire_scale}" "cwire_blb blb vss {4.5f*wire_scale}"
+    lappend out [wire cwire_bl bl 4.5f] [wire cwire_blb blb 4.5f]
     lappend out "" ".ends column"
     return [join $out \n]
 }
@@ -77,11 +82,11 @@ proc array_netlist {} {
     }
     lappend out "" "* local wordline wire, four cells spread over the 64 um row at 0.1 fF/um"
     foreach name [local_wordlines [rows]] {
-        lappend out "cwire_$name $name vss \{6.4f*wire_scale\}"
+        lappend out [wire cwire_$name $name 6.4f]
     }
     lappend out "" "* precharge select wire along the row of precharge devices, 64 um"
     for {set position 0} {$position < 4} {incr position} {
-        lappend out "cwire_pre${position}_b pre${position}_b vss \{6.4f*wire_scale\}"
+        lappend out [wire cwire_pre${position}_b pre${position}_b 6.4f]
     }
     lappend out "" ".ends array"
     return [join $out \n]
@@ -99,15 +104,15 @@ proc row_decoder {} {
     foreach group {low_b high_b csel} {
         for {set i 0} {$i < 4} {incr i} {
             set net [expr {$group eq "csel" ? "csel${i}_b" : "$group$i"}]
-            lappend out "c$net $net vss \{10f*wire_scale\}"
+            lappend out [wire c$net $net 10f]
         }
     }
     lappend out "" "* the dummy's select line, a little over half a real line's wire as is its load"
-    lappend out "cdsel_b dsel_b vss \{6f*wire_scale\}"
+    lappend out [wire cdsel_b dsel_b 6f]
     lappend out "" "* rows: a row select, and a local wordline driver for each column position"
     foreach row [rows] {
         lappend out "xselect$row vdd_wordline vss low_b[expr {$row % 4}] high_b[expr {$row / 4}] row${row}_b row_select"
-        lappend out "crow${row}_b row${row}_b vss \{2f*wire_scale\}"
+        lappend out [wire crow${row}_b row${row}_b 2f]
         for {set position 0} {$position < 4} {incr position} {
             lappend out "xwordline${row}_$position vdd_wordline vss row${row}_b csel${position}_b wl${row}_$position wordline_driver"
         }
