@@ -182,19 +182,24 @@ proc macro_run {} {
     return [dict create tacc $macro_tacc errors $macro_errors traces $traces]
 }
 
-# the model's own bench in Icarus, reading word 63 with the given vhl_sel
-proc model_run {folder selection plusargs} {
+# the model's own bench in Icarus, compiled once and reading word 63 at each vhl_sel given;
+# returns each selection's output
+proc model_run {folder selections plusargs} {
     global root
     file mkdir $folder
     if {[catch {exec iverilog -g2012 -o [file join $folder access.vvp] \
             [file join $root model access.sv] [file join $root model rutsa.sv] 2>@1} message]} {
         error "iverilog failed: $message"
     }
-    if {[catch {exec vvp -n [file join $folder access.vvp] +vhl_sel=$selection {*}$plusargs 2>@1} output]} {
-        error "vvp failed: $output"
+    set outputs {}
+    foreach selection $selections {
+        if {[catch {exec vvp -n [file join $folder access.vvp] +vhl_sel=$selection {*}$plusargs 2>@1} output]} {
+            error "vvp failed: $output"
+        }
+        write_text [file join $folder access_vhl_sel_$selection.log] $output
+        dict set outputs $selection $output
     }
-    write_text [file join $folder access.log] $output
-    return $output
+    return $outputs
 }
 
 # the tests source this file for its procedures
@@ -244,8 +249,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     foreach name {t_dec_ns c_bl_ff i_cell_ua split_mv t_resolve_ns t_out_ns t_det_upper_ns t_det_lower_ns t_valid_ns} {
         lappend plusargs +$name=[dict get $results $name]
     }
-    set output [model_run [file join $dir icarus] 0 $plusargs]
-    set upper [model_run [file join $dir icarus_upper] 1 $plusargs]
+    set outputs [model_run [file join $dir icarus] {0 1} $plusargs]
+    set output [dict get $outputs 0]
+    set upper [dict get $outputs 1]
     foreach run [list $output $upper] {
         set model_errors [figure $run errors icarus]
         if {$model_errors != 0} {

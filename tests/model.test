@@ -3,7 +3,7 @@ source [file join $root tcl model.tcl]
 
 proc model_figures {args} {
     set folder [file join [temporaryDirectory] icarus]
-    set output [model_run $folder 0 $args]
+    set output [dict get [model_run $folder 0 $args] 0]
     file delete -force $folder
     set figures {}
     foreach line [split $output "\n"] {
@@ -43,7 +43,7 @@ test model-other-pair {a fast upper pair leaves reads at vhl_sel 0 alone} -body 
 
 test model-upper-pair {vhl_sel 1 takes the upper pair's detector delay} -body {
     set folder [file join [temporaryDirectory] icarus]
-    set output [model_run $folder 1 $parameters]
+    set output [dict get [model_run $folder 1 $parameters] 1]
     file delete -force $folder
     list [figure $output tacc_ns icarus] [figure $output pd_ns icarus]
 } -result {3.2000 5.2000}
