@@ -19,7 +19,7 @@ The input latches close one gate after the clk pin and open only once the far-en
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit b1be74e on 2026-12-26 (CI=true, an empty HOME, six sign-off runs at once on eight cores), which ended in SIGNOFF OPEN for the macro, with read_energy and sa_current_after_pd the rows of the specification that failed, and SIGNOFF PASS for the slice (DRC in the kit's KLayout deck and in Magic's full rules, netgen LVS, pex, its resolve row and its two faults), with every planted fault caught. .ci/run exited 0. The commits after b1be74e change only the documents, the plots and the reasons in signoff/pending. Every bench simulates the compact drawn slice extracted (capacitance only) in each bit position, inside the schematic array, control and decoders with junction areas and estimated wire loads. The worst corner is the one the row's limit bears hardest on, over every corner, temperature, vhl_sel value and seed that the row names. Rows below the self-test's are the project's own.
+The figures below come from `.ci/run` on a clean clone of commit b1be74e on 2026-12-26 (CI=true, an empty HOME, six sign-off runs at once on eight cores), which ended in SIGNOFF OPEN for the macro, with read_energy and sa_current_after_pd the rows of the specification that failed, and SIGNOFF PASS for the slice (DRC in the kit's KLayout deck and in Magic's full rules, netgen LVS, pex, its resolve row and its two faults), with every planted fault caught. .ci/run exited 0. The commits after b1be74e change the documents, the plots and the reasons in signoff/pending, and two pieces of code with their figures unchanged: the netlist typer writes every scaled wire capacitor through one helper (the typed-out netlists are the same), and the model bench compiles its Icarus bench once for both vhl_sel values (its figures at tt are the same as in the CI run); for these a clean-clone build, the Tcl tests and the model bench at tt were run, not another CI run. Every bench simulates the compact drawn slice extracted (capacitance only) in each bit position, inside the schematic array, control and decoders with junction areas and estimated wire loads. The worst corner is the one the row's limit bears hardest on, over every corner, temperature, vhl_sel value and seed that the row names. Rows below the self-test's are the project's own.
 
 | row | tt | worst | where | limit | status |
 |---|---|---|---|---|---|
